@@ -1,0 +1,392 @@
+// The five-stage ring of the substrate-bias paper: four inv_1 and a nand2_1
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use crate::bench::measure::{frequency, rising_crossings};
+use crate::kit::Corner;
+use crate::nbti::{Card, DeviceBias, Stress, classify};
+use crate::ngspice::{Pool, Simulator};
+use crate::spice::{FlatMos, Netlist, Polarity, TopInstance, ensure_fresh, flatten_mos, write_aged};
+
+pub const INV: &str = "sky130_fd_sc_hd__inv_1";
+pub const NAND: &str = "sky130_fd_sc_hd__nand2_1";
+
+/// Rising crossings of the NAND output used for the frequency: 5 periods of
+/// start-up are long past at crossing 10, and 20 periods follow.
+pub const FIRST_CROSSING: usize = 10;
+pub const LAST_CROSSING: usize = 30;
+
+/// Long enough for 30 periods of a ring aged to 1e8 s.
+const STOP_TIME_S: f64 = 15e-9;
+
+/// Points of one fixed chunk of a job. Chunks are fixed so that which worker
+/// runs them does not change the numbers.
+const CHUNK: usize = 2;
+
+// stage instance, cell, and nets by port name
+const STAGES: [(&str, &str, [(&str, &str); 3]); 5] = [
+    ("xnand", NAND, [("A", "en"), ("B", "n4"), ("Y", "n0")]),
+    ("xinv1", INV, [("A", "n0"), ("Y", "n1"), ("", "")]),
+    ("xinv2", INV, [("A", "n1"), ("Y", "n2"), ("", "")]),
+    ("xinv3", INV, [("A", "n2"), ("Y", "n3"), ("", "")]),
+    ("xinv4", INV, [("A", "n3"), ("Y", "n4"), ("", "")]),
+];
+
+/// The node whose frequency is measured.
+pub const OUTPUT: &str = "n0";
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Enable {
+    Low,
+    Rising,
+}
+
+pub struct Ring {
+    pub header: Vec<String>,
+    pub cells: Netlist,
+    pub corner: Corner,
+    pub card: Card,
+    /// Body bias of the PMOS and NMOS wells, forward positive (paper's Fig. 1).
+    pub body_bias_v: f64,
+}
+
+/// One DC-stressed PMOS of the stopped ring.
+#[derive(Debug, Clone)]
+pub struct StressedPmos {
+    pub instance: String,
+    pub device: String,
+    pub vgs: f64,
+    pub vfwd: f64,
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct Point {
+    /// Seconds of DC stress, 0 for the fresh ring.
+    pub stress_s: f64,
+    pub step_s: f64,
+}
+
+impl Ring {
+    pub fn new(header: Vec<String>, netlist: &Path, corner: Corner, card: Card) -> Result<Ring> {
+        let cells = crate::spice::parse_file(netlist)?;
+        cells.subckt(INV)?;
+        cells.subckt(NAND)?;
+        Ok(Ring { header, cells, corner, card, body_bias_v: 0.0 })
+    }
+
+    pub fn top(&self, cell_names: &BTreeMap<String, String>) -> Result<Vec<TopInstance>> {
+        STAGES
+            .iter()
+            .map(|(name, cell, pins)| {
+                let subckt = self.cells.subckt(cell)?;
+                let nets = subckt
+                    .ports
+                    .iter()
+                    .map(|port| {
+                        let port = port.to_ascii_uppercase();
+                        let signal = pins.iter().find(|(pin, _)| *pin == port).map(|(_, net)| net.to_string());
+                        signal.map(Ok).unwrap_or_else(|| match port.as_str() {
+                            "VPWR" => Ok("vpwr".into()),
+                            "VGND" => Ok("vgnd".into()),
+                            "VPB" => Ok("vpb".into()),
+                            "VNB" => Ok("vnb".into()),
+                            other => bail!("{cell} has a port {other} that the ring does not connect"),
+                        })
+                    })
+                    .collect::<Result<Vec<String>>>()?;
+                Ok(TopInstance {
+                    name: name.to_string(),
+                    cell: cell_names.get(*name).cloned().unwrap_or_else(|| cell.to_string()),
+                    nets,
+                })
+            })
+            .collect()
+    }
+
+    /// The deck: models, cells (aged copies included), supplies, the enable and the stages.
+    pub fn deck(&self, title: &str, aged: &[String], cell_names: &BTreeMap<String, String>, enable: Enable) -> Result<Vec<String>> {
+        let vdd = self.corner.vdd;
+        let mut deck = vec![format!("* {title}")];
+        deck.extend(self.header.iter().cloned());
+        for cell in [INV, NAND] {
+            deck.extend(self.cells.subckt(cell)?.to_spice().lines().map(str::to_string));
+        }
+        for text in aged {
+            deck.extend(text.lines().map(str::to_string));
+        }
+
+        // supplies, with the wells biased as in the paper's Fig. 1
+        deck.push(format!("Vpwr vpwr 0 {vdd}"));
+        deck.push("Vgnd vgnd 0 0".into());
+        deck.push(format!("Vpb vpb 0 {}", vdd - self.body_bias_v));
+        deck.push(format!("Vnb vnb 0 {}", self.body_bias_v));
+        deck.push(match enable {
+            Enable::Low => "Ven en 0 0".into(),
+            Enable::Rising => format!("Ven en 0 pwl(0 0 10p 0 20p {vdd})"),
+        });
+
+        for instance in self.top(cell_names)? {
+            deck.push(format!("{} {} {}", instance.name, instance.nets.join(" "), instance.cell));
+        }
+        deck.push(format!(".save v({OUTPUT})"));
+        deck.push(".options reltol=1e-5 itl1=100 itl2=50 itl4=10".into());
+        deck.push(".end".into());
+        Ok(deck)
+    }
+
+    /// PMOS under DC stress in the stopped ring (EN low), from `.op` node voltages.
+    pub fn dc_stress(&self, sim: &mut Simulator) -> Result<Vec<StressedPmos>> {
+        ensure_fresh(&self.cells, &[INV, NAND])?;
+        let names = BTreeMap::new();
+        let deck = self.deck("pufade ring, stopped, operating point", &[], &names, Enable::Low)?;
+        let deck: Vec<String> = deck.into_iter().filter(|l| !l.starts_with(".save")).collect();
+        sim.load(&deck)?;
+        sim.run("op", 1000)?;
+
+        let devices: Vec<FlatMos> = flatten_mos(&self.cells, &self.top(&names)?)?
+            .into_iter()
+            .filter(|m| m.polarity == Polarity::P)
+            .collect();
+        let mut biases = Vec::new();
+        for device in &devices {
+            biases.push(DeviceBias {
+                name: device.path.clone(),
+                vg: node_voltage(sim, &device.gate)?,
+                vd: node_voltage(sim, &device.drain)?,
+                vs: node_voltage(sim, &device.source)?,
+                vb: node_voltage(sim, &device.body)?,
+            });
+        }
+
+        let verdicts = classify(&self.card, &biases, self.corner.vdd)?;
+        let mut stressed = Vec::new();
+        for ((name, vgs, is_stressed), (device, bias)) in verdicts.into_iter().zip(devices.iter().zip(&biases)) {
+            debug_assert_eq!(name, device.path);
+            if is_stressed {
+                stressed.push(StressedPmos {
+                    instance: device.instance.clone(),
+                    device: device.device.clone(),
+                    vgs,
+                    vfwd: bias.vfwd(),
+                });
+            }
+        }
+        Ok(stressed)
+    }
+
+    /// Aged copies of the stages that hold stressed PMOS, with every NBTI source at 0 V.
+    pub fn aged_cells(&self, stressed: &[StressedPmos]) -> Result<(Vec<String>, BTreeMap<String, String>)> {
+        let mut by_instance: BTreeMap<String, Vec<(String, f64)>> = BTreeMap::new();
+        for device in stressed {
+            by_instance.entry(device.instance.clone()).or_default().push((device.device.clone(), 0.0));
+        }
+        let mut texts = Vec::new();
+        let mut names = BTreeMap::new();
+        for (instance, shifts) in &by_instance {
+            let cell = STAGES
+                .iter()
+                .find(|(name, _, _)| name.eq_ignore_ascii_case(instance))
+                .map(|(_, cell, _)| *cell)
+                .with_context(|| format!("no ring stage {instance}"))?;
+            let name = format!("{cell}__{instance}");
+            texts.push(write_aged(self.cells.subckt(cell)?, shifts, &name)?);
+            names.insert(instance.clone(), name);
+        }
+        Ok((texts, names))
+    }
+
+    /// The shift of one stressed device after `t_s` of DC stress at the ring's corner.
+    pub fn dvth(&self, device: &StressedPmos, t_s: f64) -> Result<f64> {
+        self.card.dvth_v(&Stress { temp_k: self.corner.temp_k(), vfwd_v: device.vfwd, alpha: 1.0, duty: 1.0, t_s })
+    }
+
+    /// Frequency of the running ring for each point, in the order given.
+    pub fn frequencies(&self, pool: &Pool, stressed: &[StressedPmos], points: &[Point]) -> Result<Vec<f64>> {
+        let (aged, names) = self.aged_cells(stressed)?;
+        let deck = self.deck("pufade ring, running, DC-aged", &aged, &names, Enable::Rising)?;
+        let chunks: Vec<&[Point]> = points.chunks(CHUNK).collect();
+
+        let results = pool.run(&chunks, |sim, chunk| {
+            sim.load(&deck)?;
+            let mut values = Vec::new();
+            for point in chunk.iter() {
+                for device in stressed {
+                    let value = if point.stress_s > 0.0 { self.dvth(device, point.stress_s)? } else { 0.0 };
+                    sim.command(&format!("alter {} dc = {value:.9e}", source_name(device)))?;
+                }
+                values.push(self.run_frequency(sim, point.step_s)?);
+            }
+            Ok(values)
+        });
+
+        let mut out = Vec::new();
+        for result in results {
+            out.extend(result?);
+        }
+        Ok(out)
+    }
+
+    pub fn run_frequency(&self, sim: &mut Simulator, step_s: f64) -> Result<f64> {
+        let budget = (4.0 * STOP_TIME_S / step_s) as usize;
+        sim.run(&format!("tran {step_s:e} {STOP_TIME_S:e} 0 {step_s:e}"), budget)?;
+        let time = sim.vector("time")?;
+        let v = sim.vector(&format!("v({OUTPUT})"))?;
+        if *time.last().unwrap() < STOP_TIME_S * (1.0 - 1e-9) {
+            bail!("the transient stopped at {:e} s of {STOP_TIME_S:e} s", time.last().unwrap());
+        }
+        let crossings = rising_crossings(&time, &v, self.corner.vdd / 2.0)?;
+        frequency(&crossings, FIRST_CROSSING, LAST_CROSSING)
+    }
+}
+
+/// ngspice's name of a device's NBTI source, e.g. v.xinv2.vnbti1.
+pub fn source_name(device: &StressedPmos) -> String {
+    let suffix = device.device.trim_start_matches(['X', 'x', 'M', 'm']);
+    format!("v.{}.vnbti{}", device.instance.to_ascii_lowercase(), suffix.to_ascii_lowercase())
+}
+
+fn node_voltage(sim: &mut Simulator, net: &str) -> Result<f64> {
+    if net == "0" || net.eq_ignore_ascii_case("gnd") {
+        return Ok(0.0);
+    }
+    sim.scalar(&format!("v({net})"))
+}
+
+/// Inputs of a bench command run by sign-off, or their stand-ins outside it.
+pub struct BenchEnv {
+    pub corner: Corner,
+    pub header: Vec<String>,
+    pub netlist: PathBuf,
+    pub dir: PathBuf,
+}
+
+impl BenchEnv {
+    pub fn from_env(default_corner: &str, default_dir: &Path) -> Result<BenchEnv> {
+        let corner_name = std::env::var("SIGNOFF_CORNER").unwrap_or_else(|_| default_corner.to_string());
+        let mut corner = Corner::parse(&corner_name)?;
+        if let Ok(vdd) = std::env::var("SIGNOFF_VDD") {
+            corner.vdd = vdd.parse().with_context(|| format!("SIGNOFF_VDD '{vdd}' is not a number"))?;
+        }
+        if let Ok(temp) = std::env::var("SIGNOFF_TEMP") {
+            corner.temp_c = temp.parse().with_context(|| format!("SIGNOFF_TEMP '{temp}' is not a number"))?;
+        }
+        let header = crate::kit::header_for(&corner)?;
+        let netlist = match std::env::var_os("SIGNOFF_NETLIST") {
+            Some(path) => PathBuf::from(path),
+            None => {
+                // outside sign-off, the extracted cells joined into one file
+                let dir = default_dir.to_path_buf();
+                std::fs::create_dir_all(&dir)?;
+                let mut text = String::new();
+                for cell in [INV, NAND] {
+                    let path = Path::new("build/extracted").join(format!("{cell}.spice"));
+                    text += &std::fs::read_to_string(&path)
+                        .with_context(|| format!("cannot read {}; run signoff extract signoff/bench.toml first", path.display()))?;
+                }
+                let path = dir.join("cells.spice");
+                std::fs::write(&path, text)?;
+                path
+            }
+        };
+        let dir = std::env::var_os("SIGNOFF_DIR").map(PathBuf::from).unwrap_or_else(|| default_dir.to_path_buf());
+        std::fs::create_dir_all(&dir)?;
+        Ok(BenchEnv { corner, header, netlist, dir })
+    }
+}
+
+/// Stress times of the gated fit and of the long range, in seconds.
+pub const STRESS_TIMES: [f64; 9] = [1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 1e3, 3e3, 1e4];
+pub const LONG_TIMES: [f64; 4] = [1e5, 1e6, 1e7, 1e8];
+
+/// Maximum transient step, checked against half of it by the resolution figure.
+pub const STEP_S: f64 = 0.4e-12;
+
+#[derive(Debug, Clone)]
+pub struct RingFigures {
+    pub dc_stressed: Vec<StressedPmos>,
+    pub f0_hz: f64,
+    pub f0_half_step_hz: f64,
+    pub aged_hz: Vec<(f64, f64)>,
+    pub b: crate::fit::Eq4,
+    pub b_free: crate::fit::Eq4,
+    pub b_long: crate::fit::Eq4,
+    pub rd_1000s_pct: f64,
+    pub rd_1s_pct: f64,
+    pub rd_1s_half_step_pct: f64,
+}
+
+impl RingFigures {
+    pub fn resolution_pct(&self) -> f64 {
+        (self.rd_1s_pct - self.rd_1s_half_step_pct).abs() / self.rd_1s_half_step_pct.abs() * 100.0
+    }
+
+    /// The figures as `name = value` lines, as sign-off reads them.
+    pub fn lines(&self) -> Vec<String> {
+        vec![
+            format!("dc_stressed = {}", self.dc_stressed.len()),
+            format!("f0_mhz = {:.6}", self.f0_hz / 1e6),
+            format!("b = {:.6}", self.b.b),
+            format!("b_free = {:.6}", self.b_free.b),
+            format!("b_long = {:.6}", self.b_long.b),
+            format!("rd_1000s_pct = {:.6}", self.rd_1000s_pct),
+            format!("resolution_pct = {:.6}", self.resolution_pct()),
+            format!("f0_step_difference_ppm = {:.3}", (self.f0_hz / self.f0_half_step_hz - 1.0) * 1e6),
+        ]
+    }
+
+    /// Stress time against frequency, for the second opinion.
+    pub fn points_csv(&self) -> String {
+        let mut text = format!("stress_s,frequency_hz\n0,{:.9e}\n", self.f0_hz);
+        for (t, f) in &self.aged_hz {
+            text += &format!("{t:e},{f:.9e}\n");
+        }
+        text
+    }
+}
+
+impl Ring {
+    /// The DC-stress bench: stressed devices, fresh frequency, the aged set and its fits.
+    pub fn dc_bench(&self, pool: &Pool) -> Result<RingFigures> {
+        let stressed = pool.run(&[()], |sim, _| self.dc_stress(sim)).remove(0)?;
+        if stressed.is_empty() {
+            bail!("no PMOS of the stopped ring is under DC stress, so there is nothing to age");
+        }
+
+        let mut points = vec![Point { stress_s: 0.0, step_s: STEP_S }];
+        for t in STRESS_TIMES.iter().chain(&LONG_TIMES) {
+            points.push(Point { stress_s: *t, step_s: STEP_S });
+        }
+        points.push(Point { stress_s: 0.0, step_s: STEP_S / 2.0 });
+        points.push(Point { stress_s: 1.0, step_s: STEP_S / 2.0 });
+        let frequencies = self.frequencies(pool, &stressed, &points)?;
+
+        let f0 = frequencies[0];
+        let aged: Vec<(f64, f64)> = points[1..points.len() - 2]
+            .iter()
+            .zip(&frequencies[1..frequencies.len() - 2])
+            .map(|(p, f)| (p.stress_s, *f))
+            .collect();
+        let short: Vec<(f64, f64)> = aged.iter().copied().filter(|(t, _)| *t <= 1e4).collect();
+        let (t_short, f_short): (Vec<f64>, Vec<f64>) = short.iter().copied().unzip();
+        let (t_all, f_all): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
+        let at = |t: f64| aged.iter().find(|(s, _)| *s == t).map(|(_, f)| *f).context("missing stress time");
+
+        let f0_half = frequencies[frequencies.len() - 2];
+        let f1_half = frequencies[frequencies.len() - 1];
+        Ok(RingFigures {
+            dc_stressed: stressed,
+            f0_hz: f0,
+            f0_half_step_hz: f0_half,
+            b: crate::fit::fit_eq4(&t_short, &f_short, Some(f0))?,
+            b_free: crate::fit::fit_eq4(&t_short, &f_short, None)?,
+            b_long: crate::fit::fit_eq4(&t_all, &f_all, Some(f0))?,
+            rd_1000s_pct: crate::fit::rd_pct(f0, at(1e3)?)?,
+            rd_1s_pct: crate::fit::rd_pct(f0, at(1.0)?)?,
+            rd_1s_half_step_pct: crate::fit::rd_pct(f0_half, f1_half)?,
+            aged_hz: aged,
+        })
+    }
+}

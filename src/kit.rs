@@ -1,0 +1,155 @@
+// The process kit, its corners and the device-model header
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+pub const KIT: &str = "sky130hd";
+pub const PDK: &str = "sky130A";
+
+pub fn check_kit(name: &str) -> Result<()> {
+    if name != KIT {
+        bail!("kit '{name}' is not supported: pufade characterises {KIT} (sky130_fd_sc_hd) only");
+    }
+    Ok(())
+}
+
+/// $PDK_ROOT, which must hold sky130A's combined device models.
+pub fn pdk_root() -> Result<PathBuf> {
+    let root = std::env::var_os("PDK_ROOT")
+        .filter(|v| !v.is_empty())
+        .context("PDK_ROOT is not set: point it at the folder that holds sky130A")?;
+    let root = PathBuf::from(root);
+    let lib = combined_lib(&root);
+    if !lib.is_file() {
+        bail!("PDK_ROOT={} has no {PDK} device models ({} is missing)", root.display(), lib.display());
+    }
+    Ok(root)
+}
+
+fn combined_lib(root: &Path) -> PathBuf {
+    root.join(PDK).join("libs.tech/combined/sky130.lib.spice")
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp_c: f64,
+}
+
+impl Corner {
+    /// Reads a name such as tt_125C_1v80 or tt_150C_1v80_aged10y.
+    pub fn parse(name: &str) -> Result<Corner> {
+        let mut parts = name.split('_');
+        let (Some(process), Some(temp), Some(volts)) = (parts.next(), parts.next(), parts.next()) else {
+            bail!("corner '{name}' is not PROCESS_TEMPC_VOLTS, e.g. tt_125C_1v80");
+        };
+        if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
+            bail!("corner '{name}': unknown process '{process}'");
+        }
+        let temp_c = temp
+            .strip_suffix('C')
+            .map(|t| t.replacen('n', "-", 1))
+            .and_then(|t| t.parse::<f64>().ok())
+            .with_context(|| format!("corner '{name}': temperature '{temp}' is not like 125C or n40C"))?;
+        let vdd = volts
+            .replacen('v', ".", 1)
+            .parse::<f64>()
+            .ok()
+            .filter(|v| *v > 0.0)
+            .with_context(|| format!("corner '{name}': supply '{volts}' is not like 1v80"))?;
+        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp_c })
+    }
+
+    pub fn temp_k(&self) -> f64 {
+        self.temp_c + 273.15
+    }
+}
+
+/// The device-model header of a corner: the .param and .include lines of the
+/// process's section of libs.tech/combined/sky130.lib.spice, with the files
+/// included directly rather than through `.lib`, which costs about 10 s a load.
+pub fn model_header(corner: &Corner) -> Result<Vec<String>> {
+    let root = pdk_root()?;
+    let lib = combined_lib(&root);
+    let text = fs::read_to_string(&lib).with_context(|| format!("cannot read {}", lib.display()))?;
+    let folder = lib.parent().unwrap();
+
+    let mut lines = vec![format!("* {} device models", corner.name)];
+    let mut inside = false;
+    let mut found = false;
+    for (number, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        let lower = line.to_ascii_lowercase();
+        if lower.starts_with(".lib ") && lower[5..].trim() == corner.process {
+            inside = true;
+            found = true;
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        if lower.starts_with(".endl") {
+            break;
+        }
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        if lower.starts_with(".param") {
+            lines.push(line.to_string());
+        } else if let Some(file) = lower.strip_prefix(".include").map(|_| line[8..].trim().trim_matches('"')) {
+            let path = folder.join(file);
+            if !path.is_file() {
+                bail!("{}:{}: included file {} is missing", lib.display(), number + 1, path.display());
+            }
+            lines.push(format!(".include {}", path.display()));
+        } else {
+            bail!("{}:{}: unexpected line in section {}: {line}", lib.display(), number + 1, corner.process);
+        }
+    }
+    if !found {
+        bail!("{} has no section for process '{}'", lib.display(), corner.process);
+    }
+    lines.push(format!(".temp {}", corner.temp_c));
+    lines.push(format!(".param vdd={}", corner.vdd));
+    Ok(lines)
+}
+
+/// The header handed over by sign-off ($SIGNOFF_HEADER), else our own.
+pub fn header_for(corner: &Corner) -> Result<Vec<String>> {
+    match std::env::var_os("SIGNOFF_HEADER") {
+        Some(path) if !path.is_empty() => {
+            let path = PathBuf::from(path);
+            let text = fs::read_to_string(&path).with_context(|| format!("cannot read SIGNOFF_HEADER {}", path.display()))?;
+            Ok(text.lines().map(str::to_string).collect())
+        }
+        _ => model_header(corner),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn corner_names() {
+        let corner = Corner::parse("tt_125C_1v80").unwrap();
+        assert_eq!((corner.process.as_str(), corner.temp_c, corner.vdd), ("tt", 125.0, 1.8));
+        assert!((corner.temp_k() - 398.15).abs() < 1e-9);
+        assert_eq!(Corner::parse("ss_n40C_1v60").unwrap().temp_c, -40.0);
+        assert_eq!(Corner::parse("tt_150C_1v80_aged10y").unwrap().temp_c, 150.0);
+        assert!(Corner::parse("tt_125_1v80").is_err());
+        assert!(Corner::parse("xx_125C_1v80").is_err());
+        assert!(Corner::parse("tt").is_err());
+    }
+
+    #[test]
+    fn wrong_kit_is_refused() {
+        let error = check_kit("nokit").unwrap_err().to_string();
+        assert!(error.contains("nokit") && error.contains("sky130hd"), "{error}");
+        check_kit("sky130hd").unwrap();
+    }
+}

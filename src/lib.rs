@@ -1,0 +1,8 @@
+//! Ages sky130_fd_sc_hd cells with a PMOS NBTI model and measures them in ngspice.
+
+pub mod bench;
+pub mod fit;
+pub mod kit;
+pub mod nbti;
+pub mod ngspice;
+pub mod spice;

@@ -1,0 +1,87 @@
+// libngspice sessions: exit, count limits and threads
+
+use pufade::ngspice::{Pool, Simulator};
+
+fn rc_deck(title: &str) -> Vec<String> {
+    [
+        title,
+        "V1 in 0 pulse(0 1 10p 10p 10p 1n 2n)",
+        "R1 in out 1k",
+        "C1 out 0 100f",
+        ".end",
+    ]
+    .iter()
+    .map(|s| s.to_string())
+    .collect()
+}
+
+fn run_folder(name: &str) -> std::path::PathBuf {
+    let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    folder
+}
+
+#[test]
+fn transient_and_alter() {
+    let mut sim = Simulator::open(&run_folder("session-alter")).unwrap();
+    sim.load(&rc_deck("* rc step")).unwrap();
+    sim.run("tran 1p 1n 0 10p", 100_000).unwrap();
+    let time = sim.vector("time").unwrap();
+    let out = sim.vector("v(out)").unwrap();
+    assert!(*time.last().unwrap() >= 1e-9 * (1.0 - 1e-9));
+    let first = *out.last().unwrap();
+
+    sim.command("alter r1 2k").unwrap();
+    sim.run("tran 1p 1n 0 10p", 100_000).unwrap();
+    let second = *sim.vector("v(out)").unwrap().last().unwrap();
+    assert!(second < first, "a slower RC must charge less: {second} against {first}");
+}
+
+#[test]
+fn one_thread() {
+    let mut sim = Simulator::open(&run_folder("session-threads")).unwrap();
+    assert_eq!(sim.variable("num_threads").unwrap(), "1");
+}
+
+#[test]
+fn point_budget_halts_the_run() {
+    let mut sim = Simulator::open(&run_folder("session-budget")).unwrap();
+    sim.load(&rc_deck("* rc budget")).unwrap();
+    let error = sim.run("tran 1p 10n 0 1p", 500).unwrap_err().to_string();
+    assert!(error.contains("budget of 500"), "{error}");
+
+    // the same instance still runs a point within its budget
+    sim.run("tran 1p 1n 0 10p", 100_000).unwrap();
+}
+
+#[test]
+fn exit_marks_the_instance_dead_and_the_next_job_runs() {
+    let pool = Pool::new(&run_folder("session-exit"), 1).unwrap();
+    let jobs = ["quit", "fine"];
+    let results = pool.run(&jobs, |sim, job| {
+        if *job == "quit" {
+            let mut deck = rc_deck("* exits while loading");
+            deck.insert(deck.len() - 1, ".control".into());
+            deck.insert(deck.len() - 1, "quit".into());
+            deck.insert(deck.len() - 1, ".endc".into());
+            sim.load(&deck)?;
+            sim.run("op", 10)?;
+            Ok(0.0)
+        } else {
+            sim.load(&rc_deck("* after the exit"))?;
+            sim.run("op", 10)?;
+            sim.scalar("v(out)")
+        }
+    });
+    let error = results[0].as_ref().unwrap_err().to_string();
+    assert!(error.contains("exited"), "{error}");
+    if let Err(e) = &results[1] { panic!("{e:#}"); }
+}
+
+#[test]
+fn quit_calls_the_exit_callback() {
+    let mut sim = Simulator::open(&run_folder("session-quit")).unwrap();
+    let error = sim.command("quit").unwrap_err().to_string();
+    assert!(sim.is_dead() && error.contains("exited"), "{error}");
+    assert!(sim.run("op", 10).is_err());
+}
