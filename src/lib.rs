@@ -5,4 +5,5 @@ pub mod fit;
 pub mod kit;
 pub mod nbti;
 pub mod ngspice;
+pub mod report;
 pub mod spice;

@@ -390,3 +390,56 @@ impl Ring {
         })
     }
 }
+
+/// R_D at 1,000 s of DC stress, zero body bias, in Table II of the substrate-bias paper.
+pub const TABLE_II_RD_1000S_PCT: f64 = 0.711;
+
+/// Bisection steps of the calibration, which leave A within 0.01 mV.
+const BISECTION_STEPS: usize = 14;
+
+impl Ring {
+    /// R_D at 1,000 s for each A of `a_mv`, all runs in one pool call.
+    fn rd_1000s_for(&self, pool: &Pool, stressed: &[StressedPmos], a_mv: &[f64], f0: f64) -> Result<Vec<f64>> {
+        let rings: Vec<Ring> = a_mv
+            .iter()
+            .map(|a| Ring {
+                header: self.header.clone(),
+                cells: self.cells.clone(),
+                corner: self.corner.clone(),
+                card: Card { a_mv: *a, ..self.card.clone() },
+                body_bias_v: self.body_bias_v,
+            })
+            .collect();
+        let mut out = Vec::new();
+        for ring in &rings {
+            let f = ring.frequencies(pool, stressed, &[Point { stress_s: 1e3, step_s: STEP_S }])?[0];
+            out.push(crate::fit::rd_pct(f0, f)?);
+        }
+        Ok(out)
+    }
+
+    /// A (mV) such that the DC-aged ring loses `target_pct` of its frequency at
+    /// 1,000 s, by bisection between `low` and `high`.
+    pub fn calibrate(&self, pool: &Pool, target_pct: f64, low: f64, high: f64) -> Result<(f64, f64)> {
+        let stressed = pool.run(&[()], |sim, _| self.dc_stress(sim)).remove(0)?;
+        let f0 = self.frequencies(pool, &stressed, &[Point { stress_s: 0.0, step_s: STEP_S }])?[0];
+
+        let ends = self.rd_1000s_for(pool, &stressed, &[low, high], f0)?;
+        if !(ends[0] < target_pct && target_pct < ends[1]) {
+            bail!("R_D at 1,000 s is {:.4}% at A = {low} mV and {:.4}% at {high} mV, which do not bracket {target_pct}%", ends[0], ends[1]);
+        }
+        let (mut low, mut high) = (low, high);
+        for _ in 0..BISECTION_STEPS {
+            let middle = 0.5 * (low + high);
+            let rd = self.rd_1000s_for(pool, &stressed, &[middle], f0)?[0];
+            if rd < target_pct {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        let a = 0.5 * (low + high);
+        let rd = self.rd_1000s_for(pool, &stressed, &[a], f0)?[0];
+        Ok((a, rd))
+    }
+}
