@@ -54,6 +54,9 @@ fn run(cli: Cli) -> Result<()> {
             for line in figures.lines() {
                 println!("{line}");
             }
+            if let Err(reason) = &figures.b_long {
+                eprintln!("pufade: b_long not measured, because the long range failed: {reason}");
+            }
         }
         Command::Calibrate { card: card_path, check } => {
             let env = BenchEnv::from_env("tt_125C_1v80", &PathBuf::from("build/calibrate"))?;

@@ -16,10 +16,12 @@ use pufade::spice::TopInstance;
 const CORNER: &str = "tt_125C_1v80";
 
 // source ramps of a stage deck
+// A 25 ps ramp made ngspice stop with "timestep too small" right at the stop time, so rerun
+// the test after changing these. Ramps from 40 ps to 100 ps move the sum of delays by under 1 %.
 const FALL_AT_S: f64 = 100e-12;
 const RISE_AT_S: f64 = 600e-12;
-const RAMP_S: f64 = 25e-12;
-const STAGE_STOP_S: f64 = 1.2e-9;
+const RAMP_S: f64 = 50e-12;
+const STAGE_STOP_S: f64 = 1.1e-9;
 
 const TOLERANCE: f64 = 0.10;
 
@@ -86,7 +88,7 @@ fn stage_deck(ring: &Ring, top: &[TopInstance], index: usize) -> Result<(Vec<Str
         "Vramp {source_net} 0 pwl(0 {vdd} {FALL_AT_S:e} {vdd} {fall_end:e} 0 {RISE_AT_S:e} 0 {rise_end:e} {vdd})"
     ));
 
-    // driver, stage under test, load, and the load's own load (its output is left open)
+    // the load drives a copy of the next stage (output open) so that its own edge is as in the ring
     for position in [driver, index, (index + 1) % count, (index + 2) % count] {
         let instance = &top[position];
         deck.push(format!("{} {} {}", instance.name, instance.nets.join(" "), instance.cell));

@@ -1,2 +1,3 @@
 pub mod measure;
 pub mod ring;
+pub mod session;

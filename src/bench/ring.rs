@@ -205,8 +205,19 @@ impl Ring {
 
     /// Frequency of the running ring for each point, in the order given.
     pub fn frequencies(&self, pool: &Pool, stressed: &[StressedPmos], points: &[Point]) -> Result<Vec<f64>> {
-        let (aged, names) = self.aged_cells(stressed)?;
-        let deck = self.deck("pufade ring, running, DC-aged", &aged, &names, Enable::Rising)?;
+        self.frequencies_each(pool, stressed, points).into_iter().collect()
+    }
+
+    /// The same, with a result for each point, so that one failed chunk of
+    /// points does not void the others.
+    pub fn frequencies_each(&self, pool: &Pool, stressed: &[StressedPmos], points: &[Point]) -> Vec<Result<f64>> {
+        let deck = self
+            .aged_cells(stressed)
+            .and_then(|(aged, names)| self.deck("pufade ring, running, DC-aged", &aged, &names, Enable::Rising));
+        let deck = match deck {
+            Ok(deck) => deck,
+            Err(error) => return points.iter().map(|_| Err(anyhow::anyhow!("{error:#}"))).collect(),
+        };
         let chunks: Vec<&[Point]> = points.chunks(CHUNK).collect();
 
         let results = pool.run(&chunks, |sim, chunk| {
@@ -223,10 +234,13 @@ impl Ring {
         });
 
         let mut out = Vec::new();
-        for result in results {
-            out.extend(result?);
+        for (chunk, result) in chunks.iter().zip(results) {
+            match result {
+                Ok(values) => out.extend(values.into_iter().map(Ok)),
+                Err(error) => out.extend(chunk.iter().map(|p| Err(anyhow::anyhow!("at {} s of stress: {error:#}", p.stress_s)))),
+            }
         }
-        Ok(out)
+        out
     }
 
     pub fn run_frequency(&self, sim: &mut Simulator, step_s: f64) -> Result<f64> {
@@ -312,7 +326,8 @@ pub struct RingFigures {
     pub aged_hz: Vec<(f64, f64)>,
     pub b: crate::fit::Eq4,
     pub b_free: crate::fit::Eq4,
-    pub b_long: crate::fit::Eq4,
+    /// A stretch figure: the long range can fail on its own without voiding the gated fit.
+    pub b_long: Result<crate::fit::Eq4, String>,
     pub rd_1000s_pct: f64,
     pub rd_1s_pct: f64,
     pub rd_1s_half_step_pct: f64,
@@ -330,11 +345,13 @@ impl RingFigures {
             format!("f0_mhz = {:.6}", self.f0_hz / 1e6),
             format!("b = {:.6}", self.b.b),
             format!("b_free = {:.6}", self.b_free.b),
-            format!("b_long = {:.6}", self.b_long.b),
             format!("rd_1000s_pct = {:.6}", self.rd_1000s_pct),
             format!("resolution_pct = {:.6}", self.resolution_pct()),
             format!("f0_step_difference_ppm = {:.3}", (self.f0_hz / self.f0_half_step_hz - 1.0) * 1e6),
         ]
+        .into_iter()
+        .chain(self.b_long.as_ref().ok().map(|fit| format!("b_long = {:.6}", fit.b)))
+        .collect()
     }
 
     /// Stress time against frequency, for the second opinion.
@@ -355,34 +372,47 @@ impl Ring {
             bail!("no PMOS of the stopped ring is under DC stress, so there is nothing to age");
         }
 
+        // fresh, the gated set, the half step, and the long range in chunks of its own
         let mut points = vec![Point { stress_s: 0.0, step_s: STEP_S }];
-        for t in STRESS_TIMES.iter().chain(&LONG_TIMES) {
-            points.push(Point { stress_s: *t, step_s: STEP_S });
-        }
+        points.extend(STRESS_TIMES.iter().map(|t| Point { stress_s: *t, step_s: STEP_S }));
         points.push(Point { stress_s: 0.0, step_s: STEP_S / 2.0 });
         points.push(Point { stress_s: 1.0, step_s: STEP_S / 2.0 });
-        let frequencies = self.frequencies(pool, &stressed, &points)?;
+        let gated = points.len();
+        debug_assert_eq!(gated % CHUNK, 0);
+        points.extend(LONG_TIMES.iter().map(|t| Point { stress_s: *t, step_s: STEP_S }));
+
+        let mut frequencies = self.frequencies_each(pool, &stressed, &points);
+        let long: Vec<Result<f64>> = frequencies.split_off(gated);
+        let frequencies: Vec<f64> = frequencies.into_iter().collect::<Result<_>>()?;
 
         let f0 = frequencies[0];
-        let aged: Vec<(f64, f64)> = points[1..points.len() - 2]
-            .iter()
-            .zip(&frequencies[1..frequencies.len() - 2])
-            .map(|(p, f)| (p.stress_s, *f))
-            .collect();
-        let short: Vec<(f64, f64)> = aged.iter().copied().filter(|(t, _)| *t <= 1e4).collect();
+        let short: Vec<(f64, f64)> = STRESS_TIMES.iter().copied().zip(frequencies[1..=STRESS_TIMES.len()].iter().copied()).collect();
         let (t_short, f_short): (Vec<f64>, Vec<f64>) = short.iter().copied().unzip();
-        let (t_all, f_all): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
-        let at = |t: f64| aged.iter().find(|(s, _)| *s == t).map(|(_, f)| *f).context("missing stress time");
+        let at = |t: f64| short.iter().find(|(s, _)| *s == t).map(|(_, f)| *f).context("missing stress time");
 
-        let f0_half = frequencies[frequencies.len() - 2];
-        let f1_half = frequencies[frequencies.len() - 1];
+        // the long range, which a broken model can push past a measurable ring
+        let mut aged = short.clone();
+        let b_long = LONG_TIMES
+            .iter()
+            .zip(long)
+            .map(|(t, f)| f.map(|f| (*t, f)))
+            .collect::<Result<Vec<(f64, f64)>>>()
+            .and_then(|long| {
+                aged.extend(long);
+                let (t_all, f_all): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
+                crate::fit::fit_eq4(&t_all, &f_all, Some(f0))
+            })
+            .map_err(|error| format!("{error:#}"));
+
+        let f0_half = frequencies[gated - 2];
+        let f1_half = frequencies[gated - 1];
         Ok(RingFigures {
             dc_stressed: stressed,
             f0_hz: f0,
             f0_half_step_hz: f0_half,
             b: crate::fit::fit_eq4(&t_short, &f_short, Some(f0))?,
             b_free: crate::fit::fit_eq4(&t_short, &f_short, None)?,
-            b_long: crate::fit::fit_eq4(&t_all, &f_all, Some(f0))?,
+            b_long,
             rd_1000s_pct: crate::fit::rd_pct(f0, at(1e3)?)?,
             rd_1s_pct: crate::fit::rd_pct(f0, at(1.0)?)?,
             rd_1s_half_step_pct: crate::fit::rd_pct(f0_half, f1_half)?,

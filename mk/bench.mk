@@ -1,0 +1,7 @@
+# Benchmarks
+
+.PHONY: bench-ngspice
+
+bench-ngspice:
+	cargo build --release
+	target/release/pufade bench-ngspice
