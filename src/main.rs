@@ -38,6 +38,13 @@ enum Command {
         #[arg(long)]
         check: bool,
     },
+    /// 50 inv_1 transients in one libngspice session against one ngspice process per point
+    BenchNgspice {
+        #[arg(long, default_value = "build/run/session-bench")]
+        run_dir: PathBuf,
+        #[arg(long, default_value = "reports/ngspice_session.md")]
+        report: PathBuf,
+    },
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -83,6 +90,9 @@ fn run(cli: Cli) -> Result<()> {
                 Card::write_a(&card_path, (a * 1000.0).round() / 1000.0, &comment)?;
                 eprintln!("wrote A = {a:.3} mV into {}", card_path.display());
             }
+        }
+        Command::BenchNgspice { run_dir, report } => {
+            pufade::bench::session::bench_ngspice(&run_dir, &report)?;
         }
     }
     Ok(())

@@ -1,0 +1,96 @@
+Design review
+=============
+
+This table follows each finding of the design review of the plan, and the cases of the second review, to the fix in pufade and the test or run that covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The AC row divided by the shift of the loop PMOS, which is not stressed in the stopped ring, so it read 0 on every build and on every natural form of the DC-where-oscillating fault.
+     - high
+     - Not built yet. The ring_ac bench will compare the loop PMOS's alpha with an independent ``.meas`` of its gate's low share and count five AC-stressed PMOS.
+     - Rows ``ac_stressed`` and ``alpha_error`` and fault ``dc_in_oscillating``, all listed as not built yet
+   * - 2
+     - A half-step check of the absolute ring frequency failed on a clean ring, from integration error common to every point of the fit.
+     - high
+     - ``resolution_pct`` compares R_D at 1 s between the step (0.4 ps) and half of it. The absolute difference is printed as ``f0_step_difference_ppm`` and does not gate.
+     - Row ``resolution`` of ``signoff run signoff/bench.toml``
+   * - 3
+     - CI did not fit in 60 minutes on two cores, and ``.lib sky130.lib.spice tt`` cost about 10 s a load.
+     - high
+     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. The characterisation sample and outside-CI grids come with release 2.
+     - The step times that ``.ci/run`` prints
+   * - 4
+     - Bench rows at aged corners would see gate sources already in place, so nothing was stressed, and ``@m[vgs]`` is a magnitude for a PMOS.
+     - high
+     - ``signoff/bench.toml`` holds fresh corners only, Vgs is taken from node voltages (the higher of drain and source is the PMOS's source), and the stress analysis refuses a netlist with NBTI sources.
+     - ``aged_netlist_is_refused_by_the_stress_analysis`` in ``tests/ring_stress.rs``, ``threshold_of_the_rule`` and ``source_is_the_higher_terminal`` in ``src/nbti/stress.rs``, row ``dc_stressed``
+   * - 5
+     - The doubled-exponent and flipped-Vbs faults could pass when b was judged against the card's own n or Eq. 6 was refitted at run time.
+     - high
+     - Row ``b`` is bounded by the locked limits around 1/6, not by the card. The ring never refits Eq. 6 and will read k, l and m from the card.
+     - Fault ``doubled_exponent`` (b = 0.344 under the fault). Fault ``flipped_vbs`` is listed as not built yet.
+   * - 6
+     - With f0 free the ring's non-linearity alone puts b at about 0.176, so the row passed or failed by chance.
+     - medium
+     - The gated fit holds f0 at the simulated fresh frequency. The free fit is printed as ``b_free``.
+     - Rows ``b`` and ``b_free``
+   * - 7
+     - A was multiplied by t^n with t in seconds, and temperatures in Celsius would give a factor of 6.4 at 150 C.
+     - medium
+     - dVth = A exp(-Ea/k (1/T - 1/Tref)) B(Vfwd) (alpha duty t / t0)^n with t0 = 1,000 s and temperatures in kelvin.
+     - ``shift_at_t0_under_dc_stress_is_a`` and ``arrhenius_factor_at_150c`` in ``src/nbti/model.rs``, row ``rd_1000s``
+   * - 8
+     - ``pufade worst`` compared each library at its own table centre, so the wrong corner could be named in both orders.
+     - high
+     - Not built yet (release 2). Every library will be evaluated at the same absolute slews and loads over the arcs that all of them have.
+     - Listed as not built yet
+   * - 9
+     - ngspice runs two threads whatever OMP_NUM_THREADS says, and a ``.spiceinit`` in the root overrides sign-off's.
+     - medium
+     - Every instance gets ``set num_threads=1`` before it loads anything, and the repository root holds no ``.spiceinit``.
+     - ``one_thread`` in ``tests/ngspice_session.rs``
+   * - 10
+     - BSIM's operating-point vth does not see a gate source, so a second check built on it cannot work.
+     - medium
+     - Not built yet. The idvg bench will compare the aged device's current with the fresh device's at a moved gate.
+     - Listed as not built yet
+   * - 11
+     - The path-shift row at 10% let a 12% shift pass while the gate tolerance bar was 13.6%.
+     - medium
+     - Not built yet (release 3). The bench will compute the bar from the fresh stage delays and print ``shift_margin``.
+     - Row ``path_shift_margin``, listed as not built yet
+   * - 12
+     - Refinement at 2% with no time floor chased simulator noise at small values.
+     - medium
+     - Not built yet (release 2). The rule will be the larger of 2.5% and 1 ps, with one fixed maximum step.
+     - Listed as not built yet
+   * - 13
+     - The ring bench re-ran the bias sweep and the calibration in every fault run.
+     - medium
+     - The ring bench holds only the DC set. ``pufade calibrate`` runs outside CI, and row ``rd_1000s`` checks the committed A with the 1,000 s run the bench makes anyway. ring_ac and ring_bias will be separate benches.
+     - Row ``rd_1000s`` and the CI step times
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Where it stands
+   * - 1
+     - Nothing holds the shifts written into aged cells. A wrong sign of the temperature exponent, or p swapped with 1 - p, would still sign off, because the ring runs at Tref and both profiles use p = 0.5.
+     - Not built yet, since ``pufade age`` comes with release 2. Its description now carries the rule: a test compares every dVth of one aged nor4_2 netlist at 150 C, with duty below 1 and unequal input probabilities, with a hand calculation within 1%. The case stands in the pending list as ``release2:aged-dvth-check``. The model's own temperature factor is already held by ``arrhenius_factor_at_150c`` and ``hot_ac_against_reference_dc``.
