@@ -63,8 +63,8 @@ Findings of the design review
    * - 10
      - BSIM's operating-point vth does not see a gate source, so a second check built on it cannot work.
      - medium
-     - Not built yet. The idvg bench will compare the aged device's current with the fresh device's at a moved gate.
-     - Listed as not built yet
+     - The idvg bench compares the aged PMOS's current at Vg = 0.6 V with the fresh PMOS's at 0.65 V, beside Vth extracted from Id-Vg sweeps by maximum gm and by constant current.
+     - ``aged_current_is_the_fresh_current_at_the_moved_gate`` in ``tests/idvg.rs``, rows ``vth_shift`` and ``nmos_untouched``, fault ``nmos_shift``
    * - 11
      - The path-shift row at 10% let a 12% shift pass while the gate tolerance bar was 13.6%.
      - medium

@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 
 use pufade::bench::ring::{BenchEnv, Ring, TABLE_II_RD_1000S_PCT};
 use pufade::nbti::Card;
-use pufade::ngspice::Pool;
+use pufade::bench::study;
 
 #[derive(Parser)]
 #[command(name = "pufade", version, about = "NBTI ageing of sky130_fd_sc_hd cells, measured in ngspice")]
@@ -29,6 +29,21 @@ enum Command {
     Ring {
         #[arg(long, default_value = "models/nbti_sky130.toml")]
         card: PathBuf,
+        /// Study outside CI: f0 and R_D at every body bias of Table II, into reports/ring_bias.md
+        #[arg(long)]
+        sweep: bool,
+        #[arg(long, default_value = "tests/fixtures/table_ii.csv")]
+        table_ii: PathBuf,
+    },
+    /// The running ring under AC stress: stressed, alpha_error and rd_ratio
+    RingAc {
+        #[arg(long, default_value = "models/nbti_sky130.toml")]
+        card: PathBuf,
+    },
+    /// The ring under +0.3 V forward body bias against zero bias: rd_ratio_fwd
+    RingBias {
+        #[arg(long, default_value = "models/nbti_sky130.toml")]
+        card: PathBuf,
     },
     /// Finds A by bisection on ring runs so that R_D at 1,000 s of DC stress is Table II's 0.711%
     Calibrate {
@@ -38,6 +53,8 @@ enum Command {
         #[arg(long)]
         check: bool,
     },
+    /// Id-Vg of inv_1 fresh and with its PMOS aged by 50 mV: shift_error_mv, nmos_shift_mv, current_error_pct
+    Idvg,
     /// 50 inv_1 transients in one libngspice session against one ngspice process per point
     BenchNgspice {
         #[arg(long, default_value = "build/run/session-bench")]
@@ -45,17 +62,51 @@ enum Command {
         #[arg(long, default_value = "reports/ngspice_session.md")]
         report: PathBuf,
     },
+    /// Refit of Eq. 6 to the points of Table II at Vbs >= 0: k, l, m and points
+    Eq6 {
+        /// Write k, l and m into the model card
+        #[arg(long)]
+        write_card: bool,
+        #[arg(long, default_value = "models/nbti_sky130.toml")]
+        card: PathBuf,
+        #[arg(long, default_value = "tests/fixtures/table_ii.csv")]
+        table_ii: PathBuf,
+        #[arg(long, default_value = "tests/fixtures/table_iii.csv")]
+        table_iii: PathBuf,
+    },
+    /// Eq. 4 fitted to a ring_points.csv: a, b, f0 with f0 held, and a_free, b_free, f0_free
+    FitEq4 {
+        file: PathBuf,
+        /// Fit only the points up to this stress time (1e4 gives the ring's gated range)
+        #[arg(long)]
+        max_stress_s: Option<f64>,
+    },
 }
 
 fn run(cli: Cli) -> Result<()> {
     pufade::kit::check_kit(&cli.kit)?;
-    pufade::kit::pdk_root()?;
+    // the fits only read files, so they run without the kit's models
+    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. }) {
+        pufade::kit::pdk_root()?;
+    }
     match cli.command {
-        Command::Ring { card } => {
+        Command::Ring { card, sweep: true, table_ii } => {
+            let (env, ring) = ring_from_env(&card, "build/ring_sweep")?;
+            let pool = env.pool(cli.jobs)?;
+            let rows = pufade::fit::table::read(&table_ii, &["vbs_v", "rd_pct"])?;
+            let table: Vec<(f64, f64)> = rows.iter().map(|r| (r[0], r[1])).collect();
+            let points = study::bias_study(&ring, &pool, &table)?;
+            std::fs::create_dir_all("reports")?;
+            study::write_atomic(&PathBuf::from("reports/ring_bias.csv"), &study::study_csv(&points))?;
+            let report = study::study_report(&points, &env.corner.name, &pufade::report::commit())?;
+            study::write_atomic(&PathBuf::from("reports/ring_bias.md"), &report)?;
+            eprintln!("wrote reports/ring_bias.md and reports/ring_bias.csv");
+        }
+        Command::Ring { card, .. } => {
             let env = BenchEnv::from_env("tt_125C_1v80", &PathBuf::from("build/ring"))?;
             let card = Card::load(&card)?;
             let ring = Ring::new(env.header.clone(), &env.netlist, env.corner.clone(), card)?;
-            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
+            let pool = env.pool(cli.jobs)?;
             let figures = ring.dc_bench(&pool)?;
             std::fs::write(env.dir.join("ring_points.csv"), figures.points_csv())?;
             for line in figures.lines() {
@@ -65,12 +116,30 @@ fn run(cli: Cli) -> Result<()> {
                 eprintln!("pufade: b_long not measured, because the long range failed: {reason}");
             }
         }
+        Command::RingAc { card } => {
+            let (env, ring) = ring_from_env(&card, "build/ring_ac")?;
+            let pool = env.pool(cli.jobs)?;
+            for line in ring.ac_bench(&pool)?.lines() {
+                println!("{line}");
+            }
+        }
+        Command::RingBias { card } => {
+            let (env, ring) = ring_from_env(&card, "build/ring_bias")?;
+            let pool = env.pool(cli.jobs)?;
+            let sweep = pufade::bench::ring_ac::bias_sweep(&ring, &pool, &[0.0, FORWARD_BIAS_V])?;
+            let (zero, forward) = (sweep[0], sweep[1]);
+            println!("f0_zero_mhz = {:.6}", zero.1 / 1e6);
+            println!("f0_fwd_mhz = {:.6}", forward.1 / 1e6);
+            println!("rd_zero_pct = {:.6}", zero.2);
+            println!("rd_fwd_pct = {:.6}", forward.2);
+            println!("rd_ratio_fwd = {:.6}", forward.2 / zero.2);
+        }
         Command::Calibrate { card: card_path, check } => {
             let env = BenchEnv::from_env("tt_125C_1v80", &PathBuf::from("build/calibrate"))?;
             let card = Card::load(&card_path)?;
             let committed = card.a_mv;
             let ring = Ring::new(env.header.clone(), &env.netlist, env.corner.clone(), card)?;
-            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
+            let pool = env.pool(cli.jobs)?;
             let (a, rd) = ring.calibrate(&pool, TABLE_II_RD_1000S_PCT, 5.0, 100.0)?;
             println!("a_mv = {a:.3}");
             println!("rd_1000s_pct = {rd:.6}");
@@ -91,11 +160,55 @@ fn run(cli: Cli) -> Result<()> {
                 eprintln!("wrote A = {a:.3} mV into {}", card_path.display());
             }
         }
+        Command::Idvg => {
+            let env = BenchEnv::from_env("tt_125C_1v80", &PathBuf::from("build/idvg"))?;
+            let bench = pufade::bench::idvg::Idvg::new(env.header.clone(), &env.netlist, env.corner.clone())?;
+            let pool = env.pool(cli.jobs)?;
+            for line in bench.run(&pool)?.lines() {
+                println!("{line}");
+            }
+        }
+        Command::Eq6 { write_card, card, table_ii, table_iii } => {
+            let refit = pufade::bench::eq6::refit(&pufade::fit::eq6::table_ii(&table_ii)?)?;
+            let paper = pufade::fit::eq6::table_iii(&table_iii)?;
+            eprint!("{}", pufade::bench::eq6::eq6_report(&refit, &paper));
+            for line in refit.lines() {
+                println!("{line}");
+            }
+            if write_card {
+                let comment = refit.card_comment(&pufade::report::commit());
+                Card::write_eq6(&card, refit.fit.k, refit.fit.l, refit.fit.m, &comment)?;
+                eprintln!("wrote k, l and m of Eq. 6 into {}", card.display());
+            }
+        }
+        Command::FitEq4 { file, max_stress_s } => {
+            let (f0, aged) = pufade::fit::ring_points(&file)?;
+            let limit = max_stress_s.unwrap_or(f64::INFINITY);
+            let (t, f): (Vec<f64>, Vec<f64>) = aged.into_iter().filter(|(t, _)| *t <= limit).unzip();
+            let held = pufade::fit::fit_eq4(&t, &f, Some(f0))?;
+            let free = pufade::fit::fit_eq4(&t, &f, None)?;
+            println!("a = {}", held.a);
+            println!("b = {}", held.b);
+            println!("f0 = {}", held.f0);
+            println!("a_free = {}", free.a);
+            println!("b_free = {}", free.b);
+            println!("f0_free = {}", free.f0);
+        }
         Command::BenchNgspice { run_dir, report } => {
             pufade::bench::session::bench_ngspice(&run_dir, &report)?;
         }
     }
     Ok(())
+}
+
+/// Forward body bias of the ring_bias bench, the last point of Table II.
+const FORWARD_BIAS_V: f64 = 0.3;
+
+fn ring_from_env(card: &std::path::Path, dir: &str) -> Result<(BenchEnv, Ring)> {
+    let env = BenchEnv::from_env("tt_125C_1v80", &PathBuf::from(dir))?;
+    let card = Card::load(card)?;
+    let ring = Ring::new(env.header.clone(), &env.netlist, env.corner.clone(), card)?;
+    Ok((env, ring))
 }
 
 /// Twice the bisection's final interval.

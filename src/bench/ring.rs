@@ -20,7 +20,7 @@ pub const FIRST_CROSSING: usize = 10;
 pub const LAST_CROSSING: usize = 30;
 
 /// Long enough for 30 periods of a ring aged to 1e8 s.
-const STOP_TIME_S: f64 = 15e-9;
+pub const STOP_TIME_S: f64 = 15e-9;
 
 /// Points of one fixed chunk of a job. Chunks are fixed so that which worker
 /// runs them does not change the numbers.
@@ -60,6 +60,8 @@ pub struct StressedPmos {
     pub device: String,
     pub vgs: f64,
     pub vfwd: f64,
+    /// Stress probability, 1 under DC stress.
+    pub alpha: f64,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -139,6 +141,15 @@ impl Ring {
 
     /// PMOS under DC stress in the stopped ring (EN low), from `.op` node voltages.
     pub fn dc_stress(&self, sim: &mut Simulator) -> Result<Vec<StressedPmos>> {
+        Ok(self.pmos_operating_point(sim)?.into_iter().filter(|(_, stressed)| *stressed).map(|(d, _)| d).collect())
+    }
+
+    pub fn dc_stress_pool(&self, pool: &Pool) -> Result<Vec<StressedPmos>> {
+        pool.run(&[()], |sim, _| self.dc_stress(sim)).remove(0)
+    }
+
+    /// Every PMOS of the stopped ring with its Vgs, Vfwd and the stress rule's verdict.
+    pub fn pmos_operating_point(&self, sim: &mut Simulator) -> Result<Vec<(StressedPmos, bool)>> {
         ensure_fresh(&self.cells, &[INV, NAND])?;
         let names = BTreeMap::new();
         let deck = self.deck("pufade ring, stopped, operating point", &[], &names, Enable::Low)?;
@@ -162,19 +173,20 @@ impl Ring {
         }
 
         let verdicts = classify(&self.card, &biases, self.corner.vdd)?;
-        let mut stressed = Vec::new();
-        for ((name, vgs, is_stressed), (device, bias)) in verdicts.into_iter().zip(devices.iter().zip(&biases)) {
-            debug_assert_eq!(name, device.path);
-            if is_stressed {
-                stressed.push(StressedPmos {
+        Ok(verdicts
+            .into_iter()
+            .zip(devices.iter().zip(&biases))
+            .map(|((_, vgs, stressed), (device, bias))| {
+                let pmos = StressedPmos {
                     instance: device.instance.clone(),
                     device: device.device.clone(),
                     vgs,
                     vfwd: bias.vfwd(),
-                });
-            }
-        }
-        Ok(stressed)
+                    alpha: if stressed { 1.0 } else { 0.0 },
+                };
+                (pmos, stressed)
+            })
+            .collect())
     }
 
     /// Aged copies of the stages that hold stressed PMOS, with every NBTI source at 0 V.
@@ -200,7 +212,7 @@ impl Ring {
 
     /// The shift of one stressed device after `t_s` of DC stress at the ring's corner.
     pub fn dvth(&self, device: &StressedPmos, t_s: f64) -> Result<f64> {
-        self.card.dvth_v(&Stress { temp_k: self.corner.temp_k(), vfwd_v: device.vfwd, alpha: 1.0, duty: 1.0, t_s })
+        self.card.dvth_v(&Stress { temp_k: self.corner.temp_k(), vfwd_v: device.vfwd, alpha: device.alpha, duty: 1.0, t_s })
     }
 
     /// Frequency of the running ring for each point, in the order given.
@@ -211,17 +223,29 @@ impl Ring {
     /// The same, with a result for each point, so that one failed chunk of
     /// points does not void the others.
     pub fn frequencies_each(&self, pool: &Pool, stressed: &[StressedPmos], points: &[Point]) -> Vec<Result<f64>> {
-        let deck = self
-            .aged_cells(stressed)
-            .and_then(|(aged, names)| self.deck("pufade ring, running, DC-aged", &aged, &names, Enable::Rising));
-        let deck = match deck {
-            Ok(deck) => deck,
-            Err(error) => return points.iter().map(|_| Err(anyhow::anyhow!("{error:#}"))).collect(),
-        };
-        let chunks: Vec<&[Point]> = points.chunks(CHUNK).collect();
+        self.frequencies_sets(pool, &[(stressed, points)]).remove(0)
+    }
 
-        let results = pool.run(&chunks, |sim, chunk| {
-            sim.load(&deck)?;
+    /// Frequencies of several aged rings, each with its own stressed devices
+    /// and points, spread over the pool in one call.
+    pub fn frequencies_sets(&self, pool: &Pool, sets: &[(&[StressedPmos], &[Point])]) -> Vec<Vec<Result<f64>>> {
+        let decks: Vec<Result<Vec<String>>> = sets
+            .iter()
+            .map(|(stressed, _)| {
+                let (aged, names) = self.aged_cells(stressed)?;
+                self.deck("pufade ring, running, aged", &aged, &names, Enable::Rising)
+            })
+            .collect();
+        let jobs: Vec<(usize, &[Point])> = sets
+            .iter()
+            .enumerate()
+            .flat_map(|(set, (_, points))| points.chunks(CHUNK).map(move |chunk| (set, chunk)))
+            .collect();
+
+        let results = pool.run(&jobs, |sim, (set, chunk)| {
+            let deck = decks[*set].as_ref().map_err(|error| anyhow::anyhow!("{error:#}"))?;
+            let stressed = sets[*set].0;
+            sim.load(deck)?;
             let mut values = Vec::new();
             for point in chunk.iter() {
                 for device in stressed {
@@ -233,11 +257,12 @@ impl Ring {
             Ok(values)
         });
 
-        let mut out = Vec::new();
-        for (chunk, result) in chunks.iter().zip(results) {
+        let mut out: Vec<Vec<Result<f64>>> = sets.iter().map(|_| Vec::new()).collect();
+        for ((set, chunk), result) in jobs.iter().zip(results) {
             match result {
-                Ok(values) => out.extend(values.into_iter().map(Ok)),
-                Err(error) => out.extend(chunk.iter().map(|p| Err(anyhow::anyhow!("at {} s of stress: {error:#}", p.stress_s)))),
+                Ok(values) => out[*set].extend(values.into_iter().map(Ok)),
+                Err(error) => out[*set]
+                    .extend(chunk.iter().map(|p| Err(anyhow::anyhow!("at {} s of stress: {error:#}", p.stress_s)))),
             }
         }
         out
@@ -278,6 +303,13 @@ pub struct BenchEnv {
 }
 
 impl BenchEnv {
+    /// The ngspice workers, in the bench's own folder under sign-off, whose
+    /// benches may run side by side, else in build/run.
+    pub fn pool(&self, jobs: usize) -> Result<Pool> {
+        let root = if std::env::var_os("SIGNOFF_DIR").is_some() { self.dir.join("run") } else { PathBuf::from("build/run") };
+        Pool::new(&root, jobs)
+    }
+
     pub fn from_env(default_corner: &str, default_dir: &Path) -> Result<BenchEnv> {
         let corner_name = std::env::var("SIGNOFF_CORNER").unwrap_or_else(|_| default_corner.to_string());
         let mut corner = Corner::parse(&corner_name)?;
@@ -367,7 +399,7 @@ impl RingFigures {
 impl Ring {
     /// The DC-stress bench: stressed devices, fresh frequency, the aged set and its fits.
     pub fn dc_bench(&self, pool: &Pool) -> Result<RingFigures> {
-        let stressed = pool.run(&[()], |sim, _| self.dc_stress(sim)).remove(0)?;
+        let stressed = self.dc_stress_pool(pool)?;
         if stressed.is_empty() {
             bail!("no PMOS of the stopped ring is under DC stress, so there is nothing to age");
         }
@@ -451,7 +483,7 @@ impl Ring {
     /// A (mV) such that the DC-aged ring loses `target_pct` of its frequency at
     /// 1,000 s, by bisection between `low` and `high`.
     pub fn calibrate(&self, pool: &Pool, target_pct: f64, low: f64, high: f64) -> Result<(f64, f64)> {
-        let stressed = pool.run(&[()], |sim, _| self.dc_stress(sim)).remove(0)?;
+        let stressed = self.dc_stress_pool(pool)?;
         let f0 = self.frequencies(pool, &stressed, &[Point { stress_s: 0.0, step_s: STEP_S }])?[0];
 
         let ends = self.rd_1000s_for(pool, &stressed, &[low, high], f0)?;

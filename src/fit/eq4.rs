@@ -1,9 +1,12 @@
 //! Eq. 4 (f = a t^b + f0) and Eq. 5 (R_D) of the substrate-bias paper.
 
+use std::path::Path;
+
 use anyhow::{Result, bail, ensure};
 use nalgebra::{DMatrix, DVector};
 
 use super::lm::{self, Options};
+use super::table;
 
 /// Frequency against stress time, in the units of the data.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -141,6 +144,30 @@ pub fn fit_eq4(t_s: &[f64], f: &[f64], f0_held: Option<f64>) -> Result<Eq4> {
             Ok(fitted)
         }
     }
+}
+
+/// Fresh frequency and aged points of a ring bench's `ring_points.csv`. The first row
+/// must be the fresh ring at stress 0, and every later one must be aged.
+pub fn ring_points(path: impl AsRef<Path>) -> Result<(f64, Vec<(f64, f64)>)> {
+    let path = path.as_ref();
+    let rows = table::read(path, &["stress_s", "frequency_hz"])?;
+    let Some((fresh, aged)) = rows.split_first() else {
+        bail!("{} holds no points", path.display());
+    };
+    ensure!(
+        fresh[0] == 0.0,
+        "{}: the first point must be the fresh ring at stress 0, got stress {} s",
+        path.display(),
+        fresh[0]
+    );
+    if let Some(row) = aged.iter().find(|row| row[0] <= 0.0) {
+        bail!(
+            "{}: stress {} s after the fresh point",
+            path.display(),
+            row[0]
+        );
+    }
+    Ok((fresh[1], aged.iter().map(|row| (row[0], row[1])).collect()))
 }
 
 /// Start for a and b from a straight line through log|f0 - f| against log t.

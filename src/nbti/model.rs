@@ -10,6 +10,7 @@ use serde::Deserialize;
 pub const BOLTZMANN_EV_PER_K: f64 = 8.617333262e-5;
 
 const A_KEY: &str = "a_mv";
+const EQ6_KEYS: [&str; 3] = ["k_pct", "l_per_v", "m_pct"];
 
 /// Parameters of `models/nbti_sky130.toml`. Units are in the field names.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -191,12 +192,100 @@ impl Card {
 
         write_then_rename(path, &updated)
     }
+
+    /// Rewrites the k, l and m lines of Eq. 6 in the card at `path` and the block of
+    /// comment lines just above them. The three lines must stand together in that
+    /// order. Every other byte of the file is kept.
+    pub fn write_eq6(
+        path: impl AsRef<Path>,
+        k_pct: f64,
+        l_per_v: f64,
+        m_pct: f64,
+        comment: &str,
+    ) -> Result<()> {
+        let path = path.as_ref();
+        let values = [k_pct, l_per_v, m_pct];
+        for (key, value) in EQ6_KEYS.iter().zip(values) {
+            ensure!(value.is_finite(), "{key} must be finite, got {value}");
+        }
+        ensure!(
+            !comment.contains('\r'),
+            "the comment above Eq. 6 holds a carriage return"
+        );
+
+        let text = fs::read_to_string(path)
+            .with_context(|| format!("cannot read model card {}", path.display()))?;
+        let updated = replace_eq6_lines(&text, values, comment)
+            .with_context(|| format!("cannot update Eq. 6 in {}", path.display()))?;
+
+        let card = Card::parse(&updated)
+            .with_context(|| format!("updated card for {} does not parse", path.display()))?;
+        ensure!(
+            [card.k_pct, card.l_per_v, card.m_pct] == values,
+            "Eq. 6 reads back as k = {}, l = {}, m = {} instead of {values:?}",
+            card.k_pct,
+            card.l_per_v,
+            card.m_pct
+        );
+
+        write_then_rename(path, &updated)
+    }
+}
+
+fn is_key_line(line: &str, key: &str) -> bool {
+    line.trim_start()
+        .strip_prefix(key)
+        .is_some_and(|rest| rest.trim_start().starts_with('='))
 }
 
 fn is_a_line(line: &str) -> bool {
-    line.trim_start()
-        .strip_prefix(A_KEY)
-        .is_some_and(|rest| rest.trim_start().starts_with('='))
+    is_key_line(line, A_KEY)
+}
+
+fn replace_eq6_lines(text: &str, values: [f64; 3], comment: &str) -> Result<String> {
+    let lines: Vec<&str> = text.split_inclusive('\n').collect();
+    let mut indices = [0; 3];
+    for (slot, key) in indices.iter_mut().zip(EQ6_KEYS) {
+        let hits: Vec<usize> = (0..lines.len())
+            .filter(|&i| is_key_line(lines[i], key))
+            .collect();
+        *slot = match hits.as_slice() {
+            [index] => *index,
+            [] => bail!("no {key} line found"),
+            _ => bail!("{key} is set on {} lines", hits.len()),
+        };
+    }
+    let first = indices[0];
+    ensure!(
+        indices == [first, first + 1, first + 2],
+        "{} must stand on three lines in a row, found them on lines {:?}",
+        EQ6_KEYS.join(", "),
+        indices.map(|index| index + 1)
+    );
+
+    let mut start = first;
+    while start > 0 && lines[start - 1].trim_start().starts_with('#') {
+        start -= 1;
+    }
+
+    let (k_body, k_ending) = split_ending(lines[first]);
+    let indent = &k_body[..k_body.len() - k_body.trim_start().len()];
+    let comment_ending = if k_ending.is_empty() { "\n" } else { k_ending };
+
+    let mut out: String = lines[..start].concat();
+    for line in comment.lines() {
+        if line.is_empty() {
+            out += &format!("{indent}#{comment_ending}");
+        } else {
+            out += &format!("{indent}# {line}{comment_ending}");
+        }
+    }
+    for ((key, value), index) in EQ6_KEYS.iter().zip(values).zip(indices) {
+        let ending = split_ending(lines[index]).1;
+        out += &format!("{indent}{key} = {value:?}{ending}");
+    }
+    out += &lines[first + 3..].concat();
+    Ok(out)
 }
 
 fn split_ending(line: &str) -> (&str, &str) {
@@ -354,6 +443,29 @@ mod tests {
     }
 
     #[test]
+    fn committed_body_factor_rises_with_forward_bias() {
+        let card = Card::parse(CARD).unwrap();
+        let zero = card.body_factor(0.0).unwrap();
+        assert_eq!(zero, 1.0);
+        assert!(card.body_factor(0.3).unwrap() > 1.0);
+        assert!(card.body_factor(-0.3).unwrap() < zero);
+    }
+
+    #[test]
+    fn committed_body_factor_at_0v3() {
+        // k = 0.00976505 %, l = 14.7922 /V, m = 0.767696 % from the card:
+        // k exp(0.3 l) = 0.00976505 * exp(4.43766) = 0.00976505 * 84.5768002 = 0.825896683
+        // B = (0.825896683 + 0.767696) / (0.00976505 + 0.767696) = 1.593592683 / 0.77746105
+        let expected = 2.0497395760842534;
+        let card = Card::parse(CARD).unwrap();
+        let factor = card.body_factor(0.3).unwrap();
+        assert!(
+            (factor / expected - 1.0).abs() < 1e-12,
+            "B(+0.3 V) = {factor}"
+        );
+    }
+
+    #[test]
     fn bad_stress_is_refused() {
         let card = card();
         let good = dc(398.15, 1.0, 1000.0);
@@ -444,6 +556,82 @@ mod tests {
         assert!(Card::write_a(&path, f64::NAN, "bad").is_err());
         assert!(Card::write_a(&path, 30.0, "two\nlines").is_err());
         assert_eq!(fs::read_to_string(&path).unwrap(), after);
+        fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    // The Eq. 6 block as it stood before the refit, comment and all
+    const TABLE_III_BLOCK: &str = "\
+# Body-bias acceleration of Eq. 6, R_D = k exp(l Vbs) + m, with k (%), l (1/V) and
+# m (%) from Table III of the paper until our refit of Table II lands. Until then
+# only B(Vfwd) = 1 at zero body bias is used.
+k_pct = 0.00976
+l_per_v = 14.8
+m_pct = 0.778
+";
+
+    // The committed card split around its Eq. 6 block, from the blank line above k_pct to m_pct
+    fn around_eq6() -> (&'static str, &'static str) {
+        let k_at = CARD.find("\nk_pct").unwrap();
+        let start = CARD[..k_at].rfind("\n\n").unwrap() + 2;
+        let m_at = CARD.find("\nm_pct").unwrap() + 1;
+        let end = m_at + CARD[m_at..].find('\n').unwrap() + 1;
+        (&CARD[..start], &CARD[end..])
+    }
+
+    #[test]
+    fn write_eq6_replaces_only_the_eq6_block() {
+        let (head, tail) = around_eq6();
+        let path = scratch("write-eq6");
+        fs::write(&path, format!("{head}{TABLE_III_BLOCK}{tail}")).unwrap();
+
+        Card::write_eq6(
+            &path,
+            0.0098,
+            14.75,
+            0.77,
+            "Refitted to Table II\nsecond line",
+        )
+        .unwrap();
+        let after = fs::read_to_string(&path).unwrap();
+        let block = "# Refitted to Table II\n# second line\nk_pct = 0.0098\nl_per_v = 14.75\nm_pct = 0.77\n";
+        assert_eq!(after, format!("{head}{block}{tail}"));
+        assert!(!after.contains("until our refit"));
+
+        let card = Card::load(&path).unwrap();
+        assert_eq!(
+            (card.k_pct, card.l_per_v, card.m_pct),
+            (0.0098, 14.75, 0.77)
+        );
+        assert_eq!(card.a_mv, Card::parse(CARD).unwrap().a_mv);
+
+        // a second write replaces the first one's comment rather than stacking on it
+        Card::write_eq6(
+            &path,
+            0.0098,
+            14.75,
+            0.77,
+            "Refitted to Table II\nsecond line",
+        )
+        .unwrap();
+        assert_eq!(fs::read_to_string(&path).unwrap(), after);
+
+        assert!(Card::write_eq6(&path, f64::NAN, 14.75, 0.77, "bad").is_err());
+        assert!(Card::write_eq6(&path, 0.01, 14.75, -0.01, "k + m is zero").is_err());
+        assert_eq!(fs::read_to_string(&path).unwrap(), after);
+        fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    #[test]
+    fn write_eq6_needs_the_three_lines_together() {
+        let (head, tail) = around_eq6();
+        let path = scratch("eq6-apart");
+        let apart = TABLE_III_BLOCK.replace("l_per_v = 14.8\n", "") + "\nl_per_v = 14.8\n";
+        fs::write(&path, format!("{head}{apart}{tail}")).unwrap();
+        let error = format!(
+            "{:#}",
+            Card::write_eq6(&path, 0.01, 15.0, 0.8, "Refitted").unwrap_err()
+        );
+        assert!(error.contains("three lines in a row"), "{error}");
         fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 

@@ -9,6 +9,11 @@ On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared l
     make            # extract the cells, check the calibration of A, run the ring bench
     make test       # the test suite, which .ci/run calls
 
+The second opinion on the fits needs lmfit and numpy. `make test` runs it with the interpreter named by `PUFADE_PYTHON`, by default `build/venv/bin/python`, which .ci/run sets up and which is made locally with
+
+    python3 -m venv build/venv
+    build/venv/bin/pip install lmfit==1.3.4 numpy==2.4.6
+
 `make signoff` runs the sign-off of the ring bench (`signoff run signoff/bench.toml`), and `make bench-ngspice` writes the session benchmark `reports/ngspice_session.md`.
 
 ## Tools
@@ -26,8 +31,11 @@ Every crate that the plan names is served by the registry: clap, nom, nalgebra, 
 | Command | What it does |
 |---|---|
 | `pufade ring` | The ring bench at tt_125C_1v80. It prints `dc_stressed`, `f0_mhz`, `b`, `b_free`, `b_long`, `rd_1000s_pct` and `resolution_pct` as `name = value` lines. Under sign-off it reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`. Outside it uses its own model header and `build/extracted/`. |
+| `pufade idvg` | The Id-Vg bench on inv_1 at tt_125C_1v80. It prints `shift_error_mv`, `nmos_shift_mv`, `current_error_pct` and the four PMOS thresholds, and reads the same sign-off variables as `pufade ring`. |
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
+| `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
+| `pufade fit-eq4 FILE` | Fits Eq. 4 to a ring bench's `ring_points.csv` and prints `a`, `b`, `f0` with f0 held at the fresh frequency, then `a_free`, `b_free`, `f0_free` with all three free. `--max-stress-s 1e4` keeps to the ring's gated range. |
 
 `-j N` sets the number of ngspice workers (default one per core). Each worker runs its own copy of `libngspice.so` in `build/run/worker-N/`, with one thread, and keeps the deck and output of a failed run there.
 
@@ -39,6 +47,42 @@ The shift of one PMOS is
 
 with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed when Vgs <= -0.9 VDD, from the node voltages of its gate and source. The shift is applied in the netlist: the aged PMOS's gate moves to a new node that a source `Vnbti` of value dVth feeds from the original gate net. The card gives each parameter's unit and source.
 
+## The Id-Vg bench
+
+The Id-Vg bench shows that a `Vnbti` source is a threshold shift of the PMOS and of nothing else. It writes two decks of inv_1, one fresh and one with its PMOS aged by 50 mV through `write_aged`, and sweeps each transistor in the linear region (|Vds| = 50 mV) in 1 mV gate steps. The PMOS current is read at the VPWR source and the NMOS current at VGND, because the drain source carries both.
+
+Vth is extracted twice: by maximum-transconductance extrapolation, less Vds/2, and at a constant current of 100 nA times W/L. The source raises the gate that the PMOS sees, so its Vth in applied Vgs must move by -50 mV. BSIM's operating-point vth does not see a gate source, so we also compare currents: the aged PMOS at Vg = 0.6 V must carry the fresh PMOS's current at 0.65 V. `tests/idvg.rs` holds that to 1%.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `shift_error_mv` | The worse of the two methods' distance from -50 mV | `vth_shift` |
+| `nmos_shift_mv` | The larger of the two methods' NMOS Vth change | `nmos_untouched` |
+| `current_error_pct` | Aged PMOS current at Vg = 0.6 V against the fresh one at 0.65 V | none |
+| `pmos_vth_fresh_gm_mv`, `pmos_vth_aged_gm_mv`, `pmos_vth_fresh_cc_mv`, `pmos_vth_aged_cc_mv` | The four PMOS thresholds | none |
+
+For example, at tt_125C_1v80 the fresh PMOS reads -678.6 mV by maximum gm and -699.0 mV by constant current, and the aged one reads exactly 50 mV lower by both. The planted fault `nmos_shift` swaps the two name tests of `Polarity::of_model`, so the bench ages the NMOS instead and `shift_error_mv` reads 50 mV.
+
+## Body bias and Eq. 6
+
+B(Vfwd) in the card comes from our own refit of Eq. 6, R_D = k exp(l Vbs) + m, to Table II of the paper. Only the seven points from 0 V to +0.3 V are used, because Section III.B of the paper says Eq. 6 does not fit the reverse region. The tables are taken from the paper's text by `scripts/extract_tables.py`, which is given the text's path and writes `tests/fixtures/table_ii.csv` and `tests/fixtures/table_iii.csv`. It stops on a garbled table rather than writing a short one.
+
+| Parameter | Our refit | Table III |
+|---|---|---|
+| k (%) | 0.00976505 | 0.00976 |
+| l (1/V) | 14.7922 | 14.8 |
+| m (%) | 0.767696 | 0.778 |
+
+Table III is shown for comparison and is not a pass mark. Over the seven points our refit leaves an RMS residual of 0.0450% against 0.0462% for Table III. With the refit, B(+0.3 V) = 2.05, so a PMOS at +0.3 V forward bias shifts about twice as much as one at zero bias.
+
+## Second opinion
+
+`scripts/second_opinion.py` refits Eq. 6 on the same seven points and Eq. 4 on a `ring_points.csv` with lmfit, once with f0 held at the fresh frequency and once with all three parameters free. It runs `pufade eq6` and `pufade fit-eq4` and exits non-zero, naming the parameter, when any of the nine parameters differs by more than 1% relative. For example:
+
+    target/release/pufade ring
+    build/venv/bin/python scripts/second_opinion.py build/ring/ring_points.csv
+
+`make test` runs it through `tests/test_second_opinion.py` on `tests/fixtures/ring_points.csv`, a copy of one ring run, over the whole file and over the gated range. On that file the largest difference is 7e-6 relative, in k.
+
 ## Layout
 
 | Path | Contents |
@@ -46,8 +90,9 @@ with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed
 | `src/ngspice/` | FFI to libngspice, one simulator, the worker pool |
 | `src/spice/` | Subcircuit parser, aged-netlist writer, flattening for operating points |
 | `src/nbti/` | Model card, stress rule |
-| `src/fit/` | Levenberg-Marquardt, Eq. 4 and Eq. 5 |
-| `src/bench/` | Ring bench, waveform measurements, session benchmark |
+| `src/fit/` | Levenberg-Marquardt, Eq. 4, Eq. 5 and Eq. 6, readers of the CSV tables |
+| `src/bench/` | Ring bench, Id-Vg bench, waveform measurements, session benchmark |
+| `scripts/` | Extraction of Tables II and III, the lmfit second opinion |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | Integration tests, `cases/` for inputs we write, `faults/` for planted bugs |
 | `doc/` | Design notes, with the project's review table in `design_review.rst` |
