@@ -5,3 +5,4 @@ pub mod ring;
 pub mod ring_ac;
 pub mod session;
 pub mod study;
+pub mod report;
