@@ -18,8 +18,8 @@ Findings of the design review
    * - 1
      - The AC row divided by the shift of the loop PMOS, which is not stressed in the stopped ring, so it read 0 on every build and on every natural form of the DC-where-oscillating fault.
      - high
-     - Not built yet. The ring_ac bench will compare the loop PMOS's alpha with an independent ``.meas`` of its gate's low share and count five AC-stressed PMOS.
-     - Rows ``ac_stressed`` and ``alpha_error`` and fault ``dc_in_oscillating``, all listed as not built yet
+     - The ring_ac bench takes each PMOS's alpha from a transient of the running ring and compares the loop PMOS's alpha with a behavioural flag on its gate averaged by ``meas`` in the same run (0.4965 against 0.4966). It counts five PMOS above alpha 0.1, the enable PMOS at 0. R_D(AC)/R_D(DC) is printed (2.465).
+     - Rows ``ac_stressed`` and ``alpha_error``, faults ``dc_in_oscillating_alpha`` and ``dc_in_oscillating_stressed``, ``alpha_of_a_square_wave`` and ``no_stress_while_the_source_is_low`` in ``src/bench/ring_ac.rs``, ``tests/ring_ac_hand.rs``
    * - 2
      - A half-step check of the absolute ring frequency failed on a clean ring, from integration error common to every point of the fit.
      - high
@@ -38,8 +38,8 @@ Findings of the design review
    * - 5
      - The doubled-exponent and flipped-Vbs faults could pass when b was judged against the card's own n or Eq. 6 was refitted at run time.
      - high
-     - Row ``b`` is bounded by the locked limits around 1/6, not by the card. The ring never refits Eq. 6 and will read k, l and m from the card.
-     - Fault ``doubled_exponent`` (b = 0.344 under the fault). Fault ``flipped_vbs`` is listed as not built yet.
+     - Row ``b`` is bounded by the locked limits around 1/6, not by the card. The ring never refits Eq. 6. It reads k, l and m from the card, which only ``pufade eq6 --write-card`` writes.
+     - Faults ``doubled_exponent`` (b = 0.344 under the fault) and ``flipped_vbs`` (rows ``b`` and ``rd_ratio_fwd``)
    * - 6
      - With f0 free the ring's non-linearity alone puts b at about 0.176, so the row passed or failed by chance.
      - medium
@@ -78,7 +78,7 @@ Findings of the design review
    * - 13
      - The ring bench re-ran the bias sweep and the calibration in every fault run.
      - medium
-     - The ring bench holds only the DC set. ``pufade calibrate`` runs outside CI, and row ``rd_1000s`` checks the committed A with the 1,000 s run the bench makes anyway. ring_ac and ring_bias will be separate benches.
+     - The ring bench holds only the DC set. ``pufade calibrate`` runs outside CI, and row ``rd_1000s`` checks the committed A with the 1,000 s run the bench makes anyway. ring_ac and ring_bias (0 V and +0.3 V only) are benches of their own, and the sweep over Table II is the study ``pufade ring --sweep`` outside CI.
      - Row ``rd_1000s`` and the CI step times
 
 Cases of the second review

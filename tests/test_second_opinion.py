@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "second_opinion.py"
 PUFADE = ROOT / "target" / "release" / "pufade"
-POINTS = ROOT / "tests" / "fixtures" / "ring_points.csv"
+POINTS = ROOT / "reports" / "ring_points.csv"
 PARAMETERS = ["a", "b", "f0", "a_free", "b_free", "f0_free", "k", "l", "m"]
 
 # a stand-in for pufade that prints what the test gives it

@@ -31,13 +31,17 @@ Every crate that the plan names is served by the registry: clap, nom, nalgebra, 
 | Command | What it does |
 |---|---|
 | `pufade ring` | The ring bench at tt_125C_1v80. It prints `dc_stressed`, `f0_mhz`, `b`, `b_free`, `b_long`, `rd_1000s_pct` and `resolution_pct` as `name = value` lines. Under sign-off it reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`. Outside it uses its own model header and `build/extracted/`. |
+| `pufade ring-ac` | The running ring under AC stress. It prints `stressed`, `alpha_error` and `rd_ratio` (R_D at 1,000 s of AC over DC stress), and every PMOS's alpha. |
+| `pufade ring-bias` | The ring fresh and aged 1,000 s at zero and +0.3 V forward body bias. It prints `rd_ratio_fwd`. |
+| `pufade ring --sweep` | A study outside CI: f0 and R_D at every bias of Table II, into `reports/ring_bias.md` and `reports/ring_bias.csv`. `scripts/plot_ring_bias.py` (matplotlib) draws the two plots beside them. |
+| `pufade ring --report` | Every bench of release 1 at once, into `reports/ring.md` and `reports/ring_points.csv` |
 | `pufade idvg` | The Id-Vg bench on inv_1 at tt_125C_1v80. It prints `shift_error_mv`, `nmos_shift_mv`, `current_error_pct` and the four PMOS thresholds, and reads the same sign-off variables as `pufade ring`. |
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
 | `pufade fit-eq4 FILE` | Fits Eq. 4 to a ring bench's `ring_points.csv` and prints `a`, `b`, `f0` with f0 held at the fresh frequency, then `a_free`, `b_free`, `f0_free` with all three free. `--max-stress-s 1e4` keeps to the ring's gated range. |
 
-`-j N` sets the number of ngspice workers (default one per core). Each worker runs its own copy of `libngspice.so` in `build/run/worker-N/`, with one thread, and keeps the deck and output of a failed run there.
+`-j N` sets the number of ngspice workers (default one per core). Each worker runs its own copy of `libngspice.so` in `build/run/worker-N/` (under sign-off, in `run/worker-N/` of the bench's own folder, because sign-off may run benches side by side), with one thread, and keeps the deck and output of a failed run there.
 
 ## The NBTI model
 
@@ -60,7 +64,7 @@ Vth is extracted twice: by maximum-transconductance extrapolation, less Vds/2, a
 | `current_error_pct` | Aged PMOS current at Vg = 0.6 V against the fresh one at 0.65 V | none |
 | `pmos_vth_fresh_gm_mv`, `pmos_vth_aged_gm_mv`, `pmos_vth_fresh_cc_mv`, `pmos_vth_aged_cc_mv` | The four PMOS thresholds | none |
 
-For example, at tt_125C_1v80 the fresh PMOS reads -678.6 mV by maximum gm and -699.0 mV by constant current, and the aged one reads exactly 50 mV lower by both. The planted fault `nmos_shift` swaps the two name tests of `Polarity::of_model`, so the bench ages the NMOS instead and `shift_error_mv` reads 50 mV.
+For example, at tt_125C_1v80 (`reports/ring.md`, made by `pufade ring --report`) the fresh PMOS reads -678.6 mV by maximum gm and -699.0 mV by constant current, and the aged one reads exactly 50 mV lower by both. The planted fault `nmos_shift` swaps the two name tests of `Polarity::of_model`, so the bench ages the NMOS instead and `shift_error_mv` reads 50 mV.
 
 ## Body bias and Eq. 6
 
@@ -72,7 +76,7 @@ B(Vfwd) in the card comes from our own refit of Eq. 6, R_D = k exp(l Vbs) + m, t
 | l (1/V) | 14.7922 | 14.8 |
 | m (%) | 0.767696 | 0.778 |
 
-Table III is shown for comparison and is not a pass mark. Over the seven points our refit leaves an RMS residual of 0.0450% against 0.0462% for Table III. With the refit, B(+0.3 V) = 2.05, so a PMOS at +0.3 V forward bias shifts about twice as much as one at zero bias.
+The refit is the one written into the card by `pufade eq6 --write-card`, whose comment names its commit. Table III is shown for comparison and is not a pass mark. Over the seven points our refit leaves an RMS residual of 0.0450% against 0.0462% for Table III. With the refit, B(+0.3 V) = 2.05, so a PMOS at +0.3 V forward bias shifts about twice as much as one at zero bias.
 
 ## Second opinion
 
@@ -81,7 +85,7 @@ Table III is shown for comparison and is not a pass mark. Over the seven points 
     target/release/pufade ring
     build/venv/bin/python scripts/second_opinion.py build/ring/ring_points.csv
 
-`make test` runs it through `tests/test_second_opinion.py` on `tests/fixtures/ring_points.csv`, a copy of one ring run, over the whole file and over the gated range. On that file the largest difference is 7e-6 relative, in k.
+`make test` runs it through `tests/test_second_opinion.py` on `reports/ring_points.csv`, the points that `pufade ring --report` writes, over the whole file and over the gated range.
 
 ## Layout
 
