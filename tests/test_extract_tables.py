@@ -4,8 +4,9 @@
 import subprocess
 import sys
 import tempfile
-import traceback
 from pathlib import Path
+
+from runner import run_tests
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "extract_tables.py"
@@ -90,18 +91,7 @@ def test_a_missing_table_is_refused():
 
 
 def main():
-    tests = [(name, test) for name, test in globals().items() if name.startswith("test_") and callable(test)]
-    failed = 0
-    for name, test in tests:
-        try:
-            test()
-            print(f"ok {name}")
-        except Exception:
-            failed += 1
-            print(f"FAILED {name}")
-            traceback.print_exc()
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    run_tests(globals())
 
 
 if __name__ == "__main__":
