@@ -1,8 +1,10 @@
 //! Ages sky130_fd_sc_hd cells with a PMOS NBTI model and measures them in ngspice.
 
 pub mod bench;
+pub mod characterize;
 pub mod fit;
 pub mod kit;
+pub mod liberty;
 pub mod nbti;
 pub mod ngspice;
 pub mod report;

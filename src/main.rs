@@ -7,6 +7,8 @@ use clap::{Parser, Subcommand};
 use pufade::bench::ring::{BenchEnv, Ring, TABLE_II_RD_1000S_PCT};
 use pufade::nbti::Card;
 use pufade::bench::study;
+use pufade::kit::Corner;
+use pufade::ngspice::Pool;
 
 #[derive(Parser)]
 #[command(name = "pufade", version, about = "NBTI ageing of sky130_fd_sc_hd cells, measured in ngspice")]
@@ -60,6 +62,13 @@ enum Command {
     },
     /// Id-Vg of inv_1 fresh and with its PMOS aged by 50 mV: shift_error_mv, nmos_shift_mv, current_error_pct
     Idvg,
+    /// Fresh Liberty of the sample's cells at its corners, into build/lib/CORNER/pufade_CORNER.lib
+    Characterize {
+        #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80")]
+        corners: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1")]
+        cells: Vec<String>,
+    },
     /// 50 inv_1 transients in one libngspice session against one ngspice process per point
     BenchNgspice {
         #[arg(long, default_value = "build/run/session-bench")]
@@ -225,6 +234,15 @@ fn run(cli: Cli) -> Result<()> {
             println!("a_free = {}", free.a);
             println!("b_free = {}", free.b);
             println!("f0_free = {}", free.f0);
+        }
+        Command::Characterize { corners, cells } => {
+            let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
+            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
+            let options = pufade::characterize::library::Options::default();
+            let times = pufade::characterize::library::characterize(&pool, &corners, &cells, &options)?;
+            for time in times {
+                eprintln!("{} at {}: {:.1} s", time.cell, time.corner, time.wall_s);
+            }
         }
         Command::BenchNgspice { run_dir, report } => {
             pufade::bench::session::bench_ngspice(&run_dir, &report)?;

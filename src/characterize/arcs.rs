@@ -1,0 +1,232 @@
+// Timing arcs of a cell from its pin functions
+
+use std::collections::BTreeMap;
+
+use anyhow::{Context, Result, bail};
+
+use crate::characterize::model::Sense;
+use crate::liberty::function::Expr;
+use crate::liberty::kit::KitCell;
+
+/// Side states grow as 2^(inputs - 1), and the kit's widest cells have six inputs.
+pub const MAX_INPUTS: usize = 12;
+
+pub type State = BTreeMap<String, bool>;
+
+/// Every side state for which `output` follows (or inverts) `input` with one sense.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcGroup {
+    pub input: String,
+    pub output: String,
+    pub sense: Sense,
+    pub side_states: Vec<State>,
+}
+
+/// Groups in the order output, input, sense, with pins in the cell's own order.
+pub fn arc_groups(cell: &KitCell) -> Result<Vec<ArcGroup>> {
+    let inputs = cell.inputs();
+    let mut groups = Vec::new();
+    for output in cell.outputs() {
+        let function = output
+            .function
+            .as_deref()
+            .with_context(|| format!("output {} of cell {} has no function", output.name, cell.name))?;
+        let found =
+            output_arc_groups(&inputs, &output.name, function).with_context(|| format!("cell {}", cell.name))?;
+        groups.extend(found);
+    }
+    Ok(groups)
+}
+
+pub fn output_arc_groups<S: AsRef<str>>(inputs: &[S], output: &str, function: &str) -> Result<Vec<ArcGroup>> {
+    let inputs: Vec<&str> = inputs.iter().map(AsRef::as_ref).collect();
+    if inputs.len() > MAX_INPUTS {
+        bail!("{} inputs are more than the {MAX_INPUTS} that arc enumeration allows", inputs.len());
+    }
+    for (index, input) in inputs.iter().enumerate() {
+        if inputs[..index].contains(input) {
+            bail!("input {input} is named twice");
+        }
+    }
+
+    let expr = Expr::parse(function)?;
+    for pin in expr.pins() {
+        if !inputs.contains(&pin.as_str()) {
+            bail!("function of {output} (\"{function}\") names pin {pin}, which is not an input of the cell");
+        }
+    }
+
+    let mut groups = Vec::new();
+    for &input in &inputs {
+        let others: Vec<&str> = inputs.iter().copied().filter(|&other| other != input).collect();
+        let mut positive = Vec::new();
+        let mut negative = Vec::new();
+        for side in all_states(&others) {
+            let mut state = side.clone();
+            state.insert(input.to_string(), false);
+            let low = expr.eval(&state)?;
+            state.insert(input.to_string(), true);
+            let high = expr.eval(&state)?;
+            match (low, high) {
+                (false, true) => positive.push(side),
+                (true, false) => negative.push(side),
+                _ => {}
+            }
+        }
+
+        for (sense, side_states) in [(Sense::PositiveUnate, positive), (Sense::NegativeUnate, negative)] {
+            if !side_states.is_empty() {
+                groups.push(ArcGroup { input: input.to_string(), output: output.to_string(), sense, side_states });
+            }
+        }
+    }
+    Ok(groups)
+}
+
+/// Every assignment of the pins, counting up in binary with the first pin as the most significant bit.
+pub fn all_states<S: AsRef<str>>(inputs: &[S]) -> Vec<State> {
+    let count = inputs.len();
+    (0..1usize << count)
+        .map(|bits| {
+            inputs
+                .iter()
+                .enumerate()
+                .map(|(index, pin)| (pin.as_ref().to_string(), bits >> (count - 1 - index) & 1 == 1))
+                .collect()
+        })
+        .collect()
+}
+
+/// A state as a Liberty `when` string such as "!A&B". The empty state gives "".
+pub fn when(state: &State) -> String {
+    state.iter().map(|(pin, &high)| if high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+}
+
+/// The candidate with the greatest delay. Ties go to the earlier candidate.
+pub fn slowest<T>(candidates: &[(T, f64)]) -> Result<&T> {
+    let mut best: Option<&(T, f64)> = None;
+    for (index, candidate) in candidates.iter().enumerate() {
+        if !candidate.1.is_finite() {
+            bail!("candidate {} of {} has delay {}", index + 1, candidates.len(), candidate.1);
+        }
+        if best.is_none_or(|best| candidate.1 > best.1) {
+            best = Some(candidate);
+        }
+    }
+    best.map(|(item, _)| item).context("no side states to choose the slowest from")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::kit::{Direction, KitPin, kit_cell};
+
+    fn state(pairs: &[(&str, bool)]) -> State {
+        pairs.iter().map(|(pin, value)| (pin.to_string(), *value)).collect()
+    }
+
+    fn groups_of<'a>(groups: &'a [ArcGroup], input: &str) -> Vec<&'a ArcGroup> {
+        groups.iter().filter(|group| group.input == input).collect()
+    }
+
+    #[test]
+    fn nand2_a_to_y() {
+        let groups = arc_groups(&kit_cell("nand2_1").unwrap()).unwrap();
+        let from_a = groups_of(&groups, "A");
+        assert_eq!(from_a.len(), 1);
+        assert_eq!((from_a[0].output.as_str(), from_a[0].sense), ("Y", Sense::NegativeUnate));
+        assert_eq!(from_a[0].side_states, [state(&[("B", true)])]);
+        assert_eq!(groups.len(), 2);
+    }
+
+    #[test]
+    fn xnor2_has_both_senses() {
+        let groups = arc_groups(&kit_cell("xnor2_1").unwrap()).unwrap();
+        let from_a = groups_of(&groups, "A");
+        assert_eq!(from_a.len(), 2);
+        assert_eq!((from_a[0].sense, &from_a[0].side_states), (Sense::PositiveUnate, &vec![state(&[("B", true)])]));
+        assert_eq!((from_a[1].sense, &from_a[1].side_states), (Sense::NegativeUnate, &vec![state(&[("B", false)])]));
+    }
+
+    #[test]
+    fn mux2_select() {
+        let groups = arc_groups(&kit_cell("mux2_2").unwrap()).unwrap();
+        let from_s = groups_of(&groups, "S");
+        assert_eq!(from_s.len(), 2);
+        assert_eq!(from_s[0].sense, Sense::PositiveUnate);
+        assert_eq!(from_s[0].side_states, [state(&[("A0", false), ("A1", true)])]);
+        assert_eq!(from_s[1].sense, Sense::NegativeUnate);
+        assert_eq!(from_s[1].side_states, [state(&[("A0", true), ("A1", false)])]);
+
+        let order: Vec<_> = groups.iter().map(|group| (group.input.as_str(), group.sense)).collect();
+        let expected = [
+            ("A0", Sense::PositiveUnate),
+            ("A1", Sense::PositiveUnate),
+            ("S", Sense::PositiveUnate),
+            ("S", Sense::NegativeUnate),
+        ];
+        assert_eq!(order, expected);
+    }
+
+    #[test]
+    fn full_adder_outputs_in_order() {
+        let groups = arc_groups(&kit_cell("fa_1").unwrap()).unwrap();
+        let outputs: Vec<_> = groups.iter().map(|group| (group.output.as_str(), group.input.as_str())).collect();
+        assert_eq!(outputs[..3], [("COUT", "A"), ("COUT", "B"), ("COUT", "CIN")]);
+        assert_eq!(groups.len(), 3 + 6);
+        assert!(groups[3..].iter().all(|group| group.side_states.len() == 2));
+    }
+
+    #[test]
+    fn function_must_name_cell_inputs() {
+        let cell = KitCell {
+            name: "sky130_fd_sc_hd__odd".into(),
+            pins: vec![
+                KitPin { name: "A".into(), direction: Direction::Input, function: None },
+                KitPin { name: "B".into(), direction: Direction::Input, function: None },
+                KitPin { name: "Y".into(), direction: Direction::Output, function: Some("A & C".into()) },
+            ],
+        };
+        let error = format!("{:#}", arc_groups(&cell).unwrap_err());
+        assert!(error.contains("names pin C") && error.contains("sky130_fd_sc_hd__odd"), "{error}");
+
+        let error = output_arc_groups(&["A", "A"], "Y", "A").unwrap_err().to_string();
+        assert!(error.contains("named twice"), "{error}");
+    }
+
+    #[test]
+    fn input_limit() {
+        for count in [MAX_INPUTS, MAX_INPUTS + 1] {
+            let inputs: Vec<String> = (0..count).map(|i| format!("I{i}")).collect();
+            let function = inputs.join("&");
+            let outcome = output_arc_groups(&inputs, "Y", &function);
+            if count <= MAX_INPUTS {
+                let groups = outcome.unwrap();
+                assert_eq!(groups.len(), count);
+                assert!(groups.iter().all(|group| group.side_states.len() == 1));
+            } else {
+                assert!(outcome.unwrap_err().to_string().contains("more than the 12"));
+            }
+        }
+    }
+
+    #[test]
+    fn states_and_when() {
+        let states = all_states(&["A", "B"]);
+        let written: Vec<String> = states.iter().map(when).collect();
+        assert_eq!(written, ["!A&!B", "!A&B", "A&!B", "A&B"]);
+        assert_eq!(all_states::<&str>(&[]), [State::new()]);
+        assert_eq!(when(&State::new()), "");
+    }
+
+    #[test]
+    fn slowest_side_state() {
+        assert_eq!(slowest(&[("B=0", 1.0), ("B=1", 2.0)]).unwrap(), &"B=1");
+        assert_eq!(slowest(&[("B=1", 2.0), ("B=0", 1.0)]).unwrap(), &"B=1");
+        assert_eq!(slowest(&[("first", 3.0), ("second", 3.0)]).unwrap(), &"first");
+        assert!(slowest::<&str>(&[]).is_err());
+        let error = slowest(&[("a", 1.0), ("b", f64::NAN)]).unwrap_err().to_string();
+        assert!(error.contains("candidate 2 of 2"), "{error}");
+        assert!(slowest(&[("a", f64::INFINITY)]).is_err());
+    }
+}

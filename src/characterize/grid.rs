@@ -1,0 +1,584 @@
+// Table indices: the start grid, interpolation and refinement at cell centres
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail, ensure};
+use serde::{Deserialize, Serialize};
+
+use super::model::Table;
+
+pub const START_POINTS: usize = 8;
+pub const FIRST_SLEW_NS: f64 = 0.005;
+pub const LAST_SLEW_NS: f64 = 1.5;
+pub const FIRST_LOAD_PF: f64 = 0.0005;
+pub const MAX_POINTS: usize = 14;
+
+/// A centre misses when the interpolation is further from it than 2.5% or
+/// 1 ps, whichever is larger.
+pub const RELATIVE_TOLERANCE: f64 = 0.025;
+pub const ABSOLUTE_TOLERANCE_NS: f64 = 0.001;
+
+/// `count` points from `first` to `last` with a constant ratio.
+///
+/// Panics unless both ends are positive and finite, `first < last` and
+/// `count >= 2`.
+pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
+    assert!(
+        first.is_finite() && last.is_finite() && 0.0 < first && first < last && count >= 2,
+        "no geometric series from {first} to {last} in {count} points"
+    );
+    let ratio = last / first;
+    let mut points: Vec<f64> = (0..count)
+        .map(|index| first * ratio.powf(index as f64 / (count - 1) as f64))
+        .collect();
+    points[count - 1] = last;
+    points
+}
+
+pub fn start_slews_ns() -> Vec<f64> {
+    geometric(FIRST_SLEW_NS, LAST_SLEW_NS, START_POINTS)
+}
+
+pub fn start_loads_pf(max_capacitance_pf: f64) -> Vec<f64> {
+    geometric(FIRST_LOAD_PF, max_capacitance_pf, START_POINTS)
+}
+
+/// Geometric means of neighbouring points, one for each interval of `axis`.
+pub fn centres(axis: &[f64]) -> Vec<f64> {
+    axis.windows(2).map(|pair| (pair[0] * pair[1]).sqrt()).collect()
+}
+
+/// `axis` with the centre of every listed interval added.
+pub fn split_axis(axis: &[f64], intervals: &[usize]) -> Result<Vec<f64>> {
+    check_axis("axis", axis)?;
+    let middles = centres(axis);
+    let mut points = axis.to_vec();
+    for &interval in intervals {
+        let middle = *middles
+            .get(interval)
+            .with_context(|| format!("interval {interval} is past the {} of the axis", middles.len()))?;
+        points.push(middle);
+    }
+    points.sort_by(f64::total_cmp);
+    points.dedup();
+    ensure!(
+        points.len() <= MAX_POINTS,
+        "the axis would grow to {} points, more than {MAX_POINTS}",
+        points.len()
+    );
+    Ok(points)
+}
+
+fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
+    ensure!(
+        axis.len() >= 2,
+        "the {name} has {} points, fewer than 2",
+        axis.len()
+    );
+    if let Some(bad) = axis.iter().find(|value| !value.is_finite()) {
+        bail!("the {name} holds {bad}");
+    }
+    if let Some(index) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
+        bail!(
+            "the {name} does not rise from point {index} ({}) to {} ({})",
+            axis[index],
+            index + 1,
+            axis[index + 1]
+        );
+    }
+    Ok(())
+}
+
+fn check_table(table: &Table) -> Result<()> {
+    check_axis("slew axis", &table.slews_ns)?;
+    check_axis("load axis", &table.loads_pf)?;
+    ensure!(
+        table.values.len() == table.slews_ns.len(),
+        "{} rows of values for {} slews",
+        table.values.len(),
+        table.slews_ns.len()
+    );
+    for (row_index, row) in table.values.iter().enumerate() {
+        ensure!(
+            row.len() == table.loads_pf.len(),
+            "row {row_index} has {} values for {} loads",
+            row.len(),
+            table.loads_pf.len()
+        );
+        if let Some(column) = row.iter().position(|value| !value.is_finite()) {
+            bail!("value [{row_index}][{column}] is {}", row[column]);
+        }
+    }
+    Ok(())
+}
+
+/// Interval of `axis` that holds `point`, with the right end in the last one.
+fn interval(name: &str, axis: &[f64], point: f64) -> Result<usize> {
+    let (first, last) = (axis[0], axis[axis.len() - 1]);
+    ensure!(
+        point.is_finite() && first <= point && point <= last,
+        "{name} {point} is outside the table's {first} to {last}"
+    );
+    Ok(axis[1..axis.len() - 1].partition_point(|&value| value <= point))
+}
+
+/// Linear in slew and in load between the four nodes around the point, as
+/// OpenSTA reads a table. Points outside the table are an error.
+pub fn bilinear(table: &Table, slew_ns: f64, load_pf: f64) -> Result<f64> {
+    check_table(table)?;
+    let i = interval("slew", &table.slews_ns, slew_ns)?;
+    let j = interval("load", &table.loads_pf, load_pf)?;
+    Ok(bilinear_in(table, i, j, slew_ns, load_pf))
+}
+
+fn bilinear_in(table: &Table, i: usize, j: usize, slew_ns: f64, load_pf: f64) -> f64 {
+    let (s0, s1) = (table.slews_ns[i], table.slews_ns[i + 1]);
+    let (l0, l1) = (table.loads_pf[j], table.loads_pf[j + 1]);
+    let t = (slew_ns - s0) / (s1 - s0);
+    let u = (load_pf - l0) / (l1 - l0);
+    let v = &table.values;
+    let low = v[i][j] + u * (v[i][j + 1] - v[i][j]);
+    let high = v[i + 1][j] + u * (v[i + 1][j + 1] - v[i + 1][j]);
+    low + t * (high - low)
+}
+
+fn tolerance(simulated_ns: f64) -> f64 {
+    (RELATIVE_TOLERANCE * simulated_ns.abs()).max(ABSOLUTE_TOLERANCE_NS)
+}
+
+/// True when the interpolation is further from the simulation than the
+/// tolerance allows. A value that is not a number always misses.
+pub fn misses(interpolated_ns: f64, simulated_ns: f64) -> bool {
+    let gap = (interpolated_ns - simulated_ns).abs();
+    !gap.is_finite() || gap > tolerance(simulated_ns)
+}
+
+/// Intervals of the slew axis and of the load axis to split, from the
+/// simulated value at the centre of every cell of `table`
+/// (`centre_values[slew interval][load interval]`).
+///
+/// For a cell whose centre misses, we estimate the error that linear
+/// interpolation along each axis alone makes at the centre, from the second
+/// divided difference of the node values along that axis times
+/// (c - x0)(x1 - c). The new point goes on the axis with the larger estimate,
+/// because bilinear interpolation is exact for the cross term and only the two
+/// curvatures are left.
+///
+/// The worst misses are served first. When the chosen axis already holds
+/// `MAX_POINTS` the point goes on the other one, and when both are full the
+/// miss stays, so an empty answer does not mean that every centre fits.
+pub fn refine_axes(table: &Table, centre_values: &[Vec<f64>]) -> Result<(Vec<usize>, Vec<usize>)> {
+    refine_shared(&[(table, centre_values)])
+}
+
+/// `refine_axes` over every table of a cell at once, since they share one
+/// index. The cap then holds for the index as a whole.
+pub fn refine_shared(tables: &[(&Table, &[Vec<f64>])]) -> Result<(Vec<usize>, Vec<usize>)> {
+    let Some((first, _)) = tables.first() else {
+        bail!("no tables to refine");
+    };
+    let (slews, loads) = (&first.slews_ns, &first.loads_pf);
+
+    let mut wanted = Vec::new();
+    for (number, (table, centre_values)) in tables.iter().enumerate() {
+        check_table(table).with_context(|| format!("table {number}"))?;
+        ensure!(
+            &table.slews_ns == slews && &table.loads_pf == loads,
+            "table {number} has another index than table 0"
+        );
+        ensure!(
+            slews.len() >= 3 && loads.len() >= 3,
+            "table {number} is {} by {}, too small to judge curvature",
+            slews.len(),
+            loads.len()
+        );
+        misses_of(table, centre_values, &mut wanted).with_context(|| format!("table {number}"))?;
+    }
+
+    // worst first, then by position
+    wanted.sort_by(|a, b| b.score.total_cmp(&a.score).then((a.i, a.j).cmp(&(b.i, b.j))));
+
+    let mut slew_cells: Vec<usize> = Vec::new();
+    let mut load_cells: Vec<usize> = Vec::new();
+    for miss in wanted {
+        let slew_choice = (miss.i, &mut slew_cells, slews.len());
+        let load_choice = (miss.j, &mut load_cells, loads.len());
+        let order = if miss.slew_first {
+            [slew_choice, load_choice]
+        } else {
+            [load_choice, slew_choice]
+        };
+        for (cell, chosen, points) in order {
+            if chosen.contains(&cell) {
+                break;
+            }
+            if points + chosen.len() < MAX_POINTS {
+                chosen.push(cell);
+                break;
+            }
+        }
+    }
+
+    slew_cells.sort_unstable();
+    load_cells.sort_unstable();
+    Ok((slew_cells, load_cells))
+}
+
+struct Miss {
+    i: usize,
+    j: usize,
+    /// miss over tolerance
+    score: f64,
+    slew_first: bool,
+}
+
+fn misses_of(table: &Table, centre_values: &[Vec<f64>], wanted: &mut Vec<Miss>) -> Result<()> {
+    let slew_centres = centres(&table.slews_ns);
+    let load_centres = centres(&table.loads_pf);
+    ensure!(
+        centre_values.len() == slew_centres.len(),
+        "{} rows of centre values for {} slew intervals",
+        centre_values.len(),
+        slew_centres.len()
+    );
+
+    for (i, row) in centre_values.iter().enumerate() {
+        ensure!(
+            row.len() == load_centres.len(),
+            "centre row {i} has {} values for {} load intervals",
+            row.len(),
+            load_centres.len()
+        );
+        for (j, &simulated) in row.iter().enumerate() {
+            ensure!(simulated.is_finite(), "centre value [{i}][{j}] is {simulated}");
+            let interpolated = bilinear_in(table, i, j, slew_centres[i], load_centres[j]);
+            if !misses(interpolated, simulated) {
+                continue;
+            }
+
+            let along_slew = curvature_error(&table.slews_ns, i, slew_centres[i], |k| {
+                (table.values[k][j] + table.values[k][j + 1]) / 2.0
+            });
+            let along_load = curvature_error(&table.loads_pf, j, load_centres[j], |k| {
+                (table.values[i][k] + table.values[i + 1][k]) / 2.0
+            });
+            wanted.push(Miss {
+                i,
+                j,
+                score: (interpolated - simulated).abs() / tolerance(simulated),
+                slew_first: along_slew >= along_load,
+            });
+        }
+    }
+    Ok(())
+}
+
+/// Size of the error of linear interpolation at `centre` of interval
+/// `index`, from the second divided differences of the node triples that
+/// hold the interval.
+fn curvature_error(axis: &[f64], index: usize, centre: f64, value: impl Fn(usize) -> f64) -> f64 {
+    let divided = |k: usize| {
+        let (x0, x1, x2) = (axis[k], axis[k + 1], axis[k + 2]);
+        let left = (value(k + 1) - value(k)) / (x1 - x0);
+        let right = (value(k + 2) - value(k + 1)) / (x2 - x1);
+        (right - left) / (x2 - x0)
+    };
+    let triples: Vec<usize> = [index.checked_sub(1), Some(index)]
+        .into_iter()
+        .flatten()
+        .filter(|&k| k + 2 < axis.len())
+        .collect();
+    let mean = triples.iter().map(|&k| divided(k)).sum::<f64>() / triples.len() as f64;
+    (mean * (centre - axis[index]) * (axis[index + 1] - centre)).abs()
+}
+
+/// The index of one cell, in `grids/CELL.toml`, shared by all its tables.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridFile {
+    /// command and commit that wrote the file
+    pub generated_by: String,
+    pub cell: String,
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+}
+
+impl GridFile {
+    pub fn path(folder: &Path, cell: &str) -> PathBuf {
+        folder.join(format!("{cell}.toml"))
+    }
+
+    pub fn parse(text: &str) -> Result<GridFile> {
+        let grid: GridFile = toml::from_str(text)?;
+        grid.check()?;
+        Ok(grid)
+    }
+
+    pub fn load(path: &Path) -> Result<GridFile> {
+        let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+        GridFile::parse(&text).with_context(|| format!("bad grid file {}", path.display()))
+    }
+
+    pub fn save(&self, path: &Path) -> Result<()> {
+        self.check()
+            .with_context(|| format!("grid of {} not saved", self.cell))?;
+        let text = toml::to_string(self)?;
+        write_then_rename(path, &text)
+    }
+
+    fn check(&self) -> Result<()> {
+        ensure!(!self.cell.is_empty(), "no cell named");
+        ensure!(!self.generated_by.trim().is_empty(), "generated_by is empty");
+        for (name, axis) in [("slew axis", &self.slews_ns), ("load axis", &self.loads_pf)] {
+            check_axis(name, axis)?;
+            ensure!(axis[0] > 0.0, "the {name} starts at {}, not above zero", axis[0]);
+            ensure!(
+                axis.len() <= MAX_POINTS,
+                "the {name} has {} points, more than {MAX_POINTS}",
+                axis.len()
+            );
+        }
+        Ok(())
+    }
+}
+
+fn write_then_rename(path: &Path, text: &str) -> Result<()> {
+    let name = path
+        .file_name()
+        .with_context(|| format!("{} has no file name", path.display()))?
+        .to_string_lossy();
+    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+    }
+    let temporary = path.with_file_name(format!(".{name}.tmp{}", std::process::id()));
+
+    let written = fs::write(&temporary, text)
+        .and_then(|_| fs::File::open(&temporary)?.sync_all())
+        .and_then(|_| fs::rename(&temporary, path));
+    if let Err(err) = written {
+        let _ = fs::remove_file(&temporary);
+        return Err(err).with_context(|| format!("cannot write {}", path.display()));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // corners of the last cell: 5 and 9 at slew 0.1, 10 and 20 at slew 0.5
+    fn three_by_three() -> Table {
+        Table {
+            slews_ns: vec![0.01, 0.1, 0.5],
+            loads_pf: vec![0.001, 0.01, 0.05],
+            values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 9.0], vec![6.0, 10.0, 20.0]],
+        }
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-12 * b.abs().max(1.0)
+    }
+
+    #[test]
+    fn geometric_ends_and_ratio() {
+        let slews = start_slews_ns();
+        assert_eq!(slews.len(), 8);
+        assert_eq!((slews[0], slews[7]), (0.005, 1.5));
+        let ratio = slews[1] / slews[0];
+        assert!(close(ratio, 300f64.powf(1.0 / 7.0)));
+        assert!(slews.windows(2).all(|pair| close(pair[1] / pair[0], ratio)));
+
+        let loads = start_loads_pf(0.1812840000);
+        assert_eq!((loads[0], loads[7]), (0.0005, 0.181284));
+    }
+
+    #[test]
+    #[should_panic]
+    fn geometric_needs_two_points() {
+        geometric(0.005, 1.5, 1);
+    }
+
+    #[test]
+    fn bilinear_in_last_interval_off_grid() {
+        // slew 0.2 in [0.1, 0.5]: t = 0.1 / 0.4 = 0.25
+        // load 0.03 in [0.01, 0.05]: u = 0.02 / 0.04 = 0.5
+        // at slew 0.1: 5 + 0.5 * (9 - 5) = 7
+        // at slew 0.5: 10 + 0.5 * (20 - 10) = 15
+        // result: 7 + 0.25 * (15 - 7) = 9
+        let value = bilinear(&three_by_three(), 0.2, 0.03).unwrap();
+        assert!(close(value, 9.0), "{value}");
+    }
+
+    #[test]
+    fn bilinear_in_first_interval_off_grid() {
+        // slew 0.04: t = 0.03 / 0.09 = 1/3, load 0.004: u = 0.003 / 0.009 = 1/3
+        // at slew 0.01: 1 + (2 - 1) / 3 = 4/3
+        // at slew 0.1: 3 + (5 - 3) / 3 = 11/3
+        // result: 4/3 + (11/3 - 4/3) / 3 = 19/9
+        let value = bilinear(&three_by_three(), 0.04, 0.004).unwrap();
+        assert!(close(value, 19.0 / 9.0), "{value}");
+    }
+
+    #[test]
+    fn bilinear_limits() {
+        let table = three_by_three();
+        assert_eq!(bilinear(&table, 0.5, 0.05).unwrap(), 20.0);
+        assert_eq!(bilinear(&table, 0.01, 0.001).unwrap(), 1.0);
+        assert!(bilinear(&table, 0.5 + 1e-9, 0.03).is_err());
+        assert!(bilinear(&table, 0.01 - 1e-9, 0.03).is_err());
+        assert!(bilinear(&table, 0.2, 0.05 + 1e-9).is_err());
+        assert!(bilinear(&table, 0.2, 0.001 - 1e-9).is_err());
+    }
+
+    #[test]
+    fn bilinear_bad_input() {
+        let table = three_by_three();
+        assert!(bilinear(&table, f64::NAN, 0.03).is_err());
+        assert!(bilinear(&table, 0.2, f64::NAN).is_err());
+
+        let mut holed = table.clone();
+        holed.values[1][1] = f64::NAN;
+        assert!(bilinear(&holed, 0.2, 0.03).is_err());
+
+        let mut flat = table.clone();
+        flat.slews_ns = vec![0.01, 0.1, 0.1];
+        assert!(bilinear(&flat, 0.05, 0.03).is_err());
+
+        let single = Table {
+            slews_ns: vec![0.1],
+            loads_pf: vec![0.01, 0.05],
+            values: vec![vec![1.0, 2.0]],
+        };
+        assert!(bilinear(&single, 0.1, 0.03).is_err());
+
+        let mut short = table;
+        short.values[2].pop();
+        assert!(bilinear(&short, 0.2, 0.03).is_err());
+    }
+
+    #[test]
+    fn miss_limits() {
+        // 100 ps: 2.5% is 2.5 ps, above the 1 ps floor
+        assert!(!misses(0.1 * 1.024, 0.1));
+        assert!(misses(0.1 * 1.026, 0.1));
+        assert!(!misses(0.1 * 0.976, 0.1));
+        assert!(misses(0.1 * 0.974, 0.1));
+        // 20 ps: 2.5% is 0.5 ps, so the 1 ps floor rules
+        assert!(!misses(0.02 + 0.0009, 0.02));
+        assert!(misses(0.02 + 0.0011, 0.02));
+        assert!(!misses(0.02 - 0.0009, 0.02));
+        assert!(misses(0.02 - 0.0011, 0.02));
+    }
+
+    #[test]
+    fn nan_always_misses() {
+        assert!(misses(f64::NAN, 0.1));
+        assert!(misses(0.1, f64::NAN));
+    }
+
+    fn sampled(slews: &[f64], loads: &[f64], f: impl Fn(f64, f64) -> f64) -> (Table, Vec<Vec<f64>>) {
+        let grid = |xs: &[f64], ys: &[f64]| -> Vec<Vec<f64>> {
+            xs.iter()
+                .map(|&x| ys.iter().map(|&y| f(x, y)).collect())
+                .collect()
+        };
+        let table = Table {
+            slews_ns: slews.to_vec(),
+            loads_pf: loads.to_vec(),
+            values: grid(slews, loads),
+        };
+        let middles = grid(&centres(slews), &centres(loads));
+        (table, middles)
+    }
+
+    #[test]
+    fn curvature_in_slew_splits_slew() {
+        let (table, middles) = sampled(&start_slews_ns(), &start_loads_pf(0.2), |s, l| {
+            0.02 + 0.5 * s * s + 3.0 * l
+        });
+        let (slew_cells, load_cells) = refine_axes(&table, &middles).unwrap();
+        assert!(!slew_cells.is_empty());
+        assert!(load_cells.is_empty(), "{load_cells:?}");
+        assert!(slew_cells.contains(&6));
+    }
+
+    #[test]
+    fn curvature_in_load_splits_load() {
+        let (table, middles) = sampled(&start_slews_ns(), &start_loads_pf(0.2), |s, l| {
+            0.02 + 0.1 * s + 40.0 * l * l
+        });
+        let (slew_cells, load_cells) = refine_axes(&table, &middles).unwrap();
+        assert!(slew_cells.is_empty(), "{slew_cells:?}");
+        assert!(load_cells.contains(&6));
+    }
+
+    #[test]
+    fn plane_needs_no_split() {
+        let (table, middles) = sampled(&start_slews_ns(), &start_loads_pf(0.2), |s, l| {
+            0.02 + 0.1 * s + 3.0 * l + 2.0 * s * l
+        });
+        assert_eq!(refine_axes(&table, &middles).unwrap(), (vec![], vec![]));
+    }
+
+    #[test]
+    fn splits_stop_at_fourteen_points() {
+        // more slew intervals miss than there is room for, so the slew axis
+        // fills to exactly 14 and the misses left over go to the load axis
+        let curved = |s: f64, l: f64| 0.02 + 0.5 * s * s + 3.0 * l;
+        let loads = start_loads_pf(0.2);
+        for (points, room) in [(12, 2), (13, 1), (14, 0)] {
+            let (table, middles) = sampled(&geometric(0.005, 1.5, points), &loads, curved);
+            let (slew_cells, load_cells) = refine_axes(&table, &middles).unwrap();
+            assert_eq!(slew_cells.len(), room, "{points} slews");
+            assert!(!load_cells.is_empty(), "{points} slews");
+        }
+
+        // nothing more once both axes are full
+        let (table, middles) = sampled(&geometric(0.005, 1.5, 14), &geometric(0.0005, 0.2, 14), curved);
+        assert_eq!(refine_axes(&table, &middles).unwrap(), (vec![], vec![]));
+        assert!(split_axis(&table.slews_ns, &[3]).is_err());
+        assert_eq!(split_axis(&geometric(0.005, 1.5, 13), &[3]).unwrap().len(), 14);
+    }
+
+    #[test]
+    fn split_adds_geometric_mean() {
+        let axis = split_axis(&[0.01, 0.04, 1.0], &[1, 0]).unwrap();
+        assert_eq!(axis.len(), 5);
+        assert!(close(axis[1], 0.02) && close(axis[3], 0.2), "{axis:?}");
+    }
+
+    #[test]
+    fn refine_bad_input() {
+        let (table, mut middles) = sampled(&start_slews_ns(), &start_loads_pf(0.2), |s, l| s + l);
+        middles[2][3] = f64::NAN;
+        assert!(refine_axes(&table, &middles).is_err());
+        middles.pop();
+        assert!(refine_axes(&table, &middles).is_err());
+    }
+
+    #[test]
+    fn grid_file_round_trip() {
+        let folder = std::env::temp_dir().join(format!("pufade-grid-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        let grid = GridFile {
+            generated_by: "pufade characterize inv_1 at 0123abc".into(),
+            cell: "sky130_fd_sc_hd__inv_1".into(),
+            slews_ns: start_slews_ns(),
+            loads_pf: start_loads_pf(0.18),
+        };
+        let path = GridFile::path(&folder.join("grids"), &grid.cell);
+        grid.save(&path).unwrap();
+        assert_eq!(GridFile::load(&path).unwrap(), grid);
+        assert_eq!(fs::read_dir(path.parent().unwrap()).unwrap().count(), 1);
+
+        let falling = GridFile {
+            slews_ns: vec![0.1, 0.05, 1.5],
+            ..grid
+        };
+        let other = GridFile::path(&folder, "falling");
+        assert!(falling.save(&other).is_err());
+        assert!(!other.exists());
+        let _ = fs::remove_dir_all(&folder);
+    }
+}

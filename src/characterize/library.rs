@@ -1,0 +1,130 @@
+// Libraries of characterised cells, one per corner, over the worker pool
+
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use anyhow::{Context, Result, bail};
+
+use crate::characterize::grid::GridFile;
+use crate::characterize::model::CellModel;
+use crate::characterize::run::{CellJob, characterize_cell, prepare_netlist};
+use crate::kit::{Corner, model_header};
+use crate::liberty::kit::kit_header;
+use crate::liberty::writer::{HeaderLines, LibraryDoc, write_library_file};
+use crate::ngspice::Pool;
+
+pub struct Options {
+    pub extracted: PathBuf,
+    pub grids: PathBuf,
+    pub template: PathBuf,
+    pub out: PathBuf,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options {
+            extracted: PathBuf::from("build/extracted"),
+            grids: PathBuf::from("grids"),
+            template: PathBuf::from("decks/cell.sp"),
+            out: PathBuf::from("build/lib"),
+        }
+    }
+}
+
+/// Wall time and ngspice analysis time of one job.
+#[derive(Debug, Clone)]
+pub struct JobTime {
+    pub cell: String,
+    pub corner: String,
+    pub wall_s: f64,
+}
+
+pub fn library_path(out: &Path, corner: &str) -> PathBuf {
+    out.join(corner).join(format!("pufade_{corner}.lib"))
+}
+
+/// The jobs of every cell at every corner, in a fixed order.
+pub fn jobs(corners: &[Corner], cells: &[String], options: &Options) -> Result<Vec<CellJob>> {
+    let header = kit_header()?;
+    let mut jobs = Vec::new();
+    for corner in corners {
+        let models = model_header(corner)?;
+        for cell in cells {
+            let netlist = prepare_netlist(&options.extracted, &corner.name, cell)?;
+            let grid_path = GridFile::path(&options.grids, cell);
+            let grid = if grid_path.is_file() { Some(GridFile::load(&grid_path)?) } else { None };
+            jobs.push(CellJob {
+                cell: cell.clone(),
+                corner: corner.clone(),
+                netlist,
+                header: models.clone(),
+                template: options.template.clone(),
+                grid,
+                max_transition_ns: header.default_max_transition,
+            });
+        }
+    }
+    Ok(jobs)
+}
+
+/// Characterises every job over the pool and writes one library per corner.
+/// A failed job stops its corner's library, which is then not written.
+pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: &Options) -> Result<Vec<JobTime>> {
+    let jobs = jobs(corners, cells, options)?;
+    let results = pool.run(&jobs, |sim, job| {
+        let started = Instant::now();
+        let model = characterize_cell(sim, job).with_context(|| format!("{} at {}", job.cell, job.corner.name))?;
+        Ok((model, started.elapsed().as_secs_f64()))
+    });
+
+    let header = kit_header()?;
+    let mut times = Vec::new();
+    let mut failures = Vec::new();
+    for corner in corners {
+        let mut cells_done: Vec<CellModel> = Vec::new();
+        let mut failed = false;
+        for (job, result) in jobs.iter().zip(&results) {
+            if job.corner.name != corner.name {
+                continue;
+            }
+            match result {
+                Ok((model, wall_s)) => {
+                    times.push(JobTime { cell: job.cell.clone(), corner: corner.name.clone(), wall_s: *wall_s });
+                    cells_done.push(model.clone());
+                }
+                Err(error) => {
+                    failed = true;
+                    failures.push(format!("{error:#}"));
+                }
+            }
+        }
+        let path = library_path(&options.out, &corner.name);
+        if failed {
+            let _ = std::fs::remove_file(&path);
+            continue;
+        }
+        cells_done.sort_by(|a, b| a.name.cmp(&b.name));
+        let doc = LibraryDoc {
+            name: format!("pufade_{}", corner.name),
+            process: process_number(&corner.process)?,
+            voltage: corner.vdd,
+            temperature: corner.temp_c,
+            operating_conditions: corner.name.clone(),
+            header: HeaderLines::from(&header),
+            cells: cells_done,
+        };
+        write_library_file(&doc, &path)?;
+    }
+    if !failures.is_empty() {
+        bail!("{} job(s) failed, and their corners have no library:\n{}", failures.len(), failures.join("\n"));
+    }
+    Ok(times)
+}
+
+/// Liberty's process number of a kit process corner.
+fn process_number(process: &str) -> Result<f64> {
+    match process {
+        "tt" | "ss" | "ff" | "sf" | "fs" => Ok(1.0),
+        other => bail!("unknown process corner {other}"),
+    }
+}

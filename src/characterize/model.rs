@@ -1,0 +1,89 @@
+// What the characteriser measures for one cell at one corner, in Liberty's units
+
+/// A two-dimensional table: input slew (ns) by output load (pF).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    /// values[slew][load]
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl Sense {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+        }
+    }
+}
+
+/// One timing group: an input to an output, all side states of one sense.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingGroup {
+    pub related_pin: String,
+    pub sense: Sense,
+    /// ns
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    /// internal energy in pJ (1 V x 1 pF), by the output's edge
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    /// pF
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+impl InputPin {
+    pub fn capacitance(&self) -> f64 {
+        self.rise_capacitance.max(self.fall_capacitance)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputPin {
+    pub name: String,
+    /// Liberty function as the kit writes it, e.g. "(!A)"
+    pub function: String,
+    /// pF
+    pub max_capacitance: f64,
+    pub timing: Vec<TimingGroup>,
+}
+
+/// Leakage at one input state, in nW.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Leakage {
+    /// e.g. "!A&B"
+    pub when: String,
+    pub value_nw: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellModel {
+    pub name: String,
+    /// um^2, from the kit's LEF
+    pub area: f64,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+    pub leakage: Vec<Leakage>,
+}
+
+impl CellModel {
+    /// Mean of the leakage states, nW.
+    pub fn cell_leakage_power(&self) -> f64 {
+        self.leakage.iter().map(|l| l.value_nw).sum::<f64>() / self.leakage.len().max(1) as f64
+    }
+}

@@ -1,0 +1,205 @@
+// One cell at one corner: every arc, capacitance, leakage state and limit
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use crate::characterize::arcs::{ArcGroup, all_states, arc_groups, when};
+use crate::characterize::grid::{GridFile, start_loads_pf, start_slews_ns};
+use crate::characterize::measure::{CellBench, Sample, read_template};
+use crate::characterize::model::{CellModel, InputPin, Leakage, OutputPin, Sense, Table, TimingGroup};
+use crate::kit::Corner;
+use crate::liberty::kit::{Direction, KitCell, kit_cell, lef_area};
+use crate::ngspice::Simulator;
+use crate::spice::Netlist;
+
+/// Input slew of the max_capacitance search.
+const MAX_CAP_SLEW_NS: f64 = 0.1;
+
+/// Secant steps of the max_capacitance search, and how close it must come.
+const MAX_CAP_STEPS: usize = 8;
+const MAX_CAP_TOLERANCE: f64 = 0.002;
+
+pub struct CellJob {
+    pub cell: String,
+    pub corner: Corner,
+    /// build/CORNER/CELL.sp
+    pub netlist: PathBuf,
+    pub header: Vec<String>,
+    pub template: PathBuf,
+    /// grids/CELL.toml when committed; otherwise the start index
+    pub grid: Option<GridFile>,
+    pub max_transition_ns: f64,
+}
+
+pub fn pins(cell: &KitCell, direction: Direction) -> Vec<String> {
+    cell.pins.iter().filter(|p| p.direction == direction).map(|p| p.name.clone()).collect()
+}
+
+/// The slowest side state of a group at one point and edge, by delay.
+fn slowest(bench: &CellBench, sim: &mut Simulator, group: &ArcGroup, rising: bool, slew_ns: f64, load_pf: f64) -> Result<Sample> {
+    let mut worst: Option<Sample> = None;
+    for state in &group.side_states {
+        let sample = bench.transient(sim, &group.input, rising, state, &group.output, slew_ns, load_pf)?;
+        let expected = rising == (group.sense == Sense::PositiveUnate);
+        if sample.output_rises != expected {
+            bail!("{} {} to {}: the output moved against the {} sense", bench.subckt.name, group.input, group.output, group.sense.liberty());
+        }
+        if worst.is_none_or(|w| sample.delay_ns > w.delay_ns) {
+            worst = Some(sample);
+        }
+    }
+    worst.with_context(|| format!("{} to {} has no side state", group.input, group.output))
+}
+
+/// The load at which the output transition reaches `target_ns`, found by
+/// secant steps on the transition against load.
+pub fn max_capacitance(bench: &CellBench, sim: &mut Simulator, groups: &[ArcGroup], output: &str, target_ns: f64) -> Result<f64> {
+    let mut least = f64::INFINITY;
+    for group in groups.iter().filter(|g| g.output == output) {
+        for rising in [true, false] {
+            let transition = |sim: &mut Simulator, load: f64| -> Result<f64> {
+                Ok(slowest(bench, sim, group, rising, MAX_CAP_SLEW_NS, load)?.transition_ns)
+            };
+            let (mut c0, mut c1) = (0.02, 0.2);
+            let (mut t0, mut t1) = (transition(sim, c0)?, transition(sim, c1)?);
+            let mut found = None;
+            for _ in 0..MAX_CAP_STEPS {
+                if (t1 - t0).abs() < 1e-9 {
+                    bail!("{output}: the transition does not change with load");
+                }
+                let next = (c1 + (target_ns - t1) * (c1 - c0) / (t1 - t0)).clamp(c1 / 4.0, c1 * 4.0);
+                (c0, t0) = (c1, t1);
+                c1 = next;
+                t1 = transition(sim, c1)?;
+                if ((t1 - target_ns) / target_ns).abs() < MAX_CAP_TOLERANCE {
+                    found = Some(c1);
+                    break;
+                }
+            }
+            let load = found.with_context(|| {
+                format!("{} {output}: no load gives a {target_ns} ns transition within {MAX_CAP_STEPS} steps", bench.subckt.name)
+            })?;
+            least = least.min(load);
+        }
+    }
+    if !least.is_finite() {
+        bail!("{output} has no arc");
+    }
+    Ok(least)
+}
+
+fn empty_table(slews: &[f64], loads: &[f64]) -> Table {
+    Table { slews_ns: slews.to_vec(), loads_pf: loads.to_vec(), values: vec![vec![0.0; loads.len()]; slews.len()] }
+}
+
+/// Characterises one cell at one corner in `sim`.
+pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel> {
+    let kit = kit_cell(&job.cell)?;
+    let groups = arc_groups(&kit)?;
+    let inputs = pins(&kit, Direction::Input);
+    let outputs = pins(&kit, Direction::Output);
+
+    let netlist: Netlist = crate::spice::parse_file(&job.netlist)?;
+    let subckt = netlist.subckt(&job.cell)?;
+    let bench = CellBench::new(subckt, &job.corner, &inputs, &outputs)?;
+    let deck = bench.deck(&read_template(&job.template)?, &job.header)?;
+    sim.load(&deck)?;
+
+    // limits and index
+    let mut limits = BTreeMap::new();
+    for output in &outputs {
+        limits.insert(output.clone(), max_capacitance(&bench, sim, &groups, output, job.max_transition_ns)?);
+    }
+    let (slews, loads) = match &job.grid {
+        Some(grid) => (grid.slews_ns.clone(), grid.loads_pf.clone()),
+        None => {
+            let least = limits.values().copied().fold(f64::INFINITY, f64::min);
+            (start_slews_ns(), start_loads_pf(least))
+        }
+    };
+
+    // timing and internal energy, the slowest side state at every point
+    let mut timing: BTreeMap<String, Vec<TimingGroup>> = BTreeMap::new();
+    for group in &groups {
+        let mut tables: Vec<Table> = (0..6).map(|_| empty_table(&slews, &loads)).collect();
+        for (i, slew) in slews.iter().enumerate() {
+            for (j, load) in loads.iter().enumerate() {
+                for rising in [true, false] {
+                    let sample = slowest(&bench, sim, group, rising, *slew, *load)?;
+                    let base = if sample.output_rises { 0 } else { 1 };
+                    tables[base].values[i][j] = sample.delay_ns;
+                    tables[base + 2].values[i][j] = sample.transition_ns;
+                    tables[base + 4].values[i][j] = sample.energy_pj;
+                }
+            }
+        }
+        let mut tables = tables.into_iter();
+        let mut next = || tables.next().unwrap();
+        timing.entry(group.output.clone()).or_default().push(TimingGroup {
+            related_pin: group.input.clone(),
+            sense: group.sense,
+            cell_rise: next(),
+            cell_fall: next(),
+            rise_transition: next(),
+            fall_transition: next(),
+            rise_power: next(),
+            fall_power: next(),
+        });
+    }
+
+    // pin capacitance, with the side inputs at the first state that sensitises the pin
+    let mut input_pins = Vec::new();
+    for input in &inputs {
+        let group = groups
+            .iter()
+            .find(|g| &g.input == input)
+            .with_context(|| format!("{}: input {input} reaches no output", job.cell))?;
+        let (rise, fall) = bench.input_capacitance(sim, input, &group.side_states[0], &group.output)?;
+        input_pins.push(InputPin { name: input.clone(), rise_capacitance: rise, fall_capacitance: fall });
+    }
+
+    // leakage at every input state
+    let mut leakage = Vec::new();
+    for state in all_states(&inputs) {
+        leakage.push(Leakage { when: when(&state), value_nw: bench.leakage(sim, &state)? });
+    }
+
+    let output_pins = outputs
+        .iter()
+        .map(|name| {
+            let function = kit
+                .pins
+                .iter()
+                .find(|p| &p.name == name)
+                .and_then(|p| p.function.clone())
+                .with_context(|| format!("{}: output {name} has no function", job.cell))?;
+            Ok(OutputPin {
+                name: name.clone(),
+                function,
+                max_capacitance: limits[name],
+                timing: timing.remove(name).unwrap_or_default(),
+            })
+        })
+        .collect::<Result<Vec<_>>>()?;
+
+    Ok(CellModel {
+        name: job.cell.clone(),
+        area: lef_area(&job.cell)?,
+        inputs: input_pins,
+        outputs: output_pins,
+        leakage,
+    })
+}
+
+/// The netlist a corner characterises: for a fresh corner, the extracted one copied unchanged.
+pub fn prepare_netlist(extracted: &Path, corner: &str, cell: &str) -> Result<PathBuf> {
+    let source = extracted.join(format!("{cell}.spice"));
+    let folder = Path::new("build").join(corner);
+    std::fs::create_dir_all(&folder)?;
+    let target = folder.join(format!("{cell}.sp"));
+    std::fs::copy(&source, &target)
+        .with_context(|| format!("cannot copy {} (run signoff extract signoff/pufade.toml first)", source.display()))?;
+    Ok(target)
+}

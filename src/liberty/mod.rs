@@ -1,0 +1,8 @@
+// Reading and writing Liberty
+
+pub mod function;
+pub mod kit;
+pub mod parser;
+pub mod writer;
+
+pub use parser::{Attribute, Group, Value};

@@ -1,0 +1,5 @@
+/* the library group is never closed */
+library (bad) {
+    cell (inv) {
+        area : 3.75;
+    }
