@@ -69,6 +69,13 @@ enum Command {
         #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1")]
         cells: Vec<String>,
     },
+    /// Refines the index of each cell over the sample's corners and writes grids/CELL.toml (outside CI)
+    Grid {
+        #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80")]
+        corners: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1")]
+        cells: Vec<String>,
+    },
     /// 50 inv_1 transients in one libngspice session against one ngspice process per point
     BenchNgspice {
         #[arg(long, default_value = "build/run/session-bench")]
@@ -242,6 +249,23 @@ fn run(cli: Cli) -> Result<()> {
             let times = pufade::characterize::library::characterize(&pool, &corners, &cells, &options)?;
             for time in times {
                 eprintln!("{} at {}: {:.1} s", time.cell, time.corner, time.wall_s);
+            }
+        }
+        Command::Grid { corners, cells } => {
+            let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
+            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
+            let options = pufade::characterize::library::Options::default();
+            let generated_by = format!("pufade grid at commit {}", pufade::report::commit());
+            for cell in &cells {
+                let refinement = pufade::characterize::refine::refine_cell(&pool, cell, &corners, &options, &generated_by)?;
+                pufade::characterize::refine::save(&refinement, &options.grids)?;
+                eprintln!(
+                    "{cell}: {} slews by {} loads after {} rounds, {} centres still missing",
+                    refinement.grid.slews_ns.len(),
+                    refinement.grid.loads_pf.len(),
+                    refinement.rounds,
+                    refinement.misses
+                );
             }
         }
         Command::BenchNgspice { run_dir, report } => {

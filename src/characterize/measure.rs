@@ -208,11 +208,20 @@ impl<'a> CellBench<'a> {
     /// Leakage power from the positive supplies at one input state, in nW.
     pub fn leakage(&self, sim: &mut Simulator, state: &BTreeMap<String, bool>) -> Result<f64> {
         self.set_inputs(sim, None, state)?;
-        sim.run("op", 1000)?;
+
+        // ngspice's default gmin of 1e-12 S on every node would carry more
+        // current than the devices leak, so the operating point runs at 1e-15
+        sim.command(&format!("option gmin={LEAKAGE_GMIN:e}"))?;
+        let run = sim.run("op", 1000);
+        sim.command(&format!("option gmin={DEFAULT_GMIN:e}"))?;
+        run?;
         let current = -sim.scalar("i(vpwr)")? - sim.scalar("i(vpb)")?;
         Ok(current * self.corner.vdd * 1e9)
     }
 }
+
+const LEAKAGE_GMIN: f64 = 1e-15;
+const DEFAULT_GMIN: f64 = 1e-12;
 
 /// Input slew of the capacitance runs.
 pub const CAPACITANCE_SLEW_S: f64 = 50e-12;

@@ -4,3 +4,4 @@ pub mod model;
 pub mod measure;
 pub mod run;
 pub mod library;
+pub mod refine;

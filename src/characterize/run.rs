@@ -94,23 +94,72 @@ fn empty_table(slews: &[f64], loads: &[f64]) -> Table {
     Table { slews_ns: slews.to_vec(), loads_pf: loads.to_vec(), values: vec![vec![0.0; loads.len()]; slews.len()] }
 }
 
+/// What a job needs before it simulates: the kit's pins and arcs, and the netlist.
+pub struct Setup {
+    pub kit: KitCell,
+    pub groups: Vec<ArcGroup>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub netlist: Netlist,
+}
+
+impl Setup {
+    pub fn new(job: &CellJob) -> Result<Setup> {
+        let kit = kit_cell(&job.cell)?;
+        let groups = arc_groups(&kit)?;
+        let inputs = pins(&kit, Direction::Input);
+        let outputs = pins(&kit, Direction::Output);
+        let netlist = crate::spice::parse_file(&job.netlist)?;
+        netlist.subckt(&job.cell)?;
+        Ok(Setup { kit, groups, inputs, outputs, netlist })
+    }
+
+    /// The cell's bench, loaded into `sim`.
+    pub fn load<'a>(&'a self, sim: &mut Simulator, job: &'a CellJob) -> Result<CellBench<'a>> {
+        let subckt = self.netlist.subckt(&job.cell)?;
+        let bench = CellBench::new(subckt, &job.corner, &self.inputs, &self.outputs)?;
+        let deck = bench.deck(&read_template(&job.template)?, &job.header)?;
+        sim.load(&deck)?;
+        Ok(bench)
+    }
+}
+
+/// Delay and transition of the slowest side state at the centre of every
+/// cell of the index, by group: [cell_rise, cell_fall, rise_transition,
+/// fall_transition][slew interval][load interval].
+pub fn centre_values(sim: &mut Simulator, job: &CellJob, slews: &[f64], loads: &[f64]) -> Result<Vec<[Vec<Vec<f64>>; 4]>> {
+    let setup = Setup::new(job)?;
+    let bench = setup.load(sim, job)?;
+    let slew_centres = crate::characterize::grid::centres(slews);
+    let load_centres = crate::characterize::grid::centres(loads);
+    let mut out = Vec::new();
+    for group in &setup.groups {
+        let mut tables: [Vec<Vec<f64>>; 4] = std::array::from_fn(|_| vec![vec![0.0; load_centres.len()]; slew_centres.len()]);
+        for (i, slew) in slew_centres.iter().enumerate() {
+            for (j, load) in load_centres.iter().enumerate() {
+                for rising in [true, false] {
+                    let sample = slowest(&bench, sim, group, rising, *slew, *load)?;
+                    let base = if sample.output_rises { 0 } else { 1 };
+                    tables[base][i][j] = sample.delay_ns;
+                    tables[base + 2][i][j] = sample.transition_ns;
+                }
+            }
+        }
+        out.push(tables);
+    }
+    Ok(out)
+}
+
 /// Characterises one cell at one corner in `sim`.
 pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel> {
-    let kit = kit_cell(&job.cell)?;
-    let groups = arc_groups(&kit)?;
-    let inputs = pins(&kit, Direction::Input);
-    let outputs = pins(&kit, Direction::Output);
-
-    let netlist: Netlist = crate::spice::parse_file(&job.netlist)?;
-    let subckt = netlist.subckt(&job.cell)?;
-    let bench = CellBench::new(subckt, &job.corner, &inputs, &outputs)?;
-    let deck = bench.deck(&read_template(&job.template)?, &job.header)?;
-    sim.load(&deck)?;
+    let setup = Setup::new(job)?;
+    let bench = setup.load(sim, job)?;
+    let (kit, groups, inputs, outputs) = (&setup.kit, &setup.groups, &setup.inputs, &setup.outputs);
 
     // limits and index
     let mut limits = BTreeMap::new();
-    for output in &outputs {
-        limits.insert(output.clone(), max_capacitance(&bench, sim, &groups, output, job.max_transition_ns)?);
+    for output in outputs {
+        limits.insert(output.clone(), max_capacitance(&bench, sim, groups, output, job.max_transition_ns)?);
     }
     let (slews, loads) = match &job.grid {
         Some(grid) => (grid.slews_ns.clone(), grid.loads_pf.clone()),
@@ -122,7 +171,7 @@ pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel
 
     // timing and internal energy, the slowest side state at every point
     let mut timing: BTreeMap<String, Vec<TimingGroup>> = BTreeMap::new();
-    for group in &groups {
+    for group in groups {
         let mut tables: Vec<Table> = (0..6).map(|_| empty_table(&slews, &loads)).collect();
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
@@ -151,7 +200,7 @@ pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel
 
     // pin capacitance, with the side inputs at the first state that sensitises the pin
     let mut input_pins = Vec::new();
-    for input in &inputs {
+    for input in inputs {
         let group = groups
             .iter()
             .find(|g| &g.input == input)
@@ -162,7 +211,7 @@ pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel
 
     // leakage at every input state
     let mut leakage = Vec::new();
-    for state in all_states(&inputs) {
+    for state in all_states(inputs) {
         leakage.push(Leakage { when: when(&state), value_nw: bench.leakage(sim, &state)? });
     }
 
