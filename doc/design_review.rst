@@ -28,8 +28,8 @@ Findings of the design review
    * - 3
      - CI did not fit in 60 minutes on two cores, and ``.lib sky130.lib.spice tt`` cost about 10 s a load.
      - high
-     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. The characterisation sample and outside-CI grids come with release 2.
-     - The step times that ``.ci/run`` prints
+     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. CI characterises the sample (inv_1 and nand2_1 at tt_025C_1v80 and tt_150C_1v80 so far) on the committed grids in ``grids/``, which ``pufade grid`` refines outside CI. ``signoff/full.toml`` is not built yet.
+     - The step times that ``.ci/run`` prints, and ``reports/characterize_perf.md``
    * - 4
      - Bench rows at aged corners would see gate sources already in place, so nothing was stressed, and ``@m[vgs]`` is a magnitude for a PMOS.
      - high
@@ -73,8 +73,8 @@ Findings of the design review
    * - 12
      - Refinement at 2% with no time floor chased simulator noise at small values.
      - medium
-     - Not built yet (release 2). The rule will be the larger of 2.5% and 1 ps, with one fixed maximum step.
-     - Listed as not built yet
+     - ``pufade grid`` adds a point only where a centre misses by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 14 points an axis. Grid, centre and characterisation runs share one maximum step of 2 ps.
+     - ``miss_limits`` (2.4% and 2.6% at 100 ps, 0.9 ps and 1.1 ps at 20 ps) and ``splits_stop_at_fourteen_points`` in ``src/characterize/grid.rs``
    * - 13
      - The ring bench re-ran the bias sweep and the calibration in every fault run.
      - medium

@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::Result;
+use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
 use pufade::bench::ring::{BenchEnv, Ring, TABLE_II_RD_1000S_PCT};
@@ -68,6 +68,14 @@ enum Command {
         corners: Vec<String>,
         #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1")]
         cells: Vec<String>,
+        /// Write wall time, summed analysis time and peak memory here
+        #[arg(long)]
+        stats: Option<PathBuf>,
+    },
+    /// The characteriser at one corner with one worker and with every core, into reports/characterize_perf.md
+    BenchCharacterize {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
     },
     /// Refines the index of each cell over the sample's corners and writes grids/CELL.toml (outside CI)
     Grid {
@@ -242,14 +250,26 @@ fn run(cli: Cli) -> Result<()> {
             println!("b_free = {}", free.b);
             println!("f0_free = {}", free.f0);
         }
-        Command::Characterize { corners, cells } => {
+        Command::Characterize { corners, cells, stats } => {
+            let started = std::time::Instant::now();
             let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
             let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
             let options = pufade::characterize::library::Options::default();
             let times = pufade::characterize::library::characterize(&pool, &corners, &cells, &options)?;
-            for time in times {
-                eprintln!("{} at {}: {:.1} s", time.cell, time.corner, time.wall_s);
+            for time in &times {
+                eprintln!("{} at {}: {:.1} s, {:.1} s of analysis", time.cell, time.corner, time.wall_s, time.analysis_s);
             }
+            if let Some(path) = stats {
+                let run = pufade::bench::perf::RunStats::new(pool.workers(), started.elapsed().as_secs_f64(), &times)?;
+                std::fs::write(&path, toml::to_string(&run)?).with_context(|| format!("cannot write {}", path.display()))?;
+            }
+        }
+        Command::BenchCharacterize { corner } => {
+            let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+            let folder = PathBuf::from("build/bench-characterize");
+            let report = PathBuf::from("reports/characterize_perf.md");
+            pufade::bench::perf::bench_characterize(&corner, cores, &folder, &report, &pufade::report::commit())?;
+            eprintln!("wrote {}", report.display());
         }
         Command::Grid { corners, cells } => {
             let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;

@@ -6,3 +6,4 @@ pub mod ring_ac;
 pub mod session;
 pub mod study;
 pub mod report;
+pub mod perf;

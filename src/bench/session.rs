@@ -10,7 +10,7 @@ use anyhow::{Context, Result, bail};
 use crate::bench::measure::rising_crossings;
 use crate::kit::{Corner, model_header};
 use crate::ngspice::Simulator;
-use crate::ngspice::instance::{INIT_COMMANDS, is_error_line};
+use crate::ngspice::instance::{analysis_time, INIT_COMMANDS, is_error_line};
 use crate::spice::Subckt;
 
 const CELL: &str = "sky130_fd_sc_hd__inv_1";
@@ -148,10 +148,8 @@ fn run_session(dir: &Path, deck: &[String], loads: &[String], vdd: f64) -> Resul
         let y = sim.vector("v(y)")?;
         delays_s.push(delay(&time, &a, &y, vdd).with_context(|| format!("session, point {}", index + 1))?);
 
-        sim.take_output();
-        sim.command("rusage time")?;
-        let output = sim.take_output();
-        let total = analysis_time(output.iter().map(String::as_str))
+        let total = sim
+            .analysis_seconds()
             .with_context(|| format!("session, point {}: rusage time", index + 1))?;
         if total <= analysis_s {
             bail!("session, point {}: the analysis time did not grow ({total} s after {analysis_s} s)", index + 1);
@@ -253,23 +251,6 @@ fn delay(time: &[f64], a: &[f64], y: &[f64], vdd: f64) -> Result<f64> {
         .find(|t| *t > input)
         .context("Y never falls through mid-rail after A rises")?;
     Ok(output - input)
-}
-
-/// The value of ngspice's "Total analysis time (seconds) = ..." line. We ask for
-/// it with `rusage time`, because `rusage totanalysis` prints nothing in ngspice-45.
-fn analysis_time<'a>(lines: impl IntoIterator<Item = &'a str>) -> Result<f64> {
-    let line = lines
-        .into_iter()
-        .find(|line| line.contains("Total analysis time"))
-        .context("ngspice printed no Total analysis time")?;
-    let value = line.rsplit('=').next().unwrap_or_default().trim();
-    let seconds: f64 = value
-        .parse()
-        .with_context(|| format!("cannot read the analysis time in '{}'", line.trim()))?;
-    if !seconds.is_finite() || seconds <= 0.0 {
-        bail!("ngspice gave an analysis time of {seconds} s");
-    }
-    Ok(seconds)
 }
 
 /// Columns time, v(a), v(y) as written by wrdata with wr_singlescale.

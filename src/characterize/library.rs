@@ -15,6 +15,8 @@ use crate::ngspice::Pool;
 
 pub struct Options {
     pub extracted: PathBuf,
+    /// holds CORNER/CELL.sp, the netlists characterised
+    pub netlists: PathBuf,
     pub grids: PathBuf,
     pub template: PathBuf,
     pub out: PathBuf,
@@ -24,6 +26,7 @@ impl Default for Options {
     fn default() -> Self {
         Options {
             extracted: PathBuf::from("build/extracted"),
+            netlists: PathBuf::from("build"),
             grids: PathBuf::from("grids"),
             template: PathBuf::from("decks/cell.sp"),
             out: PathBuf::from("build/lib"),
@@ -37,6 +40,8 @@ pub struct JobTime {
     pub cell: String,
     pub corner: String,
     pub wall_s: f64,
+    /// ngspice's own "Total analysis time" of the job
+    pub analysis_s: f64,
 }
 
 pub fn library_path(out: &Path, corner: &str) -> PathBuf {
@@ -50,7 +55,7 @@ pub fn jobs(corners: &[Corner], cells: &[String], options: &Options) -> Result<V
     for corner in corners {
         let models = model_header(corner)?;
         for cell in cells {
-            let netlist = prepare_netlist(&options.extracted, &corner.name, cell)?;
+            let netlist = prepare_netlist(&options.extracted, &options.netlists, &corner.name, cell)?;
             let grid_path = GridFile::path(&options.grids, cell);
             let grid = if grid_path.is_file() { Some(GridFile::load(&grid_path)?) } else { None };
             jobs.push(CellJob {
@@ -74,7 +79,8 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
     let results = pool.run(&jobs, |sim, job| {
         let started = Instant::now();
         let model = characterize_cell(sim, job).with_context(|| format!("{} at {}", job.cell, job.corner.name))?;
-        Ok((model, started.elapsed().as_secs_f64()))
+        let analysis_s = sim.analysis_seconds()?;
+        Ok((model, started.elapsed().as_secs_f64(), analysis_s))
     });
 
     let header = kit_header()?;
@@ -88,8 +94,8 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
                 continue;
             }
             match result {
-                Ok((model, wall_s)) => {
-                    times.push(JobTime { cell: job.cell.clone(), corner: corner.name.clone(), wall_s: *wall_s });
+                Ok((model, wall_s, analysis_s)) => {
+                    times.push(JobTime { cell: job.cell.clone(), corner: corner.name.clone(), wall_s: *wall_s, analysis_s: *analysis_s });
                     cells_done.push(model.clone());
                 }
                 Err(error) => {

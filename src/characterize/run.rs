@@ -243,9 +243,9 @@ pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel
 }
 
 /// The netlist a corner characterises: for a fresh corner, the extracted one copied unchanged.
-pub fn prepare_netlist(extracted: &Path, corner: &str, cell: &str) -> Result<PathBuf> {
+pub fn prepare_netlist(extracted: &Path, netlists: &Path, corner: &str, cell: &str) -> Result<PathBuf> {
     let source = extracted.join(format!("{cell}.spice"));
-    let folder = Path::new("build").join(corner);
+    let folder = netlists.join(corner);
     std::fs::create_dir_all(&folder)?;
     let target = folder.join(format!("{cell}.sp"));
     std::fs::copy(&source, &target)

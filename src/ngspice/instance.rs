@@ -360,6 +360,15 @@ impl Simulator {
         Ok(())
     }
 
+    /// ngspice's "Total analysis time" of the loaded circuit, in seconds. We ask
+    /// for it with `rusage time`, because `rusage totanalysis` prints nothing in ngspice-45.
+    pub fn analysis_seconds(&mut self) -> Result<f64> {
+        self.take_output();
+        self.command("rusage time")?;
+        let output = self.take_output();
+        analysis_time(output.iter().map(String::as_str))
+    }
+
     /// Accepted points of the last run.
     pub fn points(&self) -> usize {
         self.shared.points.load(Ordering::SeqCst)
@@ -444,6 +453,20 @@ impl Drop for Simulator {
         }
         let _ = fs::remove_file(&self.library_path);
     }
+}
+
+/// The value of ngspice's "Total analysis time (seconds) = ..." line.
+pub fn analysis_time<'a>(lines: impl IntoIterator<Item = &'a str>) -> Result<f64> {
+    let line = lines
+        .into_iter()
+        .find(|line| line.contains("Total analysis time"))
+        .context("ngspice printed no Total analysis time")?;
+    let value = line.rsplit('=').next().unwrap_or_default().trim();
+    let seconds: f64 = value.parse().with_context(|| format!("cannot read the analysis time in '{}'", line.trim()))?;
+    if !seconds.is_finite() || seconds <= 0.0 {
+        bail!("ngspice gave an analysis time of {seconds} s");
+    }
+    Ok(seconds)
 }
 
 fn strip_stream(line: &str) -> &str {

@@ -1,6 +1,6 @@
 # pufade
 
-pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. Aged Liberty for OpenSTA and Yosys and the path correlation follow in later releases.
+pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. The second release characterises cells into Liberty that OpenSTA and Yosys read. So far it writes fresh Liberty for inv_1 and nand2_1 at tt_025C_1v80 and tt_150C_1v80. Aged Liberty and the path correlation follow.
 
 ## Set-up
 
@@ -37,6 +37,9 @@ Every crate that the plan names is served by the registry: clap, nom, nalgebra, 
 | `pufade ring --report` | Every bench of release 1 at once, into `reports/ring.md` and `reports/ring_points.csv` |
 | `pufade idvg` | The Id-Vg bench on inv_1 at tt_125C_1v80. It prints `shift_error_mv`, `nmos_shift_mv`, `current_error_pct` and the four PMOS thresholds, and reads the same sign-off variables as `pufade ring`. |
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
+| `pufade characterize` | Fresh Liberty of the sample's cells at its corners, `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids. `--corners` and `--cells` take comma-separated lists. |
+| `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml` |
+| `pufade bench-characterize` | The characteriser with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
 | `pufade fit-eq4 FILE` | Fits Eq. 4 to a ring bench's `ring_points.csv` and prints `a`, `b`, `f0` with f0 held at the fresh frequency, then `a_free`, `b_free`, `f0_free` with all three free. `--max-stress-s 1e4` keeps to the ring's gated range. |
@@ -50,6 +53,24 @@ The shift of one PMOS is
     dVth = A exp(-Ea/k (1/T - 1/Tref)) B(Vfwd) (alpha duty t / t0)^n
 
 with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed when Vgs <= -0.9 VDD, from the node voltages of its gate and source. The shift is applied in the netlist: the aged PMOS's gate moves to a new node that a source `Vnbti` of value dVth feeds from the original gate net. The card gives each parameter's unit and source.
+
+## Characterisation
+
+The arcs of a cell follow from the `function` of each output in the kit's tt_025C_1v80 Liberty, which is read for pin directions, functions and the library header only. For every input we find the side states that make the output depend on it, and states of one sense form one timing group (`positive_unate` or `negative_unate`). Each table entry holds the slowest side state of its group at that point.
+
+Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in one libngspice session per cell and corner, loaded once from `decks/cell.sp` and run by `alter` with a maximum step of 2 ps.
+
+| Figure | Measurement |
+|---|---|
+| cell_rise, cell_fall | 50% of the input to 50% of the output |
+| rise_transition, fall_transition | 20% to 80% of the output |
+| Input edge | a straight ramp whose 20% to 80% time is the index slew |
+| rise_capacitance, fall_capacitance | charge from the input's source over the swing, with a 50 ps slew |
+| leakage_power | supply current from VPWR and VPB at `.op` in every input state, at gmin 1e-15 |
+| rise_power, fall_power | charge from VPWR over the transition, less the leakage before and after and the load's C V^2 where VPWR charges it |
+| max_capacitance | the load at which the output transition reaches default_max_transition (1.5 ns) at a 100 ps input slew |
+
+The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the smallest max_capacitance of the sample's corners), both geometric. `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, up to 14 points an axis. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
 
 ## The Id-Vg bench
 
@@ -96,6 +117,10 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 | `src/nbti/` | Model card, stress rule |
 | `src/fit/` | Levenberg-Marquardt, Eq. 4, Eq. 5 and Eq. 6, readers of the CSV tables |
 | `src/bench/` | Ring bench, Id-Vg bench, waveform measurements, session benchmark |
+| `src/liberty/` | Liberty reader, function parser, the kit's header, pins and areas, the writer |
+| `src/characterize/` | Arcs, measurements, index grids and their refinement, libraries over the worker pool |
+| `decks/` | SPICE deck templates |
+| `grids/`, `liberty/` | Committed index grids and Liberty samples |
 | `scripts/` | Extraction of Tables II and III, the lmfit second opinion |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | Integration tests, `cases/` for inputs we write, `faults/` for planted bugs |
