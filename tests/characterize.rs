@@ -165,3 +165,28 @@ fn imaginary_current(sim: &mut Simulator) -> f64 {
     sim.command("let pufade_imag = imag(i(vin_a))").unwrap();
     sim.scalar("pufade_imag").unwrap()
 }
+
+#[test]
+fn max_capacitance_gives_the_maximum_transition() {
+    // the load that the search finds, run once more by itself
+    let corner = corner();
+    let netlist = pufade::spice::parse_str(&inv_text(), "inv_1.spice").unwrap();
+    let mut sim = Simulator::open(&folder("char-max-cap").join("worker")).unwrap();
+    loaded(&mut sim, &corner, &netlist);
+    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()]).unwrap();
+    let kit = pufade::liberty::kit::kit_cell(INV).unwrap();
+    let groups = pufade::characterize::arcs::arc_groups(&kit).unwrap();
+    let limit = pufade::characterize::run::max_capacitance(&bench, &mut sim, &groups, "Y", 1.5).unwrap();
+
+    let state = BTreeMap::new();
+    let rise = bench.transient(&mut sim, "A", false, &state, "Y", 0.1, limit).unwrap();
+    let fall = bench.transient(&mut sim, "A", true, &state, "Y", 0.1, limit).unwrap();
+    let slower = rise.transition_ns.max(fall.transition_ns);
+    eprintln!("max_capacitance {limit} pF: transitions {} ns rising, {} ns falling", rise.transition_ns, fall.transition_ns);
+    assert!((slower / 1.5 - 1.0).abs() < 0.005, "{slower}");
+
+    // 10% more load passes the limit
+    let over = bench.transient(&mut sim, "A", false, &state, "Y", 0.1, limit * 1.1).unwrap();
+    let over_fall = bench.transient(&mut sim, "A", true, &state, "Y", 0.1, limit * 1.1).unwrap();
+    assert!(over.transition_ns.max(over_fall.transition_ns) > 1.5);
+}

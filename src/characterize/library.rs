@@ -42,6 +42,8 @@ pub struct JobTime {
     pub wall_s: f64,
     /// ngspice's own "Total analysis time" of the job
     pub analysis_s: f64,
+    /// the pool worker that ran it
+    pub worker: usize,
 }
 
 pub fn library_path(out: &Path, corner: &str) -> PathBuf {
@@ -80,7 +82,7 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
         let started = Instant::now();
         let model = characterize_cell(sim, job).with_context(|| format!("{} at {}", job.cell, job.corner.name))?;
         let analysis_s = sim.analysis_seconds()?;
-        Ok((model, started.elapsed().as_secs_f64(), analysis_s))
+        Ok((model, started.elapsed().as_secs_f64(), analysis_s, rayon::current_thread_index().unwrap_or(0)))
     });
 
     let header = kit_header()?;
@@ -94,8 +96,14 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
                 continue;
             }
             match result {
-                Ok((model, wall_s, analysis_s)) => {
-                    times.push(JobTime { cell: job.cell.clone(), corner: corner.name.clone(), wall_s: *wall_s, analysis_s: *analysis_s });
+                Ok((model, wall_s, analysis_s, worker)) => {
+                    times.push(JobTime {
+                        cell: job.cell.clone(),
+                        corner: corner.name.clone(),
+                        wall_s: *wall_s,
+                        analysis_s: *analysis_s,
+                        worker: *worker,
+                    });
                     cells_done.push(model.clone());
                 }
                 Err(error) => {
