@@ -1,6 +1,10 @@
 // Provenance of generated files
 
+use std::fs;
+use std::path::Path;
 use std::process::Command;
+
+use anyhow::{Context, Result};
 
 /// The current commit, short, with "-dirty" when the work tree has changes.
 pub fn commit() -> String {
@@ -19,4 +23,26 @@ pub fn commit() -> String {
         Some(status) if status.is_empty() => hash,
         _ => format!("{hash}-dirty"),
     }
+}
+
+/// Writes `text` to `path` through a temporary file in the same folder,
+/// which is created when missing, so a stopped run leaves no partial file.
+pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    let name = path
+        .file_name()
+        .with_context(|| format!("{} has no file name", path.display()))?
+        .to_string_lossy();
+    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+    }
+    let temporary = path.with_file_name(format!(".{name}.tmp{}", std::process::id()));
+
+    let written = fs::write(&temporary, text)
+        .and_then(|_| fs::File::open(&temporary)?.sync_all())
+        .and_then(|_| fs::rename(&temporary, path));
+    if let Err(err) = written {
+        let _ = fs::remove_file(&temporary);
+        return Err(err).with_context(|| format!("cannot write {}", path.display()));
+    }
+    Ok(())
 }

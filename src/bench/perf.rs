@@ -112,7 +112,7 @@ pub fn bench_characterize(corner: &str, cores: usize, folder: &Path, report: &Pa
     );
     let goal = |run: &RunStats| if run.overhead() <= 1.2 { "met" } else { "missed" };
     let _ = writeln!(text, "\nThe overhead goal is {} with one worker and {} with {cores}.", goal(&one), goal(&all));
-    crate::bench::study::write_atomic(report, &text)
+    crate::report::write_atomic(report, &text)
 }
 
 #[cfg(test)]

@@ -1,7 +1,6 @@
 // Body-bias study over the points of Table II, run outside CI
 
 use std::fmt::Write;
-use std::path::Path;
 
 use anyhow::{Context, Result};
 
@@ -63,9 +62,3 @@ pub fn study_report(points: &[BiasPoint], corner: &str, commit: &str) -> Result<
     Ok(text)
 }
 
-/// Writes through a temporary file, so that a stopped run leaves no partial file.
-pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    let temporary = path.with_extension("tmp");
-    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    std::fs::rename(&temporary, path).with_context(|| format!("cannot rename to {}", path.display()))
-}

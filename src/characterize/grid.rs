@@ -93,24 +93,7 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
 fn check_table(table: &Table) -> Result<()> {
     check_axis("slew axis", &table.slews_ns)?;
     check_axis("load axis", &table.loads_pf)?;
-    ensure!(
-        table.values.len() == table.slews_ns.len(),
-        "{} rows of values for {} slews",
-        table.values.len(),
-        table.slews_ns.len()
-    );
-    for (row_index, row) in table.values.iter().enumerate() {
-        ensure!(
-            row.len() == table.loads_pf.len(),
-            "row {row_index} has {} values for {} loads",
-            row.len(),
-            table.loads_pf.len()
-        );
-        if let Some(column) = row.iter().position(|value| !value.is_finite()) {
-            bail!("value [{row_index}][{column}] is {}", row[column]);
-        }
-    }
-    Ok(())
+    table.check()
 }
 
 /// Interval of `axis` that holds `point`, with the right end in the last one.
@@ -324,7 +307,7 @@ impl GridFile {
         self.check()
             .with_context(|| format!("grid of {} not saved", self.cell))?;
         let text = toml::to_string(self)?;
-        write_then_rename(path, &text)
+        crate::report::write_atomic(path, &text)
     }
 
     fn check(&self) -> Result<()> {
@@ -343,25 +326,6 @@ impl GridFile {
     }
 }
 
-fn write_then_rename(path: &Path, text: &str) -> Result<()> {
-    let name = path
-        .file_name()
-        .with_context(|| format!("{} has no file name", path.display()))?
-        .to_string_lossy();
-    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
-        fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
-    }
-    let temporary = path.with_file_name(format!(".{name}.tmp{}", std::process::id()));
-
-    let written = fs::write(&temporary, text)
-        .and_then(|_| fs::File::open(&temporary)?.sync_all())
-        .and_then(|_| fs::rename(&temporary, path));
-    if let Err(err) = written {
-        let _ = fs::remove_file(&temporary);
-        return Err(err).with_context(|| format!("cannot write {}", path.display()));
-    }
-    Ok(())
-}
 
 #[cfg(test)]
 mod tests {

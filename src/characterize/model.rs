@@ -9,6 +9,30 @@ pub struct Table {
     pub values: Vec<Vec<f64>>,
 }
 
+impl Table {
+    /// Both axes non-empty, finite and rising, and a finite value at every point.
+    pub fn check(&self) -> anyhow::Result<()> {
+        use anyhow::{bail, ensure};
+        for (axis_name, axis) in [("index_1", &self.slews_ns), ("index_2", &self.loads_pf)] {
+            ensure!(!axis.is_empty(), "{axis_name} is empty");
+            if let Some(position) = axis.iter().position(|value| !value.is_finite()) {
+                bail!("{axis_name} point {position} is {}", axis[position]);
+            }
+            if let Some(position) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
+                bail!("{axis_name} does not rise after point {position}");
+            }
+        }
+        ensure!(self.values.len() == self.slews_ns.len(), "{} rows of values for {} slews", self.values.len(), self.slews_ns.len());
+        for (row_index, row) in self.values.iter().enumerate() {
+            ensure!(row.len() == self.loads_pf.len(), "row {row_index} has {} values for {} loads", row.len(), self.loads_pf.len());
+            if let Some(column) = row.iter().position(|value| !value.is_finite()) {
+                bail!("value [{row_index}][{column}] is {}", row[column]);
+            }
+        }
+        Ok(())
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Sense {
     PositiveUnate,

@@ -1,7 +1,6 @@
 // Liberty text of characterised cells, for OpenSTA and Yosys
 
 use std::fmt::Write as _;
-use std::fs;
 use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
@@ -149,23 +148,7 @@ pub fn write_library(lib: &LibraryDoc) -> Result<String> {
 /// folder, which is created when missing. On any error no file is left.
 pub fn write_library_file(lib: &LibraryDoc, path: &Path) -> Result<()> {
     let text = write_library(lib).with_context(|| format!("{} not written", path.display()))?;
-    let name = path
-        .file_name()
-        .with_context(|| format!("{} has no file name", path.display()))?
-        .to_string_lossy();
-    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
-        fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
-    }
-    let temporary = path.with_file_name(format!(".{name}.tmp{}", std::process::id()));
-
-    let written = fs::write(&temporary, &text)
-        .and_then(|_| fs::File::open(&temporary)?.sync_all())
-        .and_then(|_| fs::rename(&temporary, path));
-    if let Err(err) = written {
-        let _ = fs::remove_file(&temporary);
-        return Err(err).with_context(|| format!("cannot write {}", path.display()));
-    }
-    Ok(())
+    crate::report::write_atomic(path, &text)
 }
 
 #[derive(Default)]
@@ -356,33 +339,7 @@ fn check_value(what: &str, value: f64) -> Result<()> {
 }
 
 fn check_table(what: &str, table: &Table) -> Result<()> {
-    for (axis_name, axis) in [("index_1", &table.slews_ns), ("index_2", &table.loads_pf)] {
-        ensure!(!axis.is_empty(), "{what}: {axis_name} is empty");
-        if let Some(position) = axis.iter().position(|value| !value.is_finite()) {
-            bail!("{what}: {axis_name} point {position} is {}", axis[position]);
-        }
-        if let Some(position) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
-            bail!("{what}: {axis_name} does not rise after point {position}");
-        }
-    }
-    ensure!(
-        table.values.len() == table.slews_ns.len(),
-        "{what}: {} rows of values for {} slews",
-        table.values.len(),
-        table.slews_ns.len()
-    );
-    for (row_index, row) in table.values.iter().enumerate() {
-        ensure!(
-            row.len() == table.loads_pf.len(),
-            "{what}: row {row_index} has {} values for {} loads",
-            row.len(),
-            table.loads_pf.len()
-        );
-        if let Some(column) = row.iter().position(|value| !value.is_finite()) {
-            bail!("{what}: value [{row_index}][{column}] is {}", row[column]);
-        }
-    }
-    Ok(())
+    table.check().with_context(|| what.to_string())
 }
 
 fn tables(group: &TimingGroup) -> [(&'static str, &Table); 6] {
@@ -595,6 +552,7 @@ fn write_table(out: &mut Out, kind: &str, table: &Table, named: &[NamedIndex], d
 
 #[cfg(test)]
 mod tests {
+    use std::fs;
     use std::path::PathBuf;
     use std::process::Command;
 

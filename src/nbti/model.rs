@@ -190,7 +190,7 @@ impl Card {
             card.a_mv
         );
 
-        write_then_rename(path, &updated)
+        crate::report::write_atomic(path, &updated)
     }
 
     /// Rewrites the k, l and m lines of Eq. 6 in the card at `path` and the block of
@@ -228,7 +228,7 @@ impl Card {
             card.m_pct
         );
 
-        write_then_rename(path, &updated)
+        crate::report::write_atomic(path, &updated)
     }
 }
 
@@ -331,22 +331,6 @@ fn replace_a_line(text: &str, a_mv: f64, comment: &str) -> Result<String> {
     Ok(out)
 }
 
-fn write_then_rename(path: &Path, text: &str) -> Result<()> {
-    let name = path
-        .file_name()
-        .with_context(|| format!("{} has no file name", path.display()))?
-        .to_string_lossy();
-    let temporary = path.with_file_name(format!(".{name}.tmp{}", std::process::id()));
-
-    let written = fs::write(&temporary, text)
-        .and_then(|_| fs::File::open(&temporary)?.sync_all())
-        .and_then(|_| fs::rename(&temporary, path));
-    if let Err(err) = written {
-        let _ = fs::remove_file(&temporary);
-        return Err(err).with_context(|| format!("cannot write model card {}", path.display()));
-    }
-    Ok(())
-}
 
 #[cfg(test)]
 mod tests {
