@@ -18,7 +18,7 @@ Findings of the design review
    * - 1
      - The AC row divided by the shift of the loop PMOS, which is not stressed in the stopped ring, so it read 0 on every build and on every natural form of the DC-where-oscillating fault.
      - high
-     - The ring_ac bench takes each PMOS's alpha from a transient of the running ring and compares the loop PMOS's alpha with a behavioural flag on its gate averaged by ``meas`` in the same run (0.4965 against 0.4966). It counts five PMOS above alpha 0.1, the enable PMOS at 0. R_D(AC)/R_D(DC) is printed (2.465).
+     - The ring_ac bench takes each PMOS's alpha from a transient of the running ring and compares the loop PMOS's alpha with a behavioural flag on its gate averaged by ``meas`` in the same run. It counts five PMOS above alpha 0.1, the enable PMOS at 0, and prints R_D(AC)/R_D(DC). In ``reports/ring.md`` (``pufade ring --report``) the loop PMOS's alpha is 0.4965 against a flag share of 0.4966, and the ratio is 2.465.
      - Rows ``ac_stressed`` and ``alpha_error``, faults ``dc_in_oscillating_alpha`` and ``dc_in_oscillating_stressed``, ``alpha_of_a_square_wave`` and ``no_stress_while_the_source_is_low`` in ``src/bench/ring_ac.rs``, ``tests/ring_ac_hand.rs``
    * - 2
      - A half-step check of the absolute ring frequency failed on a clean ring, from integration error common to every point of the fit.
@@ -39,7 +39,7 @@ Findings of the design review
      - The doubled-exponent and flipped-Vbs faults could pass when b was judged against the card's own n or Eq. 6 was refitted at run time.
      - high
      - Row ``b`` is bounded by the locked limits around 1/6, not by the card. The ring never refits Eq. 6. It reads k, l and m from the card, which only ``pufade eq6 --write-card`` writes.
-     - Faults ``doubled_exponent`` (b = 0.344 under the fault) and ``flipped_vbs`` (rows ``b`` and ``rd_ratio_fwd``)
+     - Faults ``doubled_exponent`` and ``flipped_vbs`` (rows ``b`` and ``rd_ratio_fwd``). Under ``doubled_exponent`` the ring bench of ``signoff run signoff/bench.toml`` printed b = 0.344.
    * - 6
      - With f0 free the ring's non-linearity alone puts b at about 0.176, so the row passed or failed by chance.
      - medium
