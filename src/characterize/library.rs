@@ -10,7 +10,7 @@ use crate::characterize::model::CellModel;
 use crate::characterize::run::{CellJob, characterize_cell, prepare_netlist};
 use crate::kit::{Corner, model_header};
 use crate::liberty::kit::kit_header;
-use crate::liberty::writer::{HeaderLines, LibraryDoc, write_library_file};
+use crate::liberty::writer::{LibraryDoc, write_library_file};
 use crate::ngspice::Pool;
 
 pub struct Options {
@@ -124,7 +124,7 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
             voltage: corner.vdd,
             temperature: corner.temp_c,
             operating_conditions: corner.name.clone(),
-            header: HeaderLines::from(&header),
+            header: header.clone(),
             cells: cells_done,
         };
         write_library_file(&doc, &path)?;
