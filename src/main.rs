@@ -159,9 +159,7 @@ fn run(cli: Cli) -> Result<()> {
             eprintln!("wrote reports/ring_bias.md and reports/ring_bias.csv");
         }
         Command::Ring { card, .. } => {
-            let env = BenchEnv::from_env("tt_125C_1v80", &PathBuf::from("build/ring"))?;
-            let card = Card::load(&card)?;
-            let ring = Ring::new(env.header.clone(), &env.netlist, env.corner.clone(), card)?;
+            let (env, ring) = ring_from_env(&card, "build/ring")?;
             let pool = env.pool(cli.jobs)?;
             let figures = ring.dc_bench(&pool)?;
             std::fs::write(env.dir.join("ring_points.csv"), figures.points_csv())?;

@@ -176,21 +176,10 @@ impl Card {
             "the comment above A must be one line, got {comment:?}"
         );
 
-        let text = fs::read_to_string(path)
-            .with_context(|| format!("cannot read model card {}", path.display()))?;
-        let updated = replace_a_line(&text, a_mv, comment)
-            .with_context(|| format!("cannot update A in {}", path.display()))?;
-
-        // Check what we are about to write before it replaces the card
-        let card = Card::parse(&updated)
-            .with_context(|| format!("updated card for {} does not parse", path.display()))?;
-        ensure!(
-            card.a_mv == a_mv,
-            "A reads back as {} instead of {a_mv}",
-            card.a_mv
-        );
-
-        crate::report::write_atomic(path, &updated)
+        rewrite(path, "A", |text| replace_a_line(text, a_mv, comment), |card| {
+            ensure!(card.a_mv == a_mv, "A reads back as {} instead of {a_mv}", card.a_mv);
+            Ok(())
+        })
     }
 
     /// Rewrites the k, l and m lines of Eq. 6 in the card at `path` and the block of
@@ -213,23 +202,34 @@ impl Card {
             "the comment above Eq. 6 holds a carriage return"
         );
 
-        let text = fs::read_to_string(path)
-            .with_context(|| format!("cannot read model card {}", path.display()))?;
-        let updated = replace_eq6_lines(&text, values, comment)
-            .with_context(|| format!("cannot update Eq. 6 in {}", path.display()))?;
-
-        let card = Card::parse(&updated)
-            .with_context(|| format!("updated card for {} does not parse", path.display()))?;
-        ensure!(
-            [card.k_pct, card.l_per_v, card.m_pct] == values,
-            "Eq. 6 reads back as k = {}, l = {}, m = {} instead of {values:?}",
-            card.k_pct,
-            card.l_per_v,
-            card.m_pct
-        );
-
-        crate::report::write_atomic(path, &updated)
+        rewrite(path, "Eq. 6", |text| replace_eq6_lines(text, values, comment), |card| {
+            ensure!(
+                [card.k_pct, card.l_per_v, card.m_pct] == values,
+                "Eq. 6 reads back as k = {}, l = {}, m = {} instead of {values:?}",
+                card.k_pct,
+                card.l_per_v,
+                card.m_pct
+            );
+            Ok(())
+        })
     }
+}
+
+/// Edits the card at `path`, and writes it only when the edited text parses
+/// and reads back as intended.
+fn rewrite(
+    path: &Path,
+    what: &str,
+    edit: impl FnOnce(&str) -> Result<String>,
+    reads_back: impl FnOnce(&Card) -> Result<()>,
+) -> Result<()> {
+    let text = fs::read_to_string(path)
+        .with_context(|| format!("cannot read model card {}", path.display()))?;
+    let updated = edit(&text).with_context(|| format!("cannot update {what} in {}", path.display()))?;
+    let card = Card::parse(&updated)
+        .with_context(|| format!("updated card for {} does not parse", path.display()))?;
+    reads_back(&card)?;
+    crate::report::write_atomic(path, &updated)
 }
 
 fn is_key_line(line: &str, key: &str) -> bool {
