@@ -85,3 +85,27 @@ fn quit_calls_the_exit_callback() {
     assert!(sim.is_dead() && error.contains("exited"), "{error}");
     assert!(sim.run("op", 10).is_err());
 }
+
+#[test]
+fn alter_of_a_missing_device_fails() {
+    let mut sim = Simulator::open(&run_folder("session-bad-alter")).unwrap();
+    sim.load(&rc_deck("* rc alter")).unwrap();
+    for command in ["alter cload_y = 1e-12", "alter @vin_q[pwl] = [ 0 0 1n 1 ]"] {
+        let error = sim.command(command).unwrap_err().to_string();
+        assert!(error.contains("no such device"), "{command}: {error}");
+    }
+
+    // the circuit is void until it is loaded again
+    let error = sim.run("tran 1p 1n 0 10p", 100_000).unwrap_err().to_string();
+    assert!(error.contains("not run"), "{error}");
+    sim.load(&rc_deck("* rc alter")).unwrap();
+    sim.run("tran 1p 1n 0 10p", 100_000).unwrap();
+}
+
+#[test]
+fn run_after_a_failed_option_fails() {
+    let mut sim = Simulator::open(&run_folder("session-bad-option")).unwrap();
+    sim.load(&rc_deck("* rc option")).unwrap();
+    assert!(sim.command("option reltol=abc").is_err());
+    assert!(sim.run("tran 1p 1n 0 10p", 100_000).is_err());
+}

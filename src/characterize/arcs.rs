@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use crate::characterize::model::Sense;
+use crate::liberty::model::Sense;
 use crate::liberty::function::Expr;
 use crate::liberty::kit::KitCell;
 

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
-use super::model::Table;
+use crate::liberty::model::Table;
 
 pub const START_POINTS: usize = 8;
 pub const FIRST_SLEW_NS: f64 = 0.005;

@@ -6,7 +6,7 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 
 use crate::characterize::grid::GridFile;
-use crate::characterize::model::CellModel;
+use crate::liberty::model::CellModel;
 use crate::characterize::run::{CellJob, characterize_cell, prepare_netlist};
 use crate::kit::{Corner, model_header};
 use crate::liberty::kit::kit_header;

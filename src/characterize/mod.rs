@@ -1,6 +1,5 @@
 pub mod arcs;
 pub mod grid;
-pub mod model;
 pub mod measure;
 pub mod run;
 pub mod library;

@@ -6,7 +6,7 @@ use anyhow::{Context, Result, bail};
 
 use crate::characterize::grid::{GridFile, bilinear, misses, refine_shared, split_axis, start_loads_pf, start_slews_ns};
 use crate::characterize::library::{Options, jobs};
-use crate::characterize::model::CellModel;
+use crate::liberty::model::CellModel;
 use crate::characterize::run::{centre_values, characterize_cell};
 use crate::kit::Corner;
 use crate::ngspice::Pool;
@@ -78,7 +78,7 @@ pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Option
     bail!("{cell}: the index still changes after {ROUNDS} rounds")
 }
 
-fn count_misses(tables: &[(&crate::characterize::model::Table, &[Vec<f64>])]) -> Result<usize> {
+fn count_misses(tables: &[(&crate::liberty::model::Table, &[Vec<f64>])]) -> Result<usize> {
     let mut count = 0;
     for (table, centres) in tables {
         let slews = crate::characterize::grid::centres(&table.slews_ns);

@@ -8,7 +8,7 @@ use anyhow::{Context, Result, bail};
 use crate::characterize::arcs::{ArcGroup, all_states, arc_groups, when};
 use crate::characterize::grid::{GridFile, start_loads_pf, start_slews_ns};
 use crate::characterize::measure::{CellBench, Sample, read_template};
-use crate::characterize::model::{CellModel, InputPin, Leakage, OutputPin, Sense, Table, TimingGroup};
+use crate::liberty::model::{CellModel, InputPin, Leakage, OutputPin, Sense, Table, TimingGroup};
 use crate::kit::Corner;
 use crate::liberty::kit::{Direction, KitCell, kit_cell, lef_area};
 use crate::ngspice::Simulator;

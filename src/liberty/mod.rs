@@ -2,6 +2,7 @@
 
 pub mod function;
 pub mod kit;
+pub mod model;
 pub mod parser;
 pub mod writer;
 

@@ -5,7 +5,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use crate::characterize::model::{CellModel, InputPin, OutputPin, Table, TimingGroup};
+use crate::liberty::model::{CellModel, InputPin, OutputPin, Table, TimingGroup};
 use crate::liberty::kit::KitHeader;
 
 /// One library at one corner.
@@ -481,7 +481,7 @@ mod tests {
     use std::process::Command;
 
     use super::*;
-    use crate::characterize::model::{Leakage, Sense};
+    use crate::liberty::model::{Leakage, Sense};
 
     const TIMING_GROUP: &str = include_str!("../../tests/cases/liberty/writer_timing_group.lib");
 

@@ -52,6 +52,8 @@ pub struct Simulator {
     api: Api,
     shared: Box<Shared>,
     deck: Vec<String>,
+    /// a command of the loaded circuit that printed an error, which voids every run until the next load
+    failed: Option<String>,
 }
 
 /// Where the installed libngspice lives: $NGSPICE_LIBRARY, the linker cache, or
@@ -217,6 +219,7 @@ impl Simulator {
             api,
             shared,
             deck: Vec::new(),
+            failed: None,
         };
         if status != 0 {
             bail!("ngSpice_Init returned {status} for {}", simulator.library_path.display());
@@ -251,14 +254,29 @@ impl Simulator {
         self.shared.output.lock().map(|mut o| std::mem::take(&mut *o)).unwrap_or_default()
     }
 
+    /// Fails when ngspice prints an error line after the command, whatever it
+    /// returns: an `alter` of a device that does not exist returns 0.
     pub fn command(&mut self, command: &str) -> Result<()> {
         self.ensure_alive()?;
         let text = CString::new(command).context("command holds a NUL byte")?;
+        let before = self.output_len();
         let status = unsafe { (self.api.command)(text.as_ptr() as *mut c_char) };
         if status != 0 {
             self.mark_dead(status);
         }
-        self.ensure_alive()
+        self.ensure_alive()?;
+
+        let printed: Vec<String> = self.shared.output.lock().map(|o| o.get(before..).unwrap_or_default().to_vec()).unwrap_or_default();
+        if let Some(line) = printed.iter().find(|l| is_error_line(l)) {
+            let what = format!("'{command}' ({})", strip_stream(line).trim());
+            self.failed = Some(what.clone());
+            return Err(self.fail(&what, &printed, status));
+        }
+        Ok(())
+    }
+
+    fn output_len(&self) -> usize {
+        self.shared.output.lock().map(|o| o.len()).unwrap_or(0)
     }
 
     // A status of 1 means ngspice took its exit path ("cannot recover and awaits
@@ -284,6 +302,7 @@ impl Simulator {
     pub fn load(&mut self, deck: &[String]) -> Result<()> {
         self.ensure_alive()?;
         self.deck = deck.to_vec();
+        self.failed = None;
         fs::write(self.dir.join("deck.sp"), deck.join("\n") + "\n")
             .with_context(|| format!("cannot write the deck in {}", self.dir.display()))?;
         self.command("destroy all")?;
@@ -306,8 +325,9 @@ impl Simulator {
             return Err(self.fail("loading the deck: ngspice exited", &output, status));
         }
         if let Some(line) = output.iter().find(|l| is_error_line(l)) {
-            let line = line.clone();
-            return Err(self.fail(&format!("loading the deck ({})", strip_stream(&line).trim()), &output, status));
+            let what = format!("loading the deck ({})", strip_stream(line).trim());
+            self.failed = Some(what.clone());
+            return Err(self.fail(&what, &output, status));
         }
         Ok(())
     }
@@ -317,6 +337,9 @@ impl Simulator {
     /// prints an error, or ngspice exits.
     pub fn run(&mut self, analysis: &str, point_budget: usize) -> Result<()> {
         self.ensure_alive()?;
+        if let Some(command) = &self.failed {
+            bail!("'{analysis}' not run, because {command} failed on this circuit; load the deck again");
+        }
         self.command("destroy all")?;
         self.take_output();
         self.shared.points.store(0, Ordering::SeqCst);

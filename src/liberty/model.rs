@@ -1,4 +1,4 @@
-// What the characteriser measures for one cell at one corner, in Liberty's units
+// Cells as a Liberty library holds them, in its units
 
 /// A two-dimensional table: input slew (ns) by output load (pF).
 #[derive(Debug, Clone, PartialEq)]
