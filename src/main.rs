@@ -166,9 +166,6 @@ fn run(cli: Cli) -> Result<()> {
             for line in figures.lines() {
                 println!("{line}");
             }
-            if let Err(reason) = &figures.b_long {
-                eprintln!("pufade: b_long not measured, because the long range failed: {reason}");
-            }
         }
         Command::RingAc { card } => {
             let (env, ring) = ring_from_env(&card, "build/ring_ac")?;
@@ -270,20 +267,38 @@ fn run(cli: Cli) -> Result<()> {
             eprintln!("wrote {}", report.display());
         }
         Command::Grid { corners, cells } => {
+            use pufade::characterize::grid::GridFile;
             let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
             let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
             let options = pufade::characterize::library::Options::default();
             let generated_by = format!("pufade grid at commit {}", pufade::report::commit());
+            let mut failed = Vec::new();
             for cell in &cells {
-                let refinement = pufade::characterize::refine::refine_cell(&pool, cell, &corners, &options, &generated_by)?;
-                pufade::characterize::refine::save(&refinement, &options.grids)?;
+                // a cell that still misses keeps the grid file it had
+                let refinement = match pufade::characterize::refine::refine_cell(&pool, cell, &corners, &options) {
+                    Ok(refinement) => refinement,
+                    Err(error) => {
+                        eprintln!("pufade: {error:#}");
+                        failed.push(cell.as_str());
+                        continue;
+                    }
+                };
+                let grid = GridFile {
+                    generated_by: generated_by.clone(),
+                    cell: cell.clone(),
+                    slews_ns: refinement.index.slews_ns,
+                    loads_pf: refinement.index.loads_pf,
+                };
+                grid.save(&GridFile::path(&options.grids, cell))?;
                 eprintln!(
-                    "{cell}: {} slews by {} loads after {} rounds, {} centres still missing",
-                    refinement.grid.slews_ns.len(),
-                    refinement.grid.loads_pf.len(),
-                    refinement.rounds,
-                    refinement.misses
+                    "{cell}: {} slews by {} loads after {} rounds",
+                    grid.slews_ns.len(),
+                    grid.loads_pf.len(),
+                    refinement.rounds
                 );
+            }
+            if !failed.is_empty() {
+                anyhow::bail!("no grid written for {}", failed.join(", "));
             }
         }
         Command::BenchNgspice { run_dir, report } => {

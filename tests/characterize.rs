@@ -1,10 +1,8 @@
-// Characterisation: refusals, and second simulations of inv_1
-
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use pufade::characterize::library::{Options, characterize, library_path};
-use pufade::characterize::measure::{CAPACITANCE_SLEW_S, CellBench, STEP_S, crossing};
+use pufade::characterize::measure::{CAPACITANCE_SLEW_S, CellBench, STEP_S, Thresholds, crossing};
 use pufade::kit::{Corner, model_header};
 use pufade::ngspice::{Pool, Simulator};
 
@@ -33,6 +31,10 @@ fn options(folder: &Path) -> Options {
 
 fn inv_text() -> String {
     std::fs::read_to_string(root().join("tests/cases/spice/sky130_fd_sc_hd__inv_1.spice")).unwrap()
+}
+
+fn thresholds() -> Thresholds {
+    Thresholds::from_header(&pufade::liberty::kit::kit_header().unwrap()).unwrap()
 }
 
 fn corner() -> Corner {
@@ -74,7 +76,7 @@ fn an_unknown_pin_in_a_function_fails_with_its_name() {
 }
 
 fn loaded(sim: &mut Simulator, corner: &Corner, netlist: &pufade::spice::Netlist) -> Vec<String> {
-    let bench = CellBench::new(netlist.subckt(INV).unwrap(), corner, &["A".into()], &["Y".into()]).unwrap();
+    let bench = CellBench::new(netlist.subckt(INV).unwrap(), corner, &["A".into()], &["Y".into()], thresholds()).unwrap();
     let template = std::fs::read_to_string(root().join("decks/cell.sp")).unwrap();
     let deck = bench.deck(&template, &model_header(corner).unwrap()).unwrap();
     sim.load(&deck).unwrap();
@@ -87,7 +89,7 @@ fn cell_fall_against_a_deck_at_a_tenth_of_the_step() {
     let netlist = pufade::spice::parse_str(&inv_text(), "inv_1.spice").unwrap();
     let mut sim = Simulator::open(&folder("char-second-delay").join("worker")).unwrap();
     let deck = loaded(&mut sim, &corner, &netlist);
-    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()]).unwrap();
+    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()], thresholds()).unwrap();
     let (slew_ns, load_pf) = (0.1, 0.01);
     let state = BTreeMap::new();
     let sample = bench.transient(&mut sim, "A", true, &state, "Y", slew_ns, load_pf).unwrap();
@@ -127,7 +129,7 @@ fn input_capacitance_against_an_ac_analysis() {
     let netlist = pufade::spice::parse_str(&inv_text(), "inv_1.spice").unwrap();
     let mut sim = Simulator::open(&folder("char-second-cap").join("worker")).unwrap();
     let deck = loaded(&mut sim, &corner, &netlist);
-    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()]).unwrap();
+    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()], thresholds()).unwrap();
     let (rise, fall) = bench.input_capacitance(&mut sim, "A", &BTreeMap::new(), "Y").unwrap();
     let charge_over_swing = 0.5 * (rise + fall);
 
@@ -167,26 +169,42 @@ fn imaginary_current(sim: &mut Simulator) -> f64 {
 }
 
 #[test]
-fn max_capacitance_gives_the_maximum_transition() {
-    // the load that the search finds, run once more by itself
-    let corner = corner();
-    let netlist = pufade::spice::parse_str(&inv_text(), "inv_1.spice").unwrap();
-    let mut sim = Simulator::open(&folder("char-max-cap").join("worker")).unwrap();
-    loaded(&mut sim, &corner, &netlist);
-    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()]).unwrap();
-    let kit = pufade::liberty::kit::kit_cell(INV).unwrap();
-    let groups = pufade::characterize::arcs::arc_groups(&kit).unwrap();
-    let limit = pufade::characterize::run::max_capacitance(&bench, &mut sim, &groups, "Y", 1.5).unwrap();
+fn a_grid_short_of_max_capacitance_is_refused() {
+    let folder = folder("char-short-grid");
+    std::fs::write(folder.join("extracted").join(format!("{INV}.spice")), inv_text()).unwrap();
+    std::fs::create_dir_all(folder.join("grids")).unwrap();
+    let grid = "generated_by = \"tests/characterize.rs\"\ncell = \"sky130_fd_sc_hd__inv_1\"\n\
+                slews_ns = [0.01, 0.1, 1.5]\nloads_pf = [0.001, 0.01, 0.05]\n";
+    std::fs::write(folder.join("grids").join(format!("{INV}.toml")), grid).unwrap();
+    let pool = Pool::new(&folder.join("run"), 1).unwrap();
+    let options = Options { grids: folder.join("grids"), ..options(&folder) };
 
-    let state = BTreeMap::new();
-    let rise = bench.transient(&mut sim, "A", false, &state, "Y", 0.1, limit).unwrap();
-    let fall = bench.transient(&mut sim, "A", true, &state, "Y", 0.1, limit).unwrap();
-    let slower = rise.transition_ns.max(fall.transition_ns);
-    eprintln!("max_capacitance {limit} pF: transitions {} ns rising, {} ns falling", rise.transition_ns, fall.transition_ns);
-    assert!((slower / 1.5 - 1.0).abs() < 0.005, "{slower}");
+    let error = format!("{:#}", characterize(&pool, &[corner()], &[INV.into()], &options).unwrap_err());
+    assert!(error.contains("short of max_capacitance") && error.contains("0.05 pF"), "{error}");
+    assert!(!library_path(&options.out, "tt_025C_1v80").exists());
+}
 
-    // 10% more load passes the limit
-    let over = bench.transient(&mut sim, "A", false, &state, "Y", 0.1, limit * 1.1).unwrap();
-    let over_fall = bench.transient(&mut sim, "A", true, &state, "Y", 0.1, limit * 1.1).unwrap();
-    assert!(over.transition_ns.max(over_fall.transition_ns) > 1.5);
+#[test]
+fn committed_load_indices_reach_max_capacitance() {
+    let mut checked = 0;
+    for entry in std::fs::read_dir(root().join("liberty")).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_none_or(|e| e != "lib") {
+            continue;
+        }
+        let library = pufade::liberty::parser::read(&path).unwrap();
+        for cell in library.groups_of("cell") {
+            for pin in cell.groups_of("pin").filter(|p| p.simple("direction") == Some("output")) {
+                let limit: f64 = pin.simple("max_capacitance").unwrap().parse().unwrap();
+                let tables = pin.groups.iter().flat_map(|g| g.groups.iter()).filter(|t| t.complex("index_2").is_some());
+                for table in tables {
+                    let loads = &table.complex("index_2").unwrap()[0];
+                    let last: f64 = loads.rsplit(',').next().unwrap().trim().parse().unwrap();
+                    assert!(last >= limit, "{}: {} {} ends at {last} pF, short of {limit} pF", path.display(), cell.args[0], table.kind);
+                    checked += 1;
+                }
+            }
+        }
+    }
+    assert!(checked > 0, "no table was checked");
 }

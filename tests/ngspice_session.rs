@@ -1,5 +1,3 @@
-// libngspice sessions: exit, count limits and threads
-
 use pufade::ngspice::{Pool, Simulator};
 
 fn rc_deck(title: &str) -> Vec<String> {

@@ -13,7 +13,6 @@ pub const MAX_INPUTS: usize = 12;
 
 pub type State = BTreeMap<String, bool>;
 
-/// Every side state for which `output` follows (or inverts) `input` with one sense.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcGroup {
     pub input: String,
@@ -22,7 +21,7 @@ pub struct ArcGroup {
     pub side_states: Vec<State>,
 }
 
-/// Groups in the order output, input, sense, with pins in the cell's own order.
+// ordered by output, input and sense, pins in the cell's order
 pub fn arc_groups(cell: &KitCell) -> Result<Vec<ArcGroup>> {
     let inputs = cell.inputs();
     let mut groups = Vec::new();
@@ -83,7 +82,7 @@ pub fn output_arc_groups<S: AsRef<str>>(inputs: &[S], output: &str, function: &s
     Ok(groups)
 }
 
-/// Every assignment of the pins, counting up in binary with the first pin as the most significant bit.
+// first pin as the most significant bit
 pub fn all_states<S: AsRef<str>>(inputs: &[S]) -> Vec<State> {
     let count = inputs.len();
     (0..1usize << count)
@@ -97,23 +96,23 @@ pub fn all_states<S: AsRef<str>>(inputs: &[S]) -> Vec<State> {
         .collect()
 }
 
-/// A state as a Liberty `when` string such as "!A&B". The empty state gives "".
+// e.g. "!A&B"
 pub fn when(state: &State) -> String {
     state.iter().map(|(pin, &high)| if high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
 }
 
-/// The candidate with the greatest delay. Ties go to the earlier candidate.
-pub fn slowest<T>(candidates: &[(T, f64)]) -> Result<&T> {
+// ties go to the earlier candidate
+pub fn greatest<T>(candidates: &[(T, f64)]) -> Result<&T> {
     let mut best: Option<&(T, f64)> = None;
     for (index, candidate) in candidates.iter().enumerate() {
         if !candidate.1.is_finite() {
-            bail!("candidate {} of {} has delay {}", index + 1, candidates.len(), candidate.1);
+            bail!("candidate {} of {} has value {}", index + 1, candidates.len(), candidate.1);
         }
         if best.is_none_or(|best| candidate.1 > best.1) {
             best = Some(candidate);
         }
     }
-    best.map(|(item, _)| item).context("no side states to choose the slowest from")
+    best.map(|(item, _)| item).context("no side states to choose from")
 }
 
 #[cfg(test)]
@@ -220,13 +219,13 @@ mod tests {
     }
 
     #[test]
-    fn slowest_side_state() {
-        assert_eq!(slowest(&[("B=0", 1.0), ("B=1", 2.0)]).unwrap(), &"B=1");
-        assert_eq!(slowest(&[("B=1", 2.0), ("B=0", 1.0)]).unwrap(), &"B=1");
-        assert_eq!(slowest(&[("first", 3.0), ("second", 3.0)]).unwrap(), &"first");
-        assert!(slowest::<&str>(&[]).is_err());
-        let error = slowest(&[("a", 1.0), ("b", f64::NAN)]).unwrap_err().to_string();
+    fn greatest_side_state() {
+        assert_eq!(greatest(&[("B=0", 1.0), ("B=1", 2.0)]).unwrap(), &"B=1");
+        assert_eq!(greatest(&[("B=1", 2.0), ("B=0", 1.0)]).unwrap(), &"B=1");
+        assert_eq!(greatest(&[("first", 3.0), ("second", 3.0)]).unwrap(), &"first");
+        assert!(greatest::<&str>(&[]).is_err());
+        let error = greatest(&[("a", 1.0), ("b", f64::NAN)]).unwrap_err().to_string();
         assert!(error.contains("candidate 2 of 2"), "{error}");
-        assert!(slowest(&[("a", f64::INFINITY)]).is_err());
+        assert!(greatest(&[("a", f64::INFINITY)]).is_err());
     }
 }

@@ -14,15 +14,18 @@ pub const LAST_SLEW_NS: f64 = 1.5;
 pub const FIRST_LOAD_PF: f64 = 0.0005;
 pub const MAX_POINTS: usize = 14;
 
-/// A centre misses when the interpolation is further from it than 2.5% or
-/// 1 ps, whichever is larger.
+// a centre misses when it is off by more than the larger of the two
 pub const RELATIVE_TOLERANCE: f64 = 0.025;
 pub const ABSOLUTE_TOLERANCE_NS: f64 = 0.001;
 
-/// `count` points from `first` to `last` with a constant ratio.
-///
-/// Panics unless both ends are positive and finite, `first < last` and
-/// `count >= 2`.
+/// The last load sits 1% past the greatest max_capacitance, so that a rebuilt
+/// max_capacitance up to 1% higher still lies on the table.
+pub const LOAD_MARGIN: f64 = 0.01;
+
+// steps of 0.1 fF
+const LOAD_STEPS_PER_PF: f64 = 10_000.0;
+
+/// Panics unless 0 < first < last, both finite, and count >= 2.
 pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
     assert!(
         first.is_finite() && last.is_finite() && 0.0 < first && first < last && count >= 2,
@@ -44,7 +47,18 @@ pub fn start_loads_pf(max_capacitance_pf: f64) -> Vec<f64> {
     geometric(FIRST_LOAD_PF, max_capacitance_pf, START_POINTS)
 }
 
-/// Geometric means of neighbouring points, one for each interval of `axis`.
+/// Last load of a shared index: the greatest max_capacitance of the corners
+/// plus the margin, rounded up to the next 0.1 fF.
+pub fn last_load_pf(max_capacitances_pf: &[f64]) -> Result<f64> {
+    ensure!(!max_capacitances_pf.is_empty(), "no max_capacitance to end the load axis at");
+    if let Some(bad) = max_capacitances_pf.iter().find(|&&value| !(value.is_finite() && value > FIRST_LOAD_PF)) {
+        bail!("max_capacitance {bad} pF cannot end a load axis that starts at {FIRST_LOAD_PF} pF");
+    }
+    let greatest = max_capacitances_pf.iter().copied().fold(0.0, f64::max);
+    Ok((greatest * (1.0 + LOAD_MARGIN) * LOAD_STEPS_PER_PF).ceil() / LOAD_STEPS_PER_PF)
+}
+
+// geometric means of neighbouring points
 pub fn centres(axis: &[f64]) -> Vec<f64> {
     axis.windows(2).map(|pair| (pair[0] * pair[1]).sqrt()).collect()
 }
@@ -96,7 +110,7 @@ fn check_table(table: &Table) -> Result<()> {
     table.check()
 }
 
-/// Interval of `axis` that holds `point`, with the right end in the last one.
+/// The right end of the axis falls in the last interval.
 fn interval(name: &str, axis: &[f64], point: f64) -> Result<usize> {
     let (first, last) = (axis[0], axis[axis.len() - 1]);
     ensure!(
@@ -106,8 +120,8 @@ fn interval(name: &str, axis: &[f64], point: f64) -> Result<usize> {
     Ok(axis[1..axis.len() - 1].partition_point(|&value| value <= point))
 }
 
-/// Linear in slew and in load between the four nodes around the point, as
-/// OpenSTA reads a table. Points outside the table are an error.
+/// Linear in slew and in load, as OpenSTA reads a table. We refuse to
+/// extrapolate, so a point outside the table is an error.
 pub fn bilinear(table: &Table, slew_ns: f64, load_pf: f64) -> Result<f64> {
     check_table(table)?;
     let i = interval("slew", &table.slews_ns, slew_ns)?;
@@ -130,33 +144,21 @@ fn tolerance(simulated_ns: f64) -> f64 {
     (RELATIVE_TOLERANCE * simulated_ns.abs()).max(ABSOLUTE_TOLERANCE_NS)
 }
 
-/// True when the interpolation is further from the simulation than the
-/// tolerance allows. A value that is not a number always misses.
+/// A NaN on either side always misses.
 pub fn misses(interpolated_ns: f64, simulated_ns: f64) -> bool {
     let gap = (interpolated_ns - simulated_ns).abs();
     !gap.is_finite() || gap > tolerance(simulated_ns)
 }
 
-/// Intervals of the slew axis and of the load axis to split, from the
-/// simulated value at the centre of every cell of `table`
-/// (`centre_values[slew interval][load interval]`).
-///
-/// For a cell whose centre misses, we estimate the error that linear
-/// interpolation along each axis alone makes at the centre, from the second
-/// divided difference of the node values along that axis times
-/// (c - x0)(x1 - c). The new point goes on the axis with the larger estimate,
-/// because bilinear interpolation is exact for the cross term and only the two
-/// curvatures are left.
-///
-/// The worst misses are served first. When the chosen axis already holds
-/// `MAX_POINTS` the point goes on the other one, and when both are full the
-/// miss stays, so an empty answer does not mean that every centre fits.
+// slew and load intervals to split, from centre_values[slew interval][load interval]
 pub fn refine_axes(table: &Table, centre_values: &[Vec<f64>]) -> Result<(Vec<usize>, Vec<usize>)> {
     refine_shared(&[(table, centre_values)])
 }
 
-/// `refine_axes` over every table of a cell at once, since they share one
-/// index. The cap then holds for the index as a whole.
+/// A missed centre is split on the axis whose curvature explains more of the
+/// miss, because bilinear interpolation is exact for the cross term. Once both
+/// axes hold MAX_POINTS the miss stays, so an empty answer does not mean that
+/// every centre fits.
 pub fn refine_shared(tables: &[(&Table, &[Vec<f64>])]) -> Result<(Vec<usize>, Vec<usize>)> {
     let Some((first, _)) = tables.first() else {
         bail!("no tables to refine");
@@ -211,7 +213,7 @@ pub fn refine_shared(tables: &[(&Table, &[Vec<f64>])]) -> Result<(Vec<usize>, Ve
 struct Miss {
     i: usize,
     j: usize,
-    /// miss over tolerance
+    // gap over tolerance
     score: f64,
     slew_first: bool,
 }
@@ -257,9 +259,7 @@ fn misses_of(table: &Table, centre_values: &[Vec<f64>], wanted: &mut Vec<Miss>) 
     Ok(())
 }
 
-/// Size of the error of linear interpolation at `centre` of interval
-/// `index`, from the second divided differences of the node triples that
-/// hold the interval.
+// second divided difference times (c - x0)(x1 - c)
 fn curvature_error(axis: &[f64], index: usize, centre: f64, value: impl Fn(usize) -> f64) -> f64 {
     let divided = |k: usize| {
         let (x0, x1, x2) = (axis[k], axis[k + 1], axis[k + 2]);
@@ -276,11 +276,11 @@ fn curvature_error(axis: &[f64], index: usize, centre: f64, value: impl Fn(usize
     (mean * (centre - axis[index]) * (axis[index + 1] - centre)).abs()
 }
 
-/// The index of one cell, in `grids/CELL.toml`, shared by all its tables.
+/// grids/CELL.toml, the index shared by every table of the cell
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct GridFile {
-    /// command and commit that wrote the file
+    /// command and commit
     pub generated_by: String,
     pub cell: String,
     pub slews_ns: Vec<f64>,
@@ -326,7 +326,6 @@ impl GridFile {
     }
 }
 
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -355,6 +354,20 @@ mod tests {
 
         let loads = start_loads_pf(0.1812840000);
         assert_eq!((loads[0], loads[7]), (0.0005, 0.181284));
+    }
+
+    #[test]
+    fn last_load_covers_the_greatest_max_capacitance() {
+        // inv_1: 0.1416 pF at tt_025C_1v80 and 0.1578 pF at tt_150C_1v80,
+        // 1% on is 0.159378 pF, up to the next 0.1 fF
+        let corners = [0.14158887347841045, 0.1578];
+        assert_eq!(last_load_pf(&corners).unwrap(), 0.1594);
+        assert_eq!(last_load_pf(&[0.1578, 0.14158887347841045]).unwrap(), 0.1594);
+        assert_eq!(start_loads_pf(last_load_pf(&corners).unwrap())[7], 0.1594);
+
+        assert!(last_load_pf(&[]).is_err());
+        assert!(last_load_pf(&[0.1578, f64::NAN]).is_err());
+        assert!(last_load_pf(&[0.1578, FIRST_LOAD_PF]).is_err());
     }
 
     #[test]

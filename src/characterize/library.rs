@@ -6,6 +6,7 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 
 use crate::characterize::grid::GridFile;
+use crate::characterize::measure::Thresholds;
 use crate::liberty::model::CellModel;
 use crate::characterize::run::{CellJob, characterize_cell, prepare_netlist};
 use crate::kit::{Corner, model_header};
@@ -34,7 +35,6 @@ impl Default for Options {
     }
 }
 
-/// Wall time and ngspice analysis time of one job.
 #[derive(Debug, Clone)]
 pub struct JobTime {
     pub cell: String,
@@ -50,9 +50,9 @@ pub fn library_path(out: &Path, corner: &str) -> PathBuf {
     out.join(corner).join(format!("pufade_{corner}.lib"))
 }
 
-/// The jobs of every cell at every corner, in a fixed order.
 pub fn jobs(corners: &[Corner], cells: &[String], options: &Options) -> Result<Vec<CellJob>> {
     let header = kit_header()?;
+    let thresholds = Thresholds::from_header(&header)?;
     let mut jobs = Vec::new();
     for corner in corners {
         let models = model_header(corner)?;
@@ -68,14 +68,14 @@ pub fn jobs(corners: &[Corner], cells: &[String], options: &Options) -> Result<V
                 template: options.template.clone(),
                 grid,
                 max_transition_ns: header.default_max_transition,
+                thresholds: thresholds.clone(),
             });
         }
     }
     Ok(jobs)
 }
 
-/// Characterises every job over the pool and writes one library per corner.
-/// A failed job stops its corner's library, which is then not written.
+// a failed job leaves its corner with no library
 pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: &Options) -> Result<Vec<JobTime>> {
     let jobs = jobs(corners, cells, options)?;
     let results = pool.run(&jobs, |sim, job| {
@@ -135,7 +135,6 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
     Ok(times)
 }
 
-/// Liberty's process number of a kit process corner.
 fn process_number(process: &str) -> Result<f64> {
     match process {
         "tt" | "ss" | "ff" | "sf" | "fs" => Ok(1.0),

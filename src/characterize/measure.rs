@@ -3,41 +3,102 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 
 use crate::kit::Corner;
+use crate::liberty::kit::KitHeader;
 use crate::ngspice::Simulator;
 use crate::spice::Subckt;
 use crate::spice::template::render;
 
-/// Maximum transient step of every characterisation run, so that the grid
-/// rule does not chase step-size noise.
+// one fixed step, so that the grid rule does not chase step-size noise
 pub const STEP_S: f64 = 2e-12;
 
-/// The input ramp starts here.
 const RAMP_START_S: f64 = 50e-12;
 
-/// Share of the swing between the slew thresholds (20% to 80%).
-const SLEW_SHARE: f64 = 0.6;
-
-/// Settling allowance after the ramp: a floor, and a time per pF of load.
+// settling allowance after the ramp: a floor, and a time per pF of load
 const SETTLE_FLOOR_S: f64 = 0.4e-9;
 const SETTLE_PER_PF_S: f64 = 80e-9;
 
+// shares of the swing, from the header that the writer copies
+#[derive(Debug, Clone, PartialEq)]
 pub struct Thresholds {
-    /// input and output delay threshold, share of the swing
-    pub delay: f64,
-    pub slew_lower: f64,
-    pub slew_upper: f64,
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
 }
 
-impl Default for Thresholds {
-    fn default() -> Self {
-        Thresholds { delay: 0.5, slew_lower: 0.2, slew_upper: 0.8 }
+impl Thresholds {
+    // times in ns, loads in pF, energy in pJ and leakage in nW only
+    pub fn from_header(header: &KitHeader) -> Result<Thresholds> {
+        let units = [
+            ("time_unit", header.time_unit.as_str(), "1ns"),
+            ("voltage_unit", header.voltage_unit.as_str(), "1V"),
+            ("leakage_power_unit", header.leakage_power_unit.as_str(), "1nW"),
+        ];
+        for (key, unit, wanted) in units {
+            ensure!(unit == wanted, "header {key} is \"{unit}\"; the measurement writes {wanted}");
+        }
+        let (scale, unit) = &header.capacitive_load_unit;
+        ensure!(
+            *scale == 1.0 && unit.eq_ignore_ascii_case("pf"),
+            "header capacitive_load_unit is ({scale}, {unit}); the measurement writes (1, pf)"
+        );
+        ensure!(
+            header.slew_derate_from_library == 1.0,
+            "header slew_derate_from_library is {}; the measurement takes the index slew as measured, a derate of 1",
+            header.slew_derate_from_library
+        );
+
+        let share = |key: &str, pct: f64| -> Result<f64> {
+            ensure!(pct.is_finite() && 0.0 < pct && pct < 100.0, "header {key} is {pct}, not a percentage inside the swing");
+            Ok(pct / 100.0)
+        };
+        let thresholds = Thresholds {
+            input_rise: share("input_threshold_pct_rise", header.input_threshold_pct_rise)?,
+            input_fall: share("input_threshold_pct_fall", header.input_threshold_pct_fall)?,
+            output_rise: share("output_threshold_pct_rise", header.output_threshold_pct_rise)?,
+            output_fall: share("output_threshold_pct_fall", header.output_threshold_pct_fall)?,
+            slew_lower_rise: share("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise)?,
+            slew_upper_rise: share("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise)?,
+            slew_lower_fall: share("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall)?,
+            slew_upper_fall: share("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall)?,
+        };
+        for rising in [true, false] {
+            let (lower, upper) = thresholds.slew(rising);
+            ensure!(lower < upper, "header slew thresholds of the {} edge are {lower} and {upper}", edge(rising));
+        }
+        Ok(thresholds)
+    }
+
+    fn input(&self, rising: bool) -> f64 {
+        if rising { self.input_rise } else { self.input_fall }
+    }
+
+    fn output(&self, rising: bool) -> f64 {
+        if rising { self.output_rise } else { self.output_fall }
+    }
+
+    pub fn slew(&self, rising: bool) -> (f64, f64) {
+        if rising { (self.slew_lower_rise, self.slew_upper_rise) } else { (self.slew_lower_fall, self.slew_upper_fall) }
+    }
+
+    // whole ramp of a slew taken between the edge's thresholds
+    pub fn ramp_s(&self, rising: bool, slew_s: f64) -> f64 {
+        let (lower, upper) = self.slew(rising);
+        slew_s / (upper - lower)
     }
 }
 
-/// One transient of one arc at one point.
+fn edge(rising: bool) -> &'static str {
+    if rising { "rising" } else { "falling" }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Sample {
     pub delay_ns: f64,
@@ -47,8 +108,13 @@ pub struct Sample {
     pub output_rises: bool,
 }
 
-/// The cell loaded into a simulator, with a source on every input and a
-/// load on every output, run point by point with `alter`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SupplyLeakage {
+    pub vpwr_nw: f64,
+    pub vpb_nw: f64,
+}
+
+// one source per input and one load per output, moved by alter
 pub struct CellBench<'a> {
     pub subckt: &'a Subckt,
     pub corner: &'a Corner,
@@ -62,7 +128,7 @@ fn net(port: &str) -> String {
 }
 
 impl<'a> CellBench<'a> {
-    pub fn new(subckt: &'a Subckt, corner: &'a Corner, inputs: &[String], outputs: &[String]) -> Result<CellBench<'a>> {
+    pub fn new(subckt: &'a Subckt, corner: &'a Corner, inputs: &[String], outputs: &[String], thresholds: Thresholds) -> Result<CellBench<'a>> {
         for pin in inputs.iter().chain(outputs) {
             if subckt.port_index(pin).is_none() {
                 bail!("{} has no port {pin}", subckt.name);
@@ -75,10 +141,9 @@ impl<'a> CellBench<'a> {
                 bail!("{} has a port {port} that is neither a pin of its function nor a supply", subckt.name);
             }
         }
-        Ok(CellBench { subckt, corner, inputs: inputs.to_vec(), outputs: outputs.to_vec(), thresholds: Thresholds::default() })
+        Ok(CellBench { subckt, corner, inputs: inputs.to_vec(), outputs: outputs.to_vec(), thresholds })
     }
 
-    /// The deck from decks/cell.sp: models, the cell, supplies, one source per input, one load per output.
     pub fn deck(&self, template: &str, header: &[String]) -> Result<Vec<String>> {
         let vdd = self.corner.vdd;
         let inputs: Vec<String> = self.inputs.iter().map(|p| format!("Vin_{p} {} 0 pwl(0 0 1n 0)", net(p))).collect();
@@ -105,14 +170,14 @@ impl<'a> CellBench<'a> {
         if high { self.corner.vdd } else { 0.0 }
     }
 
-    /// Sets every input: `pin` ramps (20% to 80% in `slew_s`), the others hold `state`.
+    // returns the end of the ramp
     fn set_inputs(&self, sim: &mut Simulator, pin: Option<(&str, bool, f64)>, state: &BTreeMap<String, bool>) -> Result<f64> {
         let mut ramp_end = RAMP_START_S;
         for input in &self.inputs {
             let command = match pin {
                 Some((name, rising, slew_s)) if name == input => {
                     let (from, to) = (self.level(!rising), self.level(rising));
-                    ramp_end = RAMP_START_S + slew_s / SLEW_SHARE;
+                    ramp_end = RAMP_START_S + self.thresholds.ramp_s(rising, slew_s);
                     format!("alter @vin_{}[pwl] = [ 0 {from} {RAMP_START_S:e} {from} {ramp_end:e} {to} ]", input.to_ascii_lowercase())
                 }
                 _ => {
@@ -134,7 +199,6 @@ impl<'a> CellBench<'a> {
         Ok(())
     }
 
-    /// One transient: `pin` switches with the side inputs at `state`, `output` drives `load_pf`.
     pub fn transient(&self, sim: &mut Simulator, pin: &str, rising: bool, state: &BTreeMap<String, bool>, output: &str, slew_ns: f64, load_pf: f64) -> Result<Sample> {
         let vdd = self.corner.vdd;
         let ramp_end = self.set_inputs(sim, Some((pin, rising, slew_ns * 1e-9)), state)?;
@@ -146,16 +210,17 @@ impl<'a> CellBench<'a> {
         let input = sim.vector(&format!("v({})", net(pin)))?;
         let out = sim.vector(&format!("v({})", net(output)))?;
         let supply = sim.vector("i(vpwr)")?;
-        let point = format!("{} {pin} {} at {slew_ns} ns and {load_pf} pF", self.subckt.name, if rising { "rising" } else { "falling" });
+        let point = format!("{} {pin} {} at {slew_ns} ns and {load_pf} pF", self.subckt.name, edge(rising));
 
         let out_rises = out[out.len() - 1] > out[0];
         if (out[out.len() - 1] - out[0]).abs() < 0.8 * vdd {
             bail!("{point}: the output does not switch ({:.3} V to {:.3} V)", out[0], out[out.len() - 1]);
         }
         let t = &self.thresholds;
-        let t_in = crossing(&time, &input, t.delay * vdd, rising).with_context(|| format!("{point}: input"))?;
-        let t_out = crossing(&time, &out, t.delay * vdd, out_rises).with_context(|| format!("{point}: output"))?;
-        let (first, second) = if out_rises { (t.slew_lower, t.slew_upper) } else { (t.slew_upper, t.slew_lower) };
+        let t_in = crossing(&time, &input, t.input(rising) * vdd, rising).with_context(|| format!("{point}: input"))?;
+        let t_out = crossing(&time, &out, t.output(out_rises) * vdd, out_rises).with_context(|| format!("{point}: output"))?;
+        let (lower, upper) = t.slew(out_rises);
+        let (first, second) = if out_rises { (lower, upper) } else { (upper, lower) };
         let t_first = crossing(&time, &out, first * vdd, out_rises).with_context(|| format!("{point}: output slew"))?;
         let t_second = crossing(&time, &out, second * vdd, out_rises)
             .with_context(|| format!("{point}: the output has not settled by {stop:e} s"))?;
@@ -182,31 +247,31 @@ impl<'a> CellBench<'a> {
         })
     }
 
-    /// Input capacitance by charge over swing, rising and falling, in pF.
+    // Charge over the input's ramp only, because that is what its driver sees
+    // on the edge. The charge while the output settles is left out, so the two
+    // edges differ by the Miller charge.
     pub fn input_capacitance(&self, sim: &mut Simulator, pin: &str, state: &BTreeMap<String, bool>, output: &str) -> Result<(f64, f64)> {
         let vdd = self.corner.vdd;
         let mut values = [0.0; 2];
         for (slot, rising) in [true, false].into_iter().enumerate() {
             let ramp_end = self.set_inputs(sim, Some((pin, rising, CAPACITANCE_SLEW_S)), state)?;
             self.set_loads(sim, output, 0.5e-15, 0.5e-15)?;
-            let stop = ramp_end + SETTLE_FLOOR_S;
+            let stop = ramp_end + CAPACITANCE_TAIL_S;
             sim.run(&format!("tran {STEP_S:e} {stop:e} 0 {STEP_S:e}"), (4.0 * stop / STEP_S) as usize + 10_000)?;
             let time = sim.vector("time")?;
             let current = sim.vector(&format!("i(vin_{})", pin.to_ascii_lowercase()))?;
 
             // the source's current flows out of its + node into the pin
             let baseline = -current[0];
-            let mut charge = 0.0;
-            for i in 1..time.len() {
-                charge += (0.5 * (-current[i] - current[i - 1]) - baseline) * (time[i] - time[i - 1]);
-            }
+            let inflow: Vec<f64> = current.iter().map(|i| -i - baseline).collect();
+            let charge = integral(&time, &inflow, RAMP_START_S, ramp_end)
+                .with_context(|| format!("{} {pin} {} capacitance", self.subckt.name, edge(rising)))?;
             values[slot] = (charge / vdd).abs() * 1e12;
         }
         Ok((values[0], values[1]))
     }
 
-    /// Leakage power from the positive supplies at one input state, in nW.
-    pub fn leakage(&self, sim: &mut Simulator, state: &BTreeMap<String, bool>) -> Result<f64> {
+    pub fn leakage(&self, sim: &mut Simulator, state: &BTreeMap<String, bool>) -> Result<SupplyLeakage> {
         self.set_inputs(sim, None, state)?;
 
         // ngspice's default gmin of 1e-12 S on every node would carry more
@@ -215,18 +280,38 @@ impl<'a> CellBench<'a> {
         let run = sim.run("op", 1000);
         sim.command(&format!("option gmin={DEFAULT_GMIN:e}"))?;
         run?;
-        let current = -sim.scalar("i(vpwr)")? - sim.scalar("i(vpb)")?;
-        Ok(current * self.corner.vdd * 1e9)
+        let to_nw = self.corner.vdd * 1e9;
+        Ok(SupplyLeakage { vpwr_nw: -sim.scalar("i(vpwr)")? * to_nw, vpb_nw: -sim.scalar("i(vpb)")? * to_nw })
     }
 }
 
 const LEAKAGE_GMIN: f64 = 1e-15;
 const DEFAULT_GMIN: f64 = 1e-12;
 
-/// Input slew of the capacitance runs.
 pub const CAPACITANCE_SLEW_S: f64 = 50e-12;
 
-/// The first time `v` passes `level` in the given direction, interpolated.
+// run past the ramp's end so that the last step lands on it
+const CAPACITANCE_TAIL_S: f64 = 20e-12;
+
+// trapezoids, ends interpolated
+pub fn integral(time: &[f64], v: &[f64], start: f64, end: f64) -> Result<f64> {
+    if time.len() != v.len() || time.len() < 2 {
+        bail!("waveform of {} times and {} values", time.len(), v.len());
+    }
+    if !(start < end) || start < time[0] || end > time[time.len() - 1] {
+        bail!("the window {start:e} s to {end:e} s is not inside the waveform");
+    }
+    let at = |t: f64| -> f64 {
+        let i = time.partition_point(|&x| x < t).clamp(1, time.len() - 1);
+        let share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+        v[i - 1] + share * (v[i] - v[i - 1])
+    };
+    let mut points: Vec<(f64, f64)> = vec![(start, at(start))];
+    points.extend(time.iter().zip(v).filter(|(t, _)| start < **t && **t < end).map(|(t, x)| (*t, *x)));
+    points.push((end, at(end)));
+    Ok(points.windows(2).map(|pair| 0.5 * (pair[0].1 + pair[1].1) * (pair[1].0 - pair[0].0)).sum())
+}
+
 pub fn crossing(time: &[f64], v: &[f64], level: f64, rising: bool) -> Result<f64> {
     if time.len() != v.len() || time.len() < 2 {
         bail!("waveform of {} times and {} values", time.len(), v.len());
@@ -257,5 +342,63 @@ mod tests {
         assert_eq!(crossing(&time, &v, 0.25, false).unwrap(), 1.75);
         assert!(crossing(&time, &v, 2.0, true).is_err());
         assert!(crossing(&time[..1], &v[..1], 0.5, true).is_err());
+    }
+
+    #[test]
+    fn integral_with_ends_between_samples() {
+        // v = t on [0, 4]: the integral from 0.5 to 3.5 is (3.5^2 - 0.5^2) / 2 = 6
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let v = [0.0, 1.0, 2.0, 3.0, 4.0];
+        assert!((integral(&time, &v, 0.5, 3.5).unwrap() - 6.0).abs() < 1e-12);
+        assert!((integral(&time, &v, 1.0, 2.0).unwrap() - 1.5).abs() < 1e-12);
+        assert!((integral(&time, &v, 3.25, 3.75).unwrap() - 1.75).abs() < 1e-12);
+        assert!(integral(&time, &v, 3.5, 4.5).is_err());
+        assert!(integral(&time, &v, 2.0, 1.0).is_err());
+        assert!(integral(&time, &v[1..], 0.5, 1.5).is_err());
+    }
+
+    fn header() -> KitHeader {
+        crate::liberty::kit::kit_header().unwrap()
+    }
+
+    #[test]
+    fn thresholds_of_the_kit_header() {
+        let thresholds = Thresholds::from_header(&header()).unwrap();
+        assert_eq!((thresholds.input(true), thresholds.output(false)), (0.5, 0.5));
+        assert_eq!(thresholds.slew(true), (0.2, 0.8));
+        assert_eq!(thresholds.slew(false), (0.2, 0.8));
+        assert!((thresholds.ramp_s(true, 60e-12) - 100e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn thresholds_follow_the_header() {
+        let mut unequal = header();
+        unequal.slew_lower_threshold_pct_fall = 10.0;
+        unequal.slew_upper_threshold_pct_fall = 90.0;
+        unequal.input_threshold_pct_fall = 40.0;
+        let thresholds = Thresholds::from_header(&unequal).unwrap();
+        assert_eq!(thresholds.slew(false), (0.1, 0.9));
+        assert_eq!(thresholds.slew(true), (0.2, 0.8));
+        assert_eq!((thresholds.input(false), thresholds.input(true)), (0.4, 0.5));
+        assert!((thresholds.ramp_s(false, 80e-12) - 100e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn unsupported_headers_are_refused() {
+        let cases: [(&str, fn(&mut KitHeader)); 7] = [
+            ("time_unit", |h| h.time_unit = "1ps".into()),
+            ("voltage_unit", |h| h.voltage_unit = "1mV".into()),
+            ("leakage_power_unit", |h| h.leakage_power_unit = "1pW".into()),
+            ("capacitive_load_unit", |h| h.capacitive_load_unit = (1.0, "ff".into())),
+            ("slew_derate_from_library", |h| h.slew_derate_from_library = 0.5),
+            ("slew_upper_threshold_pct_rise", |h| h.slew_upper_threshold_pct_rise = 100.0),
+            ("rising edge", |h| h.slew_lower_threshold_pct_rise = 85.0),
+        ];
+        for (key, change) in cases {
+            let mut garbled = header();
+            change(&mut garbled);
+            let error = Thresholds::from_header(&garbled).unwrap_err().to_string();
+            assert!(error.contains(key), "{key}: {error}");
+        }
     }
 }

@@ -5,19 +5,18 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use crate::characterize::arcs::{ArcGroup, all_states, arc_groups, when};
+use crate::characterize::arcs::{ArcGroup, all_states, arc_groups, greatest, when};
 use crate::characterize::grid::{GridFile, start_loads_pf, start_slews_ns};
-use crate::characterize::measure::{CellBench, Sample, read_template};
+use crate::characterize::measure::{CellBench, Sample, Thresholds, read_template};
 use crate::liberty::model::{CellModel, InputPin, Leakage, OutputPin, Sense, Table, TimingGroup};
 use crate::kit::Corner;
 use crate::liberty::kit::{Direction, KitCell, kit_cell, lef_area};
 use crate::ngspice::Simulator;
 use crate::spice::Netlist;
 
-/// Input slew of the max_capacitance search.
 const MAX_CAP_SLEW_NS: f64 = 0.1;
 
-/// Secant steps of the max_capacitance search, and how close it must come.
+// max_capacitance search
 const MAX_CAP_STEPS: usize = 8;
 const MAX_CAP_TOLERANCE: f64 = 0.002;
 
@@ -31,36 +30,52 @@ pub struct CellJob {
     /// grids/CELL.toml when committed; otherwise the start index
     pub grid: Option<GridFile>,
     pub max_transition_ns: f64,
+    pub thresholds: Thresholds,
 }
 
 pub fn pins(cell: &KitCell, direction: Direction) -> Vec<String> {
     cell.pins.iter().filter(|p| p.direction == direction).map(|p| p.name.clone()).collect()
 }
 
-/// The slowest side state of a group at one point and edge, by delay.
-fn slowest(bench: &CellBench, sim: &mut Simulator, group: &ArcGroup, rising: bool, slew_ns: f64, load_pf: f64) -> Result<Sample> {
-    let mut worst: Option<Sample> = None;
+// Each table takes its own worst side state (greatest delay, transition and
+// energy), so the three need not come from one state.
+pub fn worst_of(samples: &[Sample]) -> Result<Sample> {
+    let first = samples.first().context("no side state was simulated")?;
+    if samples.iter().any(|s| s.output_rises != first.output_rises) {
+        bail!("the side states of one group move the output in different directions");
+    }
+    let pick = |value: fn(&Sample) -> f64| -> Result<f64> {
+        let candidates: Vec<(f64, f64)> = samples.iter().map(|s| (value(s), value(s))).collect();
+        greatest(&candidates).copied()
+    };
+    Ok(Sample {
+        delay_ns: pick(|s| s.delay_ns)?,
+        transition_ns: pick(|s| s.transition_ns)?,
+        energy_pj: pick(|s| s.energy_pj)?,
+        output_rises: first.output_rises,
+    })
+}
+
+fn group_point(bench: &CellBench, sim: &mut Simulator, group: &ArcGroup, rising: bool, slew_ns: f64, load_pf: f64) -> Result<Sample> {
+    let mut samples = Vec::new();
     for state in &group.side_states {
         let sample = bench.transient(sim, &group.input, rising, state, &group.output, slew_ns, load_pf)?;
         let expected = rising == (group.sense == Sense::PositiveUnate);
         if sample.output_rises != expected {
             bail!("{} {} to {}: the output moved against the {} sense", bench.subckt.name, group.input, group.output, group.sense.liberty());
         }
-        if worst.is_none_or(|w| sample.delay_ns > w.delay_ns) {
-            worst = Some(sample);
-        }
+        samples.push(sample);
     }
-    worst.with_context(|| format!("{} to {} has no side state", group.input, group.output))
+    worst_of(&samples).with_context(|| format!("{} to {}", group.input, group.output))
 }
 
-/// The load at which the output transition reaches `target_ns`, found by
-/// secant steps on the transition against load.
+// secant steps on transition against load
 pub fn max_capacitance(bench: &CellBench, sim: &mut Simulator, groups: &[ArcGroup], output: &str, target_ns: f64) -> Result<f64> {
     let mut least = f64::INFINITY;
     for group in groups.iter().filter(|g| g.output == output) {
         for rising in [true, false] {
             let transition = |sim: &mut Simulator, load: f64| -> Result<f64> {
-                Ok(slowest(bench, sim, group, rising, MAX_CAP_SLEW_NS, load)?.transition_ns)
+                Ok(group_point(bench, sim, group, rising, MAX_CAP_SLEW_NS, load)?.transition_ns)
             };
             let (mut c0, mut c1) = (0.02, 0.2);
             let (mut t0, mut t1) = (transition(sim, c0)?, transition(sim, c1)?);
@@ -94,7 +109,6 @@ fn empty_table(slews: &[f64], loads: &[f64]) -> Table {
     Table { slews_ns: slews.to_vec(), loads_pf: loads.to_vec(), values: vec![vec![0.0; loads.len()]; slews.len()] }
 }
 
-/// What a job needs before it simulates: the kit's pins and arcs, and the netlist.
 pub struct Setup {
     pub kit: KitCell,
     pub groups: Vec<ArcGroup>,
@@ -114,19 +128,16 @@ impl Setup {
         Ok(Setup { kit, groups, inputs, outputs, netlist })
     }
 
-    /// The cell's bench, loaded into `sim`.
     pub fn load<'a>(&'a self, sim: &mut Simulator, job: &'a CellJob) -> Result<CellBench<'a>> {
         let subckt = self.netlist.subckt(&job.cell)?;
-        let bench = CellBench::new(subckt, &job.corner, &self.inputs, &self.outputs)?;
+        let bench = CellBench::new(subckt, &job.corner, &self.inputs, &self.outputs, job.thresholds.clone())?;
         let deck = bench.deck(&read_template(&job.template)?, &job.header)?;
         sim.load(&deck)?;
         Ok(bench)
     }
 }
 
-/// Delay and transition of the slowest side state at the centre of every
-/// cell of the index, by group: [cell_rise, cell_fall, rise_transition,
-/// fall_transition][slew interval][load interval].
+// by group: [cell_rise, cell_fall, rise_transition, fall_transition][slew interval][load interval]
 pub fn centre_values(sim: &mut Simulator, job: &CellJob, slews: &[f64], loads: &[f64]) -> Result<Vec<[Vec<Vec<f64>>; 4]>> {
     let setup = Setup::new(job)?;
     let bench = setup.load(sim, job)?;
@@ -138,7 +149,7 @@ pub fn centre_values(sim: &mut Simulator, job: &CellJob, slews: &[f64], loads: &
         for (i, slew) in slew_centres.iter().enumerate() {
             for (j, load) in load_centres.iter().enumerate() {
                 for rising in [true, false] {
-                    let sample = slowest(&bench, sim, group, rising, *slew, *load)?;
+                    let sample = group_point(&bench, sim, group, rising, *slew, *load)?;
                     let base = if sample.output_rises { 0 } else { 1 };
                     tables[base][i][j] = sample.delay_ns;
                     tables[base + 2][i][j] = sample.transition_ns;
@@ -150,7 +161,6 @@ pub fn centre_values(sim: &mut Simulator, job: &CellJob, slews: &[f64], loads: &
     Ok(out)
 }
 
-/// Characterises one cell at one corner in `sim`.
 pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel> {
     let setup = Setup::new(job)?;
     let bench = setup.load(sim, job)?;
@@ -161,22 +171,30 @@ pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel
     for output in outputs {
         limits.insert(output.clone(), max_capacitance(&bench, sim, groups, output, job.max_transition_ns)?);
     }
+    let greatest_limit = limits.values().copied().fold(0.0, f64::max);
     let (slews, loads) = match &job.grid {
         Some(grid) => (grid.slews_ns.clone(), grid.loads_pf.clone()),
-        None => {
-            let least = limits.values().copied().fold(f64::INFINITY, f64::min);
-            (start_slews_ns(), start_loads_pf(least))
-        }
+        None => (start_slews_ns(), start_loads_pf(greatest_limit)),
     };
 
-    // timing and internal energy, the slowest side state at every point
+    // a load up to max_capacitance is legal, so the index must reach it
+    let last_load = loads[loads.len() - 1];
+    if last_load < greatest_limit {
+        bail!(
+            "{} at {}: the load index ends at {last_load} pF, short of max_capacitance {greatest_limit} pF; refine the grid again",
+            job.cell,
+            job.corner.name
+        );
+    }
+
+    // timing and internal energy at every point
     let mut timing: BTreeMap<String, Vec<TimingGroup>> = BTreeMap::new();
     for group in groups {
         let mut tables: Vec<Table> = (0..6).map(|_| empty_table(&slews, &loads)).collect();
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
                 for rising in [true, false] {
-                    let sample = slowest(&bench, sim, group, rising, *slew, *load)?;
+                    let sample = group_point(&bench, sim, group, rising, *slew, *load)?;
                     let base = if sample.output_rises { 0 } else { 1 };
                     tables[base].values[i][j] = sample.delay_ns;
                     tables[base + 2].values[i][j] = sample.transition_ns;
@@ -212,7 +230,8 @@ pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel
     // leakage at every input state
     let mut leakage = Vec::new();
     for state in all_states(inputs) {
-        leakage.push(Leakage { when: when(&state), value_nw: bench.leakage(sim, &state)? });
+        let drawn = bench.leakage(sim, &state)?;
+        leakage.push(Leakage { when: when(&state), supplies: vec![("VPWR".into(), drawn.vpwr_nw), ("VPB".into(), drawn.vpb_nw)] });
     }
 
     let output_pins = outputs
@@ -242,7 +261,7 @@ pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel
     })
 }
 
-/// The netlist a corner characterises: for a fresh corner, the extracted one copied unchanged.
+// a fresh corner takes the extracted netlist unchanged
 pub fn prepare_netlist(extracted: &Path, netlists: &Path, corner: &str, cell: &str) -> Result<PathBuf> {
     let source = extracted.join(format!("{cell}.spice"));
     let folder = netlists.join(corner);
@@ -251,4 +270,36 @@ pub fn prepare_netlist(extracted: &Path, netlists: &Path, corner: &str, cell: &s
     std::fs::copy(&source, &target)
         .with_context(|| format!("cannot copy {} (run signoff extract signoff/pufade.toml first)", source.display()))?;
     Ok(target)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample(delay_ns: f64, transition_ns: f64, energy_pj: f64) -> Sample {
+        Sample { delay_ns, transition_ns, energy_pj, output_rises: false }
+    }
+
+    #[test]
+    fn every_table_takes_its_own_worst_state() {
+        // the slower state has the sharper edge and draws less
+        let slow = sample(0.120, 0.050, 0.0021);
+        let fast = sample(0.100, 0.070, 0.0034);
+        for states in [[slow, fast], [fast, slow]] {
+            let worst = worst_of(&states).unwrap();
+            assert_eq!((worst.delay_ns, worst.transition_ns, worst.energy_pj), (0.120, 0.070, 0.0034));
+        }
+
+        // negative energies: the greater is the one nearer zero
+        let states = [sample(0.1, 0.05, -0.0011), sample(0.1, 0.05, -0.0013)];
+        assert_eq!(worst_of(&states).unwrap().energy_pj, -0.0011);
+    }
+
+    #[test]
+    fn mixed_or_missing_states_fail() {
+        assert!(worst_of(&[]).is_err());
+        let rising = Sample { output_rises: true, ..sample(0.1, 0.05, 0.002) };
+        assert!(worst_of(&[sample(0.1, 0.05, 0.002), rising]).is_err());
+        assert!(worst_of(&[sample(f64::NAN, 0.05, 0.002)]).is_err());
+    }
 }

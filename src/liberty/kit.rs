@@ -12,10 +12,9 @@ use crate::kit::{Corner, PDK, pdk_root};
 
 pub const CELL_PREFIX: &str = "sky130_fd_sc_hd__";
 
-/// The header and the pin functions are always read at this corner.
+// header and pin functions come from this corner only
 pub const HEADER_CORNER: &str = "tt_025C_1v80";
 
-/// Adds the library prefix to a short name such as inv_1.
 pub fn cell_name(name: &str) -> String {
     if name.starts_with(CELL_PREFIX) { name.to_string() } else { format!("{CELL_PREFIX}{name}") }
 }
@@ -43,8 +42,7 @@ pub fn kit_liberty_path(corner: &str) -> Result<PathBuf> {
     Ok(path)
 }
 
-/// Parses each corner's Liberty once per process. The lock is held while parsing
-/// so that workers asking at the same time wait for one parse instead of starting their own.
+// The lock is held while parsing, so workers asking at the same time wait for one parse.
 pub fn kit_liberty(corner: &str) -> Result<Arc<KitLiberty>> {
     static LOADED: Mutex<BTreeMap<String, Arc<KitLiberty>>> = Mutex::new(BTreeMap::new());
     let mut loaded = LOADED.lock().unwrap_or_else(PoisonError::into_inner);
@@ -319,7 +317,6 @@ impl KitCell {
     }
 }
 
-/// A cell by its full or short name (sky130_fd_sc_hd__inv_1 or inv_1).
 pub fn kit_cell(name: &str) -> Result<KitCell> {
     let liberty = kit_liberty(HEADER_CORNER)?;
     KitCell::read(&liberty.library, name, &liberty.source())
@@ -335,7 +332,6 @@ pub fn lef_path() -> Result<PathBuf> {
     Ok(path)
 }
 
-/// SIZE width BY height of the cell's MACRO, in um^2.
 pub fn lef_area(cell: &str) -> Result<f64> {
     static AREAS: Mutex<Option<Arc<BTreeMap<String, f64>>>> = Mutex::new(None);
     let areas = {

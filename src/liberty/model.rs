@@ -1,6 +1,6 @@
 // Cells as a Liberty library holds them, in its units
 
-/// A two-dimensional table: input slew (ns) by output load (pF).
+// input slew (ns) by output load (pF)
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
     pub slews_ns: Vec<f64>,
@@ -10,7 +10,6 @@ pub struct Table {
 }
 
 impl Table {
-    /// Both axes non-empty, finite and rising, and a finite value at every point.
     pub fn check(&self) -> anyhow::Result<()> {
         use anyhow::{bail, ensure};
         for (axis_name, axis) in [("index_1", &self.slews_ns), ("index_2", &self.loads_pf)] {
@@ -48,7 +47,7 @@ impl Sense {
     }
 }
 
-/// One timing group: an input to an output, all side states of one sense.
+// all side states of one sense
 #[derive(Debug, Clone, PartialEq)]
 pub struct TimingGroup {
     pub related_pin: String,
@@ -87,12 +86,19 @@ pub struct OutputPin {
     pub timing: Vec<TimingGroup>,
 }
 
-/// Leakage at one input state, in nW.
+// one input state, nW by pg_pin
 #[derive(Debug, Clone, PartialEq)]
 pub struct Leakage {
     /// e.g. "!A&B"
     pub when: String,
-    pub value_nw: f64,
+    /// e.g. [("VPWR", 0.0002), ("VPB", 0.0027)]
+    pub supplies: Vec<(String, f64)>,
+}
+
+impl Leakage {
+    pub fn total_nw(&self) -> f64 {
+        self.supplies.iter().map(|(_, nw)| nw).sum()
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -106,8 +112,7 @@ pub struct CellModel {
 }
 
 impl CellModel {
-    /// Mean of the leakage states, nW.
     pub fn cell_leakage_power(&self) -> f64 {
-        self.leakage.iter().map(|l| l.value_nw).sum::<f64>() / self.leakage.len().max(1) as f64
+        self.leakage.iter().map(Leakage::total_nw).sum::<f64>() / self.leakage.len().max(1) as f64
     }
 }

@@ -8,7 +8,6 @@ use anyhow::{Context, Result, bail, ensure};
 use crate::liberty::model::{CellModel, InputPin, OutputPin, Table, TimingGroup};
 use crate::liberty::kit::KitHeader;
 
-/// One library at one corner.
 #[derive(Debug, Clone, PartialEq)]
 pub struct LibraryDoc {
     /// e.g. "pufade_tt_025C_1v80"
@@ -27,8 +26,6 @@ pub struct LibraryDoc {
 
 const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 
-/// The library as Liberty text, with cells sorted by name and pins in the
-/// model's order.
 pub fn write_library(lib: &LibraryDoc) -> Result<String> {
     let mut out = Out::default();
     header(&mut out, lib).context("library header")?;
@@ -68,8 +65,7 @@ pub fn write_library(lib: &LibraryDoc) -> Result<String> {
     Ok(out.text)
 }
 
-/// Writes the library to `path` through a temporary file in the same
-/// folder, which is created when missing. On any error no file is left.
+// on any error no file is left
 pub fn write_library_file(lib: &LibraryDoc, path: &Path) -> Result<()> {
     let text = write_library(lib).with_context(|| format!("{} not written", path.display()))?;
     crate::report::write_atomic(path, &text)
@@ -113,8 +109,7 @@ impl Out {
     }
 }
 
-/// Ten significant digits, in plain decimals from 1e-5 to 1e10 as the kit
-/// writes them and in exponent form outside.
+// ten digits, plain decimals from 1e-5 to 1e10 as the kit writes them
 fn number(value: f64) -> String {
     let scientific = format!("{:.9e}", value + 0.0);
     let (mantissa, exponent) = scientific.split_once('e').expect("exponent form");
@@ -283,7 +278,15 @@ fn check_cell(cell: &CellModel) -> Result<()> {
     ensure!(!cell.leakage.is_empty(), "no leakage states");
     for state in &cell.leakage {
         check_text("leakage when", &state.when)?;
-        check_value(&format!("leakage when {}", state.when), state.value_nw)?;
+        ensure!(!state.supplies.is_empty(), "leakage when {} names no supply", state.when);
+        for (supply, value) in &state.supplies {
+            ensure!(
+                SUPPLIES.contains(&supply.as_str()),
+                "leakage when {} is drawn from {supply}, which is no pg_pin",
+                state.when
+            );
+            check_value(&format!("leakage when {} from {supply}", state.when), *value)?;
+        }
     }
 
     for pin in &cell.inputs {
@@ -324,7 +327,6 @@ fn check_cell(cell: &CellModel) -> Result<()> {
     Ok(())
 }
 
-/// One distinct index of a cell and the names of its two templates.
 struct NamedIndex {
     slews_ns: Vec<f64>,
     loads_pf: Vec<f64>,
@@ -374,11 +376,13 @@ fn write_cell(out: &mut Out, cell: &CellModel, named: &[NamedIndex]) {
     out.attribute("area", cell.area);
     out.attribute("cell_leakage_power", cell.cell_leakage_power());
     for state in &cell.leakage {
-        out.open("leakage_power ()");
-        out.attribute("value", state.value_nw);
-        out.quoted("when", &state.when);
-        out.quoted("related_pg_pin", "VPWR");
-        out.close();
+        for (supply, value) in &state.supplies {
+            out.open("leakage_power ()");
+            out.attribute("value", *value);
+            out.quoted("when", &state.when);
+            out.quoted("related_pg_pin", supply);
+            out.close();
+        }
     }
 
     // supplies as the kit states them
@@ -523,10 +527,10 @@ mod tests {
         }
     }
 
-    fn leakage(when: &str, value_nw: f64) -> Leakage {
+    fn leakage(when: &str, vpwr_nw: f64, vpb_nw: f64) -> Leakage {
         Leakage {
             when: when.into(),
-            value_nw,
+            supplies: vec![("VPWR".into(), vpwr_nw), ("VPB".into(), vpb_nw)],
         }
     }
 
@@ -543,7 +547,7 @@ mod tests {
                 max_capacitance: 0.18,
                 timing: vec![group("A", &slews, &loads)],
             }],
-            leakage: vec![leakage("A", 0.0104575), leakage("!A", 0.0001958)],
+            leakage: vec![leakage("A", 0.0000082, 0.0027028), leakage("!A", 0.0002035, 0.0000001)],
         }
     }
 
@@ -561,10 +565,10 @@ mod tests {
                 timing: vec![group("A", &slews, &loads), group("B", &slews, &loads)],
             }],
             leakage: vec![
-                leakage("!A&!B", 0.002),
-                leakage("!A&B", 0.003),
-                leakage("A&!B", 0.004),
-                leakage("A&B", 0.05),
+                leakage("!A&!B", 0.002, 0.0001),
+                leakage("!A&B", 0.003, 0.0002),
+                leakage("A&!B", 0.004, 0.0003),
+                leakage("A&B", 0.05, 0.0004),
             ],
         }
     }
@@ -652,9 +656,10 @@ mod tests {
 
         // nand2: four states, pins A then B, two arcs
         let nand = group_text(&text, "cell (\"sky130_fd_sc_hd__nand2_1\")");
-        assert_eq!(nand.matches("leakage_power ()").count(), 4);
-        assert!(nand.contains("cell_leakage_power : 0.01475000000;"));
+        assert_eq!(nand.matches("leakage_power ()").count(), 8);
+        assert!(nand.contains("cell_leakage_power : 0.01500000000;"));
         assert_eq!(nand.matches("related_pg_pin : \"VPWR\";").count(), 4);
+        assert_eq!(nand.matches("related_pg_pin : \"VPB\";").count(), 4);
         assert_eq!(nand.matches("pg_pin (").count(), 4);
         assert!(nand.find("pin (\"A\")").unwrap() < nand.find("pin (\"B\")").unwrap());
         assert_eq!(nand.matches("timing ()").count(), 2);
@@ -708,7 +713,23 @@ mod tests {
                 .chain(model.outputs.iter().map(|pin| pin.name.as_str()))
                 .collect();
             assert_eq!(pins, names);
-            assert_eq!(cell.groups_of("leakage_power").count(), model.leakage.len());
+            let written: Vec<(String, String, f64)> = cell
+                .groups_of("leakage_power")
+                .map(|group| {
+                    let value = group.simple("value").unwrap().parse().unwrap();
+                    (group.simple("when").unwrap().to_string(), group.simple("related_pg_pin").unwrap().to_string(), value)
+                })
+                .collect();
+            let expected: Vec<(String, String, f64)> = model
+                .leakage
+                .iter()
+                .flat_map(|state| state.supplies.iter().map(|(supply, nw)| (state.when.clone(), supply.clone(), *nw)))
+                .collect();
+            assert_eq!(written.len(), expected.len());
+            for (written, expected) in written.iter().zip(&expected) {
+                assert_eq!((&written.0, &written.1), (&expected.0, &expected.1));
+                assert!((written.2 - expected.2).abs() <= 1e-9 * expected.2.abs());
+            }
 
             let output = cell.find("pin", &model.outputs[0].name).unwrap();
             for (timing, group) in output.groups_of("timing").zip(&model.outputs[0].timing) {
@@ -803,7 +824,11 @@ mod tests {
         ragged.outputs[0].timing[0].rise_power.values[3].pop();
         let mut no_leakage = inv();
         no_leakage.leakage.clear();
-        for cell in [infinite_area, quoted, stray_arc, ragged, no_leakage] {
+        let mut stray_supply = inv();
+        stray_supply.leakage[0].supplies[1].0 = "VDD".into();
+        let mut no_supply = inv();
+        no_supply.leakage[1].supplies.clear();
+        for cell in [infinite_area, quoted, stray_arc, ragged, no_leakage, stray_supply, no_supply] {
             assert!(write_library(&library(vec![cell])).is_err());
         }
         assert!(write_library(&library(vec![inv(), inv()])).is_err());

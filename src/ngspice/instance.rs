@@ -14,9 +14,8 @@ use libloading::Library;
 
 use super::ffi::*;
 
-/// Settings sent to every instance before anything is loaded. ngspice runs two
-/// threads by default whatever OMP_NUM_THREADS says, and two such instances on
-/// two cores ran a 3 s job in minutes.
+// Sent before anything is loaded. ngspice runs two threads by default whatever
+// OMP_NUM_THREADS says, and two such instances on two cores ran a 3 s job in minutes.
 pub const INIT_COMMANDS: [&str; 5] = [
     "set num_threads=1",
     "set ngbehavior=hsa",
@@ -52,12 +51,11 @@ pub struct Simulator {
     api: Api,
     shared: Box<Shared>,
     deck: Vec<String>,
-    /// a command of the loaded circuit that printed an error, which voids every run until the next load
+    // a failed command voids every run until the next load
     failed: Option<String>,
 }
 
-/// Where the installed libngspice lives: $NGSPICE_LIBRARY, the linker cache, or
-/// the lib folder beside the ngspice on PATH.
+// $NGSPICE_LIBRARY, the linker cache, or the lib folder beside ngspice on PATH
 pub fn installed_library() -> Result<PathBuf> {
     if let Ok(path) = std::env::var("NGSPICE_LIBRARY") {
         let path = PathBuf::from(path);
@@ -163,8 +161,7 @@ unsafe extern "C" fn on_thread(stopped: bool, _id: c_int, user: *mut c_void) -> 
 static COPIES: AtomicU64 = AtomicU64::new(0);
 
 impl Simulator {
-    /// Copies libngspice into `dir` and starts a simulator from that copy, so
-    /// that every worker has its own global state.
+    // libngspice keeps global state, so every simulator runs its own copy of the library
     pub fn open(dir: &Path) -> Result<Simulator> {
         fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
         let source = installed_library()?;
@@ -249,13 +246,12 @@ impl Simulator {
         Ok(())
     }
 
-    /// Takes and clears what ngspice printed since the last call.
     pub fn take_output(&self) -> Vec<String> {
         self.shared.output.lock().map(|mut o| std::mem::take(&mut *o)).unwrap_or_default()
     }
 
-    /// Fails when ngspice prints an error line after the command, whatever it
-    /// returns: an `alter` of a device that does not exist returns 0.
+    // ngspice returns 0 from an alter of a device that does not exist, so the
+    // command fails on any error line it prints
     pub fn command(&mut self, command: &str) -> Result<()> {
         self.ensure_alive()?;
         let text = CString::new(command).context("command holds a NUL byte")?;
@@ -286,7 +282,6 @@ impl Simulator {
         self.shared.dead.store(true, Ordering::SeqCst);
     }
 
-    /// Reads the value of an ngspice variable, such as num_threads, as ngspice echoes it.
     pub fn variable(&mut self, name: &str) -> Result<String> {
         self.take_output();
         self.command(&format!("echo ${name}"))?;
@@ -298,7 +293,6 @@ impl Simulator {
             .ok_or_else(|| anyhow!("ngspice printed nothing for ${name}"))
     }
 
-    /// Loads a deck (title line first, `.end` last) as one circuit.
     pub fn load(&mut self, deck: &[String]) -> Result<()> {
         self.ensure_alive()?;
         self.deck = deck.to_vec();
@@ -332,9 +326,7 @@ impl Simulator {
         Ok(())
     }
 
-    /// Runs one analysis (`tran ...`, `op`, `dc ...`) in ngspice's background
-    /// thread. The run fails when it accepts more than `point_budget` points,
-    /// prints an error, or ngspice exits.
+    // one analysis in ngspice's background thread, limited by accepted points
     pub fn run(&mut self, analysis: &str, point_budget: usize) -> Result<()> {
         self.ensure_alive()?;
         if let Some(command) = &self.failed {
@@ -383,8 +375,7 @@ impl Simulator {
         Ok(())
     }
 
-    /// ngspice's "Total analysis time" of the loaded circuit, in seconds. We ask
-    /// for it with `rusage time`, because `rusage totanalysis` prints nothing in ngspice-45.
+    // `rusage totanalysis` prints nothing in ngspice-45, so we ask `rusage time`
     pub fn analysis_seconds(&mut self) -> Result<f64> {
         self.take_output();
         self.command("rusage time")?;
@@ -392,12 +383,22 @@ impl Simulator {
         analysis_time(output.iter().map(String::as_str))
     }
 
-    /// Accepted points of the last run.
+    // meas tran NAME ... on the current plot
+    pub fn measure(&mut self, statement: &str) -> Result<f64> {
+        let name = statement
+            .split_whitespace()
+            .nth(2)
+            .with_context(|| format!("'{statement}' is not 'meas ANALYSIS NAME ...'"))?
+            .to_ascii_lowercase();
+        self.take_output();
+        self.command(statement)?;
+        measured_value(&self.take_output(), &name)
+    }
+
     pub fn points(&self) -> usize {
         self.shared.points.load(Ordering::SeqCst)
     }
 
-    /// A real vector of the current plot, copied out.
     pub fn vector(&mut self, name: &str) -> Result<Vec<f64>> {
         self.ensure_alive()?;
         let text = CString::new(name).context("vector name holds a NUL byte")?;
@@ -417,7 +418,6 @@ impl Simulator {
         Ok(data)
     }
 
-    /// The single value of a vector after `op`.
     pub fn scalar(&mut self, name: &str) -> Result<f64> {
         let data = self.vector(name)?;
         match data.as_slice() {
@@ -478,7 +478,6 @@ impl Drop for Simulator {
     }
 }
 
-/// The value of ngspice's "Total analysis time (seconds) = ..." line.
 pub fn analysis_time<'a>(lines: impl IntoIterator<Item = &'a str>) -> Result<f64> {
     let line = lines
         .into_iter()
@@ -492,11 +491,22 @@ pub fn analysis_time<'a>(lines: impl IntoIterator<Item = &'a str>) -> Result<f64
     Ok(seconds)
 }
 
+// delay = 4.99e-11 targ= ...
+pub fn measured_value(output: &[String], name: &str) -> Result<f64> {
+    for line in output {
+        let text = strip_stream(line).trim();
+        let Some(rest) = text.strip_prefix(name) else { continue };
+        let Some(value) = rest.trim_start().strip_prefix('=') else { continue };
+        let number = value.split_whitespace().next().unwrap_or("");
+        return number.parse::<f64>().ok().filter(|v| v.is_finite()).with_context(|| format!("meas {name}: '{number}' is not a number"));
+    }
+    bail!("ngspice printed no result for meas {name}")
+}
+
 fn strip_stream(line: &str) -> &str {
     line.strip_prefix("stdout ").or_else(|| line.strip_prefix("stderr ")).unwrap_or(line)
 }
 
-/// Lines from ngspice that void a run.
 pub fn is_error_line(line: &str) -> bool {
     let text = strip_stream(line).to_ascii_lowercase();
     text.contains("error")
@@ -512,6 +522,15 @@ pub fn is_error_line(line: &str) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn measured_values() {
+        let output = vec!["stdout delay              =  4.994512e-11 targ=  1.2e-10 trig=  7.0e-11".to_string()];
+        assert_eq!(measured_value(&output, "delay").unwrap(), 4.994512e-11);
+        assert!(measured_value(&output, "slew").is_err());
+        assert!(measured_value(&["stdout delay = failed".to_string()], "delay").is_err());
+        assert!(measured_value(&["stdout delay = nan".to_string()], "delay").is_err());
+    }
 
     #[test]
     fn error_lines() {

@@ -15,7 +15,7 @@ pub struct Pool {
 }
 
 impl Pool {
-    /// A pool of `workers` simulators under `root/worker-N`; 0 means one per core.
+    // 0 workers: one per core
     pub fn new(root: &Path, workers: usize) -> Result<Pool> {
         let workers = if workers == 0 {
             std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
@@ -38,9 +38,8 @@ impl Pool {
         self.slots.len()
     }
 
-    /// Runs every job on some worker and returns the results in the order of
-    /// `jobs`, so that nothing written depends on scheduling. A worker whose
-    /// simulator exited loads a fresh copy before its next job.
+    // Results come back in the order of `jobs`, so nothing written depends on
+    // scheduling. A worker whose simulator exited loads a fresh copy.
     pub fn run<J, R, F>(&self, jobs: &[J], work: F) -> Vec<Result<R>>
     where
         J: Sync,

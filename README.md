@@ -56,21 +56,24 @@ with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed
 
 ## Characterisation
 
-The arcs of a cell follow from the `function` of each output in the kit's tt_025C_1v80 Liberty, which is read for pin directions, functions and the library header only. For every input we find the side states that make the output depend on it, and states of one sense form one timing group (`positive_unate` or `negative_unate`). Each table entry holds the slowest side state of its group at that point.
+The arcs of a cell follow from the `function` of each output in the kit's tt_025C_1v80 Liberty, which is read for pin directions, functions and the library header only. For every input we find the side states that make the output depend on it, and states of one sense form one timing group (`positive_unate` or `negative_unate`). Every side state of a group is simulated at every table entry, and each table takes its own worst state there: cell_rise and cell_fall the greatest delay, the transitions the greatest transition, and rise_power and fall_power the greatest energy. So a delay is that of the slowest state, as sign-off takes it, while the slew and energy beside it may come from another state. max_capacitance is the least load at which any state reaches the limit.
 
-Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in one libngspice session per cell and corner, loaded once from `decks/cell.sp` and run by `alter` with a maximum step of 2 ps.
+Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in one libngspice session per cell and corner, loaded once from `decks/cell.sp` and run by `alter` with a maximum step of 2 ps. The thresholds come from the header that the writer copies, and a header whose units are not ns, V, pF and nW, or whose slew_derate_from_library is not 1, is refused.
 
 | Figure | Measurement |
 |---|---|
-| cell_rise, cell_fall | 50% of the input to 50% of the output |
-| rise_transition, fall_transition | 20% to 80% of the output |
-| Input edge | a straight ramp whose 20% to 80% time is the index slew |
-| rise_capacitance, fall_capacitance | charge from the input's source over the swing, with a 50 ps slew |
-| leakage_power | supply current from VPWR and VPB at `.op` in every input state, at gmin 1e-15 |
+| cell_rise, cell_fall | input_threshold_pct of the input to output_threshold_pct of the output (50% and 50%) |
+| rise_transition, fall_transition | slew_lower_threshold_pct to slew_upper_threshold_pct of the output (20% to 80%) |
+| Input edge | a straight ramp whose time between the slew thresholds is the index slew |
+| rise_capacitance, fall_capacitance | charge that the pin draws while its input ramps over the swing, with a 50 ps slew, over the swing. The charge after the ramp, while the output settles, does not load the driver's edge and is left out, so the edges differ by the Miller charge (inv_1 at tt_025C_1v80 in `tests/second_simulation.rs`: 2.41 fF rising, 2.15 fF falling) |
+| leakage_power | current from each positive supply at `.op` in every input state, at gmin 1e-15, times VDD. Each state has one group for VPWR and one for VPB, each naming its supply in `related_pg_pin`, and the state's leakage is their sum. With the output low, the reverse-biased drain junction to the n-well draws most of inv_1's leakage from VPB |
+| cell_leakage_power | the mean over the states of that sum |
 | rise_power, fall_power | charge from VPWR over the transition, less the leakage before and after and the load's C V^2 where VPWR charges it |
 | max_capacitance | the load at which the output transition reaches default_max_transition (1.5 ns) at a 100 ps input slew |
 
-The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the smallest max_capacitance of the sample's corners), both geometric. `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, up to 14 points an axis. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
+`tests/second_simulation.rs` characterises inv_1 on a 3 by 3 grid and reads the written Liberty back. At slew 0.1 ns and load 0.01 pF it compares cell_rise, cell_fall and both transitions with ngspice `meas` TRIG/TARG at the header's thresholds (within 1%), and rise_power and fall_power with the charge from VPWR by `meas integ` over a 4 ns window (within 2%). It compares rise_capacitance and fall_capacitance with the charge over each ramp of one run, each leakage group with its supply's `.op` current, and the slower transition at max_capacitance with 1.5 ns (within 0.5%). Its decks are written in the test, apart from `decks/cell.sp`.
+
+The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the greatest max_capacitance of the sample's corners), both geometric, so that no legal load is extrapolated. `pufade characterize` refuses an index whose last load lies below the max_capacitance it finds. `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, up to 14 points an axis. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
 
 ## The Id-Vg bench
 
