@@ -18,8 +18,8 @@ Findings of the design review
    * - 1
      - The AC row divided by the shift of the loop PMOS, which is not stressed in the stopped ring, so it read 0 on every build and on every natural form of the DC-where-oscillating fault.
      - high
-     - The ring_ac bench takes each PMOS's alpha from a transient of the running ring and compares the loop PMOS's alpha with a behavioural flag on its gate averaged by ``meas`` in the same run. It counts five PMOS above alpha 0.1, the enable PMOS at 0, and prints R_D(AC)/R_D(DC). In ``reports/ring.md`` (``pufade ring --report``) the loop PMOS's alpha is 0.4965 against a flag share of 0.4966, and the ratio is 2.465.
-     - Rows ``ac_stressed`` and ``alpha_error``, faults ``dc_in_oscillating_alpha`` and ``dc_in_oscillating_stressed``, ``alpha_of_a_square_wave`` and ``no_stress_while_the_source_is_low`` in ``src/bench/ring_ac.rs``, ``tests/ring_ac_hand.rs``
+     - The ring_ac bench takes each PMOS's alpha from a transient of the running ring, as the share of 20 periods in which the card's rule (Vgs <= -0.9 VDD, the higher channel terminal as source) holds. In the same run ``meas`` finds the crossings of the loop PMOS's Vgs against VPWR at the card's threshold, and we pair them into low intervals over 20 whole periods of the gate. It counts five PMOS above alpha 0.1, the enable PMOS at 0, and prints R_D(AC)/R_D(DC). In ``signoff run signoff/bench.toml`` the loop PMOS's alpha is 0.4001 against a measured low share of 0.3980, and the ratio is 2.363. The two differ because near the gate's edges the NAND output rises above VPWR, and the card's rule then takes it as the source.
+     - Rows ``ac_stressed`` and ``alpha_error``, faults ``dc_in_oscillating_alpha`` and ``dc_in_oscillating_stressed``, ``alpha_of_a_square_wave``, ``no_stress_while_the_source_is_low``, ``gate_near_mid_rail_is_not_stressed``, ``stress_starts_at_the_card_threshold``, ``crossings_pair_into_low_intervals`` and ``garbled_or_missing_crossings_fail`` in ``src/bench/ring_ac.rs``, ``tests/ring_ac_hand.rs``
    * - 2
      - A half-step check of the absolute ring frequency failed on a clean ring, from integration error common to every point of the fit.
      - high
@@ -39,7 +39,7 @@ Findings of the design review
      - The doubled-exponent and flipped-Vbs faults could pass when b was judged against the card's own n or Eq. 6 was refitted at run time.
      - high
      - Row ``b`` is bounded by the locked limits around 1/6, not by the card. The ring never refits Eq. 6. It reads k, l and m from the card, which only ``pufade eq6 --write-card`` writes.
-     - Faults ``doubled_exponent`` and ``flipped_vbs`` (rows ``b`` and ``rd_ratio_fwd``). Under ``doubled_exponent`` the ring bench of ``signoff run signoff/bench.toml`` printed b = 0.344.
+     - Fault ``flipped_vbs`` (row ``rd_ratio_fwd``, 0.962 in ``signoff run signoff/bench.toml``). Under ``doubled_exponent`` the gated range gave b = 0.344 while a failed long-range run only left out ``b_long``. Since every failed run now fails ``pufade ring``, the doubled exponent, which stops the ring at 1e7 s and beyond, fails the bench as a whole, and the fault is entered as that failure (``says = "fewer than the 30 needed"``).
    * - 6
      - With f0 free the ring's non-linearity alone puts b at about 0.176, so the row passed or failed by chance.
      - medium
@@ -74,7 +74,7 @@ Findings of the design review
      - Refinement at 2% with no time floor chased simulator noise at small values.
      - medium
      - ``pufade grid`` adds a point only where a centre misses by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 14 points an axis. Grid, centre and characterisation runs share one maximum step of 2 ps.
-     - ``miss_limits`` (2.4% and 2.6% at 100 ps, 0.9 ps and 1.1 ps at 20 ps) and ``splits_stop_at_fourteen_points`` in ``src/characterize/grid.rs``
+     - ``miss_limits`` (2.4% and 2.6% at 100 ps, 0.9 ps and 1.1 ps at 20 ps) and ``splits_stop_at_fourteen_points`` in ``src/characterize/grid.rs``, ``centre_misses_at_the_limits`` and ``noisy_surface_fails_naming_its_misses`` in ``src/characterize/refine.rs``
    * - 13
      - The ring bench re-ran the bias sweep and the calibration in every fault run.
      - medium
@@ -94,3 +94,45 @@ Cases of the second review
    * - 1
      - Nothing holds the shifts written into aged cells. A wrong sign of the temperature exponent, or p swapped with 1 - p, would still sign off, because the ring runs at Tref and both profiles use p = 0.5.
      - Not built yet, since ``pufade age`` comes with release 2. Its description now carries the rule: a test compares every dVth of one aged nor4_2 netlist at 150 C, with duty below 1 and unequal input probabilities, with a hand calculation within 1%. The case stands in the pending list as ``release2:aged-dvth-check``. The model's own temperature factor is already held by ``arrhenius_factor_at_150c`` and ``hot_ac_against_reference_dc``.
+
+Findings of the review of the landed tree
+-----------------------------------------
+
+A review of the first landed characteriser and benches found these faults in parts that the plan describes. Each was shown by running the code or a mutated copy of it, or by reading the code and the written Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - An ngspice command that printed an error (``alter`` of a device that does not exist, a bad ``option``) returned success, and the next run measured the old circuit, so a misnamed NBTI source left the ring unaged.
+     - ``Simulator::command`` fails on any error line printed after it, and the circuit is void until the next load.
+     - ``alter_of_a_missing_device_fails`` and ``run_after_a_failed_option_fails`` in ``tests/ngspice_session.rs``
+   * - R2
+     - The running ring used its own stress rule (gate below VDD/2), not the card's, and its independent measure applied the same threshold to the same waveform.
+     - See finding 1 above.
+     - See finding 1 above.
+   * - R3
+     - Nothing held the written transitions, energies, leakage and pin capacitances to a second simulation, so thresholds of 10% and 90%, swapped power tables or swapped capacitances passed.
+     - ``tests/second_simulation.rs`` reads the written Liberty of inv_1 back and compares one point of each figure with decks written in the test.
+     - ``liberty_of_inv_1_against_second_simulations`` (delays and transitions by ``meas`` TRIG/TARG within 1%, energies by ``meas integ`` within 2%), ``pin_capacitance_of_each_edge``, ``leakage_of_each_state_and_supply`` and ``max_capacitance_gives_the_maximum_transition``
+   * - R4
+     - Each table entry took the slowest-delay state's transition and energy by an untested comparison of its own.
+     - Every table takes its own worst side state through one tested function, and the delay is the slowest state's, as sign-off takes it.
+     - ``every_table_takes_its_own_worst_state`` in ``src/characterize/run.rs``, ``greatest_side_state`` in ``src/characterize/arcs.rs``
+   * - R5
+     - The measurement's thresholds and units were fixed in code while the writer copied the kit's header.
+     - ``Thresholds::from_header`` builds them from the header that is written and refuses units other than ns, V, pF and nW, or a slew derate other than 1.
+     - ``thresholds_follow_the_header`` and ``unsupported_headers_are_refused`` in ``src/characterize/measure.rs``
+   * - R6
+     - max_capacitance lay beyond the last load index at tt_150C_1v80, so legal loads were extrapolated.
+     - The start index ends at the greatest max_capacitance of the sample's corners plus 1%, and ``pufade characterize`` refuses an index that stops short of it.
+     - ``last_load_covers_the_greatest_max_capacitance`` in ``src/characterize/grid.rs``, ``a_grid_short_of_max_capacitance_is_refused`` and ``committed_load_indices_reach_max_capacitance`` in ``tests/characterize.rs``
+   * - R7
+     - A failed long-range ring run only left out ``b_long``, and ``pufade grid`` saved a grid whose centres still missed.
+     - Both commands fail, naming the failed run or every centre that misses.
+     - Fault ``doubled_exponent`` (``pufade ring`` fails), ``noisy_surface_fails_naming_its_misses`` and ``rounds_beyond_the_limit_fail`` in ``src/characterize/refine.rs``

@@ -19,7 +19,7 @@ class Garbled(Exception):
 
 
 def cells(line):
-    # The last row of Table II is short and ends in a tab, so only trailing empty cells go
+    # The last row of Table II is short and ends in a tab, so we drop only trailing empty cells.
     parts = [part.strip() for part in line.rstrip("\n").split("\t")]
     while parts and parts[-1] == "":
         parts.pop()
@@ -44,7 +44,7 @@ def title_of(lines):
 
 
 def table_lines(lines, heading):
-    """Numbered lines after `heading`, up to the next table heading or figure caption."""
+    """Numbered lines up to the next table or figure"""
     starts = [i for i, line in enumerate(lines) if line.strip() == heading]
     if len(starts) != 1:
         raise Garbled(f"expected one line {heading!r}, found {len(starts)}")

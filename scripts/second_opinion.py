@@ -28,7 +28,7 @@ class Failure(Exception):
 
 
 def read_table(path, columns):
-    """Rows of floats after '#' comments and an exact header, as pufade reads them."""
+    """Same rules as pufade's table reader"""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -114,7 +114,7 @@ def run_pufade(pufade, arguments):
 
 
 def compare(ours, theirs):
-    """Rows of (parameter, pufade, lmfit, relative difference) for every lmfit parameter."""
+    """(parameter, pufade, lmfit, relative difference) rows"""
     rows = []
     for name, value in theirs.items():
         if name not in ours:

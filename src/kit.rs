@@ -1,4 +1,4 @@
-// The process kit, its corners and the device-model header
+// Process kit, corners and device-model header
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -15,7 +15,7 @@ pub fn check_kit(name: &str) -> Result<()> {
     Ok(())
 }
 
-/// $PDK_ROOT, which must hold sky130A's combined device models.
+/// $PDK_ROOT, checked for sky130A's combined models
 pub fn pdk_root() -> Result<PathBuf> {
     let root = std::env::var_os("PDK_ROOT")
         .filter(|v| !v.is_empty())
@@ -41,7 +41,7 @@ pub struct Corner {
 }
 
 impl Corner {
-    /// Reads a name such as tt_125C_1v80 or tt_150C_1v80_aged10y.
+    /// tt_125C_1v80 or tt_150C_1v80_aged10y
     pub fn parse(name: &str) -> Result<Corner> {
         let mut parts = name.split('_');
         let (Some(process), Some(temp), Some(volts)) = (parts.next(), parts.next(), parts.next()) else {
@@ -69,9 +69,9 @@ impl Corner {
     }
 }
 
-/// The device-model header of a corner: the .param and .include lines of the
-/// process's section of libs.tech/combined/sky130.lib.spice, with the files
-/// included directly rather than through `.lib`, which costs about 10 s a load.
+/// We copy the .param and .include lines of the process's section of
+/// libs.tech/combined/sky130.lib.spice and include the files directly, because
+/// `.lib` costs about 10 s a load.
 pub fn model_header(corner: &Corner) -> Result<Vec<String>> {
     let root = pdk_root()?;
     let lib = combined_lib(&root);
@@ -118,7 +118,7 @@ pub fn model_header(corner: &Corner) -> Result<Vec<String>> {
     Ok(lines)
 }
 
-/// The header handed over by sign-off ($SIGNOFF_HEADER), else our own.
+/// Sign-off's header ($SIGNOFF_HEADER), else our own
 pub fn header_for(corner: &Corner) -> Result<Vec<String>> {
     match std::env::var_os("SIGNOFF_HEADER") {
         Some(path) if !path.is_empty() => {

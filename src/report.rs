@@ -6,7 +6,7 @@ use std::process::Command;
 
 use anyhow::{Context, Result};
 
-/// The current commit, short, with "-dirty" when the work tree has changes.
+/// Short commit, "-dirty" on a changed work tree
 pub fn commit() -> String {
     let run = |args: &[&str]| {
         Command::new("git")
@@ -25,8 +25,8 @@ pub fn commit() -> String {
     }
 }
 
-/// Writes `text` to `path` through a temporary file in the same folder,
-/// which is created when missing, so a stopped run leaves no partial file.
+/// We write through a temporary file in the same folder, so a stopped run leaves
+/// no partial file.
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
     let name = path
         .file_name()

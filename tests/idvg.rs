@@ -1,5 +1,3 @@
-// The aged PMOS's current against the fresh one's at a gate moved by the shift
-
 use std::path::{Path, PathBuf};
 
 use pufade::bench::idvg::{CHECK_GATE_V, Idvg, REQUESTED_SHIFT_V, current_at};

@@ -1,5 +1,3 @@
-// R_D of the AC-aged ring over the DC-aged ring, against a sum of single-device shifts
-
 use std::path::{Path, PathBuf};
 
 use pufade::bench::ring::{BenchEnv, Point, Ring, STEP_S};

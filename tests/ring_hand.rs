@@ -1,5 +1,3 @@
-// Ring frequency against its own stage delays, and Eq. 5 from printed figures
-
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -15,9 +13,11 @@ use pufade::spice::TopInstance;
 
 const CORNER: &str = "tt_125C_1v80";
 
-// source ramps of a stage deck
-// A 25 ps ramp made ngspice stop with "timestep too small" right at the stop time, so rerun
-// the test after changing these. Ramps from 40 ps to 100 ps move the sum of delays by under 1 %.
+// Stage deck ramps
+//
+// Rerun the test after changing these, because a 25 ps ramp made ngspice stop with
+// "timestep too small" right at the stop time. Ramps of 40 ps to 100 ps move the sum
+// of delays by under 1 %.
 const FALL_AT_S: f64 = 100e-12;
 const RISE_AT_S: f64 = 600e-12;
 const RAMP_S: f64 = 50e-12;
@@ -58,8 +58,7 @@ struct StageDelays {
     falling_input_s: f64,
 }
 
-/// Deck for stage `index` of the ring: a ramp, a copy of the stage before it,
-/// the stage itself and copies of the two stages after it, all on the ring's nets.
+/// Ramp, driver, stage and two loads on the ring's nets
 fn stage_deck(ring: &Ring, top: &[TopInstance], index: usize) -> Result<(Vec<String>, String, String)> {
     let vdd = ring.corner.vdd;
     let count = top.len();
@@ -88,7 +87,8 @@ fn stage_deck(ring: &Ring, top: &[TopInstance], index: usize) -> Result<(Vec<Str
         "Vramp {source_net} 0 pwl(0 {vdd} {FALL_AT_S:e} {vdd} {fall_end:e} 0 {RISE_AT_S:e} 0 {rise_end:e} {vdd})"
     ));
 
-    // the load drives a copy of the next stage (output open) so that its own edge is as in the ring
+    // The load drives a copy of the next stage (output open), so that its own edge
+    // is as in the ring.
     for position in [driver, index, (index + 1) % count, (index + 2) % count] {
         let instance = &top[position];
         deck.push(format!("{} {} {}", instance.name, instance.nets.join(" "), instance.cell));

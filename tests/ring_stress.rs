@@ -1,5 +1,3 @@
-// The ring's stress analysis and the command's refusals
-
 use std::path::Path;
 use std::process::Command;
 
@@ -25,7 +23,7 @@ fn aged_netlist_is_refused_by_the_stress_analysis() {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ring-stress");
     std::fs::create_dir_all(&folder).unwrap();
 
-    // age inv_1's PMOS with the project's own writer, then hand it back
+    // inv_1 aged by our own writer
     let fresh = pufade::spice::parse_str(&cells_text(), "cells.spice").unwrap();
     let aged_inv = pufade::spice::write_aged(fresh.subckt(INV).unwrap(), &[("X1".into(), 0.03)], INV).unwrap();
     let text = aged_inv + &fresh.subckt(NAND).unwrap().to_spice();

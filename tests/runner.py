@@ -1,4 +1,4 @@
-"""Runs the test_ functions of a script and prints the closing count."""
+"""Runner for the test_ functions of a script"""
 
 import sys
 import traceback

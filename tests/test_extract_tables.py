@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Tests of scripts/extract_tables.py on small documents laid out like the paper's text."""
 
 import subprocess
 import sys
@@ -28,7 +27,7 @@ def document(vbs=VBS, rd=RD, table_iii="0.00976\t14.8\t0.778"):
 
 
 def extract(text):
-    """The script's run and the text of each CSV that it wrote."""
+    """Script result and the CSVs it wrote"""
     with tempfile.TemporaryDirectory() as folder:
         source = Path(folder) / "paper.txt"
         source.write_text(text)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Tests of scripts/second_opinion.py, run by make test with the interpreter that holds lmfit."""
 
 import importlib.util
 import subprocess
@@ -15,7 +14,7 @@ PUFADE = ROOT / "target" / "release" / "pufade"
 POINTS = ROOT / "reports" / "ring_points.csv"
 PARAMETERS = ["a", "b", "f0", "a_free", "b_free", "f0_free", "k", "l", "m"]
 
-# a stand-in for pufade that prints what the test gives it
+# stand-in pufade printing the given lines
 FAKE = """#!{python}
 import sys
 lines = {{"eq6": {eq6!r}, "fit-eq4": {eq4!r}}}[sys.argv[1]]

@@ -1,4 +1,5 @@
-// Refit of Eq. 6 to the forward-bias points of Table II, beside the paper's Table III
+// Eq. 6 refit to the forward points of Table II of "Measurement Results of Substrate
+// Bias Dependency on Negative Bias Temperature Instability Degradation in a 65 nm Process"
 
 use std::fmt::Write;
 
@@ -6,19 +7,19 @@ use anyhow::{Context, Result};
 
 use crate::fit::{Eq6, fit_eq6};
 
-/// Significant digits of k, l and m as printed and written to the card.
+/// Significant digits of k, l and m
 pub const DIGITS: usize = 6;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Refit {
-    /// Table II points at Vbs >= 0, as (Vbs in V, R_D in %).
+    /// Vbs >= 0, as (Vbs in V, R_D in %)
     pub used: Vec<(f64, f64)>,
-    /// The reverse-bias points, where Eq. 6 does not hold.
+    /// Reverse bias, where Eq. 6 does not hold (Section III.B of the paper)
     pub left_out: Vec<(f64, f64)>,
     pub fit: Eq6,
 }
 
-/// Fits Eq. 6 to the points of Table II with Vbs >= 0.
+/// Forward points only, rounded to DIGITS
 pub fn refit(table_ii: &[(f64, f64)]) -> Result<Refit> {
     let used: Vec<(f64, f64)> = table_ii
         .iter()
@@ -50,7 +51,7 @@ fn significant(value: f64) -> f64 {
 }
 
 impl Refit {
-    /// The figures as `name = value` lines, as sign-off reads them.
+    /// `name = value` lines for sign-off
     pub fn lines(&self) -> Vec<String> {
         vec![
             format!("k = {}", self.fit.k),
@@ -60,7 +61,7 @@ impl Refit {
         ]
     }
 
-    /// Root mean square of R_D - Eq. 6 over the points used, in percent.
+    /// RMS of R_D - Eq. 6 over the points used, in percent
     pub fn rms_pct(&self, eq6: &Eq6) -> f64 {
         let sum: f64 = self
             .used
@@ -70,7 +71,7 @@ impl Refit {
         (sum / self.used.len() as f64).sqrt()
     }
 
-    /// The comment that goes above k, l and m in the model card.
+    /// Card comment above k, l and m
     pub fn card_comment(&self, commit: &str) -> String {
         format!(
             "Body-bias acceleration of Eq. 6, R_D = k exp(l Vbs) + m, with k (%), l (1/V) and\n\
@@ -83,7 +84,7 @@ impl Refit {
     }
 }
 
-/// Markdown section on the points used and our k, l and m beside Table III.
+/// Markdown section, refit beside Table III
 pub fn eq6_report(refit: &Refit, table_iii: &Eq6) -> String {
     let mut text = String::new();
     let fit = &refit.fit;

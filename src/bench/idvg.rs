@@ -1,4 +1,4 @@
-// Id-Vg of the inv_1 transistors, fresh and aged, to show that the NBTI source is a threshold shift
+// Id-Vg of the inv_1 transistors, fresh and aged
 
 use std::path::Path;
 
@@ -9,29 +9,28 @@ use crate::kit::Corner;
 use crate::ngspice::{Pool, Simulator};
 use crate::spice::{Element, Netlist, Polarity, write_aged};
 
-/// Shift requested on the PMOS, the value of its Vnbti source.
+/// Vnbti value on the PMOS
 pub const REQUESTED_SHIFT_V: f64 = 0.05;
 
-/// Drain-source voltage of every sweep, small so that the device stays linear.
+/// Small enough for the linear region
 pub const VDS_V: f64 = 0.05;
 
 pub const STEP_V: f64 = 0.001;
 
-/// Constant-current criterion, scaled by W/L.
+/// Constant-current criterion, scaled by W/L
 pub const CURRENT_PER_SQUARE_A: f64 = 100e-9;
 
-/// Applied gate voltage of the current check, in strong inversion for the PMOS.
+/// Current-check gate voltage, strong inversion for the PMOS
 pub const CHECK_GATE_V: f64 = 0.6;
 
 const AGED_CELL: &str = "sky130_fd_sc_hd__inv_1_aged";
 
-/// One transfer curve: gate-source voltage and drain current magnitude, in
-/// sweep order, starting with the device off.
+/// Vgs and |Id| in sweep order, device off first
 #[derive(Debug, Clone, PartialEq)]
 pub struct Curve {
     pub vgs: Vec<f64>,
     pub id: Vec<f64>,
-    /// Signed, negative for a PMOS.
+    /// Signed, negative for a PMOS
     pub vds: f64,
 }
 
@@ -62,8 +61,7 @@ fn check_curve(curve: &Curve) -> Result<()> {
     Ok(())
 }
 
-/// Vth by maximum-transconductance extrapolation: the tangent at the greatest
-/// gm taken down to zero current, less Vds/2.
+/// Tangent at peak gm down to zero current, less Vds/2
 pub fn vth_max_gm(curve: &Curve) -> Result<f64> {
     check_curve(curve)?;
     let (vgs, id) = (&curve.vgs, &curve.id);
@@ -80,8 +78,7 @@ pub fn vth_max_gm(curve: &Curve) -> Result<f64> {
     Ok(vgs[i] - id[i] / gm - curve.vds / 2.0)
 }
 
-/// Vth by constant current: the first gate voltage at which the current reaches
-/// `level`, interpolated in log(Id) between points.
+/// First Vgs where |Id| reaches `level`, interpolated in log(Id)
 pub fn vth_constant_current(curve: &Curve, level: f64) -> Result<f64> {
     check_curve(curve)?;
     ensure!(level > 0.0, "the constant-current level is {level} A");
@@ -109,14 +106,14 @@ pub fn extract(curve: &Curve, level: f64) -> Result<Threshold> {
     })
 }
 
-/// The worse of the two methods' errors against an expected Vth change, in mV.
+/// Worse of the two methods against the expected change, in mV
 pub fn worst_error_mv(fresh: &Threshold, aged: &Threshold, expected_shift_v: f64) -> f64 {
     let gm = (aged.max_gm_v - fresh.max_gm_v - expected_shift_v).abs();
     let cc = (aged.constant_current_v - fresh.constant_current_v - expected_shift_v).abs();
     gm.max(cc) * 1e3
 }
 
-/// Current at a gate-source voltage inside the sweep, interpolated linearly.
+/// Linear between sweep points
 pub fn current_at(curve: &Curve, vgs: f64) -> Result<f64> {
     check_curve(curve)?;
     for (i, pair) in curve.vgs.windows(2).enumerate() {
@@ -129,15 +126,14 @@ pub fn current_at(curve: &Curve, vgs: f64) -> Result<f64> {
     bail!("Vgs = {vgs} V is outside the sweep from {} V to {} V", curve.vgs[0], curve.vgs[curve.vgs.len() - 1])
 }
 
-/// How far the aged current at `vgs` is from the fresh current at the gate
-/// raised by `shift_v`, in percent of the latter.
+/// Aged current at `vgs` against fresh current at `vgs + shift_v`, in percent
 pub fn current_error_pct(fresh: &Curve, aged: &Curve, vgs: f64, shift_v: f64) -> Result<f64> {
     let reference = current_at(fresh, vgs + shift_v)?;
     ensure!(reference > 0.0, "the fresh device carries no current at Vgs = {} V", vgs + shift_v);
     Ok((current_at(aged, vgs)? / reference - 1.0).abs() * 100.0)
 }
 
-/// The two sweeps of one deck.
+/// Both sweeps of one deck
 #[derive(Debug, Clone)]
 pub struct Sweeps {
     pub pmos: Curve,
@@ -157,7 +153,7 @@ impl Idvg {
         Ok(Idvg { header, cells, corner })
     }
 
-    /// The inverter's only device of one polarity.
+    /// The inverter's single device of `polarity`
     pub fn device(&self, polarity: Polarity) -> Result<&Element> {
         let cell = self.cells.subckt(INV)?;
         let devices: Vec<&Element> = cell.elements.iter().filter(|e| e.polarity() == Some(polarity)).collect();
@@ -167,13 +163,13 @@ impl Idvg {
         }
     }
 
-    /// The constant-current level of a device, 100 nA times its W/L.
+    /// 100 nA times W/L
     pub fn level(&self, polarity: Polarity) -> Result<f64> {
         let device = self.device(polarity)?;
         Ok(CURRENT_PER_SQUARE_A * device.param_f64("w")? / device.param_f64("l")?)
     }
 
-    /// A deck of the inverter, fresh or with its PMOS aged by the requested shift.
+    /// Inverter deck, fresh or with its PMOS aged
     pub fn deck(&self, aged: bool) -> Result<Vec<String>> {
         let vdd = self.corner.vdd;
         let cell = self.cells.subckt(INV)?;
@@ -214,8 +210,8 @@ impl Idvg {
         Ok(deck)
     }
 
-    /// Both sweeps of a loaded deck. The PMOS current is read at the VPWR source
-    /// and the NMOS current at VGND, because the drain source carries both.
+    /// The PMOS current is read at the VPWR source and the NMOS current at VGND,
+    /// because the drain source carries both.
     pub fn sweep(&self, sim: &mut Simulator) -> Result<Sweeps> {
         let vdd = self.corner.vdd;
         let points = (vdd / STEP_V).round() as usize + 1;
@@ -238,7 +234,7 @@ impl Idvg {
         Ok(Sweeps { pmos, nmos })
     }
 
-    /// Fresh and aged sweeps, one deck load each.
+    /// Fresh and aged sweeps, one deck load each
     pub fn sweeps(&self, pool: &Pool) -> Result<(Sweeps, Sweeps)> {
         let decks = [self.deck(false)?, self.deck(true)?];
         let mut results = pool.run(&decks, |sim, deck| {
@@ -303,9 +299,8 @@ mod tests {
 
     const LEVEL_A: f64 = 1e-6;
 
-    /// Smooth weak-to-strong inversion in the linear region: the softplus of
-    /// the overdrive, so that the current is exponential below Vth and linear
-    /// above it, with mobility degradation to give gm a peak.
+    /// Softplus of the overdrive, exponential below Vth and linear above, with
+    /// mobility degradation so that gm peaks
     fn synthetic(vth: f64, polarity: Polarity) -> Curve {
         let (sign, vds) = match polarity {
             Polarity::N => (1.0, VDS_V),
@@ -402,7 +397,7 @@ mod tests {
         assert!((worst_error_mv(&fresh, &gm_worse, -0.05) - 3.0).abs() < 1e-9);
         assert!((worst_error_mv(&fresh, &cc_worse, -0.05) - 3.0).abs() < 1e-9);
 
-        // the NMOS figure, a change that should be zero, in both orders
+        // NMOS, where the change should be zero
         let nmos = Threshold { max_gm_v: 0.45, constant_current_v: 0.40 };
         let gm_moved = Threshold { max_gm_v: 0.4507, constant_current_v: 0.4002 };
         let cc_moved = Threshold { max_gm_v: 0.4502, constant_current_v: 0.3993 };

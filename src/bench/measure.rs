@@ -2,7 +2,7 @@
 
 use anyhow::{Result, bail};
 
-/// Times at which `v` rises through `level`, interpolated linearly between points.
+/// Linear between points
 pub fn rising_crossings(time: &[f64], v: &[f64], level: f64) -> Result<Vec<f64>> {
     if time.len() != v.len() {
         bail!("time has {} points and the waveform {}", time.len(), v.len());
@@ -25,8 +25,7 @@ pub fn rising_crossings(time: &[f64], v: &[f64], level: f64) -> Result<Vec<f64>>
     Ok(crossings)
 }
 
-/// Frequency over the periods between rising crossings `first` and `last`
-/// (1-based), so that the crossings before `first` are the start-up.
+/// Crossings `first` to `last` (1-based), the ones before `first` left as start-up
 pub fn frequency(crossings: &[f64], first: usize, last: usize) -> Result<f64> {
     if first < 1 || last <= first {
         bail!("crossings {first} to {last} hold no period");

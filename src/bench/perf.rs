@@ -1,4 +1,4 @@
-// make bench-characterize: the characteriser with one worker and with every core
+// Characteriser run time, one worker against every core
 
 use std::fmt::Write as _;
 use std::path::Path;
@@ -9,7 +9,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::characterize::library::JobTime;
 
-/// What one `pufade characterize --stats` run writes.
+/// Written by `pufade characterize --stats`
 #[derive(Debug, Clone, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct RunStats {
@@ -40,18 +40,18 @@ impl RunStats {
         })
     }
 
-    /// Wall time over the analysis time of the busiest worker, which sets the wall time.
+    /// Wall time over the busiest worker's analysis time
     pub fn overhead(&self) -> f64 {
         self.wall_s / self.busiest_worker_analysis_s
     }
 
-    /// Wall time over the analysis time spread evenly over the workers that had work.
+    /// Wall time over an even share of the analysis time
     pub fn balance(&self) -> f64 {
         self.wall_s / (self.analysis_s / self.workers.min(self.jobs).max(1) as f64)
     }
 }
 
-/// VmHWM of this process, in MB.
+/// VmHWM in MB
 pub fn peak_rss_mb() -> Result<f64> {
     let status = std::fs::read_to_string("/proc/self/status").context("cannot read /proc/self/status")?;
     let line = status.lines().find(|l| l.starts_with("VmHWM:")).context("no VmHWM in /proc/self/status")?;
@@ -77,7 +77,7 @@ fn run_once(workers: usize, corner: &str, stats: &Path) -> Result<RunStats> {
     toml::from_str(&text).with_context(|| format!("garbled {}", stats.display()))
 }
 
-/// Runs the sample's cells at `corner` with one worker and with `cores`, and writes the report.
+/// One worker against `cores`, then the report
 pub fn bench_characterize(corner: &str, cores: usize, folder: &Path, report: &Path, commit: &str) -> Result<()> {
     std::fs::create_dir_all(folder)?;
     let one = run_once(1, corner, &folder.join("one.toml"))?;

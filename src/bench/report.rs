@@ -37,16 +37,12 @@ pub fn ring_report(r: &ReleaseOne) -> Result<String> {
 
     let _ = writeln!(text, "## DC stress and Eq. 4\n");
     let _ = writeln!(text, "| Figure | Value |\n|---|---:|");
-    let long = match &dc.b_long {
-        Ok(fit) => format!("{:.4}", fit.b),
-        Err(reason) => format!("not measured ({reason})"),
-    };
     for (name, value) in [
         ("PMOS under DC stress in the stopped ring".to_string(), format!("{}", dc.dc_stressed.len())),
         ("f0 (MHz)".into(), format!("{:.3}", dc.f0_hz / 1e6)),
         ("b, 1 s to 1e4 s, f0 held".into(), format!("{:.4}", dc.b.b)),
         ("b, 1 s to 1e4 s, f0 free".into(), format!("{:.4}", dc.b_free.b)),
-        ("b, 1 s to 1e8 s, f0 held".into(), long),
+        ("b, 1 s to 1e8 s, f0 held".into(), format!("{:.4}", dc.b_long.b)),
         ("R_D at 1,000 s (%)".into(), format!("{:.4}", dc.rd_1000s_pct)),
         ("R_D at 1 s, step against half step (% apart)".into(), format!("{:.4}", dc.resolution_pct())),
     ] {
@@ -62,7 +58,7 @@ pub fn ring_report(r: &ReleaseOne) -> Result<String> {
     let _ = writeln!(text, "\n## AC stress\n");
     let _ = writeln!(
         text,
-        "With EN high the ring runs, and each PMOS's alpha is the share of 20 periods in which its gate is below VDD/2 while its source is above VDD/2. The loop PMOS's gate low share is measured a second time by a behavioural flag averaged with `meas`.\n"
+        "With EN high the ring runs, and each PMOS's alpha is the share of 20 periods in which the model card's rule holds it under stress, with the higher channel terminal as its source. The loop PMOS's gate low share is measured a second time by ngspice's `meas`, from the crossings of its Vgs against VPWR at the card's threshold over 20 whole periods of the gate.\n"
     );
     let _ = writeln!(text, "| PMOS | alpha |\n|---|---:|");
     for d in &ac.alphas {
@@ -70,7 +66,7 @@ pub fn ring_report(r: &ReleaseOne) -> Result<String> {
     }
     let _ = writeln!(
         text,
-        "\n{} PMOS have alpha above 0.1. The loop PMOS's alpha is {:.4} against a flag share of {:.4}. R_D at 1,000 s is {:.4}% under AC stress and {:.4}% under DC stress, a ratio of {:.3}.\n",
+        "\n{} PMOS have alpha above 0.1. The loop PMOS's alpha is {:.4} against a measured low share of {:.4}. R_D at 1,000 s is {:.4}% under AC stress and {:.4}% under DC stress, a ratio of {:.3}.\n",
         ac.stressed(),
         ac.loop_alpha,
         ac.loop_low_share,

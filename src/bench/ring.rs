@@ -14,16 +14,16 @@ use crate::spice::{FlatMos, Netlist, Polarity, TopInstance, ensure_fresh, flatte
 pub const INV: &str = "sky130_fd_sc_hd__inv_1";
 pub const NAND: &str = "sky130_fd_sc_hd__nand2_1";
 
-/// Rising crossings of the NAND output used for the frequency: 5 periods of
-/// start-up are long past at crossing 10, and 20 periods follow.
+/// Rising crossings of the NAND output that bound the frequency window.
+/// Start-up is over within 5 periods, so crossing 10 is well clear of it.
 pub const FIRST_CROSSING: usize = 10;
 pub const LAST_CROSSING: usize = 30;
 
 /// Long enough for 30 periods of a ring aged to 1e8 s.
 pub const STOP_TIME_S: f64 = 15e-9;
 
-/// Points of one fixed chunk of a job. Chunks are fixed so that which worker
-/// runs them does not change the numbers.
+/// Points per job. The chunks are fixed so that the numbers do not depend on
+/// which worker runs them.
 const CHUNK: usize = 2;
 
 // stage instance, cell, and nets by port name
@@ -35,7 +35,7 @@ const STAGES: [(&str, &str, [(&str, &str); 3]); 5] = [
     ("xinv4", INV, [("A", "n3"), ("Y", "n4"), ("", "")]),
 ];
 
-/// The node whose frequency is measured.
+/// Measured node
 pub const OUTPUT: &str = "n0";
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -49,24 +49,24 @@ pub struct Ring {
     pub cells: Netlist,
     pub corner: Corner,
     pub card: Card,
-    /// Body bias of the PMOS and NMOS wells, forward positive (paper's Fig. 1).
+    /// Well bias, forward positive (Fig. 1 of the paper)
     pub body_bias_v: f64,
 }
 
-/// One DC-stressed PMOS of the stopped ring.
+/// One PMOS and its stress
 #[derive(Debug, Clone)]
 pub struct StressedPmos {
     pub instance: String,
     pub device: String,
     pub vgs: f64,
     pub vfwd: f64,
-    /// Stress probability, 1 under DC stress.
+    /// Stress probability, 1 under DC stress
     pub alpha: f64,
 }
 
 #[derive(Debug, Clone, Copy)]
 pub struct Point {
-    /// Seconds of DC stress, 0 for the fresh ring.
+    /// Seconds of DC stress, 0 for the fresh ring
     pub stress_s: f64,
     pub step_s: f64,
 }
@@ -108,7 +108,6 @@ impl Ring {
             .collect()
     }
 
-    /// The deck: models, cells (aged copies included), supplies, the enable and the stages.
     pub fn deck(&self, title: &str, aged: &[String], cell_names: &BTreeMap<String, String>, enable: Enable) -> Result<Vec<String>> {
         let vdd = self.corner.vdd;
         let mut deck = vec![format!("* {title}")];
@@ -139,7 +138,7 @@ impl Ring {
         Ok(deck)
     }
 
-    /// PMOS under DC stress in the stopped ring (EN low), from `.op` node voltages.
+    /// DC-stressed PMOS of the stopped ring (EN low)
     pub fn dc_stress(&self, sim: &mut Simulator) -> Result<Vec<StressedPmos>> {
         Ok(self.pmos_operating_point(sim)?.into_iter().filter(|(_, stressed)| *stressed).map(|(d, _)| d).collect())
     }
@@ -148,7 +147,7 @@ impl Ring {
         pool.run(&[()], |sim, _| self.dc_stress(sim)).remove(0)
     }
 
-    /// Every PMOS of the stopped ring with its Vgs, Vfwd and the stress rule's verdict.
+    /// Every PMOS of the stopped ring with the card's verdict
     pub fn pmos_operating_point(&self, sim: &mut Simulator) -> Result<Vec<(StressedPmos, bool)>> {
         ensure_fresh(&self.cells, &[INV, NAND])?;
         let names = BTreeMap::new();
@@ -189,7 +188,8 @@ impl Ring {
             .collect())
     }
 
-    /// Aged copies of the stages that hold stressed PMOS, with every NBTI source at 0 V.
+    /// Aged copies of the stressed stages. Every NBTI source starts at 0 V and
+    /// is set by `alter` for each point.
     pub fn aged_cells(&self, stressed: &[StressedPmos]) -> Result<(Vec<String>, BTreeMap<String, String>)> {
         let mut by_instance: BTreeMap<String, Vec<(String, f64)>> = BTreeMap::new();
         for device in stressed {
@@ -210,24 +210,17 @@ impl Ring {
         Ok((texts, names))
     }
 
-    /// The shift of one stressed device after `t_s` of DC stress at the ring's corner.
+    /// Shift after `t_s` of DC stress
     pub fn dvth(&self, device: &StressedPmos, t_s: f64) -> Result<f64> {
         self.card.dvth_v(&Stress { temp_k: self.corner.temp_k(), vfwd_v: device.vfwd, alpha: device.alpha, duty: 1.0, t_s })
     }
 
-    /// Frequency of the running ring for each point, in the order given.
+    /// Frequency at each point, in order
     pub fn frequencies(&self, pool: &Pool, stressed: &[StressedPmos], points: &[Point]) -> Result<Vec<f64>> {
-        self.frequencies_each(pool, stressed, points).into_iter().collect()
+        self.frequencies_sets(pool, &[(stressed, points)]).remove(0).into_iter().collect()
     }
 
-    /// The same, with a result for each point, so that one failed chunk of
-    /// points does not void the others.
-    pub fn frequencies_each(&self, pool: &Pool, stressed: &[StressedPmos], points: &[Point]) -> Vec<Result<f64>> {
-        self.frequencies_sets(pool, &[(stressed, points)]).remove(0)
-    }
-
-    /// Frequencies of several aged rings, each with its own stressed devices
-    /// and points, spread over the pool in one call.
+    /// Frequencies of several aged rings in one pool call
     pub fn frequencies_sets(&self, pool: &Pool, sets: &[(&[StressedPmos], &[Point])]) -> Vec<Vec<Result<f64>>> {
         let decks: Vec<Result<Vec<String>>> = sets
             .iter()
@@ -294,7 +287,7 @@ fn node_voltage(sim: &mut Simulator, net: &str) -> Result<f64> {
     sim.scalar(&format!("v({net})"))
 }
 
-/// Inputs of a bench command run by sign-off, or their stand-ins outside it.
+/// Bench inputs from sign-off, or their stand-ins outside it
 pub struct BenchEnv {
     pub corner: Corner,
     pub header: Vec<String>,
@@ -303,8 +296,8 @@ pub struct BenchEnv {
 }
 
 impl BenchEnv {
-    /// The ngspice workers, in the bench's own folder under sign-off, whose
-    /// benches may run side by side, else in build/run.
+    /// Workers go in the bench's own folder under sign-off, because sign-off
+    /// may run benches side by side.
     pub fn pool(&self, jobs: usize) -> Result<Pool> {
         let root = if std::env::var_os("SIGNOFF_DIR").is_some() { self.dir.join("run") } else { PathBuf::from("build/run") };
         Pool::new(&root, jobs)
@@ -343,11 +336,11 @@ impl BenchEnv {
     }
 }
 
-/// Stress times of the gated fit and of the long range, in seconds.
+/// Stress times of the gated fit and of the long range (s)
 pub const STRESS_TIMES: [f64; 9] = [1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 1e3, 3e3, 1e4];
 pub const LONG_TIMES: [f64; 4] = [1e5, 1e6, 1e7, 1e8];
 
-/// Maximum transient step, checked against half of it by the resolution figure.
+/// Maximum transient step, checked against half of it by `resolution_pct`
 pub const STEP_S: f64 = 0.4e-12;
 
 #[derive(Debug, Clone)]
@@ -358,8 +351,7 @@ pub struct RingFigures {
     pub aged_hz: Vec<(f64, f64)>,
     pub b: crate::fit::Eq4,
     pub b_free: crate::fit::Eq4,
-    /// A stretch figure: the long range can fail on its own without voiding the gated fit.
-    pub b_long: Result<crate::fit::Eq4, String>,
+    pub b_long: crate::fit::Eq4,
     pub rd_1000s_pct: f64,
     pub rd_1s_pct: f64,
     pub rd_1s_half_step_pct: f64,
@@ -370,23 +362,21 @@ impl RingFigures {
         (self.rd_1s_pct - self.rd_1s_half_step_pct).abs() / self.rd_1s_half_step_pct.abs() * 100.0
     }
 
-    /// The figures as `name = value` lines, as sign-off reads them.
+    /// `name = value` lines for sign-off
     pub fn lines(&self) -> Vec<String> {
         vec![
             format!("dc_stressed = {}", self.dc_stressed.len()),
             format!("f0_mhz = {:.6}", self.f0_hz / 1e6),
             format!("b = {:.6}", self.b.b),
             format!("b_free = {:.6}", self.b_free.b),
+            format!("b_long = {:.6}", self.b_long.b),
             format!("rd_1000s_pct = {:.6}", self.rd_1000s_pct),
             format!("resolution_pct = {:.6}", self.resolution_pct()),
             format!("f0_step_difference_ppm = {:.3}", (self.f0_hz / self.f0_half_step_hz - 1.0) * 1e6),
         ]
-        .into_iter()
-        .chain(self.b_long.as_ref().ok().map(|fit| format!("b_long = {:.6}", fit.b)))
-        .collect()
     }
 
-    /// Stress time against frequency, for the second opinion.
+    /// Stress time against frequency, for the second opinion
     pub fn points_csv(&self) -> String {
         let mut text = format!("stress_s,frequency_hz\n0,{:.9e}\n", self.f0_hz);
         for (t, f) in &self.aged_hz {
@@ -397,44 +387,30 @@ impl RingFigures {
 }
 
 impl Ring {
-    /// The DC-stress bench: stressed devices, fresh frequency, the aged set and its fits.
+    /// The DC-stress bench
     pub fn dc_bench(&self, pool: &Pool) -> Result<RingFigures> {
         let stressed = self.dc_stress_pool(pool)?;
         if stressed.is_empty() {
             bail!("no PMOS of the stopped ring is under DC stress, so there is nothing to age");
         }
 
-        // fresh, the gated set, the half step, and the long range in chunks of its own
+        // fresh, the gated set, the half step, then the long range
         let mut points = vec![Point { stress_s: 0.0, step_s: STEP_S }];
         points.extend(STRESS_TIMES.iter().map(|t| Point { stress_s: *t, step_s: STEP_S }));
         points.push(Point { stress_s: 0.0, step_s: STEP_S / 2.0 });
         points.push(Point { stress_s: 1.0, step_s: STEP_S / 2.0 });
         let gated = points.len();
-        debug_assert_eq!(gated % CHUNK, 0);
         points.extend(LONG_TIMES.iter().map(|t| Point { stress_s: *t, step_s: STEP_S }));
-
-        let mut frequencies = self.frequencies_each(pool, &stressed, &points);
-        let long: Vec<Result<f64>> = frequencies.split_off(gated);
-        let frequencies: Vec<f64> = frequencies.into_iter().collect::<Result<_>>()?;
+        let frequencies = self.frequencies(pool, &stressed, &points).context("DC-stressed ring")?;
 
         let f0 = frequencies[0];
         let short: Vec<(f64, f64)> = STRESS_TIMES.iter().copied().zip(frequencies[1..=STRESS_TIMES.len()].iter().copied()).collect();
         let (t_short, f_short): (Vec<f64>, Vec<f64>) = short.iter().copied().unzip();
         let at = |t: f64| short.iter().find(|(s, _)| *s == t).map(|(_, f)| *f).context("missing stress time");
 
-        // the long range, which a broken model can push past a measurable ring
         let mut aged = short.clone();
-        let b_long = LONG_TIMES
-            .iter()
-            .zip(long)
-            .map(|(t, f)| f.map(|f| (*t, f)))
-            .collect::<Result<Vec<(f64, f64)>>>()
-            .and_then(|long| {
-                aged.extend(long);
-                let (t_all, f_all): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
-                crate::fit::fit_eq4(&t_all, &f_all, Some(f0))
-            })
-            .map_err(|error| format!("{error:#}"));
+        aged.extend(LONG_TIMES.iter().copied().zip(frequencies[gated..].iter().copied()));
+        let (t_all, f_all): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
 
         let f0_half = frequencies[gated - 2];
         let f1_half = frequencies[gated - 1];
@@ -444,7 +420,7 @@ impl Ring {
             f0_half_step_hz: f0_half,
             b: crate::fit::fit_eq4(&t_short, &f_short, Some(f0))?,
             b_free: crate::fit::fit_eq4(&t_short, &f_short, None)?,
-            b_long,
+            b_long: crate::fit::fit_eq4(&t_all, &f_all, Some(f0)).context("Eq. 4 over the long range")?,
             rd_1000s_pct: crate::fit::rd_pct(f0, at(1e3)?)?,
             rd_1s_pct: crate::fit::rd_pct(f0, at(1.0)?)?,
             rd_1s_half_step_pct: crate::fit::rd_pct(f0_half, f1_half)?,
@@ -460,7 +436,7 @@ pub const TABLE_II_RD_1000S_PCT: f64 = 0.711;
 const BISECTION_STEPS: usize = 14;
 
 impl Ring {
-    /// R_D at 1,000 s for each A of `a_mv`, all runs in one pool call.
+    /// R_D at 1,000 s for each A of `a_mv`
     fn rd_1000s_for(&self, pool: &Pool, stressed: &[StressedPmos], a_mv: &[f64], f0: f64) -> Result<Vec<f64>> {
         let rings: Vec<Ring> = a_mv
             .iter()
@@ -480,8 +456,7 @@ impl Ring {
         Ok(out)
     }
 
-    /// A (mV) such that the DC-aged ring loses `target_pct` of its frequency at
-    /// 1,000 s, by bisection between `low` and `high`.
+    /// A (mV) that gives R_D = `target_pct` at 1,000 s, by bisection
     pub fn calibrate(&self, pool: &Pool, target_pct: f64, low: f64, high: f64) -> Result<(f64, f64)> {
         let stressed = self.dc_stress_pool(pool)?;
         let f0 = self.frequencies(pool, &stressed, &[Point { stress_s: 0.0, step_s: STEP_S }])?[0];

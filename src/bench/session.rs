@@ -1,4 +1,4 @@
-// One libngspice session against one ngspice process per point, on inv_1 transients
+// libngspice session against one ngspice process per point
 
 use std::fs;
 use std::path::Path;
@@ -38,12 +38,12 @@ struct Session {
     version: String,
 }
 
-/// Load capacitance of point `index`, 1 fF to 50 fF, as ngspice reads it.
+/// Point load as an ngspice value (1f to 50f)
 fn load(index: usize) -> String {
     format!("{}f", index + 1)
 }
 
-/// Times the points in both modes, checks that their delays agree and writes the report.
+/// Both modes, delay check and report
 pub fn bench_ngspice(run_dir: &Path, report: &Path) -> Result<()> {
     let corner = Corner::parse(CORNER)?;
     let netlist = crate::spice::parse_file(NETLIST)
@@ -100,7 +100,7 @@ pub fn bench_ngspice(run_dir: &Path, report: &Path) -> Result<()> {
     Ok(())
 }
 
-/// The testbench: a ramp on A and a load capacitor on Y.
+/// Ramp on A, load capacitor on Y
 fn deck(header: &[String], cell: &Subckt, corner: &Corner, load: &str) -> Result<Vec<String>> {
     let vdd = corner.vdd;
     let mut deck = vec![format!("* pufade session bench, {CELL} ramp into Cload")];
@@ -232,7 +232,7 @@ fn run_processes(dir: &Path, header: &[String], cell: &Subckt, corner: &Corner, 
     Ok(Mode { wall_s, analysis_s, delays_s })
 }
 
-/// Time from A rising through mid-rail to Y falling through it.
+/// A rising to Y falling, both at mid-rail
 fn delay(time: &[f64], a: &[f64], y: &[f64], vdd: f64) -> Result<f64> {
     let half = vdd / 2.0;
     let end = *time.last().context("the transient holds no points")?;
@@ -253,7 +253,7 @@ fn delay(time: &[f64], a: &[f64], y: &[f64], vdd: f64) -> Result<f64> {
     Ok(output - input)
 }
 
-/// Columns time, v(a), v(y) as written by wrdata with wr_singlescale.
+/// time, v(a), v(y) from wrdata with wr_singlescale
 fn read_columns(path: &Path) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
     let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let (mut time, mut a, mut y) = (Vec::new(), Vec::new(), Vec::new());
@@ -273,7 +273,7 @@ fn read_columns(path: &Path) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
     Ok((time, a, y))
 }
 
-/// The release name, e.g. ngspice-45, from a banner line such as "** ngspice-45 : Circuit level ...".
+/// Release name (ngspice-45) from the banner
 fn banner_version<'a>(lines: impl Iterator<Item = &'a str>) -> Option<String> {
     lines
         .flat_map(str::split_whitespace)

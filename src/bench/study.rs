@@ -1,4 +1,4 @@
-// Body-bias study over the points of Table II, run outside CI
+// Ring body-bias study, run outside CI
 
 use std::fmt::Write;
 
@@ -15,7 +15,7 @@ pub struct BiasPoint {
     pub rd_pct: f64,
 }
 
-/// f0 and R_D at 1,000 s of DC stress at every bias of Table II.
+/// f0 and R_D after 1,000 s of DC stress at each bias
 pub fn bias_study(ring: &Ring, pool: &Pool, table_ii: &[(f64, f64)]) -> Result<Vec<BiasPoint>> {
     let biases: Vec<f64> = table_ii.iter().map(|(vbs, _)| *vbs).collect();
     let sweep = bias_sweep(ring, pool, &biases)?;

@@ -1,4 +1,5 @@
-//! Eq. 4 (f = a t^b + f0) and Eq. 5 (R_D) of the substrate-bias paper.
+//! Eq. 4 (f = a t^b + f0) and Eq. 5 (R_D) of "Measurement Results of Substrate Bias
+//! Dependency on Negative Bias Temperature Instability Degradation in a 65 nm Process"
 
 use std::path::Path;
 
@@ -8,7 +9,7 @@ use nalgebra::{DMatrix, DVector};
 use super::lm::{self, Options};
 use super::table;
 
-/// Frequency against stress time, in the units of the data.
+/// f = a t^b + f0, in the units of the data
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Eq4 {
     pub a: f64,
@@ -22,7 +23,7 @@ impl Eq4 {
     }
 }
 
-/// Degradation rate of Eq. 5 in percent.
+/// Eq. 5 degradation rate in percent
 pub fn rd_pct(f0: f64, f: f64) -> Result<f64> {
     ensure!(
         f0.is_finite() && f0 > 0.0,
@@ -35,8 +36,7 @@ pub fn rd_pct(f0: f64, f: f64) -> Result<f64> {
     Ok((f0 - f) / f0 * 100.0)
 }
 
-/// Fits Eq. 4 to frequencies `f` at stress times `t_s`. With `f0_held` the fresh
-/// frequency is fixed and only a and b are fitted.
+/// Only a and b are fitted when f0 is held
 pub fn fit_eq4(t_s: &[f64], f: &[f64], f0_held: Option<f64>) -> Result<Eq4> {
     ensure!(
         t_s.len() == f.len(),
@@ -68,7 +68,8 @@ pub fn fit_eq4(t_s: &[f64], f: &[f64], f0_held: Option<f64>) -> Result<Eq4> {
         "stress times must hold at least two distinct values"
     );
 
-    // A flat curve leaves b undefined, and the start value would pass for a fit
+    // A flat curve is refused, because b is undefined and the start value would
+    // pass for a fit.
     let reference = f0_held.unwrap_or(f[0]);
     ensure!(
         f.iter().any(|&value| value != reference),
@@ -146,8 +147,7 @@ pub fn fit_eq4(t_s: &[f64], f: &[f64], f0_held: Option<f64>) -> Result<Eq4> {
     }
 }
 
-/// Fresh frequency and aged points of a ring bench's `ring_points.csv`. The first row
-/// must be the fresh ring at stress 0, and every later one must be aged.
+/// Fresh frequency and aged points of ring_points.csv
 pub fn ring_points(path: impl AsRef<Path>) -> Result<(f64, Vec<(f64, f64)>)> {
     let path = path.as_ref();
     let rows = table::read(path, &["stress_s", "frequency_hz"])?;
@@ -170,7 +170,8 @@ pub fn ring_points(path: impl AsRef<Path>) -> Result<(f64, Vec<(f64, f64)>)> {
     Ok((fresh[1], aged.iter().map(|row| (row[0], row[1])).collect()))
 }
 
-/// Start for a and b from a straight line through log|f0 - f| against log t.
+/// Start for a and b, a line through log|f0 - f| against log t
+///
 /// Points on the wrong side of f0 are left out.
 fn log_line(t_s: &[f64], f: &[f64], f0: f64) -> (f64, f64) {
     let falling = f.iter().map(|f| f0 - f).sum::<f64>() >= 0.0;
@@ -195,8 +196,7 @@ fn log_line(t_s: &[f64], f: &[f64], f0: f64) -> (f64, f64) {
     (a, b)
 }
 
-/// Start for the free fit. f0 is placed a margin beyond the earliest point, and
-/// the margin whose log line leaves the smallest residual is kept.
+/// Free-fit start, f0 tried at several margins beyond the earliest point
 fn free_start(t_s: &[f64], f: &[f64]) -> Eq4 {
     let mut order: Vec<usize> = (0..t_s.len()).collect();
     order.sort_by(|&i, &j| t_s[i].total_cmp(&t_s[j]));
@@ -237,7 +237,7 @@ mod tests {
     const B: f64 = 0.1667;
     const TIMES: [f64; 9] = [1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 1000.0, 3000.0, 10000.0];
 
-    // a puts R_D at 1,000 s at 0.711%, Table II's value at zero bias
+    // a puts R_D at 1,000 s at 0.711%, the zero-bias value of Table II of the paper
     fn a_mhz() -> f64 {
         -0.00711 * F0_MHZ / 1000_f64.powf(B)
     }

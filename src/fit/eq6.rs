@@ -1,4 +1,6 @@
-//! Eq. 6 of the substrate-bias paper, R_D = k exp(l Vbs) + m, and readers of its tables.
+//! Eq. 6 (R_D = k exp(l Vbs) + m) and Tables II and III of "Measurement Results of
+//! Substrate Bias Dependency on Negative Bias Temperature Instability Degradation in
+//! a 65 nm Process"
 
 use std::path::Path;
 
@@ -8,10 +10,10 @@ use nalgebra::{DMatrix, DVector};
 use super::lm::{self, Options};
 use super::table;
 
-/// Points of Table II, from -0.70 V to +0.30 V.
+/// Table II, -0.70 V to +0.30 V
 pub const TABLE_II_POINTS: usize = 19;
 
-/// Body-bias acceleration with k and m in percent and l in 1/V, forward bias positive.
+/// k and m in percent, l in 1/V, forward bias positive
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Eq6 {
     pub k: f64,
@@ -25,7 +27,6 @@ impl Eq6 {
     }
 }
 
-/// Fits Eq. 6 to degradation rates `rd_pct` at body biases `vbs`.
 pub fn fit_eq6(vbs: &[f64], rd_pct: &[f64]) -> Result<Eq6> {
     ensure!(
         vbs.len() == rd_pct.len(),
@@ -93,14 +94,14 @@ pub fn fit_eq6(vbs: &[f64], rd_pct: &[f64]) -> Result<Eq6> {
     Ok(fitted)
 }
 
-/// For a fixed l, k and m follow from a straight line in exp(l Vbs). We try l over
-/// four decades of each sign and keep the one with the smallest residual.
+/// k and m are linear for a fixed l, so we scan l over four decades of each sign
+/// and keep the line with the smallest residual.
 fn start(vbs: &[f64], rd_pct: &[f64]) -> Option<Eq6> {
     let low = vbs.iter().copied().fold(f64::INFINITY, f64::min);
     let high = vbs.iter().copied().fold(f64::NEG_INFINITY, f64::max);
     let span = high - low;
 
-    // Exponents are taken about the middle of the range to keep them small
+    // Exponents are taken about the middle of the range to keep them small.
     let middle = 0.5 * (low + high);
 
     let mut best: Option<(f64, Eq6)> = None;
@@ -138,7 +139,7 @@ fn start(vbs: &[f64], rd_pct: &[f64]) -> Option<Eq6> {
     best.map(|(_, start)| start)
 }
 
-/// Points of a Table II fixture as (Vbs in V, R_D in %).
+/// Table II fixture as (Vbs in V, R_D in %)
 pub fn table_ii(path: impl AsRef<Path>) -> Result<Vec<(f64, f64)>> {
     let path = path.as_ref();
     let rows = table::read(path, &["vbs_v", "rd_pct"])?;
@@ -151,7 +152,7 @@ pub fn table_ii(path: impl AsRef<Path>) -> Result<Vec<(f64, f64)>> {
     Ok(rows.into_iter().map(|row| (row[0], row[1])).collect())
 }
 
-/// The paper's own fit from a Table III fixture.
+/// The paper's own k, l and m (Table III fixture)
 pub fn table_iii(path: impl AsRef<Path>) -> Result<Eq6> {
     let path = path.as_ref();
     let rows = table::read(path, &["k", "l", "m"])?;

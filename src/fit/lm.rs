@@ -1,18 +1,18 @@
-//! Levenberg-Marquardt least squares on nalgebra.
+//! Levenberg-Marquardt least squares on nalgebra
 
 use anyhow::{Result, bail, ensure};
 use nalgebra::{DMatrix, DVector};
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Options {
-    /// Limit on trial steps, accepted or not.
+    /// Trial steps, accepted or not
     pub max_iterations: usize,
-    /// Stop when a step is smaller than this relative to the parameter vector.
+    /// Step size relative to the parameters
     pub step_tolerance: f64,
-    /// Stop when an accepted step lowers the cost by less than this share.
+    /// Relative cost drop of an accepted step
     pub cost_tolerance: f64,
     pub initial_damping: f64,
-    /// Factor by which the damping falls after a good step and rises after a bad one.
+    /// Damping divisor after a good step, multiplier after a bad one
     pub damping_factor: f64,
 }
 
@@ -31,7 +31,7 @@ impl Default for Options {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Solution {
     pub params: DVector<f64>,
-    /// Half the sum of squared residuals.
+    /// Half the sum of squared residuals
     pub cost: f64,
     pub iterations: usize,
     pub converged: bool,
@@ -40,8 +40,7 @@ pub struct Solution {
 const MAX_DAMPING: f64 = 1e16;
 const MIN_DAMPING: f64 = 1e-15;
 
-/// Fits with a central-difference Jacobian. Fails when the iteration limit is
-/// reached before a stopping test holds.
+/// Central-difference Jacobian, error at the iteration limit
 pub fn minimize<R>(residual: R, start: DVector<f64>, options: &Options) -> Result<Solution>
 where
     R: Fn(&DVector<f64>) -> DVector<f64>,
@@ -50,8 +49,7 @@ where
     minimize_with_jacobian(&residual, jacobian, start, options)
 }
 
-/// Fits with a Jacobian of the residuals, one row per residual, one column per
-/// parameter.
+/// One Jacobian row per residual, one column per parameter
 pub fn minimize_with_jacobian<R, J>(
     residual: R,
     jacobian: J,
@@ -74,8 +72,8 @@ where
     Ok(solution)
 }
 
-/// Runs the iteration and reports whether a stopping test held, without
-/// treating the iteration limit as an error. Non-finite values still are.
+/// Reaching the iteration limit only leaves `converged` false, but a non-finite
+/// value is still an error.
 pub fn solve<R, J>(
     residual: R,
     jacobian: J,
@@ -156,7 +154,6 @@ where
     })
 }
 
-/// Central-difference Jacobian of `residual` at `params`.
 pub fn numerical_jacobian<R>(residual: &R, params: &DVector<f64>) -> DMatrix<f64>
 where
     R: Fn(&DVector<f64>) -> DVector<f64>,

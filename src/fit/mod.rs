@@ -1,4 +1,4 @@
-//! Least-squares fits of the paper's equations.
+//! Least-squares fits and their tables
 
 pub mod eq4;
 pub mod eq6;

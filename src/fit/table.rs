@@ -5,9 +5,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-/// Rows of the CSV file at `path`, whose first line after the comments must be
-/// exactly `columns` joined by commas. Every other line must hold one finite
-/// number a column.
+/// Finite rows under a header of exactly `columns`
 pub fn read(path: impl AsRef<Path>, columns: &[&str]) -> Result<Vec<Vec<f64>>> {
     let path = path.as_ref();
     let text =

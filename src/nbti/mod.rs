@@ -1,4 +1,4 @@
-//! PMOS NBTI model and stress analysis.
+//! PMOS NBTI model and stress analysis
 
 pub mod model;
 pub mod stress;

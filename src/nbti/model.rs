@@ -1,4 +1,4 @@
-//! The NBTI model card and the threshold shift it predicts.
+//! NBTI model card and threshold shift
 
 use std::fs;
 use std::path::Path;
@@ -6,13 +6,12 @@ use std::path::Path;
 use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 
-/// Boltzmann constant in eV/K.
 pub const BOLTZMANN_EV_PER_K: f64 = 8.617333262e-5;
 
 const A_KEY: &str = "a_mv";
 const EQ6_KEYS: [&str; 3] = ["k_pct", "l_per_v", "m_pct"];
 
-/// Parameters of `models/nbti_sky130.toml`. Units are in the field names.
+/// models/nbti_sky130.toml, units in the field names
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Card {
@@ -30,7 +29,7 @@ pub struct Card {
     pub m_pct: f64,
 }
 
-/// Stress seen by one PMOS over its lifetime.
+/// Lifetime stress of one PMOS
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Stress {
     pub temp_k: f64,
@@ -54,7 +53,7 @@ impl Card {
         Ok(card)
     }
 
-    /// Rejects values that would make the formula meaningless.
+    /// Ranges the formula needs
     pub fn check(&self) -> Result<()> {
         ensure!(self.n_numerator > 0, "n_numerator must be positive");
         ensure!(self.n_denominator > 0, "n_denominator must be positive");
@@ -104,12 +103,12 @@ impl Card {
         Ok(())
     }
 
-    /// Time exponent n.
+    /// Time exponent n
     pub fn n(&self) -> f64 {
         f64::from(self.n_numerator) / f64::from(self.n_denominator)
     }
 
-    /// Arrhenius factor against Tref.
+    /// Arrhenius factor against Tref
     pub fn temperature_factor(&self, temp_k: f64) -> Result<f64> {
         ensure!(
             temp_k.is_finite() && temp_k > 0.0,
@@ -119,7 +118,7 @@ impl Card {
         Ok(exponent.exp())
     }
 
-    /// B(Vfwd) of Eq. 6, normalised to 1 at zero body bias.
+    /// B(Vfwd), 1 at zero body bias
     pub fn body_factor(&self, vfwd_v: f64) -> Result<f64> {
         ensure!(
             vfwd_v.is_finite(),
@@ -128,7 +127,7 @@ impl Card {
         Ok((self.k_pct * (self.l_per_v * vfwd_v).exp() + self.m_pct) / (self.k_pct + self.m_pct))
     }
 
-    /// Threshold shift magnitude in volts.
+    /// Shift magnitude in volts
     pub fn dvth_v(&self, stress: &Stress) -> Result<f64> {
         self.check()?;
         let Stress {
@@ -162,9 +161,7 @@ impl Card {
         Ok(shift_mv / 1000.0)
     }
 
-    /// Rewrites the A line of the card at `path` and the comment line just above it.
-    /// Every other byte of the file is kept. A comment line is inserted when the line
-    /// above A is not a comment.
+    /// A line and the comment above it, every other byte kept
     pub fn write_a(path: impl AsRef<Path>, a_mv: f64, comment: &str) -> Result<()> {
         let path = path.as_ref();
         ensure!(
@@ -182,9 +179,9 @@ impl Card {
         })
     }
 
-    /// Rewrites the k, l and m lines of Eq. 6 in the card at `path` and the block of
-    /// comment lines just above them. The three lines must stand together in that
-    /// order. Every other byte of the file is kept.
+    /// k, l and m and the comment block above them, every other byte kept
+    ///
+    /// The three lines must stand together in that order.
     pub fn write_eq6(
         path: impl AsRef<Path>,
         k_pct: f64,
@@ -215,8 +212,8 @@ impl Card {
     }
 }
 
-/// Edits the card at `path`, and writes it only when the edited text parses
-/// and reads back as intended.
+/// The card is written only when the edited text parses and reads back as
+/// intended.
 fn rewrite(
     path: &Path,
     what: &str,
@@ -338,7 +335,8 @@ mod tests {
 
     const CARD: &str = include_str!("../../models/nbti_sky130.toml");
 
-    // The committed card with A and Eq. 6 pinned, since calibration and the refit rewrite them
+    // A and Eq. 6 are pinned, because calibration and the refit rewrite them in
+    // the committed card.
     fn card() -> Card {
         Card {
             a_mv: 29.0,
@@ -543,7 +541,7 @@ mod tests {
         fs::remove_dir_all(path.parent().unwrap()).unwrap();
     }
 
-    // The Eq. 6 block as it stood before the refit, comment and all
+    // Eq. 6 block before the refit
     const TABLE_III_BLOCK: &str = "\
 # Body-bias acceleration of Eq. 6, R_D = k exp(l Vbs) + m, with k (%), l (1/V) and
 # m (%) from Table III of the paper until our refit of Table II lands. Until then
@@ -553,7 +551,7 @@ l_per_v = 14.8
 m_pct = 0.778
 ";
 
-    // The committed card split around its Eq. 6 block, from the blank line above k_pct to m_pct
+    // card around its Eq. 6 block (blank line above k_pct to m_pct)
     fn around_eq6() -> (&'static str, &'static str) {
         let k_at = CARD.find("\nk_pct").unwrap();
         let start = CARD[..k_at].rfind("\n\n").unwrap() + 2;
@@ -588,7 +586,7 @@ m_pct = 0.778
         );
         assert_eq!(card.a_mv, Card::parse(CARD).unwrap().a_mv);
 
-        // a second write replaces the first one's comment rather than stacking on it
+        // second write replaces the comment
         Card::write_eq6(
             &path,
             0.0098,

@@ -1,11 +1,10 @@
-//! DC stress of PMOS devices from their terminal voltages.
+//! PMOS DC stress from terminal voltages
 
 use anyhow::{Result, ensure};
 
 use super::model::Card;
 
-/// Terminal voltages of one PMOS from an operating point, in volts. Drain and
-/// source are as written in the netlist.
+/// Operating point of one PMOS in volts, drain and source as written
 #[derive(Debug, Clone, PartialEq)]
 pub struct DeviceBias {
     pub name: String,
@@ -16,8 +15,8 @@ pub struct DeviceBias {
 }
 
 impl DeviceBias {
-    /// Voltage of the effective source. Extracted netlists write drain and source
-    /// in either order, and the source of a PMOS is the higher of the two.
+    /// Extracted netlists write drain and source in either order, so we take the
+    /// higher of the two as the source of a PMOS.
     pub fn source_v(&self) -> f64 {
         self.vd.max(self.vs)
     }
@@ -26,7 +25,7 @@ impl DeviceBias {
         self.vg - self.source_v()
     }
 
-    /// Forward body bias, Vsource - Vbody.
+    /// Vsource - Vbody, positive for forward bias
     pub fn vfwd(&self) -> f64 {
         self.source_v() - self.vb
     }
@@ -55,7 +54,7 @@ impl Card {
     }
 }
 
-/// Vgs and stress state of every device, in input order.
+/// (name, Vgs, stressed) in input order
 pub fn classify(card: &Card, devices: &[DeviceBias], vdd: f64) -> Result<Vec<(String, f64, bool)>> {
     ensure!(
         vdd.is_finite() && vdd > 0.0,
@@ -112,7 +111,7 @@ mod tests {
     fn source_is_the_higher_terminal() {
         let card = card();
 
-        // Drain written where the source is: the netlist's vs holds the output node
+        // drain and source swapped in the netlist
         let swapped = pmos("X3", 0.0, VDD, 0.02);
         assert_eq!(swapped.source_v(), VDD);
         assert_eq!(swapped.vgs(), -VDD);

@@ -1,10 +1,10 @@
-//! Aged copies of a subcircuit, with NBTI modelled as a source in series with each PMOS gate.
+//! Aged subcircuit copies with a Vnbti source on each PMOS gate
 
 use anyhow::{Result, anyhow, bail, ensure};
 
 use super::netlist::{ElementKind, Polarity, Subckt};
 
-/// True when any voltage source of the subcircuit is named `Vnbti*`.
+/// Any voltage source named Vnbti*
 pub fn has_nbti_sources(sub: &Subckt) -> bool {
     sub.elements.iter().any(|element| {
         matches!(element.kind, ElementKind::Vsource { .. })
@@ -19,12 +19,9 @@ struct GateEdit {
     source: String,
 }
 
-/// Writes `sub` as `new_name` with each listed PMOS aged by its shift in volts.
-///
-/// The gate of device `X3` on net `A` is moved to `A_nbti3`, and
-/// `Vnbti3 A_nbti3 A {shift}` is placed right after it. The device then sees
-/// its gate raised by the shift, which is a threshold shift of minus the
-/// shift on a PMOS. Every other line is written as read.
+/// The gate of `X3` on net `A` moves to `A_nbti3`, and `Vnbti3 A_nbti3 A {shift}`
+/// is placed after the device. Its gate then sits `shift` volts above `A`, which
+/// on a PMOS is a threshold shift of minus `shift`.
 pub fn write_aged(sub: &Subckt, shifts: &[(String, f64)], new_name: &str) -> Result<String> {
     ensure!(
         !has_nbti_sources(sub),
@@ -88,7 +85,7 @@ pub fn write_aged(sub: &Subckt, shifts: &[(String, f64)], new_name: &str) -> Res
             sub.name
         );
 
-        // A device written on one line keeps its layout; a continued one is joined.
+        // A continued device is joined onto one line, and a one-line device keeps its layout.
         let written = match sub.element_source(element) {
             [line] => line.as_str(),
             _ => element.text.as_str(),
@@ -139,7 +136,7 @@ pub fn write_aged(sub: &Subckt, shifts: &[(String, f64)], new_name: &str) -> Res
     Ok(out)
 }
 
-/// Replaces whitespace-separated field `index` of `text`, which must read `expected`.
+/// Swaps field `index` only if it reads `expected`
 fn replace_field(text: &str, index: usize, expected: &str, new: &str) -> Option<String> {
     let mut spans = Vec::new();
     let mut start = None;

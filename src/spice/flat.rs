@@ -1,11 +1,11 @@
-//! MOSFETs of a deck of cell instances, named as ngspice names them after flattening.
+//! MOSFETs of a deck, named as ngspice names them after flattening
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use super::aged::has_nbti_sources;
 use super::netlist::{ElementKind, Netlist, Polarity};
 
-/// One cell instance of a top-level deck, such as `Xinv2 in mid 0 0 vdd vdd sky130_fd_sc_hd__inv_1`.
+/// Top-level cell instance (`Xinv2 in mid 0 0 vdd vdd sky130_fd_sc_hd__inv_1`)
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct TopInstance {
     pub name: String,
@@ -13,27 +13,27 @@ pub struct TopInstance {
     pub nets: Vec<String>,
 }
 
-/// A MOSFET with its flat ngspice path and nets, all in lower case.
+/// Flat path and nets in lower case, as ngspice prints them
 #[derive(Debug, Clone, PartialEq)]
 pub struct FlatMos {
-    /// Instance path, e.g. `xinv2.x1`.
+    /// Flat path (`xinv2.x1`)
     pub path: String,
-    /// Top instance as given, e.g. `Xinv2`.
+    /// Top instance as written (`Xinv2`)
     pub instance: String,
     pub cell: String,
-    /// Device name as written in the cell, e.g. `X1`.
+    /// Device as written in the cell (`X1`)
     pub device: String,
     pub polarity: Polarity,
     pub drain: String,
     pub gate: String,
     pub source: String,
     pub body: String,
-    /// Width and length as written in the netlist (µm for sky130).
+    /// As written in the netlist (µm for sky130)
     pub w: f64,
     pub l: f64,
 }
 
-/// Flat net name: a top net stays as is, a cell net gets the instance prefix.
+// node 0 is global and takes no prefix
 fn flat_net(prefix: &str, net: &str) -> String {
     let net = net.to_ascii_lowercase();
     if net == "0" {
@@ -43,8 +43,8 @@ fn flat_net(prefix: &str, net: &str) -> String {
     }
 }
 
-/// ngspice turns `gnd` into node 0 except where it ends a line, so a net of
-/// that name cannot be mapped with certainty and is refused.
+/// A net named gnd is refused, because ngspice turns it into node 0 except where
+/// it ends a line.
 fn check_net_name(net: &str, place: &str) -> Result<()> {
     ensure!(
         !net.is_empty() && !net.contains(|c: char| c.is_whitespace() || c == '='),
@@ -137,7 +137,7 @@ pub fn flatten_mos(netlist: &Netlist, top: &[TopInstance]) -> Result<Vec<FlatMos
     Ok(devices)
 }
 
-/// Fails when any of `cells` already carries Vnbti sources.
+/// Refuses cells with Vnbti sources
 pub fn ensure_fresh<S: AsRef<str>>(netlist: &Netlist, cells: &[S]) -> Result<()> {
     for cell in cells {
         let subckt = netlist.subckt(cell.as_ref())?;

@@ -1,4 +1,4 @@
-//! SPICE netlists of standard cells: reading, aging and flattening.
+//! SPICE netlists of standard cells
 
 pub mod aged;
 pub mod flat;

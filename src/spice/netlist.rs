@@ -1,4 +1,4 @@
-//! Reader for SPICE subcircuit files such as Magic extractions.
+//! SPICE subcircuit reader for Magic extractions
 
 use std::fmt;
 use std::path::{Path, PathBuf};
@@ -20,7 +20,7 @@ pub enum Polarity {
 }
 
 impl Polarity {
-    /// Polarity from a device model name such as `sky130_fd_pr__pfet_01v8_hvt`.
+    /// From a model name (`sky130_fd_pr__pfet_01v8_hvt`)
     pub fn of_model(model: &str) -> Option<Polarity> {
         let model = model.to_ascii_lowercase();
         match (model.contains("pfet"), model.contains("nfet")) {
@@ -78,17 +78,17 @@ pub enum ElementKind {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Element {
     pub name: String,
-    /// First physical line, 1-based.
+    /// First physical line, 1-based
     pub line: usize,
-    /// Last physical line, which differs from `line` when `+` lines follow.
+    /// Last physical line, after any `+` lines
     pub last_line: usize,
-    /// The statement as written, with continuation lines joined by a space.
+    /// Continuation lines joined by a space
     pub text: String,
     pub kind: ElementKind,
 }
 
 impl Element {
-    /// Every net the element touches, in the order written.
+    /// Nets in the order written
     pub fn nodes(&self) -> Vec<&str> {
         match &self.kind {
             ElementKind::Mosfet {
@@ -123,7 +123,7 @@ impl Element {
             .map(|(_, value)| value.as_str())
     }
 
-    /// A parameter as a number, with SPICE scale suffixes applied.
+    /// With SPICE scale suffixes applied
     pub fn param_f64(&self, key: &str) -> Result<f64> {
         let text = self
             .param(key)
@@ -155,12 +155,12 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub params: Vec<(String, String)>,
-    /// Line of the `.subckt` statement, 1-based.
+    /// `.subckt` line, 1-based
     pub line: usize,
-    /// Line of the `.ends` statement.
+    /// `.ends` line
     pub end_line: usize,
     pub elements: Vec<Element>,
-    /// Physical lines from `.subckt` to `.ends` as read, comments included.
+    /// `.subckt` to `.ends` as read, comments included
     pub source: Vec<String>,
 }
 
@@ -187,12 +187,12 @@ impl Subckt {
             })
     }
 
-    /// Physical lines of one element, continuation lines included.
+    /// Including continuation lines
     pub fn element_source(&self, element: &Element) -> &[String] {
         &self.source[element.line - self.line..=element.last_line - self.line]
     }
 
-    /// The subcircuit as it was read.
+    /// Source lines as read
     pub fn to_spice(&self) -> String {
         let mut text = self.source.join("\n");
         text.push('\n');
@@ -204,7 +204,7 @@ impl Subckt {
 pub struct Netlist {
     pub path: PathBuf,
     pub subckts: Vec<Subckt>,
-    /// Number of physical lines read.
+    /// Physical lines read
     pub lines: usize,
 }
 
@@ -238,7 +238,7 @@ pub fn parse_file(path: impl AsRef<Path>) -> Result<Netlist> {
     parse_str(&text, path)
 }
 
-/// A SPICE number such as `0.65`, `5.096e-17`, `1u` or `2meg`.
+/// SPICE number (`0.65`, `5.096e-17`, `1u`, `2meg`)
 pub fn parse_number(text: &str) -> Option<f64> {
     let (rest, mantissa) = recognize_float::<&str, nom::error::Error<&str>>(text).ok()?;
     let mantissa: f64 = mantissa.parse().ok()?;
@@ -264,7 +264,7 @@ pub fn parse_number(text: &str) -> Option<f64> {
         (scale, &lower[skip..])
     };
 
-    // Trailing letters are units (1pF, 1.8V), as in ngspice.
+    // trailing letters are units (1pF, 1.8V), as in ngspice
     if !units.chars().all(|c| c.is_ascii_alphabetic()) {
         return None;
     }
@@ -328,7 +328,7 @@ fn fields(input: &str) -> IResult<&str, Vec<Field<'_>>> {
     many0(preceded(space1, field)).parse(input)
 }
 
-/// Head word and fields of a statement, or a message saying what is wrong.
+/// Head word and fields, or what is wrong
 fn split_statement<'a>(
     text: &'a str,
     head: impl Parser<&'a str, Output = &'a str, Error = nom::error::Error<&'a str>>,
@@ -347,7 +347,7 @@ fn split_statement<'a>(
 
 type Params = Vec<(String, String)>;
 
-/// Splits fields into leading words and trailing parameters.
+/// Leading words, then parameters
 fn words_then_params<'a>(
     fields: &[Field<'a>],
 ) -> std::result::Result<(Vec<&'a str>, Params), String> {
@@ -462,7 +462,7 @@ struct Statement {
     text: String,
 }
 
-/// Joins `+` lines onto their statement and drops comments and blank lines.
+/// Statements with `+` lines joined, comments dropped
 fn statements(
     lines: &[&str],
     at: &impl Fn(usize, String) -> anyhow::Error,
@@ -477,9 +477,8 @@ fn statements(
             continue;
         }
         if let Some(rest) = trimmed.strip_prefix('+') {
-            // A comment between a statement and its continuation is legal in
-            // ngspice, but we refuse it so that an element always owns one
-            // unbroken run of lines.
+            // ngspice allows a comment between a statement and its continuation.
+            // We refuse it so that an element always owns one unbroken run of lines.
             let Some(last) = out.last_mut().filter(|_| continuable) else {
                 return Err(at(
                     line,

@@ -1,4 +1,4 @@
-//! Deck templates with `{name}` placeholders.
+//! Deck templates with `{name}` placeholders
 
 use anyhow::{Result, anyhow, bail, ensure};
 use nom::branch::alt;
@@ -37,12 +37,8 @@ fn pieces(input: &str) -> IResult<&str, Vec<Piece<'_>>> {
     .parse(input)
 }
 
-/// Fills `{name}` placeholders of a deck template.
-///
-/// `{{` and `}}` stand for single braces, so an ngspice expression such as
-/// `{{vdd/2}}` survives. Other braces that do not enclose a plain name, as in
-/// `{vdd/2}`, are copied as they are. Every placeholder must have a value and
-/// every value must be used.
+/// `{{` and `}}` stand for single braces, and braces around anything but a plain
+/// name are copied as they are, so `{{vdd}}/2` and `{vdd/2}` both reach ngspice.
 pub fn render(template: &str, vars: &[(&str, String)]) -> Result<String> {
     for (index, (name, _)) in vars.iter().enumerate() {
         ensure!(
@@ -71,7 +67,8 @@ pub fn render(template: &str, vars: &[(&str, String)]) -> Result<String> {
         bail!("template variable {} is not used", vars[index].0);
     }
 
-    // ngspice reads the first line of a deck as its title, whatever it holds.
+    // ngspice takes the first line as the title whatever it holds, so a statement
+    // there would be lost.
     let title = out.lines().next().unwrap_or("").trim();
     ensure!(
         !title.is_empty() && !title.starts_with('.'),

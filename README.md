@@ -30,15 +30,15 @@ Every crate that the plan names is served by the registry: clap, nom, nalgebra, 
 
 | Command | What it does |
 |---|---|
-| `pufade ring` | The ring bench at tt_125C_1v80. It prints `dc_stressed`, `f0_mhz`, `b`, `b_free`, `b_long`, `rd_1000s_pct` and `resolution_pct` as `name = value` lines. Under sign-off it reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`. Outside it uses its own model header and `build/extracted/`. |
-| `pufade ring-ac` | The running ring under AC stress. It prints `stressed`, `alpha_error` and `rd_ratio` (R_D at 1,000 s of AC over DC stress), and every PMOS's alpha. |
+| `pufade ring` | The ring bench at tt_125C_1v80. It prints `dc_stressed`, `f0_mhz`, `b`, `b_free`, `b_long`, `rd_1000s_pct` and `resolution_pct` as `name = value` lines. If any run fails, the long range from 1e5 s to 1e8 s included, the command fails and gives the reason. Under sign-off it reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`. Outside it uses its own model header and `build/extracted/`. |
+| `pufade ring-ac` | The running ring under AC stress. Each PMOS's alpha is the share of 20 periods in which the card's stress rule holds. In the same run ngspice's `meas` finds the crossings of the loop PMOS's Vgs against VPWR at the card's threshold, and we pair them into the gate's low share over 20 whole periods of the gate. It prints `stressed`, `alpha_error` (the two figures apart), `rd_ratio` (R_D at 1,000 s of AC over DC stress), `loop_alpha`, `loop_low_share` and every PMOS's alpha. |
 | `pufade ring-bias` | The ring fresh and aged 1,000 s at zero and +0.3 V forward body bias. It prints `rd_ratio_fwd`. |
 | `pufade ring --sweep` | A study outside CI: f0 and R_D at every bias of Table II, into `reports/ring_bias.md` and `reports/ring_bias.csv`. `scripts/plot_ring_bias.py` (matplotlib) draws the two plots beside them. |
 | `pufade ring --report` | Every bench of release 1 at once, into `reports/ring.md` and `reports/ring_points.csv` |
 | `pufade idvg` | The Id-Vg bench on inv_1 at tt_125C_1v80. It prints `shift_error_mv`, `nmos_shift_mv`, `current_error_pct` and the four PMOS thresholds, and reads the same sign-off variables as `pufade ring`. |
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
 | `pufade characterize` | Fresh Liberty of the sample's cells at its corners, `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids. `--corners` and `--cells` take comma-separated lists. |
-| `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml` |
+| `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss |
 | `pufade bench-characterize` | The characteriser with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
@@ -52,7 +52,7 @@ The shift of one PMOS is
 
     dVth = A exp(-Ea/k (1/T - 1/Tref)) B(Vfwd) (alpha duty t / t0)^n
 
-with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed when Vgs <= -0.9 VDD, from the node voltages of its gate and source. The shift is applied in the netlist: the aged PMOS's gate moves to a new node that a source `Vnbti` of value dVth feeds from the original gate net. The card gives each parameter's unit and source.
+with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed when Vgs <= -0.9 VDD, from the node voltages of its gate and source, the source being the higher of its two channel terminals. The same rule decides in the stopped ring (`.op`) and at every point of the running ring's transient. The shift is applied in the netlist: the aged PMOS's gate moves to a new node that a source `Vnbti` of value dVth feeds from the original gate net. The card gives each parameter's unit and source.
 
 ## Characterisation
 
@@ -73,7 +73,7 @@ Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in one libng
 
 `tests/second_simulation.rs` characterises inv_1 on a 3 by 3 grid and reads the written Liberty back. At slew 0.1 ns and load 0.01 pF it compares cell_rise, cell_fall and both transitions with ngspice `meas` TRIG/TARG at the header's thresholds (within 1%), and rise_power and fall_power with the charge from VPWR by `meas integ` over a 4 ns window (within 2%). It compares rise_capacitance and fall_capacitance with the charge over each ramp of one run, each leakage group with its supply's `.op` current, and the slower transition at max_capacitance with 1.5 ns (within 0.5%). Its decks are written in the test, apart from `decks/cell.sp`.
 
-The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads (0.5 fF to the greatest max_capacitance of the sample's corners), both geometric, so that no legal load is extrapolated. `pufade characterize` refuses an index whose last load lies below the max_capacitance it finds. `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, up to 14 points an axis. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
+Every table of a cell shares one index, which `pufade grid` refines over the sample's corners outside CI. The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads, both geometric. The loads run from 0.5 fF to the greatest max_capacitance of the sample's corners plus 1%, rounded up to the next 0.1 fF, so that no legal load at any corner is extrapolated and a rebuilt max_capacitance up to 1% higher still lies on the table. `pufade characterize` refuses an index whose last load lies below the max_capacitance it finds. Each round of `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 14 points an axis. Points are only inserted, so the last load stays. When centres still miss with both axes full, or the index still changes after 8 rounds, `pufade grid` names each miss (corner, table, arc, slew, load, simulated and interpolated value), writes no grid file for that cell and exits non-zero. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
 
 ## The Id-Vg bench
 
@@ -89,6 +89,19 @@ Vth is extracted twice: by maximum-transconductance extrapolation, less Vds/2, a
 | `pmos_vth_fresh_gm_mv`, `pmos_vth_aged_gm_mv`, `pmos_vth_fresh_cc_mv`, `pmos_vth_aged_cc_mv` | The four PMOS thresholds | none |
 
 For example, at tt_125C_1v80 (`reports/ring.md`, made by `pufade ring --report`) the fresh PMOS reads -678.6 mV by maximum gm and -699.0 mV by constant current, and the aged one reads exactly 50 mV lower by both. The planted fault `nmos_shift` swaps the two name tests of `Polarity::of_model`, so the bench ages the NMOS instead and `shift_error_mv` reads 50 mV.
+
+## Planted faults
+
+`signoff run signoff/bench.toml` plants each patch of `tests/faults/` in a copy of the project and expects a check to fail there.
+
+| Patch | Bug | Caught by |
+|---|---|---|
+| `nmos_shift.patch` | `Polarity::of_model` tests the names in the wrong order, so the NMOS is aged | row `vth_shift` (50 mV) |
+| `dc_in_oscillating.patch` | the running ring keeps the stopped ring's alpha | rows `alpha_error` and `ac_stressed` |
+| `flipped_vbs.patch` | Eq. 6 is fed Vbody - Vsource | row `rd_ratio_fwd` |
+| `doubled_exponent.patch` | the time exponent is 2n | `pufade ring` fails |
+
+The doubled exponent shifts the ring's PMOS by 0.62 V at 1e7 s and 1.35 V at 1e8 s, so the aged ring no longer gives the 30 crossings that its frequency needs and `pufade ring` fails, as any failed run must make it. Sign-off takes a bench that exits non-zero as giving no figure, so the fault is entered as the command's own failure (`says = "fewer than the 30 needed"`) rather than as row `b`.
 
 ## Body bias and Eq. 6
 
