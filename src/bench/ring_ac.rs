@@ -100,27 +100,9 @@ pub fn low_share(falls: &[f64], rises: &[f64]) -> Result<f64> {
     Ok(low / (falls[falls.len() - 1] - falls[0]))
 }
 
-/// Value of a `meas` result line (`loop_fall_1 = 4.21e-09`)
-pub fn meas_value(output: &[String], name: &str) -> Result<f64> {
-    for line in output {
-        let text = line.strip_prefix("stdout ").unwrap_or(line).trim();
-        if let Some(rest) = text.strip_prefix(name) {
-            let rest = rest.trim_start();
-            if let Some(value) = rest.strip_prefix('=') {
-                let number = value.split_whitespace().next().unwrap_or("");
-                return number.parse::<f64>().with_context(|| format!("meas {name}: '{number}' is not a number"));
-            }
-        }
-    }
-    bail!("ngspice printed no result for meas {name}")
-}
-
 // one crossing of the loop PMOS's Vgs, measured by ngspice
 fn crossing(sim: &mut Simulator, edge: &str, k: usize, level: f64, after: f64) -> Result<f64> {
-    let name = format!("loop_{edge}_{k}");
-    sim.take_output();
-    sim.command(&format!("meas tran {name} when loop_vgs={level:e} {edge}={k} td={after:e}"))?;
-    meas_value(&sim.take_output(), &name)
+    sim.measure(&format!("meas tran loop_{edge}_{k} when loop_vgs={level:e} {edge}={k} td={after:e}"))
 }
 
 #[derive(Debug, Clone)]
@@ -416,13 +398,5 @@ mod tests {
         assert!(low_intervals(&falls, &[1.8, f64::NAN]).is_err());
         assert!(low_share(&[1.0], &[1.8]).is_err());
         assert!(low_share(&[], &[]).is_err());
-    }
-
-    #[test]
-    fn meas_lines() {
-        let output = vec!["stdout loop_fall_1         =  4.210512e-09".to_string()];
-        assert_eq!(meas_value(&output, "loop_fall_1").unwrap(), 4.210512e-09);
-        assert!(meas_value(&output, "loop_rise_1").is_err());
-        assert!(meas_value(&["stdout loop_fall_1 = failed".to_string()], "loop_fall_1").is_err());
     }
 }
