@@ -75,12 +75,12 @@ fn an_unknown_pin_in_a_function_fails_with_its_name() {
     assert!(error.contains('Q'), "{error}");
 }
 
-fn loaded(sim: &mut Simulator, corner: &Corner, netlist: &pufade::spice::Netlist) -> Vec<String> {
+fn loaded<'a>(sim: &mut Simulator, corner: &'a Corner, netlist: &'a pufade::spice::Netlist) -> (Vec<String>, CellBench<'a>) {
     let bench = CellBench::new(netlist.subckt(INV).unwrap(), corner, &["A".into()], &["Y".into()], thresholds()).unwrap();
     let template = std::fs::read_to_string(root().join("decks/cell.sp")).unwrap();
     let deck = bench.deck(&template, &model_header(corner).unwrap()).unwrap();
     sim.load(&deck).unwrap();
-    deck
+    (deck, bench)
 }
 
 #[test]
@@ -88,8 +88,7 @@ fn cell_fall_against_a_deck_at_a_tenth_of_the_step() {
     let corner = corner();
     let netlist = pufade::spice::parse_str(&inv_text(), "inv_1.spice").unwrap();
     let mut sim = Simulator::open(&folder("char-second-delay").join("worker")).unwrap();
-    let deck = loaded(&mut sim, &corner, &netlist);
-    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()], thresholds()).unwrap();
+    let (deck, bench) = loaded(&mut sim, &corner, &netlist);
     let (slew_ns, load_pf) = (0.1, 0.01);
     let state = BTreeMap::new();
     let sample = bench.transient(&mut sim, "A", true, &state, "Y", slew_ns, load_pf).unwrap();
@@ -128,8 +127,7 @@ fn input_capacitance_against_an_ac_analysis() {
     let corner = corner();
     let netlist = pufade::spice::parse_str(&inv_text(), "inv_1.spice").unwrap();
     let mut sim = Simulator::open(&folder("char-second-cap").join("worker")).unwrap();
-    let deck = loaded(&mut sim, &corner, &netlist);
-    let bench = CellBench::new(netlist.subckt(INV).unwrap(), &corner, &["A".into()], &["Y".into()], thresholds()).unwrap();
+    let (deck, bench) = loaded(&mut sim, &corner, &netlist);
     let (rise, fall) = bench.input_capacitance(&mut sim, "A", &BTreeMap::new(), "Y").unwrap();
     let charge_over_swing = 0.5 * (rise + fall);
 

@@ -4,11 +4,12 @@ use std::sync::OnceLock;
 use pufade::characterize::library::{Options, characterize, library_path};
 use pufade::kit::{Corner, model_header};
 use pufade::liberty::Group;
-use pufade::liberty::kit::kit_header;
+use pufade::liberty::kit::{KitHeader, kit_header};
 use pufade::ngspice::{Pool, Simulator};
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 const CORNER: &str = "tt_025C_1v80";
+const VDD: f64 = 1.8;
 
 // the point checked, index 1 of both axes of the grid below
 const SLEW_NS: f64 = 0.1;
@@ -74,9 +75,9 @@ fn deck(input: &str, load_pf: f64, options: &str) -> Vec<String> {
     deck.extend(inv_text().lines().map(str::to_string));
     deck.extend(
         [
-            "Vpwr vpwr 0 1.8".to_string(),
+            format!("Vpwr vpwr 0 {VDD}"),
             "Vgnd vgnd 0 0".into(),
-            "Vpb vpb 0 1.8".into(),
+            format!("Vpb vpb 0 {VDD}"),
             "Vnb vnb 0 0".into(),
             format!("Va a 0 {input}"),
             "Xdut a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1".into(),
@@ -92,12 +93,43 @@ fn simulator(folder: &Path, name: &str) -> Simulator {
     Simulator::open(&folder.join(name)).unwrap()
 }
 
+// the header's slew thresholds of an edge, percent
+fn slew_pct(header: &KitHeader, rising: bool) -> (f64, f64) {
+    if rising {
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+    } else {
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+    }
+}
+
+fn ramp_ns(header: &KitHeader, rising: bool, slew_ns: f64) -> f64 {
+    let (lower, upper) = slew_pct(header, rising);
+    slew_ns / ((upper - lower) / 100.0)
+}
+
+// one edge of A from 0.1 ns
+fn edge_input(header: &KitHeader, a_rises: bool, slew_ns: f64) -> String {
+    let (from, to) = if a_rises { (0.0, VDD) } else { (VDD, 0.0) };
+    format!("pwl(0 {from} 0.1n {from} {}n {to})", 0.1 + ramp_ns(header, a_rises, slew_ns))
+}
+
+// seconds between the output's slew thresholds, in the order the edge passes them
+fn output_slew(sim: &mut Simulator, header: &KitHeader, y_rises: bool) -> f64 {
+    let (lower, upper) = slew_pct(header, y_rises);
+    let (first, second, edge) = if y_rises { (lower, upper, "RISE") } else { (upper, lower, "FALL") };
+    sim.measure(&format!(
+        "meas tran slew TRIG v(y) VAL={} {edge}=1 TARG v(y) VAL={} {edge}=1",
+        first / 100.0 * VDD,
+        second / 100.0 * VDD
+    ))
+    .unwrap()
+}
+
 #[test]
 fn liberty_of_inv_1_against_second_simulations() {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("second-simulation");
     let cell = written_cell();
     let header = kit_header().unwrap();
-    let vdd = 1.8;
     let y = cell.find("pin", "Y").unwrap();
     let timing = y.groups_of("timing").find(|t| t.simple("related_pin") == Some("A")).unwrap();
     let power = y.groups_of("internal_power").find(|t| t.simple("related_pin") == Some("A")).unwrap();
@@ -105,44 +137,32 @@ fn liberty_of_inv_1_against_second_simulations() {
     // one edge each way: A rising gives cell_fall, fall_transition and fall_power
     for a_rises in [true, false] {
         let y_rises = !a_rises;
-        let (lower, upper, input_pct, output_pct) = if a_rises {
-            (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.input_threshold_pct_rise, header.output_threshold_pct_fall)
+        let (input_pct, output_pct) = if a_rises {
+            (header.input_threshold_pct_rise, header.output_threshold_pct_fall)
         } else {
-            (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, header.input_threshold_pct_fall, header.output_threshold_pct_rise)
+            (header.input_threshold_pct_fall, header.output_threshold_pct_rise)
         };
-        let ramp_ns = SLEW_NS / ((upper - lower) / 100.0);
-        let (from, to) = if a_rises { (0.0, vdd) } else { (vdd, 0.0) };
-        let input = format!("pwl(0 {from} 0.1n {from} {}n {to})", 0.1 + ramp_ns);
         let mut sim = simulator(&folder, if a_rises { "rise" } else { "fall" });
-        sim.load(&deck(&input, LOAD_PF, "reltol=1e-4")).unwrap();
+        sim.load(&deck(&edge_input(&header, a_rises, SLEW_NS), LOAD_PF, "reltol=1e-4")).unwrap();
         sim.run("tran 0.2p 4n 0 0.2p", 1_000_000).unwrap();
 
         let (a_edge, y_edge) = (if a_rises { "RISE" } else { "FALL" }, if y_rises { "RISE" } else { "FALL" });
-        let (y_lower, y_upper) = if y_rises {
-            (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
-        } else {
-            (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
-        };
-        let (first, second) = if y_rises { (y_lower, y_upper) } else { (y_upper, y_lower) };
-        let volts = |pct: f64| pct / 100.0 * vdd;
         let delay = sim
             .measure(&format!(
                 "meas tran delay TRIG v(a) VAL={} {a_edge}=1 TARG v(y) VAL={} {y_edge}=1",
-                volts(input_pct),
-                volts(output_pct)
+                input_pct / 100.0 * VDD,
+                output_pct / 100.0 * VDD
             ))
             .unwrap();
-        let slew = sim
-            .measure(&format!("meas tran slew TRIG v(y) VAL={} {y_edge}=1 TARG v(y) VAL={} {y_edge}=1", volts(first), volts(second)))
-            .unwrap();
+        let slew = output_slew(&mut sim, &header, y_rises);
         let charge = -sim.measure("meas tran charge INTEG i(vpwr) FROM=0 TO=4n").unwrap();
         let leak_before = -sim.measure("meas tran before FIND i(vpwr) AT=0").unwrap();
         let leak_after = -sim.measure("meas tran after FIND i(vpwr) AT=4n").unwrap();
-        let load_energy = if y_rises { LOAD_PF * 1e-12 * vdd * vdd } else { 0.0 };
-        let energy_pj = (charge * vdd - load_energy) * 1e12;
+        let load_energy = if y_rises { LOAD_PF * 1e-12 * VDD * VDD } else { 0.0 };
+        let energy_pj = (charge * VDD - load_energy) * 1e12;
 
         // the leakage over the window is far below the tolerance
-        let leakage_pj = leak_before.abs().max(leak_after.abs()) * vdd * 4e-9 * 1e12;
+        let leakage_pj = leak_before.abs().max(leak_after.abs()) * VDD * 4e-9 * 1e12;
         assert!(leakage_pj < 1e-3 * energy_pj.abs(), "{leakage_pj} pJ of leakage");
 
         let (cell_kind, slew_kind, power_kind) =
@@ -164,17 +184,16 @@ fn pin_capacitance_of_each_edge() {
     // both edges in one run, each integrated over its own ramp alone
     let header = kit_header().unwrap();
     let slew_ns = pufade::characterize::measure::CAPACITANCE_SLEW_S * 1e9;
-    let rise_ramp = slew_ns / ((header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0);
-    let fall_ramp = slew_ns / ((header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall) / 100.0);
-    let input = format!("pwl(0 0 0.1n 0 {}n 1.8 2n 1.8 {}n 0)", 0.1 + rise_ramp, 2.0 + fall_ramp);
+    let (rise_ramp, fall_ramp) = (ramp_ns(&header, true, slew_ns), ramp_ns(&header, false, slew_ns));
+    let input = format!("pwl(0 0 0.1n 0 {}n {VDD} 2n {VDD} {}n 0)", 0.1 + rise_ramp, 2.0 + fall_ramp);
     let mut sim = simulator(&folder, "edges");
     sim.load(&deck(&input, 0.0005, "reltol=1e-4")).unwrap();
     sim.run("tran 0.1p 3n 0 0.1p", 1_000_000).unwrap();
     let rising = sim.measure(&format!("meas tran rising INTEG i(va) FROM=0.1n TO={}n", 0.1 + rise_ramp)).unwrap();
     let falling = sim.measure(&format!("meas tran falling INTEG i(va) FROM=2n TO={}n", 2.0 + fall_ramp)).unwrap();
 
-    close("rise_capacitance", rise, rising.abs() / 1.8 * 1e12, 0.02);
-    close("fall_capacitance", fall, falling.abs() / 1.8 * 1e12, 0.02);
+    close("rise_capacitance", rise, rising.abs() / VDD * 1e12, 0.02);
+    close("fall_capacitance", fall, falling.abs() / VDD * 1e12, 0.02);
 }
 
 #[test]
@@ -189,13 +208,13 @@ fn leakage_of_each_state_and_supply() {
         number(group.simple("value").unwrap())
     };
 
-    for (when, level) in [("A", 1.8), ("!A", 0.0)] {
+    for (when, level) in [("A", VDD), ("!A", 0.0)] {
         let mut sim = simulator(&folder, "op");
         sim.load(&deck(&format!("dc {level}"), 0.0005, "reltol=1e-4 gmin=1e-15")).unwrap();
         sim.run("op", 1000).unwrap();
         for supply in ["VPWR", "VPB"] {
             let current = -sim.scalar(&format!("i({})", supply.to_ascii_lowercase())).unwrap();
-            close(&format!("leakage {when} from {supply}"), written(when, supply), current * 1.8 * 1e9, 0.02);
+            close(&format!("leakage {when} from {supply}"), written(when, supply), current * VDD * 1e9, 0.02);
         }
     }
 }
@@ -210,29 +229,10 @@ fn max_capacitance_gives_the_maximum_transition() {
     let transition = |load_pf: f64| -> f64 {
         let mut slowest: f64 = 0.0;
         for a_rises in [true, false] {
-            let (lower, upper) = if a_rises {
-                (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
-            } else {
-                (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
-            };
-            let ramp_ns = 0.1 / ((upper - lower) / 100.0);
-            let (from, to) = if a_rises { (0.0, 1.8) } else { (1.8, 0.0) };
             let mut sim = simulator(&folder, if a_rises { "rise" } else { "fall" });
-            sim.load(&deck(&format!("pwl(0 {from} 0.1n {from} {}n {to})", 0.1 + ramp_ns), load_pf, "reltol=1e-4")).unwrap();
+            sim.load(&deck(&edge_input(&header, a_rises, 0.1), load_pf, "reltol=1e-4")).unwrap();
             sim.run("tran 1p 12n 0 1p", 1_000_000).unwrap();
-            let (y_edge, y_lower, y_upper) = if a_rises {
-                ("FALL", header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
-            } else {
-                ("RISE", header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
-            };
-            let (first, second) = if a_rises { (y_upper, y_lower) } else { (y_lower, y_upper) };
-            let seconds = sim
-                .measure(&format!(
-                    "meas tran slew TRIG v(y) VAL={} {y_edge}=1 TARG v(y) VAL={} {y_edge}=1",
-                    first / 100.0 * 1.8,
-                    second / 100.0 * 1.8
-                ))
-                .unwrap();
+            let seconds = output_slew(&mut sim, &header, !a_rises);
             slowest = slowest.max(seconds * 1e9);
         }
         slowest

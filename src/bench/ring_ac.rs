@@ -4,10 +4,10 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use crate::bench::measure::{frequency, rising_crossings};
+use crate::bench::measure::rising_crossings;
 use crate::bench::ring::{Enable, FIRST_CROSSING, LAST_CROSSING, OUTPUT, Point, Ring, STEP_S, STOP_TIME_S, StressedPmos};
 use crate::fit::rd_pct;
-use crate::nbti::Card;
+use crate::nbti::{Card, pmos_vgs};
 use crate::ngspice::{Pool, Simulator};
 use crate::spice::{FlatMos, Polarity, flatten_mos};
 
@@ -43,8 +43,7 @@ pub fn stress_share(card: &Card, vdd: f64, time: &[f64], gate: &[f64], drain: &[
         bail!("waveform holds a non-finite value at index {}", bad % count);
     }
 
-    // the source is the higher channel terminal, as in the stopped ring
-    let vgs: Vec<f64> = (0..count).map(|i| gate[i] - drain[i].max(source[i])).collect();
+    let vgs: Vec<f64> = (0..count).map(|i| pmos_vgs(gate[i], drain[i], source[i])).collect();
     let limit = -card.stress_vgs_fraction * vdd;
 
     let mut stressed = 0.0;
@@ -166,7 +165,6 @@ impl Ring {
         let time = sim.vector("time")?;
         let reference = sim.vector(&format!("v({OUTPUT})"))?;
         let crossings = rising_crossings(&time, &reference, vdd / 2.0)?;
-        frequency(&crossings, FIRST_CROSSING, LAST_CROSSING)?;
         let span = window(&crossings, FIRST_CROSSING, LAST_CROSSING)?;
 
         let mut waves: BTreeMap<String, Vec<f64>> = BTreeMap::new();

@@ -226,14 +226,10 @@ impl<'a> CellBench<'a> {
             .with_context(|| format!("{point}: the output has not settled by {stop:e} s"))?;
 
         // charge from VPWR beyond the leakage before and after the output's switch
-        let before = -supply[0];
-        let after = -supply[supply.len() - 1];
-        let mut charge = 0.0;
-        for i in 1..time.len() {
-            let middle = 0.5 * (time[i] + time[i - 1]);
-            let base = if middle < t_out { before } else { after };
-            charge += (0.5 * (-supply[i] - supply[i - 1]) - base) * (time[i] - time[i - 1]);
-        }
+        let (start, end) = (time[0], time[time.len() - 1]);
+        let drawn: Vec<f64> = supply.iter().map(|i| -i).collect();
+        let leakage = drawn[0] * (t_out - start) + drawn[drawn.len() - 1] * (end - t_out);
+        let charge = integral(&time, &drawn, start, end)? - leakage;
         let mut energy = charge * vdd;
         if out_rises {
             energy -= load_pf * 1e-12 * vdd * vdd;

@@ -9,10 +9,10 @@ use crate::characterize::grid::{
     GridFile, bilinear, centres, last_load_pf, misses, refine_shared, split_axis, start_loads_pf, start_slews_ns,
 };
 use crate::characterize::library::{Options, jobs};
-use crate::characterize::run::{centre_values, characterize_cell};
+use crate::characterize::run::{centre_values, characterize_cell, max_capacitances};
 use crate::kit::Corner;
 use crate::liberty::kit::kit_cell;
-use crate::liberty::model::{CellModel, Table};
+use crate::liberty::model::Table;
 use crate::ngspice::Pool;
 
 pub const ROUNDS: usize = 8;
@@ -140,13 +140,10 @@ pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Option
     let mut cell_jobs = jobs(corners, &[cell.to_string()], options)?;
 
     // max_capacitance at every corner
-    for job in &mut cell_jobs {
-        job.grid = None;
-    }
     let mut limits = Vec::new();
-    for (job, result) in cell_jobs.iter().zip(pool.run(&cell_jobs, characterize_cell)) {
-        let model: CellModel = result.with_context(|| format!("{cell} at {}", job.corner.name))?;
-        limits.extend(model.outputs.iter().map(|output| output.max_capacitance));
+    for (job, result) in cell_jobs.iter().zip(pool.run(&cell_jobs, max_capacitances)) {
+        let found = result.with_context(|| format!("{cell} at {}", job.corner.name))?;
+        limits.extend(found.into_values());
     }
     let start = Index {
         slews_ns: start_slews_ns(),
@@ -171,19 +168,11 @@ pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Option
             Ok((model, centres))
         });
 
-        let last_load = index.loads_pf[index.loads_pf.len() - 1];
+        // characterize_cell refuses an index short of max_capacitance
         let mut tables = Vec::new();
         for (job, result) in cell_jobs.iter().zip(results) {
             let corner = &job.corner.name;
             let (model, centres) = result.with_context(|| corner.clone())?;
-            for output in &model.outputs {
-                ensure!(
-                    output.max_capacitance <= last_load,
-                    "{corner}: max_capacitance of {} is {} pF, past the last load {last_load} pF",
-                    output.name,
-                    output.max_capacitance
-                );
-            }
             ensure!(
                 centres.len() == groups.len(),
                 "{corner}: centres of {} timing groups for {}",

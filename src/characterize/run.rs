@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use crate::characterize::arcs::{ArcGroup, all_states, arc_groups, greatest, when};
-use crate::characterize::grid::{GridFile, start_loads_pf, start_slews_ns};
+use crate::characterize::grid::{GridFile, last_load_pf, start_loads_pf, start_slews_ns};
 use crate::characterize::measure::{CellBench, Sample, Thresholds, read_template};
 use crate::liberty::model::{CellModel, InputPin, Leakage, OutputPin, Sense, Table, TimingGroup};
 use crate::kit::Corner;
@@ -161,20 +161,32 @@ pub fn centre_values(sim: &mut Simulator, job: &CellJob, slews: &[f64], loads: &
     Ok(out)
 }
 
+fn output_limits(bench: &CellBench, sim: &mut Simulator, setup: &Setup, job: &CellJob) -> Result<BTreeMap<String, f64>> {
+    let mut limits = BTreeMap::new();
+    for output in &setup.outputs {
+        limits.insert(output.clone(), max_capacitance(bench, sim, &setup.groups, output, job.max_transition_ns)?);
+    }
+    Ok(limits)
+}
+
+/// max_capacitance of every output, without the tables
+pub fn max_capacitances(sim: &mut Simulator, job: &CellJob) -> Result<BTreeMap<String, f64>> {
+    let setup = Setup::new(job)?;
+    let bench = setup.load(sim, job)?;
+    output_limits(&bench, sim, &setup, job)
+}
+
 pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel> {
     let setup = Setup::new(job)?;
     let bench = setup.load(sim, job)?;
     let (kit, groups, inputs, outputs) = (&setup.kit, &setup.groups, &setup.inputs, &setup.outputs);
 
     // limits and index
-    let mut limits = BTreeMap::new();
-    for output in outputs {
-        limits.insert(output.clone(), max_capacitance(&bench, sim, groups, output, job.max_transition_ns)?);
-    }
+    let limits = output_limits(&bench, sim, &setup, job)?;
     let greatest_limit = limits.values().copied().fold(0.0, f64::max);
     let (slews, loads) = match &job.grid {
         Some(grid) => (grid.slews_ns.clone(), grid.loads_pf.clone()),
-        None => (start_slews_ns(), start_loads_pf(greatest_limit)),
+        None => (start_slews_ns(), start_loads_pf(last_load_pf(&limits.values().copied().collect::<Vec<_>>())?)),
     };
 
     // a load up to max_capacitance is legal, so the index must reach it

@@ -4,4 +4,4 @@ pub mod model;
 pub mod stress;
 
 pub use model::{Card, Stress};
-pub use stress::{DeviceBias, classify};
+pub use stress::{DeviceBias, classify, pmos_vgs};

@@ -22,7 +22,7 @@ impl DeviceBias {
     }
 
     pub fn vgs(&self) -> f64 {
-        self.vg - self.source_v()
+        pmos_vgs(self.vg, self.vd, self.vs)
     }
 
     /// Vsource - Vbody, positive for forward bias
@@ -46,6 +46,11 @@ impl DeviceBias {
         }
         Ok(())
     }
+}
+
+/// Vgs with the higher channel terminal as the source
+pub fn pmos_vgs(vg: f64, vd: f64, vs: f64) -> f64 {
+    vg - vd.max(vs)
 }
 
 impl Card {
