@@ -1,4 +1,4 @@
-# pufade: extraction, calibration check and the ring bench
+# pufade: the sample's Liberty, signed off; the ring bench and the tests
 
 CARGO ?= cargo
 PUFADE = target/release/pufade
@@ -6,16 +6,27 @@ PYTHON ?= python3
 # the interpreter with lmfit and numpy for the second opinion
 VENV = build/venv
 PUFADE_PYTHON ?= $(VENV)/bin/python
+SAMPLE_LIBS = build/lib/tt_025C_1v80/pufade_tt_025C_1v80.lib build/lib/tt_150C_1v80/pufade_tt_150C_1v80.lib
 
-.PHONY: all build extract calibrate-check ring test signoff bench-ngspice
+.PHONY: all build extract extract-sample characterize calibrate-check ring test signoff bench-ngspice
 
-all: extract calibrate-check ring
+# the main job: fresh Liberty of the sample at its corners, then its sign-off
+all: characterize
+	signoff run signoff/pufade.toml
+	@echo "Liberty written:"
+	@ls $(SAMPLE_LIBS)
 
 build:
 	$(CARGO) build --release --locked
 
 extract:
 	signoff extract signoff/bench.toml
+
+extract-sample:
+	signoff extract signoff/pufade.toml
+
+characterize: build extract-sample
+	$(PUFADE) characterize
 
 calibrate-check: build extract
 	$(PUFADE) calibrate --check

@@ -8,5 +8,5 @@ Vnb vnb 0 0
 {inputs}
 Xdut {nets} {cell}
 {loads}
-.options reltol={reltol} itl1=100 itl2=50 itl4=10
+.options reltol={reltol} chgtol={chgtol} trtol={trtol} itl1=100 itl2=50 itl4=10
 .end

@@ -73,7 +73,7 @@ Findings of the design review
    * - 12
      - Refinement at 2% with no time floor chased simulator noise at small values.
      - medium
-     - ``pufade grid`` adds a point only where a centre misses by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 14 points an axis. Grid, centre and characterisation runs share one maximum step of 2 ps.
+     - ``pufade grid`` adds a point only where a centre misses by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 14 points an axis. Grid, centre and characterisation runs share one step rule (finding 16).
      - ``miss_limits`` (2.4% and 2.6% at 100 ps, 0.9 ps and 1.1 ps at 20 ps) and ``splits_stop_at_fourteen_points`` in ``src/characterize/grid.rs``, ``centre_misses_at_the_limits`` and ``noisy_surface_fails_naming_its_misses`` in ``src/characterize/refine.rs``
    * - 13
      - The ring bench re-ran the bias sweep and the calibration in every fault run.
@@ -94,6 +94,38 @@ Cases of the second review
    * - 1
      - Nothing holds the shifts written into aged cells. A wrong sign of the temperature exponent, or p swapped with 1 - p, would still sign off, because the ring runs at Tref and both profiles use p = 0.5.
      - Not built yet, since ``pufade age`` comes with release 2. Its description now carries the rule: a test compares every dVth of one aged nor4_2 netlist at 150 C, with duty below 1 and unequal input probabilities, with a hand calculation within 1%. The case stands in the pending list as ``release2:aged-dvth-check``. The model's own temperature factor is already held by ``arrhenius_factor_at_150c`` and ``hot_ac_against_reference_dc``.
+
+Findings of the second review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - 14
+     - A ``bg_halt`` sent from the data callback blocked for about 1 s and failed, and a halt from the worker thread cost about 18 ms a run.
+     - Each characterisation transient carries ngspice breakpoints: ``stop when`` on the settled conditions and ``stop after`` on the point budget, so ngspice pauses the run in its own thread. The data callback only counts points, and the halt from the worker thread stays as a second limit 100 points later.
+     - ``a_stop_condition_pauses_the_run_where_it_holds`` and ``a_run_past_its_budget_fails_within_a_second`` in ``tests/ngspice_session.rs``, ``a_run_past_its_budget_fails_naming_its_point`` and ``a_run_that_never_settles_fails`` in ``tests/settled_stop.rs``
+   * - 15
+     - A stop at the output's 99% left out most of fa_1's energy, because its internal nodes keep drawing charge.
+     - A run stops once the ramp has ended, the output is within 1% of its rail and the cell's own draw (VPWR current less the load's charging current, from a B source in the deck) is within 0.1 uA of the final state's operating point. The charge still due to the load is taken from the output voltage where the run stopped.
+     - ``fa_1_settles_at_the_smallest_point`` and one point of each other mission cell in ``tests/settled_stop.rs``, against a 20 ns window. a2bb2oi_1 misses the 2% energy bound and stands in ``signoff/pending``
+   * - 16
+     - The characterisation budget did not hold at a 2 ps step.
+     - The step is ngspice's own truncation-error control under a 10 ps ceiling, with chgtol 1e-16 C and trtol 1, because the default chgtol of 1e-14 C leaves the error control idle on a cell's internal nodes. One job is one arc, and a worker keeps its deck between jobs of one cell and corner.
+     - ``step_rule_on_clkbuf_8_against_a_1_ps_step`` and ``step_rule_on_xnor2_1_against_a_1_ps_step`` in ``tests/settled_stop.rs``, ``reports/characterize_perf.md`` and the CI step times
+   * - 17
+     - ngspice keeps every plot, so memory grew with each run of a long session.
+     - Every run destroys the plots before it starts, and a transient destroys its own plot once its vectors are read.
+     - Peak memory per worker at the first and last job in ``reports/characterize_perf.md``
+   * - 18
+     - ``pufade worst`` refused libraries with a cell left out of one of them.
+     - Not built yet (``pufade worst`` comes with release 2).
+     - ``release2:worst-corner`` in ``signoff/pending``
 
 Findings of the review of the landed tree
 -----------------------------------------

@@ -68,11 +68,14 @@ enum Command {
         corners: Vec<String>,
         #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1")]
         cells: Vec<String>,
-        /// Write wall time, summed analysis time and peak memory here
+        /// Write every job's times, runs and peak memory here
         #[arg(long)]
         stats: Option<PathBuf>,
+        /// Folder of the libraries, CORNER/pufade_CORNER.lib beneath it
+        #[arg(long, default_value = "build/lib")]
+        out: PathBuf,
     },
-    /// The characteriser at one corner with one worker and with every core, into reports/characterize_perf.md
+    /// The characteriser on eight cells at one corner with one worker and with every core, into reports/characterize_perf.md
     BenchCharacterize {
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
@@ -245,14 +248,25 @@ fn run(cli: Cli) -> Result<()> {
             println!("b_free = {}", free.b);
             println!("f0_free = {}", free.f0);
         }
-        Command::Characterize { corners, cells, stats } => {
+        Command::Characterize { corners, cells, stats, out } => {
             let started = std::time::Instant::now();
             let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
-            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
-            let options = pufade::characterize::library::Options::default();
+            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?.with_progress("pufade characterize");
+            let options = pufade::characterize::library::Options { out, ..Default::default() };
             let times = pufade::characterize::library::characterize(&pool, &corners, &cells, &options)?;
+            let mut by_cell: std::collections::BTreeMap<(String, String), (f64, f64, usize)> = Default::default();
             for time in &times {
-                eprintln!("{} at {}: {:.1} s, {:.1} s of analysis", time.cell, time.corner, time.wall_s, time.analysis_s);
+                let entry = by_cell.entry((time.corner.clone(), time.cell.clone())).or_default();
+                entry.0 += time.wall_s;
+                entry.1 += time.analysis_s;
+                entry.2 += time.runs;
+            }
+            for ((corner, cell), (wall_s, analysis_s, runs)) in &by_cell {
+                eprintln!("{cell} at {corner}: {runs} runs, {wall_s:.1} s in jobs, {analysis_s:.1} s of analysis");
+            }
+            for corner in &corners {
+                let path = pufade::characterize::library::library_path(&options.out, &corner.name);
+                println!("{}", path.display());
             }
             if let Some(path) = stats {
                 let run = pufade::bench::perf::RunStats::new(pool.workers(), started.elapsed().as_secs_f64(), &times)?;
@@ -269,7 +283,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Grid { corners, cells } => {
             use pufade::characterize::grid::GridFile;
             let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
-            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
+            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?.with_progress("pufade grid");
             let options = pufade::characterize::library::Options::default();
             let generated_by = format!("pufade grid at commit {}", pufade::report::commit());
             let mut failed = Vec::new();

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use pufade::characterize::library::{Options, characterize, library_path};
-use pufade::characterize::measure::{CAPACITANCE_SLEW_S, CellBench, STEP_S, Thresholds, crossing};
+use pufade::characterize::measure::{CAPACITANCE_SLEW_S, CellBench, Edge, MAX_STEP_S, Thresholds, crossing};
 use pufade::kit::{Corner, model_header};
 use pufade::ngspice::{Pool, Simulator};
 
@@ -91,7 +91,10 @@ fn cell_fall_against_a_deck_at_a_tenth_of_the_step() {
     let (deck, bench) = loaded(&mut sim, &corner, &netlist);
     let (slew_ns, load_pf) = (0.1, 0.01);
     let state = BTreeMap::new();
-    let sample = bench.transient(&mut sim, "A", true, &state, "Y", slew_ns, load_pf).unwrap();
+    let high: BTreeMap<String, bool> = [("A".to_string(), true)].into();
+    let draw = bench.settled_draw(&mut sim, &high).unwrap();
+    let edge = Edge { pin: "A", rising: true, output: "Y", output_rises: false, slew_ns, load_pf };
+    let sample = bench.transient(&mut sim, &edge, &state, draw).unwrap();
 
     // the same deck with a fixed ramp and load, at a tenth of the step
     let ramp = slew_ns * 1e-9 / 0.6;
@@ -100,8 +103,8 @@ fn cell_fall_against_a_deck_at_a_tenth_of_the_step() {
         .map(|line| {
             if line.starts_with("Vin_A") {
                 format!("Vin_A a 0 pwl(0 0 50p 0 {:e} 1.8)", 50e-12 + ramp)
-            } else if line.starts_with("Cload_Y") {
-                format!("Cload_Y y 0 {}", load_pf * 1e-12)
+            } else if line.starts_with("Cload_y") {
+                format!("Cload_y y_load 0 {}", load_pf * 1e-12)
             } else {
                 line.clone()
             }
@@ -110,7 +113,7 @@ fn cell_fall_against_a_deck_at_a_tenth_of_the_step() {
     second.retain(|l| !l.is_empty());
     let mut other = Simulator::open(&folder("char-second-delay-fine").join("worker")).unwrap();
     other.load(&second).unwrap();
-    let step = STEP_S / 10.0;
+    let step = MAX_STEP_S / 10.0;
     other.run(&format!("tran {step:e} 1.5n 0 {step:e}"), 10_000_000).unwrap();
     let time = other.vector("time").unwrap();
     let input = other.vector("v(a)").unwrap();
@@ -205,4 +208,33 @@ fn committed_load_indices_reach_max_capacitance() {
         }
     }
     assert!(checked > 0, "no table was checked");
+}
+
+// inv_1 and nand2_1 give six arc jobs, so three workers each switch decks
+#[test]
+fn one_worker_and_three_write_the_same_library() {
+    const NAND: &str = "sky130_fd_sc_hd__nand2_1";
+    let cells = [INV.to_string(), NAND.to_string()];
+    let mut written = Vec::new();
+    for workers in [1, 3] {
+        let folder = folder(&format!("char-workers-{workers}"));
+        std::fs::create_dir_all(folder.join("grids")).unwrap();
+        for cell in &cells {
+            let netlist = std::fs::read_to_string(root().join(format!("tests/cases/spice/{cell}.spice"))).unwrap();
+            std::fs::write(folder.join("extracted").join(format!("{cell}.spice")), netlist).unwrap();
+            let grid = format!(
+                "generated_by = \"tests/characterize.rs\"\ncell = \"{cell}\"\nslews_ns = [0.01, 0.1, 0.5]\nloads_pf = [0.001, 0.01, 0.2]\n"
+            );
+            std::fs::write(folder.join("grids").join(format!("{cell}.toml")), grid).unwrap();
+        }
+        let options = Options { grids: folder.join("grids"), ..options(&folder) };
+        let pool = Pool::new(&folder.join("run"), workers).unwrap();
+        let times = characterize(&pool, &[corner()], &cells, &options).unwrap();
+        if workers == 3 {
+            let used: std::collections::BTreeSet<usize> = times.iter().map(|t| t.worker).collect();
+            assert_eq!(used.len(), 3, "workers used: {used:?}");
+        }
+        written.push(std::fs::read_to_string(library_path(&options.out, "tt_025C_1v80")).unwrap());
+    }
+    assert!(written[0] == written[1], "the libraries written with one worker and with three differ");
 }

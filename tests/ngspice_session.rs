@@ -107,3 +107,58 @@ fn run_after_a_failed_option_fails() {
     assert!(sim.command("option reltol=abc").is_err());
     assert!(sim.run("tran 1p 1n 0 10p", 100_000).is_err());
 }
+
+#[test]
+fn a_stop_condition_pauses_the_run_where_it_holds() {
+    let mut sim = Simulator::open(&run_folder("session-stop-when")).unwrap();
+    sim.load(&rc_deck("* rc stop when")).unwrap();
+
+    // out reaches 0.5 V near the ramp's middle plus ln 2 RC: 15 ps + 69.3 ps
+    let ended = sim.run_until("tran 1p 1n 0 1p", "time > 30p when out > 0.5", 100_000).unwrap();
+    assert_eq!(ended, pufade::ngspice::RunEnd::Stopped);
+    let time = sim.vector("time").unwrap();
+    let last = *time.last().unwrap();
+    assert!(last > 84e-12 && last < 86e-12, "stopped at {last:e} s");
+
+    // both clauses must hold: out passes 0.5 V long before 0.5 ns
+    sim.run_until("tran 1p 1n 0 1p", "time > 500p when out > 0.5", 100_000).unwrap();
+    let last = *sim.vector("time").unwrap().last().unwrap();
+    assert!((500e-12..502e-12).contains(&last), "stopped at {last:e} s");
+
+    // a condition that never holds lets the run reach its stop time
+    let ended = sim.run_until("tran 1p 1n 0 10p", "out > 2", 100_000).unwrap();
+    assert_eq!(ended, pufade::ngspice::RunEnd::Finished);
+}
+
+#[test]
+fn a_run_past_its_budget_fails_within_a_second() {
+    let mut sim = Simulator::open(&run_folder("session-stop-after")).unwrap();
+    sim.load(&rc_deck("* rc stop after")).unwrap();
+    let started = std::time::Instant::now();
+    let error = sim.run_until("tran 1p 10n 0 1p", "out > 2", 500).unwrap_err().to_string();
+    let seconds = started.elapsed().as_secs_f64();
+    assert!(error.contains("budget of 500"), "{error}");
+    assert!(seconds < 1.0, "the run took {seconds} s to fail");
+    assert!(sim.points() <= 501, "{} points", sim.points());
+
+    // the same instance still runs
+    sim.run_until("tran 1p 1n 0 10p", "out > 0.5", 100_000).unwrap();
+}
+
+#[test]
+fn a_worker_keeps_its_deck_until_the_key_changes() {
+    let mut sim = Simulator::open(&run_folder("session-keep-deck")).unwrap();
+    sim.load_once("rc", &rc_deck("* rc kept")).unwrap();
+    sim.load_once("rc", &rc_deck("* rc kept")).unwrap();
+    assert_eq!(sim.loads(), 1);
+    sim.load_once("other", &rc_deck("* rc other")).unwrap();
+    assert_eq!(sim.loads(), 2);
+
+    // a failed command voids the deck, so the same key loads again
+    assert!(sim.command("alter r9 1k").is_err());
+    sim.load_once("other", &rc_deck("* rc other")).unwrap();
+    assert_eq!(sim.loads(), 3);
+    sim.forget_deck();
+    sim.load_once("other", &rc_deck("* rc other")).unwrap();
+    assert_eq!(sim.loads(), 4);
+}

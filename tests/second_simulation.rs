@@ -210,11 +210,19 @@ fn leakage_of_each_state_and_supply() {
 
     for (when, level) in [("A", VDD), ("!A", 0.0)] {
         let mut sim = simulator(&folder, "op");
-        sim.load(&deck(&format!("dc {level}"), 0.0005, "reltol=1e-4 gmin=1e-15")).unwrap();
+        sim.load(&deck(&format!("dc {level}"), 0.0005, "reltol=1e-4 gmin=1e-15 abstol=1e-18 vntol=1e-12")).unwrap();
         sim.run("op", 1000).unwrap();
+        // The VPB current with Y high is zero but for rounding (a few times
+        // 1e-17 A), so values under 1e-6 nW are compared in absolute terms.
         for supply in ["VPWR", "VPB"] {
             let current = -sim.scalar(&format!("i({})", supply.to_ascii_lowercase())).unwrap();
-            close(&format!("leakage {when} from {supply}"), written(when, supply), current * VDD * 1e9, 0.02);
+            let (value, expected) = (written(when, supply), current * VDD * 1e9);
+            if expected.abs() < 1e-6 {
+                eprintln!("leakage {when} from {supply}: {value} against {expected}");
+                assert!((value - expected).abs() < 1e-6, "leakage {when} from {supply}: {value} against {expected}");
+            } else {
+                close(&format!("leakage {when} from {supply}"), value, expected, 0.02);
+            }
         }
     }
 }

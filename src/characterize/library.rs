@@ -1,14 +1,15 @@
 // Libraries of characterised cells, one per corner, over the worker pool
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
 
-use crate::characterize::grid::GridFile;
+use crate::characterize::grid::{GridFile, last_load_pf, start_loads_pf, start_slews_ns};
 use crate::characterize::measure::Thresholds;
+use crate::characterize::run::{Arc, ArcRunner, ArcTables, CellJob, Setup, Statics, assemble, prepare_netlist, statics};
 use crate::liberty::model::CellModel;
-use crate::characterize::run::{CellJob, characterize_cell, prepare_netlist};
 use crate::kit::{Corner, model_header};
 use crate::liberty::kit::kit_header;
 use crate::liberty::writer::{LibraryDoc, write_library_file};
@@ -39,11 +40,21 @@ impl Default for Options {
 pub struct JobTime {
     pub cell: String,
     pub corner: String,
+    /// what the job ran, for example "tables A rising to Y"
+    pub job: String,
     pub wall_s: f64,
     /// ngspice's own "Total analysis time" of the job
     pub analysis_s: f64,
     /// the pool worker that ran it
     pub worker: usize,
+    /// transients and operating points
+    pub runs: usize,
+    /// grid points of the tables it made, 0 for other jobs
+    pub points: usize,
+    /// since the command started
+    pub finished_s: f64,
+    /// the process's peak resident memory (VmHWM) when it finished
+    pub peak_rss_mb: f64,
 }
 
 pub fn library_path(out: &Path, corner: &str) -> PathBuf {
@@ -75,45 +86,246 @@ pub fn jobs(corners: &[Corner], cells: &[String], options: &Options) -> Result<V
     Ok(jobs)
 }
 
+/// Every cell and corner with its parsed netlist and deck
+pub struct Plan {
+    pub jobs: Vec<CellJob>,
+    pub setups: Vec<Setup>,
+}
+
+impl Plan {
+    pub fn new(jobs: Vec<CellJob>) -> Result<Plan> {
+        let setups = jobs
+            .iter()
+            .map(|job| Setup::new(job).with_context(|| format!("{} at {}", job.cell, job.corner.name)))
+            .collect::<Result<Vec<_>>>()?;
+        Ok(Plan { jobs, setups })
+    }
+
+    pub fn name(&self, cell: usize) -> String {
+        format!("{} at {}", self.jobs[cell].cell, self.jobs[cell].corner.name)
+    }
+
+    // Cells with the most runs a point and the largest netlists first, so
+    // that no long job starts last. The jobs of one cell stay together, so
+    // that a worker keeps its deck.
+    fn by_cost(&self) -> Vec<usize> {
+        let cost = |cell: usize| {
+            let setup = &self.setups[cell];
+            let devices = setup.netlist.subckt(&self.jobs[cell].cell).map(|s| s.elements.len()).unwrap_or(0);
+            setup.runs_per_point() * devices
+        };
+        let mut order: Vec<usize> = (0..self.jobs.len()).collect();
+        order.sort_by_key(|&cell| (std::cmp::Reverse(cost(cell)), cell));
+        order
+    }
+}
+
+pub enum Work {
+    /// the least load at which the arc's transition reaches the limit
+    Limit { cell: usize, arc: Arc },
+    /// pin capacitance and leakage
+    Statics { cell: usize },
+    Tables { cell: usize, arc: Arc, slews_ns: Vec<f64>, loads_pf: Vec<f64>, centres: bool },
+}
+
+impl Work {
+    fn cell(&self) -> usize {
+        match self {
+            Work::Limit { cell, .. } | Work::Statics { cell } | Work::Tables { cell, .. } => *cell,
+        }
+    }
+
+    fn label(&self) -> String {
+        match self {
+            Work::Limit { arc, .. } => format!("max_capacitance, {}", arc.label()),
+            Work::Statics { .. } => "capacitance and leakage".into(),
+            Work::Tables { arc, .. } => format!("tables, {}", arc.label()),
+        }
+    }
+}
+
+pub enum Outcome {
+    Limit(f64),
+    Statics(Statics),
+    Tables(Vec<ArcTables>),
+}
+
+/// Runs `works` on the pool; each result comes with its job's time
+pub fn execute(pool: &Pool, plan: &Plan, works: &[Work], started: Instant) -> Vec<(Result<Outcome>, Option<JobTime>)> {
+    let done = pool.run_jobs(works, |sim, worker, work| {
+        let began = Instant::now();
+        let cell = work.cell();
+        let (job, setup) = (&plan.jobs[cell], &plan.setups[cell]);
+        let mut run = || -> Result<(Outcome, usize, usize, f64)> {
+            setup.load(sim)?;
+            let before = sim.analysis_total()?;
+            let bench = setup.bench(job)?;
+            let (outcome, runs, points) = match work {
+                Work::Limit { arc, .. } => {
+                    let mut runner = ArcRunner::new(&bench, setup, arc);
+                    let load = runner.limit(sim, job.max_transition_ns)?;
+                    (Outcome::Limit(load), runner.runs, 0)
+                }
+                Work::Statics { .. } => {
+                    let found = statics(sim, &bench, setup, job)?;
+                    let runs = found.runs + found.leakage.len();
+                    (Outcome::Statics(found), runs, 0)
+                }
+                Work::Tables { arc, slews_ns, loads_pf, centres, .. } => {
+                    let mut runner = ArcRunner::new(&bench, setup, arc);
+                    let tables = runner.tables(sim, slews_ns, loads_pf, *centres)?;
+                    (Outcome::Tables(tables), runner.runs, slews_ns.len() * loads_pf.len())
+                }
+            };
+            let analysis_s = sim.analysis_total()? - before;
+            Ok((outcome, runs, points, analysis_s))
+        };
+        let (outcome, runs, points, analysis_s) = run().with_context(|| format!("{}: {}", plan.name(cell), work.label()))?;
+        let time = JobTime {
+            cell: job.cell.clone(),
+            corner: job.corner.name.clone(),
+            job: work.label(),
+            wall_s: began.elapsed().as_secs_f64(),
+            analysis_s,
+            worker,
+            runs,
+            points,
+            finished_s: started.elapsed().as_secs_f64(),
+            peak_rss_mb: peak_rss_mb()?,
+        };
+        Ok((outcome, time))
+    });
+    done.into_iter()
+        .map(|done| match done.result {
+            Ok((outcome, time)) => (Ok(outcome), Some(time)),
+            Err(error) => (Err(error), None),
+        })
+        .collect()
+}
+
+/// max_capacitance of every output of every cell; a cell whose search failed gets its error
+pub fn limits(pool: &Pool, plan: &Plan, started: Instant, times: &mut Vec<JobTime>) -> Vec<Result<BTreeMap<String, f64>>> {
+    let works: Vec<Work> = plan
+        .by_cost()
+        .into_iter()
+        .flat_map(|cell| plan.setups[cell].arcs().into_iter().map(move |arc| Work::Limit { cell, arc }))
+        .collect();
+    let mut found: Vec<Result<BTreeMap<String, f64>>> = (0..plan.jobs.len()).map(|_| Ok(BTreeMap::new())).collect();
+    for (work, (result, time)) in works.iter().zip(execute(pool, plan, &works, started)) {
+        times.extend(time);
+        let (cell, arc) = match work {
+            Work::Limit { cell, arc } => (*cell, arc),
+            _ => continue,
+        };
+        let Ok(limits) = &mut found[cell] else { continue };
+        match result {
+            Ok(Outcome::Limit(load)) => {
+                let least = limits.entry(arc.output.clone()).or_insert(f64::INFINITY);
+                *least = least.min(load);
+            }
+            Ok(_) => found[cell] = Err(anyhow!("{}: a limit job returned something else", plan.name(cell))),
+            Err(error) => found[cell] = Err(error),
+        }
+    }
+    found
+}
+
 // a failed job leaves its corner with no library
 pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: &Options) -> Result<Vec<JobTime>> {
-    let jobs = jobs(corners, cells, options)?;
-    let results = pool.run(&jobs, |sim, job| {
-        let started = Instant::now();
-        let model = characterize_cell(sim, job).with_context(|| format!("{} at {}", job.cell, job.corner.name))?;
-        let analysis_s = sim.analysis_seconds()?;
-        Ok((model, started.elapsed().as_secs_f64(), analysis_s, rayon::current_thread_index().unwrap_or(0)))
-    });
-
-    let header = kit_header()?;
+    let started = Instant::now();
+    let plan = Plan::new(jobs(corners, cells, options)?)?;
     let mut times = Vec::new();
-    let mut failures = Vec::new();
+    let mut failures: Vec<Option<anyhow::Error>> = (0..plan.jobs.len()).map(|_| None).collect();
+
+    // limits and the index they ask for
+    let found = limits(pool, &plan, started, &mut times);
+    let mut indices = Vec::new();
+    let mut limits_of = Vec::new();
+    for (cell, result) in found.into_iter().enumerate() {
+        let job = &plan.jobs[cell];
+        let index = result.and_then(|limits| {
+            let greatest = limits.values().copied().fold(0.0, f64::max);
+            let (slews, loads) = match &job.grid {
+                Some(grid) => (grid.slews_ns.clone(), grid.loads_pf.clone()),
+                None => (start_slews_ns(), start_loads_pf(last_load_pf(&limits.values().copied().collect::<Vec<_>>())?)),
+            };
+
+            // a load up to max_capacitance is legal, so the index must reach it
+            let last_load = loads[loads.len() - 1];
+            if last_load < greatest {
+                bail!(
+                    "{}: the load index ends at {last_load} pF, short of max_capacitance {greatest} pF; refine the grid again",
+                    plan.name(cell)
+                );
+            }
+            Ok(((slews, loads), limits))
+        });
+        match index {
+            Ok((index, limits)) => {
+                indices.push(Some(index));
+                limits_of.push(limits);
+            }
+            Err(error) => {
+                failures[cell] = Some(error);
+                indices.push(None);
+                limits_of.push(BTreeMap::new());
+            }
+        }
+    }
+
+    // tables of every arc, and capacitance and leakage
+    let mut works = Vec::new();
+    for cell in plan.by_cost() {
+        let Some((slews, loads)) = &indices[cell] else { continue };
+        for arc in plan.setups[cell].arcs() {
+            works.push(Work::Tables { cell, arc, slews_ns: slews.clone(), loads_pf: loads.clone(), centres: false });
+        }
+        works.push(Work::Statics { cell });
+    }
+    let mut tables: Vec<Vec<ArcTables>> = (0..plan.jobs.len()).map(|_| Vec::new()).collect();
+    let mut statics: Vec<Option<Statics>> = (0..plan.jobs.len()).map(|_| None).collect();
+    for (work, (result, time)) in works.iter().zip(execute(pool, &plan, &works, started)) {
+        times.extend(time);
+        let cell = work.cell();
+        match result {
+            Ok(Outcome::Tables(found)) => tables[cell].extend(found),
+            Ok(Outcome::Statics(found)) => statics[cell] = Some(found),
+            Ok(Outcome::Limit(_)) => {}
+            Err(error) => {
+                if failures[cell].is_none() {
+                    failures[cell] = Some(error);
+                }
+            }
+        }
+    }
+
+    // one library a corner, written only when every cell of it passed
+    let header = kit_header()?;
+    let mut failed = Vec::new();
     for corner in corners {
         let mut cells_done: Vec<CellModel> = Vec::new();
-        let mut failed = false;
-        for (job, result) in jobs.iter().zip(&results) {
-            if job.corner.name != corner.name {
+        let mut complete = true;
+        for cell in (0..plan.jobs.len()).filter(|&c| plan.jobs[c].corner.name == corner.name) {
+            if let Some(error) = failures[cell].take() {
+                complete = false;
+                failed.push(format!("{error:#}"));
                 continue;
             }
-            match result {
-                Ok((model, wall_s, analysis_s, worker)) => {
-                    times.push(JobTime {
-                        cell: job.cell.clone(),
-                        corner: corner.name.clone(),
-                        wall_s: *wall_s,
-                        analysis_s: *analysis_s,
-                        worker: *worker,
-                    });
-                    cells_done.push(model.clone());
-                }
+            let Some(found) = statics[cell].take() else {
+                complete = false;
+                failed.push(format!("{}: no capacitance and leakage", plan.name(cell)));
+                continue;
+            };
+            match assemble(&plan.jobs[cell], &plan.setups[cell], &limits_of[cell], found, &tables[cell]) {
+                Ok(model) => cells_done.push(model),
                 Err(error) => {
-                    failed = true;
-                    failures.push(format!("{error:#}"));
+                    complete = false;
+                    failed.push(format!("{error:#}"));
                 }
             }
         }
         let path = library_path(&options.out, &corner.name);
-        if failed {
+        if !complete {
             let _ = std::fs::remove_file(&path);
             continue;
         }
@@ -129,10 +341,22 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
         };
         write_library_file(&doc, &path)?;
     }
-    if !failures.is_empty() {
-        bail!("{} job(s) failed, and their corners have no library:\n{}", failures.len(), failures.join("\n"));
+    if !failed.is_empty() {
+        bail!("{} cell(s) failed, and their corners have no library:\n{}", failed.len(), failed.join("\n"));
     }
     Ok(times)
+}
+
+/// VmHWM in MB
+pub fn peak_rss_mb() -> Result<f64> {
+    let status = std::fs::read_to_string("/proc/self/status").context("cannot read /proc/self/status")?;
+    let line = status.lines().find(|l| l.starts_with("VmHWM:")).context("no VmHWM in /proc/self/status")?;
+    let kb: f64 = line
+        .split_whitespace()
+        .nth(1)
+        .and_then(|v| v.parse().ok())
+        .with_context(|| format!("cannot read '{line}'"))?;
+    Ok(kb / 1024.0)
 }
 
 fn process_number(process: &str) -> Result<f64> {

@@ -7,18 +7,30 @@ use anyhow::{Context, Result, bail, ensure};
 
 use crate::kit::Corner;
 use crate::liberty::kit::KitHeader;
-use crate::ngspice::Simulator;
+use crate::ngspice::{RunEnd, Simulator};
 use crate::spice::Subckt;
 use crate::spice::template::render;
 
-// one fixed step, so that the grid rule does not chase step-size noise
-pub const STEP_S: f64 = 2e-12;
+// One step rule for characterisation and grid refinement: ngspice's own
+// truncation-error control under a 10 ps ceiling. Its default chgtol of 1e-14 C
+// is several times the charge on a cell's internal node, so the error control
+// would not act there, and the deck sets chgtol and trtol tighter.
+pub const MAX_STEP_S: f64 = 10e-12;
+pub const FIRST_STEP_S: f64 = 1e-12;
+pub const CHGTOL_C: f64 = 1e-16;
+pub const TRTOL: f64 = 1.0;
 
 const RAMP_START_S: f64 = 50e-12;
 
-// settling allowance after the ramp: a floor, and a time per pF of load
-const SETTLE_FLOOR_S: f64 = 0.4e-9;
-const SETTLE_PER_PF_S: f64 = 80e-9;
+// Settled: the ramp has ended, the output is within 1% of its rail, and the
+// supply draw less the load's charging current is within 0.1 uA of the final
+// state's operating point.
+pub const SETTLED_RAIL_SHARE: f64 = 0.01;
+pub const SETTLED_DRAW_A: f64 = 1e-7;
+
+// limits by count, and a stop time that only a run that never settles reaches
+pub const POINT_BUDGET: usize = 30_000;
+const STOP_CEILING_S: f64 = 200e-9;
 
 // shares of the swing, from the header that the writer copies
 #[derive(Debug, Clone, PartialEq)]
@@ -71,7 +83,7 @@ impl Thresholds {
         };
         for rising in [true, false] {
             let (lower, upper) = thresholds.slew(rising);
-            ensure!(lower < upper, "header slew thresholds of the {} edge are {lower} and {upper}", edge(rising));
+            ensure!(lower < upper, "header slew thresholds of the {} edge are {lower} and {upper}", edge_name(rising));
         }
         Ok(thresholds)
     }
@@ -95,7 +107,7 @@ impl Thresholds {
     }
 }
 
-fn edge(rising: bool) -> &'static str {
+fn edge_name(rising: bool) -> &'static str {
     if rising { "rising" } else { "falling" }
 }
 
@@ -106,6 +118,20 @@ pub struct Sample {
     /// internal energy, pJ
     pub energy_pj: f64,
     pub output_rises: bool,
+    /// where the run stopped
+    pub settled_ns: f64,
+}
+
+/// A transient point of one arc
+#[derive(Debug, Clone, Copy)]
+pub struct Edge<'a> {
+    pub pin: &'a str,
+    pub rising: bool,
+    pub output: &'a str,
+    /// the output's direction that the arc's sense gives
+    pub output_rises: bool,
+    pub slew_ns: f64,
+    pub load_pf: f64,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -121,6 +147,9 @@ pub struct CellBench<'a> {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub thresholds: Thresholds,
+    /// ceiling of the step, MAX_STEP_S unless a test asks for a finer one
+    pub max_step_s: f64,
+    pub point_budget: usize,
 }
 
 fn net(port: &str) -> String {
@@ -141,13 +170,34 @@ impl<'a> CellBench<'a> {
                 bail!("{} has a port {port} that is neither a pin of its function nor a supply", subckt.name);
             }
         }
-        Ok(CellBench { subckt, corner, inputs: inputs.to_vec(), outputs: outputs.to_vec(), thresholds })
+        Ok(CellBench {
+            subckt,
+            corner,
+            inputs: inputs.to_vec(),
+            outputs: outputs.to_vec(),
+            thresholds,
+            max_step_s: MAX_STEP_S,
+            point_budget: POINT_BUDGET,
+        })
     }
 
     pub fn deck(&self, template: &str, header: &[String]) -> Result<Vec<String>> {
         let vdd = self.corner.vdd;
         let inputs: Vec<String> = self.inputs.iter().map(|p| format!("Vin_{p} {} 0 pwl(0 0 1n 0)", net(p))).collect();
-        let loads: Vec<String> = self.outputs.iter().map(|p| format!("Cload_{p} {} 0 1f", net(p))).collect();
+        // a zero-volt source in series with each load, so that the draw of the
+        // cell itself (supply less charging current) can stop a run
+        let loads: Vec<String> = self
+            .outputs
+            .iter()
+            .flat_map(|p| {
+                let out = net(p);
+                [
+                    format!("Vload_{out} {out} {out}_load 0"),
+                    format!("Cload_{out} {out}_load 0 1f"),
+                    format!("Bdraw_{out} draw_{out} 0 V = -i(vpwr) - max(i(vload_{out}), 0)"),
+                ]
+            })
+            .collect();
         let nets: Vec<String> = self.subckt.ports.iter().map(|p| net(p)).collect();
         let text = render(
             template,
@@ -161,6 +211,8 @@ impl<'a> CellBench<'a> {
                 ("nets", nets.join(" ")),
                 ("loads", loads.join("\n")),
                 ("reltol", "1e-4".into()),
+                ("chgtol", format!("{CHGTOL_C:e}")),
+                ("trtol", format!("{TRTOL}")),
             ],
         )?;
         Ok(text.lines().map(str::to_string).collect())
@@ -199,18 +251,46 @@ impl<'a> CellBench<'a> {
         Ok(())
     }
 
-    pub fn transient(&self, sim: &mut Simulator, pin: &str, rising: bool, state: &BTreeMap<String, bool>, output: &str, slew_ns: f64, load_pf: f64) -> Result<Sample> {
+    /// Current drawn from VPWR at the operating point of `state`, at the
+    /// transient's own gmin; a settled run ends near it
+    pub fn settled_draw(&self, sim: &mut Simulator, state: &BTreeMap<String, bool>) -> Result<f64> {
+        self.set_inputs(sim, None, state)?;
+        sim.run("op", 1000)?;
+        Ok(-sim.scalar("i(vpwr)")?)
+    }
+
+    // `final_draw_a` is settled_draw of the state after the edge
+    pub fn transient(&self, sim: &mut Simulator, edge: &Edge, state: &BTreeMap<String, bool>, final_draw_a: f64) -> Result<Sample> {
         let vdd = self.corner.vdd;
+        let Edge { pin, rising, output, slew_ns, load_pf, .. } = *edge;
         let ramp_end = self.set_inputs(sim, Some((pin, rising, slew_ns * 1e-9)), state)?;
         self.set_loads(sim, output, load_pf * 1e-12, 0.5e-15)?;
-        let stop = ramp_end + SETTLE_FLOOR_S + SETTLE_PER_PF_S * load_pf;
-        sim.run(&format!("tran {STEP_S:e} {stop:e} 0 {STEP_S:e}"), (4.0 * stop / STEP_S) as usize + 10_000)?;
+        let point = format!("{} {pin} {} at {slew_ns} ns and {load_pf} pF", self.subckt.name, edge_name(rising));
+
+        let out_net = net(output);
+        let rail = if edge.output_rises {
+            format!("{out_net} > {:e}", (1.0 - SETTLED_RAIL_SHARE) * vdd)
+        } else {
+            format!("{out_net} < {:e}", SETTLED_RAIL_SHARE * vdd)
+        };
+        let conditions = format!(
+            "time > {ramp_end:e} when {rail} when draw_{out_net} < {:e} when draw_{out_net} > {:e}",
+            final_draw_a + SETTLED_DRAW_A,
+            final_draw_a - SETTLED_DRAW_A
+        );
+        let stop = ramp_end + STOP_CEILING_S;
+        let ended = sim
+            .run_until(&format!("tran {FIRST_STEP_S:e} {stop:e} 0 {:e}", self.max_step_s), &conditions, self.point_budget)
+            .with_context(|| point.clone())?;
+        if ended != RunEnd::Stopped {
+            bail!("{point}: the cell has not settled by {stop:e} s");
+        }
 
         let time = sim.vector("time")?;
         let input = sim.vector(&format!("v({})", net(pin)))?;
-        let out = sim.vector(&format!("v({})", net(output)))?;
+        let out = sim.vector(&format!("v({out_net})"))?;
         let supply = sim.vector("i(vpwr)")?;
-        let point = format!("{} {pin} {} at {slew_ns} ns and {load_pf} pF", self.subckt.name, edge(rising));
+        sim.command("destroy all")?;
 
         let out_rises = out[out.len() - 1] > out[0];
         if (out[out.len() - 1] - out[0]).abs() < 0.8 * vdd {
@@ -222,17 +302,18 @@ impl<'a> CellBench<'a> {
         let (lower, upper) = t.slew(out_rises);
         let (first, second) = if out_rises { (lower, upper) } else { (upper, lower) };
         let t_first = crossing(&time, &out, first * vdd, out_rises).with_context(|| format!("{point}: output slew"))?;
-        let t_second = crossing(&time, &out, second * vdd, out_rises)
-            .with_context(|| format!("{point}: the output has not settled by {stop:e} s"))?;
+        let t_second = crossing(&time, &out, second * vdd, out_rises).with_context(|| format!("{point}: output slew"))?;
 
-        // charge from VPWR beyond the leakage before and after the output's switch
+        // Charge from VPWR less the leakage of the states before and after the
+        // output's switch. Where VPWR charges the load, the charge now on it is
+        // taken off, which is C V^2 once the output sits at its rail.
         let (start, end) = (time[0], time[time.len() - 1]);
         let drawn: Vec<f64> = supply.iter().map(|i| -i).collect();
-        let leakage = drawn[0] * (t_out - start) + drawn[drawn.len() - 1] * (end - t_out);
+        let leakage = drawn[0] * (t_out - start) + final_draw_a * (end - t_out);
         let charge = integral(&time, &drawn, start, end)? - leakage;
         let mut energy = charge * vdd;
         if out_rises {
-            energy -= load_pf * 1e-12 * vdd * vdd;
+            energy -= load_pf * 1e-12 * vdd * (out[out.len() - 1] - out[0]);
         }
 
         Ok(Sample {
@@ -240,6 +321,7 @@ impl<'a> CellBench<'a> {
             transition_ns: (t_second - t_first) * 1e9,
             energy_pj: energy * 1e12,
             output_rises: out_rises,
+            settled_ns: end * 1e9,
         })
     }
 
@@ -253,15 +335,16 @@ impl<'a> CellBench<'a> {
             let ramp_end = self.set_inputs(sim, Some((pin, rising, CAPACITANCE_SLEW_S)), state)?;
             self.set_loads(sim, output, 0.5e-15, 0.5e-15)?;
             let stop = ramp_end + CAPACITANCE_TAIL_S;
-            sim.run(&format!("tran {STEP_S:e} {stop:e} 0 {STEP_S:e}"), (4.0 * stop / STEP_S) as usize + 10_000)?;
+            sim.run(&format!("tran {FIRST_STEP_S:e} {stop:e} 0 {:e}", self.max_step_s), self.point_budget)?;
             let time = sim.vector("time")?;
             let current = sim.vector(&format!("i(vin_{})", pin.to_ascii_lowercase()))?;
+            sim.command("destroy all")?;
 
             // the source's current flows out of its + node into the pin
             let baseline = -current[0];
             let inflow: Vec<f64> = current.iter().map(|i| -i - baseline).collect();
             let charge = integral(&time, &inflow, RAMP_START_S, ramp_end)
-                .with_context(|| format!("{} {pin} {} capacitance", self.subckt.name, edge(rising)))?;
+                .with_context(|| format!("{} {pin} {} capacitance", self.subckt.name, edge_name(rising)))?;
             values[slot] = (charge / vdd).abs() * 1e12;
         }
         Ok((values[0], values[1]))
@@ -271,22 +354,29 @@ impl<'a> CellBench<'a> {
         self.set_inputs(sim, None, state)?;
 
         // ngspice's default gmin of 1e-12 S on every node would carry more
-        // current than the devices leak, so the operating point runs at 1e-15
-        sim.command(&format!("option gmin={LEAKAGE_GMIN:e}"))?;
+        // current than the devices leak, so the operating point runs at 1e-15.
+        // Its default abstol and vntol would stop Newton with the smaller
+        // supply currents still at the solver's noise, so both are tightened.
+        sim.command(&format!("option gmin={LEAKAGE_GMIN:e} abstol={LEAKAGE_ABSTOL_A:e} vntol={LEAKAGE_VNTOL_V:e}"))?;
         let run = sim.run("op", 1000);
-        sim.command(&format!("option gmin={DEFAULT_GMIN:e}"))?;
+        sim.command(&format!("option gmin={DEFAULT_GMIN:e} abstol={DEFAULT_ABSTOL_A:e} vntol={DEFAULT_VNTOL_V:e}"))?;
         run?;
         let to_nw = self.corner.vdd * 1e9;
         Ok(SupplyLeakage { vpwr_nw: -sim.scalar("i(vpwr)")? * to_nw, vpb_nw: -sim.scalar("i(vpb)")? * to_nw })
     }
 }
 
-const LEAKAGE_GMIN: f64 = 1e-15;
+pub const LEAKAGE_GMIN: f64 = 1e-15;
+pub const LEAKAGE_ABSTOL_A: f64 = 1e-18;
+pub const LEAKAGE_VNTOL_V: f64 = 1e-12;
 const DEFAULT_GMIN: f64 = 1e-12;
+const DEFAULT_ABSTOL_A: f64 = 1e-12;
+const DEFAULT_VNTOL_V: f64 = 1e-6;
 
 pub const CAPACITANCE_SLEW_S: f64 = 50e-12;
 
-// run past the ramp's end so that the last step lands on it
+// The charge is counted over the ramp only, so the run ends just past it
+// rather than when the cell settles.
 const CAPACITANCE_TAIL_S: f64 = 20e-12;
 
 // trapezoids, ends interpolated

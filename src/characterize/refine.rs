@@ -1,17 +1,15 @@
 // pufade grid: one index a cell, refined until bilinear interpolation holds at every centre
 
 use std::fmt;
+use std::time::Instant;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use crate::characterize::arcs::arc_groups;
 use crate::characterize::grid::{
-    GridFile, bilinear, centres, last_load_pf, misses, refine_shared, split_axis, start_loads_pf, start_slews_ns,
+    bilinear, centres, last_load_pf, misses, refine_shared, split_axis, start_loads_pf, start_slews_ns,
 };
-use crate::characterize::library::{Options, jobs};
-use crate::characterize::run::{centre_values, characterize_cell, max_capacitances};
+use crate::characterize::library::{Options, Outcome, Plan, Work, execute, jobs};
 use crate::kit::Corner;
-use crate::liberty::kit::kit_cell;
 use crate::liberty::model::Table;
 use crate::ngspice::Pool;
 
@@ -137,12 +135,14 @@ where
 
 /// Refines the index of `cell` over the sample's corners, which share it.
 pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Options) -> Result<Refinement> {
-    let mut cell_jobs = jobs(corners, &[cell.to_string()], options)?;
+    let started = Instant::now();
+    let plan = Plan::new(jobs(corners, &[cell.to_string()], options)?)?;
+    let mut times = Vec::new();
 
     // max_capacitance at every corner
     let mut limits = Vec::new();
-    for (job, result) in cell_jobs.iter().zip(pool.run(&cell_jobs, max_capacitances)) {
-        let found = result.with_context(|| format!("{cell} at {}", job.corner.name))?;
+    for (position, found) in crate::characterize::library::limits(pool, &plan, started, &mut times).into_iter().enumerate() {
+        let found = found.with_context(|| plan.name(position))?;
         limits.extend(found.into_values());
     }
     let start = Index {
@@ -150,53 +150,37 @@ pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Option
         loads_pf: start_loads_pf(last_load_pf(&limits).with_context(|| cell.to_string())?),
     };
 
-    // centre_values returns its groups in the order of arc_groups
-    let groups = arc_groups(&kit_cell(cell)?)?;
-
     let sample = |index: &Index| -> Result<Vec<SampledTable>> {
-        for job in &mut cell_jobs {
-            job.grid = Some(GridFile {
-                generated_by: "pufade grid".into(),
-                cell: cell.into(),
-                slews_ns: index.slews_ns.clone(),
-                loads_pf: index.loads_pf.clone(),
-            });
+        let mut works = Vec::new();
+        for position in 0..plan.jobs.len() {
+            for arc in plan.setups[position].arcs() {
+                works.push(Work::Tables {
+                    cell: position,
+                    arc,
+                    slews_ns: index.slews_ns.clone(),
+                    loads_pf: index.loads_pf.clone(),
+                    centres: true,
+                });
+            }
         }
-        let results = pool.run(&cell_jobs, |sim, job| {
-            let model = characterize_cell(sim, job)?;
-            let centres = centre_values(sim, job, &index.slews_ns, &index.loads_pf)?;
-            Ok((model, centres))
-        });
 
-        // characterize_cell refuses an index short of max_capacitance
         let mut tables = Vec::new();
-        for (job, result) in cell_jobs.iter().zip(results) {
-            let corner = &job.corner.name;
-            let (model, centres) = result.with_context(|| corner.clone())?;
-            ensure!(
-                centres.len() == groups.len(),
-                "{corner}: centres of {} timing groups for {}",
-                centres.len(),
-                groups.len()
-            );
-
-            for (group, [cell_rise, cell_fall, rise_transition, fall_transition]) in groups.iter().zip(centres) {
-                let timing = model
-                    .outputs
-                    .iter()
-                    .filter(|output| output.name == group.output)
-                    .flat_map(|output| &output.timing)
-                    .find(|timing| timing.related_pin == group.input && timing.sense == group.sense)
-                    .with_context(|| format!("{corner}: no timing group from {} to {}", group.input, group.output))?;
+        for (work, (result, _)) in works.iter().zip(execute(pool, &plan, &works, started)) {
+            let Work::Tables { cell: position, .. } = work else { continue };
+            let corner = &plan.jobs[*position].corner.name;
+            let Outcome::Tables(found) = result? else { bail!("{corner}: a table job returned something else") };
+            for arc_tables in found {
+                let group = &plan.setups[*position].groups[arc_tables.group];
                 let arc = format!("{} to {} ({})", group.input, group.output, group.sense.liberty());
-                for (kind, table, centres) in [
-                    ("cell_rise", &timing.cell_rise, cell_rise),
-                    ("cell_fall", &timing.cell_fall, cell_fall),
-                    ("rise_transition", &timing.rise_transition, rise_transition),
-                    ("fall_transition", &timing.fall_transition, fall_transition),
-                ] {
-                    tables.push(SampledTable { name: format!("{corner} {kind} {arc}"), table: table.clone(), centres });
-                }
+                let [delay, transition] = arc_tables.centres.context("no centre values")?;
+                let (delay_kind, transition_kind) =
+                    if arc_tables.output_rises { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
+                tables.push(SampledTable { name: format!("{corner} {delay_kind} {arc}"), table: arc_tables.delay, centres: delay });
+                tables.push(SampledTable {
+                    name: format!("{corner} {transition_kind} {arc}"),
+                    table: arc_tables.transition,
+                    centres: transition,
+                });
             }
         }
         Ok(tables)

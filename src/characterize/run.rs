@@ -1,16 +1,16 @@
-// One cell at one corner: every arc, capacitance, leakage state and limit
+// One cell at one corner, split into jobs: one an arc, and one for pin capacitance and leakage
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use crate::characterize::arcs::{ArcGroup, all_states, arc_groups, greatest, when};
-use crate::characterize::grid::{GridFile, last_load_pf, start_loads_pf, start_slews_ns};
-use crate::characterize::measure::{CellBench, Sample, Thresholds, read_template};
-use crate::liberty::model::{CellModel, InputPin, Leakage, OutputPin, Sense, Table, TimingGroup};
+use crate::characterize::arcs::{ArcGroup, State, all_states, arc_groups, greatest, when};
+use crate::characterize::grid::{GridFile, centres};
+use crate::characterize::measure::{CellBench, Edge, Sample, Thresholds, read_template};
 use crate::kit::Corner;
 use crate::liberty::kit::{Direction, KitCell, kit_cell, lef_area};
+use crate::liberty::model::{CellModel, InputPin, Leakage, OutputPin, Sense, Table, TimingGroup};
 use crate::ngspice::Simulator;
 use crate::spice::Netlist;
 
@@ -53,36 +53,166 @@ pub fn worst_of(samples: &[Sample]) -> Result<Sample> {
         transition_ns: pick(|s| s.transition_ns)?,
         energy_pj: pick(|s| s.energy_pj)?,
         output_rises: first.output_rises,
+        settled_ns: pick(|s| s.settled_ns)?,
     })
 }
 
-fn group_point(bench: &CellBench, sim: &mut Simulator, group: &ArcGroup, rising: bool, slew_ns: f64, load_pf: f64) -> Result<Sample> {
-    let mut samples = Vec::new();
-    for state in &group.side_states {
-        let sample = bench.transient(sim, &group.input, rising, state, &group.output, slew_ns, load_pf)?;
-        let expected = rising == (group.sense == Sense::PositiveUnate);
-        if sample.output_rises != expected {
-            bail!("{} {} to {}: the output moved against the {} sense", bench.subckt.name, group.input, group.output, group.sense.liberty());
-        }
-        samples.push(sample);
-    }
-    worst_of(&samples).with_context(|| format!("{} to {}", group.input, group.output))
+/// One arc: a related pin, an output and the input's edge, with every side
+/// state of every group between the two
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Arc {
+    pub input: String,
+    pub output: String,
+    pub rising: bool,
 }
 
-// secant steps on transition against load
-pub fn max_capacitance(bench: &CellBench, sim: &mut Simulator, groups: &[ArcGroup], output: &str, target_ns: f64) -> Result<f64> {
-    let mut least = f64::INFINITY;
-    for group in groups.iter().filter(|g| g.output == output) {
-        for rising in [true, false] {
-            let transition = |sim: &mut Simulator, load: f64| -> Result<f64> {
-                Ok(group_point(bench, sim, group, rising, MAX_CAP_SLEW_NS, load)?.transition_ns)
+impl Arc {
+    pub fn label(&self) -> String {
+        format!("{} {} to {}", self.input, if self.rising { "rising" } else { "falling" }, self.output)
+    }
+}
+
+/// The parsed cell and its deck, shared by every job of one cell and corner
+pub struct Setup {
+    pub kit: KitCell,
+    pub groups: Vec<ArcGroup>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub netlist: Netlist,
+    pub deck: Vec<String>,
+    /// names the deck, so that a worker reloads only when it changes
+    pub key: String,
+}
+
+impl Setup {
+    pub fn new(job: &CellJob) -> Result<Setup> {
+        let kit = kit_cell(&job.cell)?;
+        let groups = arc_groups(&kit)?;
+        let inputs = pins(&kit, Direction::Input);
+        let outputs = pins(&kit, Direction::Output);
+        let netlist = crate::spice::parse_file(&job.netlist)?;
+        let subckt = netlist.subckt(&job.cell)?;
+        let bench = CellBench::new(subckt, &job.corner, &inputs, &outputs, job.thresholds.clone())?;
+        let deck = bench.deck(&read_template(&job.template)?, &job.header)?;
+        let key = format!("{} at {} from {}", job.cell, job.corner.name, job.netlist.display());
+        Ok(Setup { kit, groups, inputs, outputs, netlist, deck, key })
+    }
+
+    pub fn bench<'a>(&'a self, job: &'a CellJob) -> Result<CellBench<'a>> {
+        CellBench::new(self.netlist.subckt(&job.cell)?, &job.corner, &self.inputs, &self.outputs, job.thresholds.clone())
+    }
+
+    pub fn load(&self, sim: &mut Simulator) -> Result<()> {
+        sim.load_once(&self.key, &self.deck)
+    }
+
+    // in the order of the groups, rising edge first
+    pub fn arcs(&self) -> Vec<Arc> {
+        let mut arcs: Vec<Arc> = Vec::new();
+        for group in &self.groups {
+            for rising in [true, false] {
+                let arc = Arc { input: group.input.clone(), output: group.output.clone(), rising };
+                if !arcs.contains(&arc) {
+                    arcs.push(arc);
+                }
+            }
+        }
+        arcs
+    }
+
+    pub fn groups_of<'a>(&'a self, arc: &'a Arc) -> impl Iterator<Item = (usize, &'a ArcGroup)> + 'a {
+        self.groups.iter().enumerate().filter(move |(_, g)| g.input == arc.input && g.output == arc.output)
+    }
+
+    /// Transients a grid point over every arc: side states times edges
+    pub fn runs_per_point(&self) -> usize {
+        self.groups.iter().map(|g| 2 * g.side_states.len()).sum()
+    }
+}
+
+/// The tables of one group on one input edge
+#[derive(Debug, Clone)]
+pub struct ArcTables {
+    /// position in Setup::groups
+    pub group: usize,
+    pub output_rises: bool,
+    pub delay: Table,
+    pub transition: Table,
+    pub energy: Table,
+    /// delay and transition at the centre of every interval pair, for pufade grid
+    pub centres: Option<[Vec<Vec<f64>>; 2]>,
+}
+
+/// Runs the points of one arc in a loaded deck
+pub struct ArcRunner<'a> {
+    bench: &'a CellBench<'a>,
+    setup: &'a Setup,
+    arc: &'a Arc,
+    // the operating-point draw of each state after the edge
+    draws: BTreeMap<State, f64>,
+    pub runs: usize,
+}
+
+impl<'a> ArcRunner<'a> {
+    pub fn new(bench: &'a CellBench<'a>, setup: &'a Setup, arc: &'a Arc) -> ArcRunner<'a> {
+        ArcRunner { bench, setup, arc, draws: BTreeMap::new(), runs: 0 }
+    }
+
+    fn final_draw(&mut self, sim: &mut Simulator, state: &State) -> Result<f64> {
+        let mut after = state.clone();
+        after.insert(self.arc.input.clone(), self.arc.rising);
+        if let Some(draw) = self.draws.get(&after) {
+            return Ok(*draw);
+        }
+        let draw = self.bench.settled_draw(sim, &after)?;
+        self.draws.insert(after, draw);
+        Ok(draw)
+    }
+
+    pub fn point(&mut self, sim: &mut Simulator, group: &ArcGroup, slew_ns: f64, load_pf: f64) -> Result<Sample> {
+        let output_rises = self.arc.rising == (group.sense == Sense::PositiveUnate);
+        let edge = Edge {
+            pin: &self.arc.input,
+            rising: self.arc.rising,
+            output: &self.arc.output,
+            output_rises,
+            slew_ns,
+            load_pf,
+        };
+        let mut samples = Vec::new();
+        for state in &group.side_states {
+            let draw = self.final_draw(sim, state)?;
+            let sample = self.bench.transient(sim, &edge, state, draw)?;
+            self.runs += 1;
+            if sample.output_rises != output_rises {
+                bail!(
+                    "{} {} to {}: the output moved against the {} sense",
+                    self.bench.subckt.name,
+                    group.input,
+                    group.output,
+                    group.sense.liberty()
+                );
+            }
+            samples.push(sample);
+        }
+        worst_of(&samples).with_context(|| format!("{} to {}", group.input, group.output))
+    }
+
+    /// The least load at which a group of this arc reaches `target_ns`, by
+    /// secant steps on transition against load
+    pub fn limit(&mut self, sim: &mut Simulator, target_ns: f64) -> Result<f64> {
+        let mut least = f64::INFINITY;
+        let (setup, arc) = (self.setup, self.arc);
+        for (_, group) in setup.groups_of(arc) {
+            let mut transition = |sim: &mut Simulator, load: f64| -> Result<f64> {
+                Ok(self.point(sim, group, MAX_CAP_SLEW_NS, load)?.transition_ns)
             };
             let (mut c0, mut c1) = (0.02, 0.2);
             let (mut t0, mut t1) = (transition(sim, c0)?, transition(sim, c1)?);
             let mut found = None;
             for _ in 0..MAX_CAP_STEPS {
                 if (t1 - t0).abs() < 1e-9 {
-                    bail!("{output}: the transition does not change with load");
+                    bail!("{}: the transition does not change with load", self.arc.output);
                 }
                 let next = (c1 + (target_ns - t1) * (c1 - c0) / (t1 - t0)).clamp(c1 / 4.0, c1 * 4.0);
                 (c0, t0) = (c1, t1);
@@ -94,183 +224,143 @@ pub fn max_capacitance(bench: &CellBench, sim: &mut Simulator, groups: &[ArcGrou
                 }
             }
             let load = found.with_context(|| {
-                format!("{} {output}: no load gives a {target_ns} ns transition within {MAX_CAP_STEPS} steps", bench.subckt.name)
+                format!(
+                    "{} {}: no load gives a {target_ns} ns transition within {MAX_CAP_STEPS} steps",
+                    self.bench.subckt.name,
+                    self.arc.label()
+                )
             })?;
             least = least.min(load);
         }
+        if !least.is_finite() {
+            bail!("{} has no timing group", self.arc.label());
+        }
+        Ok(least)
     }
-    if !least.is_finite() {
-        bail!("{output} has no arc");
+
+    pub fn tables(&mut self, sim: &mut Simulator, slews: &[f64], loads: &[f64], with_centres: bool) -> Result<Vec<ArcTables>> {
+        let mut out = Vec::new();
+        let (setup, arc) = (self.setup, self.arc);
+        for (position, group) in setup.groups_of(arc) {
+            let mut tables: Vec<Table> = (0..3).map(|_| empty_table(slews, loads)).collect();
+            let mut output_rises = None;
+            for (i, slew) in slews.iter().enumerate() {
+                for (j, load) in loads.iter().enumerate() {
+                    let sample = self.point(sim, group, *slew, *load)?;
+                    output_rises = Some(sample.output_rises);
+                    tables[0].values[i][j] = sample.delay_ns;
+                    tables[1].values[i][j] = sample.transition_ns;
+                    tables[2].values[i][j] = sample.energy_pj;
+                }
+            }
+
+            let centre_tables = if with_centres {
+                let (slew_centres, load_centres) = (centres(slews), centres(loads));
+                let mut delay = vec![vec![0.0; load_centres.len()]; slew_centres.len()];
+                let mut transition = delay.clone();
+                for (i, slew) in slew_centres.iter().enumerate() {
+                    for (j, load) in load_centres.iter().enumerate() {
+                        let sample = self.point(sim, group, *slew, *load)?;
+                        delay[i][j] = sample.delay_ns;
+                        transition[i][j] = sample.transition_ns;
+                    }
+                }
+                Some([delay, transition])
+            } else {
+                None
+            };
+
+            let mut tables = tables.into_iter();
+            out.push(ArcTables {
+                group: position,
+                output_rises: output_rises.context("an empty index")?,
+                delay: tables.next().unwrap(),
+                transition: tables.next().unwrap(),
+                energy: tables.next().unwrap(),
+                centres: centre_tables,
+            });
+        }
+        Ok(out)
     }
-    Ok(least)
 }
 
 fn empty_table(slews: &[f64], loads: &[f64]) -> Table {
     Table { slews_ns: slews.to_vec(), loads_pf: loads.to_vec(), values: vec![vec![0.0; loads.len()]; slews.len()] }
 }
 
-pub struct Setup {
-    pub kit: KitCell,
-    pub groups: Vec<ArcGroup>,
-    pub inputs: Vec<String>,
-    pub outputs: Vec<String>,
-    pub netlist: Netlist,
+/// Pin capacitance and the leakage of every input state
+pub struct Statics {
+    pub inputs: Vec<InputPin>,
+    pub leakage: Vec<Leakage>,
+    pub runs: usize,
 }
 
-impl Setup {
-    pub fn new(job: &CellJob) -> Result<Setup> {
-        let kit = kit_cell(&job.cell)?;
-        let groups = arc_groups(&kit)?;
-        let inputs = pins(&kit, Direction::Input);
-        let outputs = pins(&kit, Direction::Output);
-        let netlist = crate::spice::parse_file(&job.netlist)?;
-        netlist.subckt(&job.cell)?;
-        Ok(Setup { kit, groups, inputs, outputs, netlist })
-    }
-
-    pub fn load<'a>(&'a self, sim: &mut Simulator, job: &'a CellJob) -> Result<CellBench<'a>> {
-        let subckt = self.netlist.subckt(&job.cell)?;
-        let bench = CellBench::new(subckt, &job.corner, &self.inputs, &self.outputs, job.thresholds.clone())?;
-        let deck = bench.deck(&read_template(&job.template)?, &job.header)?;
-        sim.load(&deck)?;
-        Ok(bench)
-    }
-}
-
-// by group: [cell_rise, cell_fall, rise_transition, fall_transition][slew interval][load interval]
-pub fn centre_values(sim: &mut Simulator, job: &CellJob, slews: &[f64], loads: &[f64]) -> Result<Vec<[Vec<Vec<f64>>; 4]>> {
-    let setup = Setup::new(job)?;
-    let bench = setup.load(sim, job)?;
-    let slew_centres = crate::characterize::grid::centres(slews);
-    let load_centres = crate::characterize::grid::centres(loads);
-    let mut out = Vec::new();
-    for group in &setup.groups {
-        let mut tables: [Vec<Vec<f64>>; 4] = std::array::from_fn(|_| vec![vec![0.0; load_centres.len()]; slew_centres.len()]);
-        for (i, slew) in slew_centres.iter().enumerate() {
-            for (j, load) in load_centres.iter().enumerate() {
-                for rising in [true, false] {
-                    let sample = group_point(&bench, sim, group, rising, *slew, *load)?;
-                    let base = if sample.output_rises { 0 } else { 1 };
-                    tables[base][i][j] = sample.delay_ns;
-                    tables[base + 2][i][j] = sample.transition_ns;
-                }
-            }
-        }
-        out.push(tables);
-    }
-    Ok(out)
-}
-
-fn output_limits(bench: &CellBench, sim: &mut Simulator, setup: &Setup, job: &CellJob) -> Result<BTreeMap<String, f64>> {
-    let mut limits = BTreeMap::new();
-    for output in &setup.outputs {
-        limits.insert(output.clone(), max_capacitance(bench, sim, &setup.groups, output, job.max_transition_ns)?);
-    }
-    Ok(limits)
-}
-
-/// max_capacitance of every output, without the tables
-pub fn max_capacitances(sim: &mut Simulator, job: &CellJob) -> Result<BTreeMap<String, f64>> {
-    let setup = Setup::new(job)?;
-    let bench = setup.load(sim, job)?;
-    output_limits(&bench, sim, &setup, job)
-}
-
-pub fn characterize_cell(sim: &mut Simulator, job: &CellJob) -> Result<CellModel> {
-    let setup = Setup::new(job)?;
-    let bench = setup.load(sim, job)?;
-    let (kit, groups, inputs, outputs) = (&setup.kit, &setup.groups, &setup.inputs, &setup.outputs);
-
-    // limits and index
-    let limits = output_limits(&bench, sim, &setup, job)?;
-    let greatest_limit = limits.values().copied().fold(0.0, f64::max);
-    let (slews, loads) = match &job.grid {
-        Some(grid) => (grid.slews_ns.clone(), grid.loads_pf.clone()),
-        None => (start_slews_ns(), start_loads_pf(last_load_pf(&limits.values().copied().collect::<Vec<_>>())?)),
-    };
-
-    // a load up to max_capacitance is legal, so the index must reach it
-    let last_load = loads[loads.len() - 1];
-    if last_load < greatest_limit {
-        bail!(
-            "{} at {}: the load index ends at {last_load} pF, short of max_capacitance {greatest_limit} pF; refine the grid again",
-            job.cell,
-            job.corner.name
-        );
-    }
-
-    // timing and internal energy at every point
-    let mut timing: BTreeMap<String, Vec<TimingGroup>> = BTreeMap::new();
-    for group in groups {
-        let mut tables: Vec<Table> = (0..6).map(|_| empty_table(&slews, &loads)).collect();
-        for (i, slew) in slews.iter().enumerate() {
-            for (j, load) in loads.iter().enumerate() {
-                for rising in [true, false] {
-                    let sample = group_point(&bench, sim, group, rising, *slew, *load)?;
-                    let base = if sample.output_rises { 0 } else { 1 };
-                    tables[base].values[i][j] = sample.delay_ns;
-                    tables[base + 2].values[i][j] = sample.transition_ns;
-                    tables[base + 4].values[i][j] = sample.energy_pj;
-                }
-            }
-        }
-        let mut tables = tables.into_iter();
-        let mut next = || tables.next().unwrap();
-        timing.entry(group.output.clone()).or_default().push(TimingGroup {
-            related_pin: group.input.clone(),
-            sense: group.sense,
-            cell_rise: next(),
-            cell_fall: next(),
-            rise_transition: next(),
-            fall_transition: next(),
-            rise_power: next(),
-            fall_power: next(),
-        });
-    }
-
+pub fn statics(sim: &mut Simulator, bench: &CellBench, setup: &Setup, job: &CellJob) -> Result<Statics> {
     // pin capacitance, with the side inputs at the first state that sensitises the pin
-    let mut input_pins = Vec::new();
-    for input in inputs {
-        let group = groups
+    let mut inputs = Vec::new();
+    let mut runs = 0;
+    for input in &setup.inputs {
+        let group = setup
+            .groups
             .iter()
             .find(|g| &g.input == input)
             .with_context(|| format!("{}: input {input} reaches no output", job.cell))?;
         let (rise, fall) = bench.input_capacitance(sim, input, &group.side_states[0], &group.output)?;
-        input_pins.push(InputPin { name: input.clone(), rise_capacitance: rise, fall_capacitance: fall });
+        runs += 2;
+        inputs.push(InputPin { name: input.clone(), rise_capacitance: rise, fall_capacitance: fall });
     }
 
-    // leakage at every input state
     let mut leakage = Vec::new();
-    for state in all_states(inputs) {
+    for state in all_states(&setup.inputs) {
         let drawn = bench.leakage(sim, &state)?;
         leakage.push(Leakage { when: when(&state), supplies: vec![("VPWR".into(), drawn.vpwr_nw), ("VPB".into(), drawn.vpb_nw)] });
     }
+    Ok(Statics { inputs, leakage, runs })
+}
 
-    let output_pins = outputs
+/// The cell's model from its jobs' results. `limits` holds max_capacitance
+/// of each output, and `tables` every arc's tables.
+pub fn assemble(job: &CellJob, setup: &Setup, limits: &BTreeMap<String, f64>, statics: Statics, tables: &[ArcTables]) -> Result<CellModel> {
+    let mut timing: BTreeMap<String, Vec<TimingGroup>> = BTreeMap::new();
+    for (position, group) in setup.groups.iter().enumerate() {
+        let find = |output_rises: bool| -> Result<&ArcTables> {
+            tables
+                .iter()
+                .find(|t| t.group == position && t.output_rises == output_rises)
+                .with_context(|| {
+                    format!("{}: no {} tables from {} to {}", job.cell, if output_rises { "rising" } else { "falling" }, group.input, group.output)
+                })
+        };
+        let (rise, fall) = (find(true)?, find(false)?);
+        timing.entry(group.output.clone()).or_default().push(TimingGroup {
+            related_pin: group.input.clone(),
+            sense: group.sense,
+            cell_rise: rise.delay.clone(),
+            cell_fall: fall.delay.clone(),
+            rise_transition: rise.transition.clone(),
+            fall_transition: fall.transition.clone(),
+            rise_power: rise.energy.clone(),
+            fall_power: fall.energy.clone(),
+        });
+    }
+
+    let outputs = setup
+        .outputs
         .iter()
         .map(|name| {
-            let function = kit
+            let function = setup
+                .kit
                 .pins
                 .iter()
                 .find(|p| &p.name == name)
                 .and_then(|p| p.function.clone())
                 .with_context(|| format!("{}: output {name} has no function", job.cell))?;
-            Ok(OutputPin {
-                name: name.clone(),
-                function,
-                max_capacitance: limits[name],
-                timing: timing.remove(name).unwrap_or_default(),
-            })
+            let max_capacitance = *limits.get(name).with_context(|| format!("{}: no max_capacitance for {name}", job.cell))?;
+            Ok(OutputPin { name: name.clone(), function, max_capacitance, timing: timing.remove(name).unwrap_or_default() })
         })
         .collect::<Result<Vec<_>>>()?;
 
-    Ok(CellModel {
-        name: job.cell.clone(),
-        area: lef_area(&job.cell)?,
-        inputs: input_pins,
-        outputs: output_pins,
-        leakage,
-    })
+    Ok(CellModel { name: job.cell.clone(), area: lef_area(&job.cell)?, inputs: statics.inputs, outputs, leakage: statics.leakage })
 }
 
 // a fresh corner takes the extracted netlist unchanged
@@ -289,7 +379,7 @@ mod tests {
     use super::*;
 
     fn sample(delay_ns: f64, transition_ns: f64, energy_pj: f64) -> Sample {
-        Sample { delay_ns, transition_ns, energy_pj, output_rises: false }
+        Sample { delay_ns, transition_ns, energy_pj, output_rises: false, settled_ns: 1.0 }
     }
 
     #[test]

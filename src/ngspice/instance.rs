@@ -51,8 +51,20 @@ pub struct Simulator {
     api: Api,
     shared: Box<Shared>,
     deck: Vec<String>,
+    // the deck loaded, so that a worker can keep it between jobs
+    loaded: Option<String>,
+    loads: usize,
     // a failed command voids every run until the next load
     failed: Option<String>,
+}
+
+/// How a run with stop conditions ended
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum RunEnd {
+    /// every condition held at one accepted point
+    Stopped,
+    /// the analysis reached its stop time first
+    Finished,
 }
 
 // $NGSPICE_LIBRARY, the linker cache, or the lib folder beside ngspice on PATH
@@ -160,6 +172,9 @@ unsafe extern "C" fn on_thread(stopped: bool, _id: c_int, user: *mut c_void) -> 
 
 static COPIES: AtomicU64 = AtomicU64::new(0);
 
+// points past a `stop after` budget before this thread halts the run itself
+const HALT_MARGIN: usize = 100;
+
 impl Simulator {
     // libngspice keeps global state, so every simulator runs its own copy of the library
     pub fn open(dir: &Path) -> Result<Simulator> {
@@ -216,6 +231,8 @@ impl Simulator {
             api,
             shared,
             deck: Vec::new(),
+            loaded: None,
+            loads: 0,
             failed: None,
         };
         if status != 0 {
@@ -293,9 +310,31 @@ impl Simulator {
             .ok_or_else(|| anyhow!("ngspice printed nothing for ${name}"))
     }
 
+    /// Loads `deck` unless the deck named `key` is loaded and nothing has failed on it
+    pub fn load_once(&mut self, key: &str, deck: &[String]) -> Result<()> {
+        if self.failed.is_none() && self.loaded.as_deref() == Some(key) {
+            return Ok(());
+        }
+        self.load(deck)?;
+        self.loaded = Some(key.to_string());
+        Ok(())
+    }
+
+    /// The next load_once loads its deck whatever its key
+    pub fn forget_deck(&mut self) {
+        self.loaded = None;
+    }
+
+    /// Decks loaded since the simulator was opened
+    pub fn loads(&self) -> usize {
+        self.loads
+    }
+
     pub fn load(&mut self, deck: &[String]) -> Result<()> {
         self.ensure_alive()?;
+        self.loads += 1;
         self.deck = deck.to_vec();
+        self.loaded = None;
         self.failed = None;
         fs::write(self.dir.join("deck.sp"), deck.join("\n") + "\n")
             .with_context(|| format!("cannot write the deck in {}", self.dir.display()))?;
@@ -333,9 +372,55 @@ impl Simulator {
             bail!("'{analysis}' not run, because {command} failed on this circuit; load the deck again");
         }
         self.command("destroy all")?;
+        self.command("delete all")?;
         self.take_output();
+        let output = self.background(analysis, point_budget)?;
+        if let Some(line) = output.iter().find(|l| is_error_line(l)) {
+            let line = strip_stream(line).trim().to_string();
+            return Err(self.fail(&format!("'{analysis}': {line}"), &output, 0));
+        }
+        Ok(())
+    }
+
+    // One analysis that ngspice pauses in its own thread as soon as every
+    // condition holds, given as `stop when` clauses. The point budget is a
+    // `stop after` breakpoint too, because a halt from the data callback blocks
+    // and one from this thread costs about 18 ms a run.
+    pub fn run_until(&mut self, analysis: &str, conditions: &str, point_budget: usize) -> Result<RunEnd> {
+        self.ensure_alive()?;
+        if let Some(command) = &self.failed {
+            bail!("'{analysis}' not run, because {command} failed on this circuit; load the deck again");
+        }
+        self.command("destroy all")?;
+        self.command("delete all")?;
+        self.command(&format!("stop after {point_budget}"))?;
+        self.command(&format!("stop when {conditions}"))?;
+        self.take_output();
+
+        // the halt from this thread stays as a second limit
+        let output = self.background(analysis, point_budget + HALT_MARGIN)?;
+        let met: Vec<&String> = output.iter().filter(|line| line.contains("condition met: stop")).collect();
+        if met.iter().any(|line| line.contains("stop  after") || line.contains("stop after")) {
+            return Err(self.fail(
+                &format!("'{analysis}' reached its budget of {point_budget} accepted points before '{conditions}' held"),
+                &output,
+                0,
+            ));
+        }
+
+        // ngspice reports its own pause as an interrupted simulation
+        let paused = |line: &str| met.len() == 1 && (line.contains("simulation interrupted") || line.contains("pause requested"));
+        if let Some(line) = output.iter().find(|l| is_error_line(l) && !paused(l)) {
+            let line = strip_stream(line).trim().to_string();
+            return Err(self.fail(&format!("'{analysis}': {line}"), &output, 0));
+        }
+        Ok(if met.is_empty() { RunEnd::Finished } else { RunEnd::Stopped })
+    }
+
+    // a background analysis, halted from this thread past `halt_after` points
+    fn background(&mut self, analysis: &str, halt_after: usize) -> Result<Vec<String>> {
         self.shared.points.store(0, Ordering::SeqCst);
-        self.shared.budget.store(point_budget, Ordering::SeqCst);
+        self.shared.budget.store(halt_after, Ordering::SeqCst);
         self.shared.over_budget.store(false, Ordering::SeqCst);
 
         let before = *self.shared.finished_runs.lock().map_err(|_| anyhow!("poisoned lock"))?;
@@ -363,16 +448,20 @@ impl Simulator {
         }
         if halted || self.shared.over_budget.load(Ordering::SeqCst) {
             return Err(self.fail(
-                &format!("'{analysis}' passed its budget of {point_budget} accepted points and was halted"),
+                &format!("'{analysis}' passed its budget of {halt_after} accepted points and was halted"),
                 &output,
                 0,
             ));
         }
-        if let Some(line) = output.iter().find(|l| is_error_line(l)) {
-            let line = strip_stream(line).trim().to_string();
-            return Err(self.fail(&format!("'{analysis}': {line}"), &output, 0));
-        }
-        Ok(())
+        Ok(output)
+    }
+
+    /// ngspice's analysis time summed since the deck was loaded
+    pub fn analysis_total(&mut self) -> Result<f64> {
+        self.take_output();
+        self.command("rusage time")?;
+        let output = self.take_output();
+        total_analysis_time(output.iter().map(String::as_str))
     }
 
     // `rusage totanalysis` prints nothing in ngspice-45, so we ask `rusage time`
@@ -479,13 +568,22 @@ impl Drop for Simulator {
 }
 
 pub fn analysis_time<'a>(lines: impl IntoIterator<Item = &'a str>) -> Result<f64> {
+    let seconds = total_analysis_time(lines)?;
+    if seconds <= 0.0 {
+        bail!("ngspice gave an analysis time of {seconds} s");
+    }
+    Ok(seconds)
+}
+
+// zero before the first analysis of a deck
+pub fn total_analysis_time<'a>(lines: impl IntoIterator<Item = &'a str>) -> Result<f64> {
     let line = lines
         .into_iter()
         .find(|line| line.contains("Total analysis time"))
         .context("ngspice printed no Total analysis time")?;
     let value = line.rsplit('=').next().unwrap_or_default().trim();
     let seconds: f64 = value.parse().with_context(|| format!("cannot read the analysis time in '{}'", line.trim()))?;
-    if !seconds.is_finite() || seconds <= 0.0 {
+    if !seconds.is_finite() || seconds < 0.0 {
         bail!("ngspice gave an analysis time of {seconds} s");
     }
     Ok(seconds)

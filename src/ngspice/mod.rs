@@ -2,5 +2,5 @@ pub mod ffi;
 pub mod instance;
 pub mod pool;
 
-pub use instance::Simulator;
+pub use instance::{RunEnd, Simulator};
 pub use pool::Pool;

@@ -6,15 +6,17 @@ pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model an
 
 On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared library, Rust and `signoff`, two commands do everything:
 
-    make            # extract the cells, check the calibration of A, run the ring bench
+    make            # extract the sample's cells, characterise them at both corners, sign the Liberty off
     make test       # the test suite, which .ci/run calls
+
+`make` runs `pufade characterize` and then `signoff run signoff/pufade.toml`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
 
 The second opinion on the fits needs lmfit and numpy. `make test` runs it with the interpreter named by `PUFADE_PYTHON`, by default `build/venv/bin/python`, which .ci/run sets up and which is made locally with
 
     python3 -m venv build/venv
     build/venv/bin/pip install lmfit==1.3.4 numpy==2.4.6
 
-`make signoff` runs the sign-off of the ring bench (`signoff run signoff/bench.toml`), and `make bench-ngspice` writes the session benchmark `reports/ngspice_session.md`.
+`make ring` runs the ring bench of release 1, `make calibrate-check` compares the card's A with a fresh calibration, and `make signoff` runs the sign-off of the benches (`signoff run signoff/bench.toml`). `make bench-characterize` writes `reports/characterize_perf.md` and `make bench-ngspice` the session benchmark `reports/ngspice_session.md`.
 
 ## Tools
 
@@ -24,7 +26,7 @@ The second opinion on the fits needs lmfit and numpy. `make test` runs it with t
 | ngspice 45 with `libngspice.so` | Every simulation, through the FFI in `src/ngspice/`. `NGSPICE_LIBRARY` can name the library when the linker cache does not find it. |
 | sky130A in `$PDK_ROOT` | Device models of `libs.tech/combined`, included file by file for the corner's process |
 
-Every crate that the plan names is served by the registry: clap, nom, nalgebra, rayon, libloading, serde and toml, with anyhow as the error crate.
+The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as the error crate. The worker pool is plain scoped threads over one job queue.
 
 ## Commands
 
@@ -37,9 +39,9 @@ Every crate that the plan names is served by the registry: clap, nom, nalgebra, 
 | `pufade ring --report` | Every bench of release 1 at once, into `reports/ring.md` and `reports/ring_points.csv` |
 | `pufade idvg` | The Id-Vg bench on inv_1 at tt_125C_1v80. It prints `shift_error_mv`, `nmos_shift_mv`, `current_error_pct` and the four PMOS thresholds, and reads the same sign-off variables as `pufade ring`. |
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
-| `pufade characterize` | Fresh Liberty of the sample's cells at its corners, `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids. `--corners` and `--cells` take comma-separated lists. |
-| `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss |
-| `pufade bench-characterize` | The characteriser with one worker and with every core, into `reports/characterize_perf.md` |
+| `pufade characterize` | Fresh Liberty of the sample's cells at its corners, `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids (the start grid for a cell with none). `--corners` and `--cells` take comma-separated lists, `--out` another folder. It prints on stderr, as jobs finish, how many of how many are done and the time taken, and the paths of the libraries on stdout. |
+| `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss. It prints its progress as `pufade characterize` does. |
+| `pufade bench-characterize` | The characteriser on the eight cells at tt_025C_1v80, with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
 | `pufade fit-eq4 FILE` | Fits Eq. 4 to a ring bench's `ring_points.csv` and prints `a`, `b`, `f0` with f0 held at the fresh frequency, then `a_free`, `b_free`, `f0_free` with all three free. `--max-stress-s 1e4` keeps to the ring's gated range. |
@@ -58,7 +60,25 @@ with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed
 
 The arcs of a cell follow from the `function` of each output in the kit's tt_025C_1v80 Liberty, which is read for pin directions, functions and the library header only. For every input we find the side states that make the output depend on it, and states of one sense form one timing group (`positive_unate` or `negative_unate`). Every side state of a group is simulated at every table entry, and each table takes its own worst state there: cell_rise and cell_fall the greatest delay, the transitions the greatest transition, and rise_power and fall_power the greatest energy. So a delay is that of the slowest state, as sign-off takes it, while the slew and energy beside it may come from another state. max_capacitance is the least load at which any state reaches the limit.
 
-Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in one libngspice session per cell and corner, loaded once from `decks/cell.sp` and run by `alter` with a maximum step of 2 ps. The thresholds come from the header that the writer copies, and a header whose units are not ns, V, pF and nW, or whose slew_derate_from_library is not 1, is refused.
+Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in a deck made from `decks/cell.sp`, and each point is set by `alter` on the sources and loads. The thresholds come from the header that the writer copies, and a header whose units are not ns, V, pF and nW, or whose slew_derate_from_library is not 1, is refused.
+
+### Runs
+
+Each transient ends when the cell has settled, which ngspice decides in its own thread through `stop when`. Settled means that all of these hold at one accepted point:
+
+- the input ramp has ended,
+- the output is within 1% of VDD of its final rail,
+- the cell's own draw is within 0.1 uA of the current that VPWR gives at the operating point of the state after the edge.
+
+The cell's own draw is the VPWR current less the current that charges the output's load. A zero-volt source in series with each load and a B source (`draw_y` for output Y) give it as a node voltage, so the stop condition can read it. Without the load's share, a large load would hold the run open long after the cell itself is quiet. The operating point of each final state is run once per job. The point budget is a `stop after` breakpoint of 30,000 accepted points, so it also acts inside ngspice. A run that reaches its budget, or the stop time of 200 ns past the ramp, has failed and names its point. For example, fa_1 with A rising at 5 ps and 0.5 fF sees COUT at 99% after 0.26 ns but stops at 1.10 ns, once its internal nodes have stopped drawing charge.
+
+The step is ngspice's own truncation-error control under a ceiling of 10 ps, with chgtol 1e-16 C and trtol 1 in the deck. The default chgtol of 1e-14 C is several times the charge on a cell's internal node, so with it the error control would not act there and fast edges would be measured from too few points. `pufade characterize` and `pufade grid` share this rule. Against a 1 ps ceiling, delays and transitions move by less than 0.2% or 0.2 ps at the smallest (5 ps, 0.5 fF) and the largest (1.5 ns, last load) point of clkbuf_8 and xnor2_1, on both edges and every side state (`tests/settled_stop.rs`).
+
+The same file runs one point of each of the six mission cells (fa_1 at 5 ps and 0.5 fF) to the settled stop and again over a fixed window of 20 ns past the ramp, and works the figures out from the long window by itself. Delays and transitions agree within 0.1% and energies within 2%, except a2bb2oi_1 with B1 rising at 0.1 ns and 0.01 pF. There one of its internal nodes drifts for about 20 ns after the stop and draws another 0.03 fC, which is 5% of that entry's small net energy (-1.33 fJ). That entry, and the energy of xnor2_1 with A rising at the smallest point, which moves by 0.21% against a 1 ps ceiling, are printed by the tests as listed misses and stand in `signoff/pending`.
+
+One job is one arc: a related pin, an output and the input's edge, with every side state of every timing group between the two. max_capacitance is searched by one job per arc, and pin capacitance and leakage are one more job per cell. Workers take jobs from one queue ordered by cell and corner, keep their libngspice session, and load a deck again only when the cell or corner changes or a job has failed. Results are sorted by job before anything is written, so one worker and three write the same library (`one_worker_and_three_write_the_same_library` in `tests/characterize.rs`).
+
+### Figures
 
 | Figure | Measurement |
 |---|---|
@@ -66,9 +86,9 @@ Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in one libng
 | rise_transition, fall_transition | slew_lower_threshold_pct to slew_upper_threshold_pct of the output (20% to 80%) |
 | Input edge | a straight ramp whose time between the slew thresholds is the index slew |
 | rise_capacitance, fall_capacitance | charge that the pin draws while its input ramps over the swing, with a 50 ps slew, over the swing. The charge after the ramp, while the output settles, does not load the driver's edge and is left out, so the edges differ by the Miller charge (inv_1 at tt_025C_1v80 in `tests/second_simulation.rs`: 2.41 fF rising, 2.15 fF falling) |
-| leakage_power | current from each positive supply at `.op` in every input state, at gmin 1e-15, times VDD. Each state has one group for VPWR and one for VPB, each naming its supply in `related_pg_pin`, and the state's leakage is their sum. With the output low, the reverse-biased drain junction to the n-well draws most of inv_1's leakage from VPB |
+| leakage_power | current from each positive supply at `.op` in every input state, at gmin 1e-15, abstol 1e-18 A and vntol 1e-12 V, times VDD. Each state has one group for VPWR and one for VPB, each naming its supply in `related_pg_pin`, and the state's leakage is their sum. With the output low, the reverse-biased drain junction to the n-well draws most of inv_1's leakage from VPB |
 | cell_leakage_power | the mean over the states of that sum |
-| rise_power, fall_power | charge from VPWR over the transition, less the leakage before and after and the load's C V^2 where VPWR charges it |
+| rise_power, fall_power | charge from VPWR up to the settled stop, less the leakage before and after the output's 50% point, and less the charge then on the load where VPWR charges it (C V^2 once the output sits at its rail) |
 | max_capacitance | the load at which the output transition reaches default_max_transition (1.5 ns) at a 100 ps input slew |
 
 `tests/second_simulation.rs` characterises inv_1 on a 3 by 3 grid and reads the written Liberty back. At slew 0.1 ns and load 0.01 pF it compares cell_rise, cell_fall and both transitions with ngspice `meas` TRIG/TARG at the header's thresholds (within 1%), and rise_power and fall_power with the charge from VPWR by `meas integ` over a 4 ns window (within 2%). It compares rise_capacitance and fall_capacitance with the charge over each ramp of one run, each leakage group with its supply's `.op` current, and the slower transition at max_capacitance with 1.5 ns (within 0.5%). Its decks are written in the test, apart from `decks/cell.sp`.
@@ -139,5 +159,5 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 | `grids/`, `liberty/` | Committed index grids and Liberty samples |
 | `scripts/` | Extraction of Tables II and III, the lmfit second opinion |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
-| `tests/` | Integration tests, `cases/` for inputs we write, `faults/` for planted bugs |
+| `tests/` | Integration tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere (`fixtures/spice/` holds the mission cells as `signoff extract` writes them), `faults/` for planted bugs |
 | `doc/` | Design notes, with the project's review table in `design_review.rst` |
