@@ -162,3 +162,16 @@ fn a_worker_keeps_its_deck_until_the_key_changes() {
     sim.load_once("other", &rc_deck("* rc other")).unwrap();
     assert_eq!(sim.loads(), 4);
 }
+
+#[test]
+fn a_load_removes_the_circuit_before_it() {
+    let mut sim = Simulator::open(&run_folder("session-one-circuit")).unwrap();
+    for title in ["* rc first", "* rc second", "* rc third"] {
+        sim.load(&rc_deck(title)).unwrap();
+    }
+    sim.take_output();
+    sim.command("setcirc").unwrap();
+    let listed: Vec<String> = sim.take_output().into_iter().filter(|line| line.contains("* rc")).collect();
+    assert_eq!(listed.len(), 1, "{listed:?}");
+    assert!(listed[0].contains("third"), "{listed:?}");
+}

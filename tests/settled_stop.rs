@@ -218,37 +218,35 @@ fn xnor2_1_settles() {
     settled_against_a_long_window("sky130_fd_sc_hd__xnor2_1", "A", "Y", &[("B", true)], false, 0.1, 0.01);
 }
 
-#[test]
-fn a_run_past_its_budget_fails_naming_its_point() {
+// inv_1 with A rising at 0.1 ns and 0.01 pF, and the draw of its final state
+fn with_inv_1(name: &str, check: impl FnOnce(&mut Simulator, &mut CellBench, &Edge, f64)) {
     let job = job("sky130_fd_sc_hd__inv_1");
     let setup = Setup::new(&job).unwrap();
-    let mut sim = Simulator::open(&folder("settled-budget")).unwrap();
+    let mut sim = Simulator::open(&folder(name)).unwrap();
     setup.load(&mut sim).unwrap();
     let mut bench = setup.bench(&job).unwrap();
-    bench.point_budget = 50;
     let edge = Edge { pin: "A", rising: true, output: "Y", output_rises: false, slew_ns: 0.1, load_pf: 0.01 };
-    let state = BTreeMap::new();
-    let draw = bench.settled_draw(&mut sim, &after(&state, "A", true)).unwrap();
+    let draw = bench.settled_draw(&mut sim, &after(&BTreeMap::new(), "A", true)).unwrap();
+    check(&mut sim, &mut bench, &edge, draw);
+}
 
-    let started = Instant::now();
-    let error = format!("{:#}", bench.transient(&mut sim, &edge, &state, draw).unwrap_err());
-    let seconds = started.elapsed().as_secs_f64();
-    assert!(error.contains("budget of 50") && error.contains("A rising at 0.1 ns and 0.01 pF"), "{error}");
-    assert!(seconds < 1.0, "{seconds} s to fail");
+#[test]
+fn a_run_past_its_budget_fails_naming_its_point() {
+    with_inv_1("settled-budget", |sim, bench, edge, draw| {
+        bench.point_budget = 50;
+        let started = Instant::now();
+        let error = format!("{:#}", bench.transient(sim, edge, &BTreeMap::new(), draw).unwrap_err());
+        let seconds = started.elapsed().as_secs_f64();
+        assert!(error.contains("budget of 50") && error.contains("A rising at 0.1 ns and 0.01 pF"), "{error}");
+        assert!(seconds < 1.0, "{seconds} s to fail");
+    });
 }
 
 #[test]
 fn a_run_that_never_settles_fails() {
-    let job = job("sky130_fd_sc_hd__inv_1");
-    let setup = Setup::new(&job).unwrap();
-    let mut sim = Simulator::open(&folder("settled-never")).unwrap();
-    setup.load(&mut sim).unwrap();
-    let bench = setup.bench(&job).unwrap();
-    let edge = Edge { pin: "A", rising: true, output: "Y", output_rises: false, slew_ns: 0.1, load_pf: 0.01 };
-    let state = BTreeMap::new();
-
     // a final draw 1 uA away from the operating point is never reached
-    let draw = bench.settled_draw(&mut sim, &after(&state, "A", true)).unwrap();
-    let error = format!("{:#}", bench.transient(&mut sim, &edge, &state, draw + 1e-6).unwrap_err());
-    assert!(error.contains("has not settled"), "{error}");
+    with_inv_1("settled-never", |sim, bench, edge, draw| {
+        let error = format!("{:#}", bench.transient(sim, edge, &BTreeMap::new(), draw + 1e-6).unwrap_err());
+        assert!(error.contains("has not settled"), "{error}");
+    });
 }

@@ -30,39 +30,6 @@ pub const OVERHEAD_GOAL: f64 = 1.2;
 /// 20 minutes of the CI sample on two cores
 pub const MEAN_RUN_BUDGET_MS: f64 = 48.0;
 
-/// One job of a `pufade characterize` run
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct JobRecord {
-    pub cell: String,
-    pub corner: String,
-    pub job: String,
-    pub wall_s: f64,
-    pub analysis_s: f64,
-    pub worker: usize,
-    pub runs: usize,
-    pub points: usize,
-    pub finished_s: f64,
-    pub peak_rss_mb: f64,
-}
-
-impl From<&JobTime> for JobRecord {
-    fn from(time: &JobTime) -> JobRecord {
-        JobRecord {
-            cell: time.cell.clone(),
-            corner: time.corner.clone(),
-            job: time.job.clone(),
-            wall_s: time.wall_s,
-            analysis_s: time.analysis_s,
-            worker: time.worker,
-            runs: time.runs,
-            points: time.points,
-            finished_s: time.finished_s,
-            peak_rss_mb: time.peak_rss_mb,
-        }
-    }
-}
-
 /// Written by `pufade characterize --stats`
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -71,7 +38,7 @@ pub struct RunStats {
     pub wall_s: f64,
     /// VmHWM of the process after the last job
     pub peak_rss_mb: f64,
-    pub jobs: Vec<JobRecord>,
+    pub jobs: Vec<JobTime>,
 }
 
 impl RunStats {
@@ -79,7 +46,7 @@ impl RunStats {
         if let Some(time) = times.iter().find(|time| time.worker >= workers) {
             bail!("{} ({}) ran on worker {}, but the pool has {workers}", time.cell, time.job, time.worker);
         }
-        Ok(RunStats { workers, wall_s, peak_rss_mb: peak_rss_mb()?, jobs: times.iter().map(JobRecord::from).collect() })
+        Ok(RunStats { workers, wall_s, peak_rss_mb: peak_rss_mb()?, jobs: times.to_vec() })
     }
 
     pub fn runs(&self) -> usize {
@@ -93,7 +60,7 @@ pub fn read_stats(path: &Path) -> Result<RunStats> {
 }
 
 /// The worker with the most analysis time, and that time
-pub fn busiest_worker(jobs: &[JobRecord]) -> Option<(usize, f64)> {
+pub fn busiest_worker(jobs: &[JobTime]) -> Option<(usize, f64)> {
     let mut by_worker = BTreeMap::new();
     for job in jobs {
         *by_worker.entry(job.worker).or_insert(0.0) += job.analysis_s;
@@ -105,7 +72,7 @@ pub fn busiest_worker(jobs: &[JobRecord]) -> Option<(usize, f64)> {
 }
 
 /// The jobs that finished first and last
-pub fn first_and_last(jobs: &[JobRecord]) -> Option<(&JobRecord, &JobRecord)> {
+pub fn first_and_last(jobs: &[JobTime]) -> Option<(&JobTime, &JobTime)> {
     let first = jobs.iter().min_by(|a, b| a.finished_s.total_cmp(&b.finished_s))?;
     let last = jobs.iter().max_by(|a, b| a.finished_s.total_cmp(&b.finished_s))?;
     Some((first, last))
@@ -173,9 +140,9 @@ pub struct CellFigures {
 }
 
 impl CellFigures {
-    pub fn new(jobs: &[JobRecord], cell: &str) -> Result<CellFigures> {
-        let jobs: Vec<&JobRecord> = jobs.iter().filter(|job| job.cell == cell).collect();
-        let tables: Vec<&&JobRecord> = jobs.iter().filter(|job| job.points > 0).collect();
+    pub fn new(jobs: &[JobTime], cell: &str) -> Result<CellFigures> {
+        let jobs: Vec<&JobTime> = jobs.iter().filter(|job| job.cell == cell).collect();
+        let tables: Vec<&&JobTime> = jobs.iter().filter(|job| job.points > 0).collect();
         let Some(table) = tables.first() else {
             bail!("{cell} has no table job in the stats");
         };
@@ -333,8 +300,8 @@ pub fn render(one: &RunStats, all: &RunStats, corner: &str, commit: &str, grids:
 mod tests {
     use super::*;
 
-    fn job(worker: usize, analysis_s: f64) -> JobRecord {
-        JobRecord {
+    fn job(worker: usize, analysis_s: f64) -> JobTime {
+        JobTime {
             cell: "sky130_fd_sc_hd__inv_1".into(),
             corner: "tt_025C_1v80".into(),
             job: "tables, A rising to Y".into(),
@@ -348,8 +315,8 @@ mod tests {
         }
     }
 
-    fn finished(finished_s: f64, peak_rss_mb: f64) -> JobRecord {
-        JobRecord { finished_s, peak_rss_mb, ..job(0, 1.0) }
+    fn finished(finished_s: f64, peak_rss_mb: f64) -> JobTime {
+        JobTime { finished_s, peak_rss_mb, ..job(0, 1.0) }
     }
 
     fn scratch(name: &str) -> std::path::PathBuf {
@@ -420,13 +387,13 @@ mod tests {
 
     #[test]
     fn runs_a_grid_point_from_table_jobs_only() {
-        let table = |runs, points| JobRecord { runs, points, ..job(0, 1.0) };
+        let table = |runs, points| JobTime { runs, points, ..job(0, 1.0) };
         let jobs = vec![
             table(100, 25),
-            JobRecord { job: "max_capacitance, A rising to Y".into(), ..table(30, 0) },
+            JobTime { job: "max_capacitance, A rising to Y".into(), ..table(30, 0) },
             table(60, 25),
-            JobRecord { job: "capacitance and leakage".into(), ..table(10, 0) },
-            JobRecord { cell: "sky130_fd_sc_hd__nand2_1".into(), ..table(500, 25) },
+            JobTime { job: "capacitance and leakage".into(), ..table(10, 0) },
+            JobTime { cell: "sky130_fd_sc_hd__nand2_1".into(), ..table(500, 25) },
         ];
         let figures = CellFigures::new(&jobs, "sky130_fd_sc_hd__inv_1").unwrap();
         assert_eq!((figures.runs, figures.points), (200, 25));
@@ -464,7 +431,7 @@ mod tests {
             peak_rss_mb: 0.0,
             jobs: CELLS
                 .iter()
-                .map(|cell| JobRecord { cell: cell.to_string(), runs: 490, points: 49, finished_s: wall_s, peak_rss_mb: 64.0, ..job(0, wall_s / 8.0) })
+                .map(|cell| JobTime { cell: cell.to_string(), runs: 490, points: 49, finished_s: wall_s, peak_rss_mb: 64.0, ..job(0, wall_s / 8.0) })
                 .collect(),
         };
         let text = render(&run(1, 160.0), &run(8, 30.0), "tt_025C_1v80", "abc1234", Path::new("grids")).unwrap();
@@ -493,7 +460,7 @@ mod tests {
             finished_s: 1.0,
             peak_rss_mb: 60.0,
         };
-        assert_eq!(RunStats::new(2, 1.0, &[time(1)]).unwrap().jobs, vec![JobRecord::from(&time(1))]);
+        assert_eq!(RunStats::new(2, 1.0, &[time(1)]).unwrap().jobs, vec![time(1)]);
         assert!(RunStats::new(2, 1.0, &[time(2)]).is_err());
     }
 }

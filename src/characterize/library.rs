@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
 
 use crate::characterize::grid::{GridFile, last_load_pf, start_loads_pf, start_slews_ns};
 use crate::characterize::measure::Thresholds;
@@ -36,7 +37,9 @@ impl Default for Options {
     }
 }
 
-#[derive(Debug, Clone)]
+/// One job's times, as `pufade characterize --stats` writes them
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct JobTime {
     pub cell: String,
     pub corner: String,

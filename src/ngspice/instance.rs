@@ -332,6 +332,12 @@ impl Simulator {
 
     pub fn load(&mut self, deck: &[String]) -> Result<()> {
         self.ensure_alive()?;
+
+        // ngspice keeps every circuit it has loaded (26 MB a fa_1 deck), so
+        // the one before goes first
+        if self.loads > 0 {
+            self.command("remcirc")?;
+        }
         self.loads += 1;
         self.deck = deck.to_vec();
         self.loaded = None;
