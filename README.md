@@ -78,6 +78,10 @@ The same file runs one point of each of the six mission cells (fa_1 at 5 ps and 
 
 One job is one arc: a related pin, an output and the input's edge, with every side state of every timing group between the two. max_capacitance is searched by one job per arc, and pin capacitance and leakage are one more job per cell. Workers take jobs from one queue ordered by cell and corner, keep their libngspice session, and load a deck again only when the cell or corner changes or a job has failed. Results are sorted by job before anything is written, so one worker and three write the same library (`one_worker_and_three_write_the_same_library` in `tests/characterize.rs`).
 
+### Run time
+
+`reports/characterize_perf.md`, made by `pufade bench-characterize` at commit d275ec4, times the eight cells at tt_025C_1v80 (inv_1 and nand2_1 on their committed grids, the others on the 8 by 8 start grid). With one worker the 7,281 runs took 477 s, a mean of 65.5 ms a run against the budget of 48 ms. With eight workers they took 74 s, a speed-up of 6.43, and the wall time was 1.14 times the busiest worker's analysis time. fa_1 alone costs 121 ms a run, because each of its 36 transients a point runs for about 1 ns until its internal nodes settle. The missed budget stands in `signoff/pending`. Peak memory with one worker rose from 91 MB at the first job to 211 MB at the last. With the old circuits removed, what is left is ngspice's own growth within one deck, about 30 kB a fa_1 transient in the same run's job records.
+
 ### Figures
 
 | Figure | Measurement |
