@@ -28,7 +28,7 @@ Findings of the design review
    * - 3
      - CI did not fit in 60 minutes on two cores, and ``.lib sky130.lib.spice tt`` cost about 10 s a load.
      - high
-     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. CI characterises the sample (inv_1 and nand2_1 at tt_025C_1v80 and tt_150C_1v80 so far) on the committed grids in ``grids/``, which ``pufade grid`` refines outside CI. ``signoff/full.toml`` is not built yet.
+     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. CI characterises the sample (inv_1, nand2_1, xnor2_1, nor4_2, a2bb2oi_1 and clkbuf_8 at tt_025C_1v80 and tt_150C_1v80 so far) on the committed grids in ``grids/``, which ``pufade grid`` refines outside CI. ``signoff/full.toml`` is not built yet.
      - The step times that ``.ci/run`` prints, and ``reports/characterize_perf.md``
    * - 4
      - Bench rows at aged corners would see gate sources already in place, so nothing was stressed, and ``@m[vgs]`` is a magnitude for a PMOS.

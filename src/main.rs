@@ -66,7 +66,7 @@ enum Command {
     Characterize {
         #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80")]
         corners: Vec<String>,
-        #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1")]
+        #[arg(long, value_delimiter = ',', default_value = SAMPLE_CELLS)]
         cells: Vec<String>,
         /// Write every job's times, runs and peak memory here
         #[arg(long)]
@@ -84,7 +84,7 @@ enum Command {
     Grid {
         #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80")]
         corners: Vec<String>,
-        #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1")]
+        #[arg(long, value_delimiter = ',', default_value = SAMPLE_CELLS)]
         cells: Vec<String>,
     },
     /// 50 inv_1 transients in one libngspice session against one ngspice process per point
@@ -321,6 +321,9 @@ fn run(cli: Cli) -> Result<()> {
     }
     Ok(())
 }
+
+/// The cells of signoff/pufade.toml
+const SAMPLE_CELLS: &str = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__nor4_2,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__clkbuf_8";
 
 /// Forward body bias of the ring_bias bench, the last point of Table II.
 const FORWARD_BIAS_V: f64 = 0.3;

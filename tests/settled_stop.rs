@@ -1,49 +1,19 @@
+mod common;
+
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
 use std::time::Instant;
 
+use common::{folder, job};
+
 use pufade::characterize::arcs::State;
-use pufade::characterize::measure::{CellBench, Edge, Sample, Thresholds, crossing, integral};
-use pufade::characterize::run::{CellJob, Setup};
-use pufade::kit::{Corner, model_header};
+use pufade::characterize::measure::{CellBench, Edge, Sample, crossing, integral};
+use pufade::characterize::run::Setup;
 use pufade::liberty::model::Sense;
 use pufade::ngspice::Simulator;
-
-const CORNER: &str = "tt_025C_1v80";
 
 // last loads of the start index at tt_025C_1v80, from pufade characterize on this tree
 const CLKBUF_LAST_LOAD_PF: f64 = 1.1454;
 const XNOR_LAST_LOAD_PF: f64 = 0.0697;
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn netlist(cell: &str) -> PathBuf {
-    let fixture = root().join("tests/fixtures/spice").join(format!("{cell}.spice"));
-    if fixture.is_file() { fixture } else { root().join("tests/cases/spice").join(format!("{cell}.spice")) }
-}
-
-fn job(cell: &str) -> CellJob {
-    let corner = Corner::parse(CORNER).unwrap();
-    let header = pufade::liberty::kit::kit_header().unwrap();
-    CellJob {
-        cell: cell.into(),
-        header: model_header(&corner).unwrap(),
-        corner,
-        netlist: netlist(cell),
-        template: root().join("decks/cell.sp"),
-        grid: None,
-        max_transition_ns: header.default_max_transition,
-        thresholds: Thresholds::from_header(&header).unwrap(),
-    }
-}
-
-fn folder(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
 
 // every side state of every group, on both input edges
 fn cases(setup: &Setup) -> Vec<(String, String, bool, bool, State)> {

@@ -167,6 +167,82 @@ mod tests {
         assert_eq!(order, expected);
     }
 
+    // every side state of one group, as (pin, level) pairs in the order of its inputs
+    fn states(group: &ArcGroup) -> Vec<Vec<(String, bool)>> {
+        group.side_states.iter().map(|state| state.iter().map(|(pin, level)| (pin.clone(), *level)).collect()).collect()
+    }
+
+    #[test]
+    fn nor4_2_inputs_with_three_side_inputs_low() {
+        let groups = arc_groups(&kit_cell("nor4_2").unwrap()).unwrap();
+        let inputs: Vec<_> = groups.iter().map(|group| group.input.as_str()).collect();
+        assert_eq!(inputs, ["A", "B", "C", "D"]);
+        for group in &groups {
+            assert_eq!(group.sense, Sense::NegativeUnate, "{}", group.input);
+            assert_eq!(group.side_states.len(), 1, "{}", group.input);
+            assert!(group.side_states[0].values().all(|level| !level), "{}: {:?}", group.input, group.side_states);
+            assert_eq!(group.side_states[0].len(), 3);
+        }
+    }
+
+    // the kit writes Y = (A1_N | A2_N) & !(B1 & B2) as a sum of products
+    #[test]
+    fn a2bb2oi_1_inverted_inputs_are_positive() {
+        let cell = kit_cell("a2bb2oi_1").unwrap();
+        let function = cell.outputs().next().unwrap().function.clone().unwrap();
+        assert_eq!(function, "(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)");
+        let groups = arc_groups(&cell).unwrap();
+        let senses: Vec<_> = groups.iter().map(|group| (group.input.as_str(), group.sense)).collect();
+        assert_eq!(
+            senses,
+            [
+                ("A1_N", Sense::PositiveUnate),
+                ("A2_N", Sense::PositiveUnate),
+                ("B1", Sense::NegativeUnate),
+                ("B2", Sense::NegativeUnate),
+            ]
+        );
+
+        // A1_N moves Y only with A2_N low and B1 & B2 false
+        let a1 = &groups[0];
+        let expected: Vec<Vec<(String, bool)>> = [[false, false, false], [false, false, true], [false, true, false]]
+            .iter()
+            .map(|[a2, b1, b2]| vec![("A2_N".into(), *a2), ("B1".into(), *b1), ("B2".into(), *b2)])
+            .collect();
+        assert_eq!(states(a1), expected);
+
+        // B1 moves Y only with B2 high and A1_N | A2_N true
+        let b1 = &groups[2];
+        let expected: Vec<Vec<(String, bool)>> = [[false, true], [true, false], [true, true]]
+            .iter()
+            .map(|[a1, a2]| vec![("A1_N".into(), *a1), ("A2_N".into(), *a2), ("B2".into(), true)])
+            .collect();
+        assert_eq!(states(b1), expected);
+    }
+
+    #[test]
+    fn one_inverted_literal_gives_the_other_sense() {
+        let kit = "(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)";
+        let inverted = "(!A1_N&!B1) | (!A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)";
+        let inputs = ["A1_N", "A2_N", "B1", "B2"];
+        let sense = |function: &str| output_arc_groups(&inputs, "Y", function).unwrap()[0].sense;
+        assert_eq!(sense(kit), Sense::PositiveUnate);
+        assert_eq!(sense(inverted), Sense::NegativeUnate);
+
+        assert_eq!(output_arc_groups(&["A"], "X", "(A)").unwrap()[0].sense, Sense::PositiveUnate);
+        assert_eq!(output_arc_groups(&["A"], "X", "(!A)").unwrap()[0].sense, Sense::NegativeUnate);
+        let nor = output_arc_groups(&["A", "B", "C", "D"], "Y", "(!A&!B&!C&D)").unwrap();
+        assert_eq!((nor[0].sense, nor[3].sense), (Sense::NegativeUnate, Sense::PositiveUnate));
+    }
+
+    #[test]
+    fn clkbuf_8_is_one_positive_arc() {
+        let groups = arc_groups(&kit_cell("clkbuf_8").unwrap()).unwrap();
+        assert_eq!(groups.len(), 1);
+        assert_eq!((groups[0].input.as_str(), groups[0].output.as_str(), groups[0].sense), ("A", "X", Sense::PositiveUnate));
+        assert_eq!(groups[0].side_states, [State::new()]);
+    }
+
     #[test]
     fn full_adder_outputs_in_order() {
         let groups = arc_groups(&kit_cell("fa_1").unwrap()).unwrap();

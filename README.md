@@ -1,6 +1,6 @@
 # pufade
 
-pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. The second release characterises cells into Liberty that OpenSTA and Yosys read. So far it writes fresh Liberty for inv_1 and nand2_1 at tt_025C_1v80 and tt_150C_1v80. Aged Liberty and the path correlation follow.
+pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. The second release characterises cells into Liberty that OpenSTA and Yosys read. So far it writes fresh Liberty for inv_1, nand2_1, xnor2_1, nor4_2, a2bb2oi_1 and clkbuf_8 at tt_025C_1v80 and tt_150C_1v80. Aged Liberty and the path correlation follow.
 
 ## Set-up
 
