@@ -62,6 +62,21 @@ The arcs of a cell follow from the `function` of each output in the kit's tt_025
 
 Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in a deck made from `decks/cell.sp`, and each point is set by `alter` on the sources and loads. The thresholds come from the header that the writer copies, and a header whose units are not ns, V, pF and nW, or whose slew_derate_from_library is not 1, is refused.
 
+### The sample
+
+CI characterises six cells at tt_025C_1v80 and tt_150C_1v80 on their committed grids and signs them off with `signoff/pufade.toml`. The table gives each cell's grid, its max_capacitance at both corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice (the slowest side state), from `signoff run signoff/pufade.toml` at commit c6fa140. Sign-off's bound is 5% or 2 ps.
+
+| Cell | Timing groups | Grid (slews by loads) | max_capacitance at 25 C, 150 C (pF) | Worst entry at 25 C | Worst entry at 150 C |
+|---|---|---|---|---|---|
+| inv_1 | A to Y | 13 by 14 | 0.1416, 0.1578 | 0.53% | 0.29% |
+| nand2_1 | A, B to Y | 14 by 13 | 0.1404, 0.1566 | 0.93% | 1.08% |
+| xnor2_1 | A, B to Y, each positive_unate and negative_unate | 11 by 9 | 0.0690, 0.0777 | 0.95% | 1.55% |
+| nor4_2 | A, B, C, D to Y, three side inputs low | 13 by 11 | 0.0656, 0.0742 | 0.97% | 1.39% |
+| a2bb2oi_1 | A1_N, A2_N (positive_unate), B1, B2 to Y, three side states each | 12 by 10 | 0.0692, 0.0779 | 1.04% | 0.96% |
+| clkbuf_8 | A to X | 11 by 8 | 1.1340, 1.2635 | 0.35% | 0.89% |
+
+At that commit, all 338 arcs items passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 is 3.83%. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
+
 ### Runs
 
 Each transient ends when the cell has settled, which ngspice decides in its own thread through `stop when`. Settled means that all of these hold at one accepted point:
