@@ -13,6 +13,7 @@ SAMPLE_LIBS = build/lib/tt_025C_1v80/pufade_tt_025C_1v80.lib build/lib/tt_150C_1
 # the main job: fresh Liberty of the sample at its corners, then its sign-off
 all: characterize
 	signoff run signoff/pufade.toml
+	$(PUFADE) library-report
 	@echo "Liberty written:"
 	@ls $(SAMPLE_LIBS)
 

@@ -67,6 +67,18 @@ impl Corner {
     pub fn temp_k(&self) -> f64 {
         self.temp_c + 273.15
     }
+
+    /// Above the kit's qualified range the device models are extrapolated
+    pub fn extrapolated(&self) -> bool {
+        extrapolated_temperature(self.temp_c)
+    }
+}
+
+/// The sky130 device models are qualified from -40 C to 125 C
+pub const QUALIFIED_MAX_TEMP_C: f64 = 125.0;
+
+pub fn extrapolated_temperature(temp_c: f64) -> bool {
+    temp_c > QUALIFIED_MAX_TEMP_C
 }
 
 /// We copy the .param and .include lines of the process's section of

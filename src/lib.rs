@@ -5,6 +5,7 @@ pub mod characterize;
 pub mod fit;
 pub mod kit;
 pub mod liberty;
+pub mod map;
 pub mod nbti;
 pub mod ngspice;
 pub mod report;

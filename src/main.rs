@@ -87,6 +87,24 @@ enum Command {
         #[arg(long, value_delimiter = ',', default_value = SAMPLE_CELLS)]
         cells: Vec<String>,
     },
+    /// reports/library.md from the written libraries and sign-off's report on them (after signoff run signoff/pufade.toml)
+    LibraryReport {
+        #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80")]
+        corners: Vec<String>,
+        #[arg(long, default_value = "build/signoff/pufade/report.json")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "reports/library.md")]
+        out: PathBuf,
+    },
+    /// Maps a small design onto a written library with Yosys and proves it equal to its RTL
+    Map {
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long, default_value = "tests/cases/mapping/adder_compare.v")]
+        rtl: PathBuf,
+        #[arg(long, default_value = "adder_compare")]
+        top: String,
+    },
     /// 50 inv_1 transients in one libngspice session against one ngspice process per point
     BenchNgspice {
         #[arg(long, default_value = "build/run/session-bench")]
@@ -118,7 +136,7 @@ enum Command {
 fn run(cli: Cli) -> Result<()> {
     pufade::kit::check_kit(&cli.kit)?;
     // the fits only read files, so they run without the kit's models
-    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. }) {
+    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. } | Command::Map { .. }) {
         pufade::kit::pdk_root()?;
     }
     match cli.command {
@@ -315,6 +333,30 @@ fn run(cli: Cli) -> Result<()> {
                 anyhow::bail!("no grid written for {}", failed.join(", "));
             }
         }
+        Command::LibraryReport { corners, signoff, out } => {
+            use pufade::characterize::report::{SignoffFigures, Written, render};
+            let mut written = Vec::new();
+            for name in &corners {
+                let corner = Corner::parse(name)?;
+                let path = pufade::characterize::library::library_path(&PathBuf::from("build/lib"), name);
+                let library = pufade::liberty::parser::read(&path)?;
+                let kit_ships = pufade::liberty::kit::kit_liberty_path(name).is_ok();
+                written.push(Written { corner, path, library, kit_ships });
+            }
+            let json = std::fs::read_to_string(&signoff).with_context(|| format!("cannot read {} (run signoff run signoff/pufade.toml first)", signoff.display()))?;
+            let figures = SignoffFigures::parse(&json).with_context(|| signoff.display().to_string())?;
+            let text = render(&written, &figures, &signoff, &pufade::report::commit())?;
+            pufade::report::write_atomic(&out, &text)?;
+            eprintln!("wrote {}", out.display());
+        }
+        Command::Map { lib, rtl, top } => {
+            let stem = lib.file_stem().and_then(|s| s.to_str()).context("the library has no file name")?;
+            let folder = PathBuf::from("build/map").join(stem);
+            let mapping = pufade::map::check_library(&lib, &rtl, &top, &folder).with_context(|| lib.display().to_string())?;
+            for line in mapping.lines() {
+                println!("{line}");
+            }
+        }
         Command::BenchNgspice { run_dir, report } => {
             pufade::bench::session::bench_ngspice(&run_dir, &report)?;
         }
@@ -323,7 +365,7 @@ fn run(cli: Cli) -> Result<()> {
 }
 
 /// The cells of signoff/pufade.toml
-const SAMPLE_CELLS: &str = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__nor4_2,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__clkbuf_8";
+const SAMPLE_CELLS: &str = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__nor4_2,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__clkbuf_8,sky130_fd_sc_hd__mux2_2,sky130_fd_sc_hd__fa_1";
 
 /// Forward body bias of the ring_bias bench, the last point of Table II.
 const FORWARD_BIAS_V: f64 = 0.3;

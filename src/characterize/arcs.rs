@@ -157,6 +157,12 @@ mod tests {
         assert_eq!(from_s[1].sense, Sense::NegativeUnate);
         assert_eq!(from_s[1].side_states, [state(&[("A0", true), ("A1", false)])]);
 
+        // a data input moves X only while S selects it, whatever the other holds
+        let from_a0 = groups_of(&groups, "A0");
+        assert_eq!(from_a0[0].side_states, [state(&[("A1", false), ("S", false)]), state(&[("A1", true), ("S", false)])]);
+        let from_a1 = groups_of(&groups, "A1");
+        assert_eq!(from_a1[0].side_states, [state(&[("A0", false), ("S", true)]), state(&[("A0", true), ("S", true)])]);
+
         let order: Vec<_> = groups.iter().map(|group| (group.input.as_str(), group.sense)).collect();
         let expected = [
             ("A0", Sense::PositiveUnate),
@@ -241,6 +247,27 @@ mod tests {
         assert_eq!(groups.len(), 1);
         assert_eq!((groups[0].input.as_str(), groups[0].output.as_str(), groups[0].sense), ("A", "X", Sense::PositiveUnate));
         assert_eq!(groups[0].side_states, [State::new()]);
+    }
+
+    #[test]
+    fn full_adder_carry_is_positive_and_sum_takes_both_senses() {
+        let groups = arc_groups(&kit_cell("fa_1").unwrap()).unwrap();
+        for input in ["A", "B", "CIN"] {
+            let carry: Vec<_> = groups.iter().filter(|g| g.output == "COUT" && g.input == input).collect();
+            assert_eq!(carry.len(), 1, "{input}");
+            assert_eq!(carry[0].sense, Sense::PositiveUnate);
+            // the other two differ, so the majority follows this input
+            assert_eq!(carry[0].side_states.len(), 2);
+            assert!(carry[0].side_states.iter().all(|s| s.values().filter(|v| **v).count() == 1), "{input}: {:?}", carry[0].side_states);
+
+            let sum: Vec<_> = groups.iter().filter(|g| g.output == "SUM" && g.input == input).collect();
+            let senses: Vec<_> = sum.iter().map(|g| g.sense).collect();
+            assert_eq!(senses, [Sense::PositiveUnate, Sense::NegativeUnate], "{input}");
+            // even parity of the others keeps the sense, odd parity turns it
+            for (group, parity) in sum.iter().zip([0, 1]) {
+                assert!(group.side_states.iter().all(|s| s.values().filter(|v| **v).count() % 2 == parity), "{input}: {:?}", group.side_states);
+            }
+        }
     }
 
     #[test]

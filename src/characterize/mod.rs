@@ -4,3 +4,4 @@ pub mod measure;
 pub mod run;
 pub mod library;
 pub mod refine;
+pub mod report;

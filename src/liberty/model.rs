@@ -86,6 +86,41 @@ pub struct OutputPin {
     pub timing: Vec<TimingGroup>,
 }
 
+impl OutputPin {
+    /// One internal_power group a related pin, as the kit writes them. A
+    /// non-unate pin has two timing groups, and each of its energy tables takes
+    /// the greater entry of the two, so the pin's energy is that of its worst
+    /// side state on either sense.
+    pub fn internal_power(&self) -> anyhow::Result<Vec<(String, Table, Table)>> {
+        let mut found: Vec<(String, Table, Table)> = Vec::new();
+        for group in &self.timing {
+            match found.iter_mut().find(|(pin, _, _)| *pin == group.related_pin) {
+                Some((pin, rise, fall)) => {
+                    *rise = greater(rise, &group.rise_power).map_err(|e| e.context(format!("rise_power from {pin}")))?;
+                    *fall = greater(fall, &group.fall_power).map_err(|e| e.context(format!("fall_power from {pin}")))?;
+                }
+                None => found.push((group.related_pin.clone(), group.rise_power.clone(), group.fall_power.clone())),
+            }
+        }
+        Ok(found)
+    }
+}
+
+// entry by entry, on one index
+fn greater(first: &Table, second: &Table) -> anyhow::Result<Table> {
+    anyhow::ensure!(
+        first.slews_ns == second.slews_ns && first.loads_pf == second.loads_pf,
+        "the timing groups of one pin have different indices"
+    );
+    let values = first
+        .values
+        .iter()
+        .zip(&second.values)
+        .map(|(a, b)| a.iter().zip(b).map(|(x, y)| x.max(*y)).collect())
+        .collect();
+    Ok(Table { slews_ns: first.slews_ns.clone(), loads_pf: first.loads_pf.clone(), values })
+}
+
 // one input state, nW by pg_pin
 #[derive(Debug, Clone, PartialEq)]
 pub struct Leakage {
@@ -114,5 +149,56 @@ pub struct CellModel {
 impl CellModel {
     pub fn cell_leakage_power(&self) -> f64 {
         self.leakage.iter().map(Leakage::total_nw).sum::<f64>() / self.leakage.len().max(1) as f64
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(values: [[f64; 2]; 2]) -> Table {
+        Table { slews_ns: vec![0.01, 0.1], loads_pf: vec![0.001, 0.01], values: values.iter().map(|row| row.to_vec()).collect() }
+    }
+
+    fn group(pin: &str, sense: Sense, rise: [[f64; 2]; 2], fall: [[f64; 2]; 2]) -> TimingGroup {
+        let delay = table([[0.1, 0.2], [0.3, 0.4]]);
+        TimingGroup {
+            related_pin: pin.into(),
+            sense,
+            cell_rise: delay.clone(),
+            cell_fall: delay.clone(),
+            rise_transition: delay.clone(),
+            fall_transition: delay,
+            rise_power: table(rise),
+            fall_power: table(fall),
+        }
+    }
+
+    fn pin(timing: Vec<TimingGroup>) -> OutputPin {
+        OutputPin { name: "Y".into(), function: "(A^B)".into(), max_capacitance: 0.1, timing }
+    }
+
+    #[test]
+    fn a_non_unate_pin_takes_the_greater_energy_of_each_entry() {
+        let positive = group("A", Sense::PositiveUnate, [[1.0, 5.0], [2.0, -3.0]], [[7.0, 1.0], [0.5, 0.2]]);
+        let negative = group("A", Sense::NegativeUnate, [[3.0, 2.0], [2.5, -4.0]], [[6.0, 2.0], [0.4, 0.3]]);
+        let other = group("B", Sense::PositiveUnate, [[9.0, 9.0], [9.0, 9.0]], [[8.0, 8.0], [8.0, 8.0]]);
+        for timing in [vec![positive.clone(), negative.clone(), other.clone()], vec![negative, positive, other]] {
+            let power = pin(timing).internal_power().unwrap();
+            let pins: Vec<&str> = power.iter().map(|(name, _, _)| name.as_str()).collect();
+            assert_eq!(pins, ["A", "B"]);
+            assert_eq!(power[0].1.values, [[3.0, 5.0], [2.5, -3.0]]);
+            assert_eq!(power[0].2.values, [[7.0, 2.0], [0.5, 0.3]]);
+            assert_eq!(power[1].1.values, [[9.0, 9.0], [9.0, 9.0]]);
+        }
+    }
+
+    #[test]
+    fn groups_of_one_pin_on_different_indices_fail() {
+        let positive = group("A", Sense::PositiveUnate, [[1.0, 5.0], [2.0, 3.0]], [[7.0, 1.0], [0.5, 0.2]]);
+        let mut negative = group("A", Sense::NegativeUnate, [[3.0, 2.0], [2.5, 4.0]], [[6.0, 2.0], [0.4, 0.3]]);
+        negative.rise_power.loads_pf = vec![0.001, 0.02];
+        let error = format!("{:#}", pin(vec![positive, negative]).internal_power().unwrap_err());
+        assert!(error.contains("different indices") && error.contains("rise_power from A"), "{error}");
     }
 }

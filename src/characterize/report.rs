@@ -1,0 +1,291 @@
+// reports/library.md: the written libraries with the figures that sign-off reported on them
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{Context, Result, bail};
+use serde_json::Value;
+
+use crate::kit::Corner;
+use crate::liberty::parser::Group;
+
+/// One delay or slew entry that sign-off compared with its own ngspice run
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcError {
+    pub item: String,
+    pub table_ps: f64,
+    /// the slowest side state's value
+    pub ngspice_ps: f64,
+}
+
+impl ArcError {
+    pub fn percent(&self) -> f64 {
+        100.0 * (self.table_ps - self.ngspice_ps).abs() / self.ngspice_ps.abs()
+    }
+}
+
+/// What the report takes from sign-off's report.json
+#[derive(Debug, Clone)]
+pub struct SignoffFigures {
+    pub version: String,
+    pub verdict: String,
+    /// input path as sign-off names it, and its SHA-256
+    pub inputs: BTreeMap<String, String>,
+    pub figures: BTreeMap<String, f64>,
+    pub arcs: Vec<ArcError>,
+}
+
+fn text<'a>(value: &'a Value, key: &str) -> Result<&'a str> {
+    value.get(key).and_then(Value::as_str).with_context(|| format!("report.json has no text '{key}'"))
+}
+
+// sign-off lists the side states' values from fastest to slowest
+fn slowest(value: &Value) -> Option<f64> {
+    match value {
+        Value::Array(values) => values.last().and_then(Value::as_f64),
+        other => other.as_f64(),
+    }
+}
+
+impl SignoffFigures {
+    pub fn parse(json: &str) -> Result<SignoffFigures> {
+        let report: Value = serde_json::from_str(json).context("report.json is not JSON")?;
+        let inputs = report
+            .get("inputs")
+            .and_then(Value::as_object)
+            .context("report.json has no inputs")?
+            .iter()
+            .map(|(path, hash)| Ok((path.clone(), hash.as_str().with_context(|| format!("input {path} has no hash"))?.to_string())))
+            .collect::<Result<BTreeMap<_, _>>>()?;
+        let figures = report
+            .get("figures")
+            .and_then(Value::as_object)
+            .context("report.json has no figures")?
+            .iter()
+            .map(|(name, value)| Ok((name.clone(), value.as_f64().with_context(|| format!("figure {name} is not a number"))?)))
+            .collect::<Result<BTreeMap<_, _>>>()?;
+
+        let items = report
+            .pointer("/checks/arcs/items")
+            .and_then(Value::as_array)
+            .context("report.json has no arcs items")?;
+        let mut arcs = Vec::new();
+        for item in items {
+            let Some(table) = item.get("table_ps") else { continue };
+            let name = text(item, "name")?;
+            let table_ps = table.as_f64().with_context(|| format!("{name}: table_ps is not a number"))?;
+            let ngspice_ps = item
+                .get("ngspice_ps")
+                .and_then(slowest)
+                .with_context(|| format!("{name}: no ngspice_ps"))?;
+            arcs.push(ArcError { item: name.to_string(), table_ps, ngspice_ps });
+        }
+        if arcs.is_empty() {
+            bail!("report.json holds no delay or slew entry");
+        }
+
+        Ok(SignoffFigures { version: text(&report, "version")?.into(), verdict: text(&report, "verdict")?.into(), inputs, figures, arcs })
+    }
+
+    /// The entry of the corner with the largest relative error
+    pub fn worst(&self, corner: &str) -> Option<&ArcError> {
+        let mut worst: Option<&ArcError> = None;
+        for arc in self.arcs.iter().filter(|a| a.item.split('/').nth(1) == Some(corner)) {
+            if worst.is_none_or(|w| arc.percent() > w.percent()) {
+                worst = Some(arc);
+            }
+        }
+        worst
+    }
+
+    pub fn kit_median_pct(&self, corner: &str) -> Option<f64> {
+        self.figures.get(&format!("kit_median_error_{corner}_extracted_pct")).copied()
+    }
+}
+
+pub fn sha256(path: &Path) -> Result<String> {
+    let out = Command::new("sha256sum").arg(path).output().context("cannot run sha256sum")?;
+    if !out.status.success() {
+        bail!("sha256sum {} failed", path.display());
+    }
+    let text = String::from_utf8_lossy(&out.stdout);
+    let hash = text.split_whitespace().next().filter(|h| h.len() == 64).with_context(|| format!("sha256sum printed '{}'", text.trim()))?;
+    Ok(hash.to_string())
+}
+
+/// One written library, read back
+pub struct Written {
+    pub corner: Corner,
+    pub path: PathBuf,
+    pub library: Group,
+    /// whether the kit ships Liberty at the corner, so that sign-off has a median to report
+    pub kit_ships: bool,
+}
+
+fn timing_groups(cell: &Group) -> usize {
+    cell.groups_of("pin").map(|pin| pin.groups_of("timing").count()).sum()
+}
+
+fn grid(cell: &Group) -> Option<(usize, usize)> {
+    let table = cell.groups_of("pin").flat_map(|pin| pin.groups_of("timing")).flat_map(|timing| timing.groups_of("cell_rise")).next()?;
+    let length = |key: &str| table.complex(key).map(|args| args[0].split(',').count());
+    Some((length("index_1")?, length("index_2")?))
+}
+
+fn max_capacitances(cell: &Group) -> Vec<String> {
+    cell.groups_of("pin").filter_map(|pin| pin.simple("max_capacitance").map(|value| format!("{}: {value}", pin.args[0]))).collect()
+}
+
+pub fn render(written: &[Written], signoff: &SignoffFigures, report_json: &Path, commit: &str) -> Result<String> {
+    // the figures must be of exactly these libraries
+    for library in written {
+        let hash = sha256(&library.path)?;
+        let named = signoff.inputs.get(&library.path.display().to_string());
+        if named != Some(&hash) {
+            bail!(
+                "{} is not the library that {} judged; run signoff run signoff/pufade.toml again",
+                library.path.display(),
+                report_json.display()
+            );
+        }
+    }
+
+    let mut text = String::new();
+    let _ = writeln!(text, "# Fresh Liberty of the sample\n");
+    let _ = writeln!(
+        text,
+        "Generated by `pufade library-report` at commit {commit} from the libraries below and sign-off's report `{}` (signoff {}, verdict {}). The SHA-256 of each library matches the input that sign-off read. The errors and medians are sign-off's own: the largest relative error of a delay or slew entry against its ngspice run of the slowest side state, and the median error against the kit's tables where the kit ships Liberty at the corner.\n",
+        report_json.display(),
+        signoff.version,
+        signoff.verdict
+    );
+
+    let _ = writeln!(text, "| Corner | Library | Device models | Cells | Timing groups | Worst entry | Kit median error |");
+    let _ = writeln!(text, "|---|---|---|---:|---:|---|---|");
+    for library in written {
+        let corner = &library.corner;
+        let cells: Vec<&Group> = library.library.groups_of("cell").collect();
+        let groups: usize = cells.iter().map(|cell| timing_groups(cell)).sum();
+        let models = if corner.extrapolated() {
+            format!("extrapolated: the kit's models are qualified up to {} C", crate::kit::QUALIFIED_MAX_TEMP_C)
+        } else {
+            "the kit's, within their qualified range".to_string()
+        };
+        let worst = signoff.worst(&corner.name).with_context(|| format!("sign-off compared no entry at {}", corner.name))?;
+        let median = match (signoff.kit_median_pct(&corner.name), library.kit_ships) {
+            (Some(value), _) => format!("{value:.2}%"),
+            (None, false) => "none: the kit ships no Liberty at this corner".to_string(),
+            (None, true) => bail!("report.json has no kit median for {}, where the kit ships Liberty", corner.name),
+        };
+        let _ = writeln!(
+            text,
+            "| {} | `{}` | {models} | {} | {groups} | {:.2}% ({}, {:.2} ps against {:.2} ps) | {median} |",
+            corner.name,
+            library.path.display(),
+            cells.len(),
+            worst.percent(),
+            worst.item,
+            worst.table_ps,
+            worst.ngspice_ps
+        );
+    }
+
+    let _ = writeln!(text, "\n## Cells\n");
+    let _ = writeln!(text, "| Cell | Grid (slews by loads) | Timing groups | max_capacitance (pF) |");
+    let _ = writeln!(text, "|---|---|---:|---|");
+    let first = written.first().context("no library to report")?;
+    for cell in first.library.groups_of("cell") {
+        let name = &cell.args[0];
+        let (slews, loads) = grid(cell).with_context(|| format!("{name} has no cell_rise table"))?;
+        let mut limits = Vec::new();
+        for library in written {
+            let found = library.library.find("cell", name).with_context(|| format!("{name} is missing at {}", library.corner.name))?;
+            limits.push(format!("{} at {}", max_capacitances(found).join(", "), library.corner.name));
+        }
+        let _ = writeln!(text, "| {name} | {slews} by {loads} | {} | {} |", timing_groups(cell), limits.join("; "));
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn report(items: &str, figures: &str) -> String {
+        format!(
+            r#"{{"version": "1.6c", "verdict": "OPEN", "inputs": {{"build/lib/x.lib": "ab"}}, "figures": {{{figures}}},
+               "checks": {{"arcs": {{"items": [{items}]}}}}}}"#
+        )
+    }
+
+    const SLOW: &str = r#"{"name": "c/tt_025C_1v80/slew/A-Y/rise", "table_ps": 71.4, "ngspice_ps": [42.61, 71.31]}"#;
+    const FAST: &str = r#"{"name": "c/tt_025C_1v80/delay/A-Y/fall", "table_ps": 20.5, "ngspice_ps": 20.4}"#;
+    const HOT: &str = r#"{"name": "c/tt_150C_1v80/delay/A-Y/fall", "table_ps": 30.0, "ngspice_ps": [29.0]}"#;
+
+    #[test]
+    fn error_against_the_slowest_state() {
+        // 71.4 against 71.31: 0.126%, where the fastest state would give 67.6%
+        let figures = SignoffFigures::parse(&report(SLOW, "")).unwrap();
+        assert!((figures.arcs[0].percent() - 100.0 * 0.09 / 71.31).abs() < 1e-9);
+    }
+
+    #[test]
+    fn worst_entry_of_each_corner_in_either_order() {
+        for items in [format!("{SLOW}, {FAST}, {HOT}"), format!("{HOT}, {FAST}, {SLOW}")] {
+            let figures = SignoffFigures::parse(&report(&items, "")).unwrap();
+            // 0.1 / 20.4 = 0.49% beats 0.126%
+            assert_eq!(figures.worst("tt_025C_1v80").unwrap().item, "c/tt_025C_1v80/delay/A-Y/fall");
+            assert_eq!(figures.worst("tt_150C_1v80").unwrap().item, "c/tt_150C_1v80/delay/A-Y/fall");
+            assert!(figures.worst("tt_100C_1v80").is_none());
+        }
+    }
+
+    #[test]
+    fn kit_median_is_read_not_recomputed() {
+        let figures = SignoffFigures::parse(&report(SLOW, r#""kit_median_error_tt_025C_1v80_extracted_pct": 3.83"#)).unwrap();
+        assert_eq!(figures.kit_median_pct("tt_025C_1v80"), Some(3.83));
+        assert_eq!(figures.kit_median_pct("tt_150C_1v80"), None);
+    }
+
+    #[test]
+    fn garbled_or_partial_reports_fail() {
+        assert!(SignoffFigures::parse("{").is_err());
+        assert!(SignoffFigures::parse(&report("", "")).is_err());
+        let no_value = r#"{"name": "c/tt_025C_1v80/delay/A-Y/fall", "table_ps": 20.5}"#;
+        assert!(SignoffFigures::parse(&report(no_value, "")).is_err());
+        assert!(SignoffFigures::parse(&report(SLOW, r#""kit_median_error_tt_025C_1v80_extracted_pct": "x""#)).is_err());
+        let no_inputs = report(SLOW, "").replace(r#""inputs": {"build/lib/x.lib": "ab"}, "#, "");
+        assert!(SignoffFigures::parse(&no_inputs).is_err());
+    }
+
+    fn sample(kit_ships: bool) -> Written {
+        let path = PathBuf::from("liberty/pufade_tt_025C_1v80.lib");
+        Written { corner: Corner::parse("tt_025C_1v80").unwrap(), library: crate::liberty::parser::read(&path).unwrap(), path, kit_ships }
+    }
+
+    fn judged(hash: &str, figures: &str) -> SignoffFigures {
+        let text = report(SLOW, figures).replace(r#""build/lib/x.lib": "ab""#, &format!(r#""liberty/pufade_tt_025C_1v80.lib": "{hash}""#));
+        SignoffFigures::parse(&text).unwrap()
+    }
+
+    #[test]
+    fn the_report_needs_the_judged_libraries_and_their_medians() {
+        let written = [sample(true)];
+        let hash = sha256(&written[0].path).unwrap();
+        let json = Path::new("build/signoff/pufade/report.json");
+        let median = r#""kit_median_error_tt_025C_1v80_extracted_pct": 3.83"#;
+
+        let text = render(&written, &judged(&hash, median), json, "abc1234").unwrap();
+        assert!(text.contains("| tt_025C_1v80 |") && text.contains("3.83%") && text.contains("0.13% (c/tt_025C_1v80/slew/A-Y/rise"), "{text}");
+        assert!(text.contains("sky130_fd_sc_hd__inv_1 |"), "{text}");
+
+        let other = format!("{}0", &hash[..63]);
+        let error = render(&written, &judged(&other, median), json, "abc1234").unwrap_err().to_string();
+        assert!(error.contains("is not the library"), "{error}");
+        let error = render(&written, &judged(&hash, ""), json, "abc1234").unwrap_err().to_string();
+        assert!(error.contains("no kit median"), "{error}");
+        assert!(render(&[sample(false)], &judged(&hash, ""), json, "abc1234").unwrap().contains("the kit ships no Liberty"));
+    }
+}

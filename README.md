@@ -9,7 +9,7 @@ On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared l
     make            # extract the sample's cells, characterise them at both corners, sign the Liberty off
     make test       # the test suite, which .ci/run calls
 
-`make` runs `pufade characterize` and then `signoff run signoff/pufade.toml`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
+`make` runs `pufade characterize`, `signoff run signoff/pufade.toml` and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
 
 The second opinion on the fits needs lmfit and numpy. `make test` runs it with the interpreter named by `PUFADE_PYTHON`, by default `build/venv/bin/python`, which .ci/run sets up and which is made locally with
 
@@ -25,6 +25,7 @@ The second opinion on the fits needs lmfit and numpy. `make test` runs it with t
 | `signoff` | Extracts the cells (`signoff extract`) and signs off the benches against the locked limits in `signoff/*.limits.toml`. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending` with its reason. |
 | ngspice 45 with `libngspice.so` | Every simulation, through the FFI in `src/ngspice/`. `NGSPICE_LIBRARY` can name the library when the linker cache does not find it. |
 | sky130A in `$PDK_ROOT` | Device models of `libs.tech/combined`, included file by file for the corner's process |
+| Yosys (0.69 here; .ci/run installs Debian's package where there is none) | Maps a small design onto each written library and proves the netlist equal to its RTL (`pufade map`) |
 
 The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as the error crate. The worker pool is plain scoped threads over one job queue.
 
@@ -41,6 +42,8 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
 | `pufade characterize` | Fresh Liberty of the sample's cells at its corners, `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids (the start grid for a cell with none). `--corners` and `--cells` take comma-separated lists, `--out` another folder. It prints on stderr, as jobs finish, how many of how many are done and the time taken, and the paths of the libraries on stdout. |
 | `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss. It prints its progress as `pufade characterize` does. |
+| `pufade library-report` | `reports/library.md` from the written libraries and sign-off's `build/signoff/pufade/report.json`, so it runs after `signoff run signoff/pufade.toml`. It refuses a report.json whose inputs are not these libraries, by SHA-256. `--out` writes elsewhere. |
+| `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
 | `pufade bench-characterize` | The characteriser on the eight cells at tt_025C_1v80, with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
@@ -77,6 +80,8 @@ CI characterises six cells at tt_025C_1v80 and tt_150C_1v80 on their committed g
 
 At that commit, all 338 arcs items passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 is 3.83%. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
 
+The device models of sky130 are qualified up to 125 C, so a corner above that (tt_150C_1v80) runs on extrapolated models. Its Liberty says so in a second opening comment, and `reports/library.md` marks it. CI maps `tests/cases/mapping/adder_compare.v`, a 4-bit adder whose sum is compared with a second word through XNOR and passed through a mux, onto each library it writes. Yosys proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and `tests/map.rs` shows that a different RTL fails the proof.
+
 ### Runs
 
 Each transient ends when the cell has settled, which ngspice decides in its own thread through `stop when`. Settled means that all of these hold at one accepted point:
@@ -107,7 +112,7 @@ One job is one arc: a related pin, an output and the input's edge, with every si
 | rise_capacitance, fall_capacitance | charge that the pin draws while its input ramps over the swing, with a 50 ps slew, over the swing. The charge after the ramp, while the output settles, does not load the driver's edge and is left out, so the edges differ by the Miller charge (inv_1 at tt_025C_1v80 in `tests/second_simulation.rs`: 2.41 fF rising, 2.15 fF falling) |
 | leakage_power | current from each positive supply at `.op` in every input state, at gmin 1e-15, abstol 1e-18 A and vntol 1e-12 V, times VDD. Each state has one group for VPWR and one for VPB, each naming its supply in `related_pg_pin`, and the state's leakage is their sum. With the output low, the reverse-biased drain junction to the n-well draws most of inv_1's leakage from VPB |
 | cell_leakage_power | the mean over the states of that sum |
-| rise_power, fall_power | charge from VPWR up to the settled stop, less the leakage before and after the output's 50% point, and less the charge then on the load where VPWR charges it (C V^2 once the output sits at its rail) |
+| rise_power, fall_power | charge from VPWR up to the settled stop, less the leakage before and after the output's 50% point, and less the charge then on the load where VPWR charges it (C V^2 once the output sits at its rail). As in the kit's Liberty, each related pin has one internal_power group, so for a non-unate pin (xnor2_1's A and B, mux2_2's S, fa_1's SUM) each entry is the greater of its two timing groups' energies |
 | max_capacitance | the load at which the output transition reaches default_max_transition (1.5 ns) at a 100 ps input slew |
 
 `tests/second_simulation.rs` characterises inv_1 on a 3 by 3 grid and reads the written Liberty back. At slew 0.1 ns and load 0.01 pF it compares cell_rise, cell_fall and both transitions with ngspice `meas` TRIG/TARG at the header's thresholds (within 1%), and rise_power and fall_power with the charge from VPWR by `meas integ` over a 4 ns window (within 2%). It compares rise_capacitance and fall_capacitance with the charge over each ramp of one run, each leakage group with its supply's `.op` current, and the slower transition at max_capacitance with 1.5 ns (within 0.5%). Its decks are written in the test, apart from `decks/cell.sp`.
@@ -176,7 +181,7 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 | `src/characterize/` | Arcs, measurements, index grids and their refinement, libraries over the worker pool |
 | `decks/` | SPICE deck templates |
 | `grids/`, `liberty/` | Committed index grids and Liberty samples |
-| `scripts/` | Extraction of Tables II and III, the lmfit second opinion |
+| `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map` |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | Integration tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere (`fixtures/spice/` holds the mission cells as `signoff extract` writes them), `faults/` for planted bugs |
 | `doc/` | Design notes, with the project's review table in `design_review.rst` |
