@@ -102,7 +102,7 @@ One job is one arc: a related pin, an output and the input's edge, with every si
 
 ### Run time
 
-`reports/characterize_perf.md`, made by `pufade bench-characterize` at commit d13e74b, times the eight cells at tt_025C_1v80 on their committed grids. With one worker the 10,353 runs took 699 s, a mean of 67.5 ms a run against the budget of 48 ms. With eight workers they took 114 s, a speed-up of 6.12, and the wall time was 1.09 times the busiest worker's analysis time. fa_1 alone costs 131 ms a run, because each of its 36 transients a point runs for about 1 ns until its internal nodes settle. The missed budget stands in `signoff/pending`. Peak memory with one worker rose from 90 MB at the first job to 261 MB at the last, and with eight from 59 MB to 80 MB a worker. With the old circuits removed, what is left is ngspice's own growth within one deck, about 30 kB a fa_1 transient.
+`reports/characterize_perf.md`, made by `pufade bench-characterize` at commit d13e74b, times the eight cells at tt_025C_1v80 on their committed grids. With one worker the 10,353 runs took 699 s, a mean of 67.5 ms a run against the budget of 48 ms. With eight workers they took 114 s, a speed-up of 6.12, and the wall time was 1.09 times the busiest worker's analysis time. fa_1 alone costs 131 ms a run, because each of its 36 transients a point runs for about 1 ns until its internal nodes settle. The missed budget stands in `signoff/pending`. Peak memory with one worker rose from 90 MB at the first job to 261 MB at the last, and with eight from 59 MB to 80 MB a worker. With the old circuits removed, what is left is ngspice's own growth within one deck: over the twelve fa_1 table jobs of that run the peak rose by 64 MB in 2,720 transients, about 24 kB each.
 
 ### Figures
 
