@@ -373,12 +373,7 @@ impl Simulator {
 
     // one analysis in ngspice's background thread, limited by accepted points
     pub fn run(&mut self, analysis: &str, point_budget: usize) -> Result<()> {
-        self.ensure_alive()?;
-        if let Some(command) = &self.failed {
-            bail!("'{analysis}' not run, because {command} failed on this circuit; load the deck again");
-        }
-        self.command("destroy all")?;
-        self.command("delete all")?;
+        self.clear_for(analysis)?;
         self.take_output();
         let output = self.background(analysis, point_budget)?;
         if let Some(line) = output.iter().find(|l| is_error_line(l)) {
@@ -393,12 +388,7 @@ impl Simulator {
     // `stop after` breakpoint too, because a halt from the data callback blocks
     // and one from this thread costs about 18 ms a run.
     pub fn run_until(&mut self, analysis: &str, conditions: &str, point_budget: usize) -> Result<RunEnd> {
-        self.ensure_alive()?;
-        if let Some(command) = &self.failed {
-            bail!("'{analysis}' not run, because {command} failed on this circuit; load the deck again");
-        }
-        self.command("destroy all")?;
-        self.command("delete all")?;
+        self.clear_for(analysis)?;
         self.command(&format!("stop after {point_budget}"))?;
         self.command(&format!("stop when {conditions}"))?;
         self.take_output();
@@ -421,6 +411,17 @@ impl Simulator {
             return Err(self.fail(&format!("'{analysis}': {line}"), &output, 0));
         }
         Ok(if met.is_empty() { RunEnd::Finished } else { RunEnd::Stopped })
+    }
+
+    // plots and breakpoints of the run before go, and a voided circuit refuses
+    fn clear_for(&mut self, analysis: &str) -> Result<()> {
+        self.ensure_alive()?;
+        if let Some(command) = &self.failed {
+            bail!("'{analysis}' not run, because {command} failed on this circuit; load the deck again");
+        }
+        self.command("destroy all")?;
+        self.command("delete all")?;
+        Ok(())
     }
 
     // a background analysis, halted from this thread past `halt_after` points
@@ -462,7 +463,8 @@ impl Simulator {
         Ok(output)
     }
 
-    /// ngspice's analysis time summed since the deck was loaded
+    /// ngspice's analysis time summed since the deck was loaded. `rusage
+    /// totanalysis` prints nothing in ngspice-45, so we ask `rusage time`.
     pub fn analysis_total(&mut self) -> Result<f64> {
         self.take_output();
         self.command("rusage time")?;
@@ -470,12 +472,12 @@ impl Simulator {
         total_analysis_time(output.iter().map(String::as_str))
     }
 
-    // `rusage totanalysis` prints nothing in ngspice-45, so we ask `rusage time`
     pub fn analysis_seconds(&mut self) -> Result<f64> {
-        self.take_output();
-        self.command("rusage time")?;
-        let output = self.take_output();
-        analysis_time(output.iter().map(String::as_str))
+        let seconds = self.analysis_total()?;
+        if seconds <= 0.0 {
+            bail!("ngspice gave an analysis time of {seconds} s");
+        }
+        Ok(seconds)
     }
 
     // meas tran NAME ... on the current plot
