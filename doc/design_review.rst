@@ -120,7 +120,7 @@ Findings of the second review of the plan
      - ``step_rule_on_clkbuf_8_against_a_1_ps_step`` and ``step_rule_on_xnor2_1_against_a_1_ps_step`` in ``tests/settled_stop.rs``, ``reports/characterize_perf.md`` and the CI step times
    * - 17
      - ngspice keeps every plot, so memory grew with each run of a long session.
-     - Every run destroys the plots before it starts, and a transient destroys its own plot once its vectors are read. ngspice also keeps every circuit it has loaded (26 MB a fa_1 deck), so a load removes the circuit before it with ``remcirc``.
+     - Every run destroys the plots before it starts, and a transient destroys its own plot once its vectors are read. ngspice also keeps every circuit it has loaded, so a load removes the circuit before it with ``remcirc``.
      - ``a_load_removes_the_circuit_before_it`` in ``tests/ngspice_session.rs``, and the peak memory per worker at the first and last job in ``reports/characterize_perf.md``
    * - 18
      - ``pufade worst`` refused libraries with a cell left out of one of them.

@@ -333,7 +333,7 @@ impl Simulator {
     pub fn load(&mut self, deck: &[String]) -> Result<()> {
         self.ensure_alive()?;
 
-        // ngspice keeps every circuit it has loaded (26 MB a fa_1 deck), so
+        // ngspice keeps every circuit it has loaded, models included, so
         // the one before goes first
         if self.loads > 0 {
             self.command("remcirc")?;

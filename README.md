@@ -92,11 +92,11 @@ Each transient ends when the cell has settled, which ngspice decides in its own 
 - the output is within 1% of VDD of its final rail,
 - the cell's own draw is within 0.1 uA of the current that VPWR gives at the operating point of the state after the edge.
 
-The cell's own draw is the VPWR current less the current that charges the output's load. A zero-volt source in series with each load and a B source (`draw_y` for output Y) give it as a node voltage, so the stop condition can read it. Without the load's share, a large load would hold the run open long after the cell itself is quiet. The operating point of each final state is run once per job. The point budget is a `stop after` breakpoint of 30,000 accepted points, so it also acts inside ngspice. A run that reaches its budget, or the stop time of 200 ns past the ramp, has failed and names its point. For example, fa_1 with A rising at 5 ps and 0.5 fF sees COUT at 99% after 0.26 ns but stops at 1.10 ns, once its internal nodes have stopped drawing charge.
+The cell's own draw is the VPWR current less the current that charges the output's load. A zero-volt source in series with each load and a B source (`draw_y` for output Y) give it as a node voltage, so the stop condition can read it. Without the load's share, a large load would hold the run open long after the cell itself is quiet. The operating point of each final state is run once per job. The point budget is a `stop after` breakpoint of 30,000 accepted points, so it also acts inside ngspice. A run that reaches its budget, or the stop time of 200 ns past the ramp, has failed and names its point. For example, fa_1 with A rising at 5 ps and 0.5 fF stops at 1.10 ns (`fa_1_settles_at_the_smallest_point` in `tests/settled_stop.rs`), long after COUT has crossed 50%, because its internal nodes go on drawing charge.
 
 The step is ngspice's own truncation-error control under a ceiling of 10 ps, with chgtol 1e-16 C and trtol 1 in the deck. The default chgtol of 1e-14 C is several times the charge on a cell's internal node, so with it the error control would not act there and fast edges would be measured from too few points. `pufade characterize` and `pufade grid` share this rule. Against a 1 ps ceiling, delays and transitions move by less than 0.2% or 0.2 ps at the smallest (5 ps, 0.5 fF) and the largest (1.5 ns, last load) point of clkbuf_8 and xnor2_1, on both edges and every side state (`tests/settled_stop.rs`).
 
-The same file runs one point of each of the six mission cells (fa_1 at 5 ps and 0.5 fF) to the settled stop and again over a fixed window of 20 ns past the ramp, and works the figures out from the long window by itself. Delays and transitions agree within 0.1% and energies within 2%, except a2bb2oi_1 with B1 rising at 0.1 ns and 0.01 pF. There one of its internal nodes drifts for about 20 ns after the stop and draws another 0.03 fC, which is 5% of that entry's small net energy (-1.33 fJ). That entry, and the energy of xnor2_1 with A rising at the smallest point, which moves by 0.21% against a 1 ps ceiling, are printed by the tests as listed misses and stand in `signoff/pending`.
+The same file runs one point of each of the six mission cells (fa_1 at 5 ps and 0.5 fF) to the settled stop and again over a fixed window of 20 ns past the ramp, and works the figures out from the long window by itself. Delays and transitions agree within 0.1% and energies within 2%, except a2bb2oi_1 with B1 rising at 0.1 ns and 0.01 pF. There an internal node is still drawing charge after the cell's draw has fallen under 0.1 uA, and over the rest of the 20 ns window it adds 0.068 fJ, 5.1% of that entry's small net energy (-1.4014 fJ at the stop against -1.3331 fJ, `a2bb2oi_1_settles`). That entry, and the energy of xnor2_1 with A rising at the smallest point, which moves by 0.21% against a 1 ps ceiling, are printed by the tests as listed misses and stand in `signoff/pending`.
 
 One job is one arc: a related pin, an output and the input's edge, with every side state of every timing group between the two. max_capacitance is searched by one job per arc, and pin capacitance and leakage are one more job per cell. Workers take jobs from one queue ordered by cell and corner, keep their libngspice session, and load a deck again only when the cell or corner changes or a job has failed. Results are sorted by job before anything is written, so one worker and three write the same library (`one_worker_and_three_write_the_same_library` in `tests/characterize.rs`).
 
