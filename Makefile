@@ -6,11 +6,12 @@ PYTHON ?= python3
 # the interpreter with lmfit and numpy for the second opinion
 VENV = build/venv
 PUFADE_PYTHON ?= $(VENV)/bin/python
-SAMPLE_LIBS = build/lib/tt_025C_1v80/pufade_tt_025C_1v80.lib build/lib/tt_150C_1v80/pufade_tt_150C_1v80.lib
+SAMPLE_LIBS = build/lib/tt_025C_1v80/pufade_tt_025C_1v80.lib build/lib/tt_150C_1v80/pufade_tt_150C_1v80.lib \
+	build/lib/tt_150C_1v80_aged10y/pufade_tt_150C_1v80_aged10y.lib
 
-.PHONY: all build extract extract-sample characterize calibrate-check ring test signoff bench-ngspice
+.PHONY: all build extract extract-sample age characterize calibrate-check ring test signoff bench-ngspice
 
-# the main job: fresh Liberty of the sample at its corners, then its sign-off
+# the main job: fresh and aged Liberty of the sample at its corners, then its sign-off
 all: characterize
 	signoff run signoff/pufade.toml
 	$(PUFADE) library-report
@@ -26,7 +27,11 @@ extract:
 extract-sample:
 	signoff extract signoff/pufade.toml
 
-characterize: build extract-sample
+# aged netlists for the mission profile hot150, and the table of every PMOS's shift
+age: build extract-sample
+	$(PUFADE) age --report reports/aged_cells.md
+
+characterize: age
 	$(PUFADE) characterize
 
 calibrate-check: build extract
@@ -43,6 +48,7 @@ test: build extract $(VENV)/bin/python
 	$(CARGO) test --release --locked
 	$(PYTHON) tests/test_extract_tables.py
 	$(PUFADE_PYTHON) tests/test_second_opinion.py
+	$(MAKE) --no-print-directory age-faults
 
 signoff: build extract
 	signoff run signoff/bench.toml

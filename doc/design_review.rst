@@ -28,7 +28,7 @@ Findings of the design review
    * - 3
      - CI did not fit in 60 minutes on two cores, and ``.lib sky130.lib.spice tt`` cost about 10 s a load.
      - high
-     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. CI characterises the sample (inv_1, nand2_1, xnor2_1, nor4_2, a2bb2oi_1 and clkbuf_8 at tt_025C_1v80 and tt_150C_1v80 so far) on the committed grids in ``grids/``, which ``pufade grid`` refines outside CI. ``signoff/full.toml`` is not built yet.
+     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. CI characterises the sample (the eight cells at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y) on the committed grids in ``grids/``, which ``pufade grid`` refines outside CI. ``signoff/full.toml`` is not built yet.
      - The step times that ``.ci/run`` prints, and ``reports/characterize_perf.md``
    * - 4
      - Bench rows at aged corners would see gate sources already in place, so nothing was stressed, and ``@m[vgs]`` is a magnitude for a PMOS.
@@ -93,7 +93,7 @@ Cases of the second review
      - Where it stands
    * - 1
      - Nothing holds the shifts written into aged cells. A wrong sign of the temperature exponent, or p swapped with 1 - p, would still sign off, because the ring runs at Tref and both profiles use p = 0.5.
-     - Not built yet, since ``pufade age`` comes with release 2. Its description now carries the rule: a test compares every dVth of one aged nor4_2 netlist at 150 C, with duty below 1 and unequal input probabilities, with a hand calculation within 1%. The case stands in the pending list as ``release2:aged-dvth-check``. The model's own temperature factor is already held by ``arrhenius_factor_at_150c`` and ``hot_ac_against_reference_dc``.
+     - ``every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation`` in ``tests/age.rs`` ages nor4_2 through ``pufade age``'s own code at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, and compares each of the eight Vnbti sources with a hand calculation within 1%. The alphas are worked out from the stack by hand, including the stack nodes that float up between two off devices. ``make age-faults``, which ``make test`` runs, plants a flipped temperature exponent, p swapped with 1 - p and a dropped duty in a copy of the project, and each must make that test fail.
 
 Findings of the second review of the plan
 -----------------------------------------

@@ -38,6 +38,8 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temp_c: f64,
+    /// years of the mission profile in an aged corner's name (aged10y)
+    pub aged_years: Option<u32>,
 }
 
 impl Corner {
@@ -61,7 +63,27 @@ impl Corner {
             .ok()
             .filter(|v| *v > 0.0)
             .with_context(|| format!("corner '{name}': supply '{volts}' is not like 1v80"))?;
-        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp_c })
+        let aged_years = match parts.next() {
+            None => None,
+            Some(aged) => Some(
+                aged.strip_prefix("aged")
+                    .and_then(|years| years.strip_suffix('y'))
+                    .and_then(|years| years.parse::<u32>().ok())
+                    .with_context(|| format!("corner '{name}': '{aged}' is not like aged10y"))?,
+            ),
+        };
+        if let Some(extra) = parts.next() {
+            bail!("corner '{name}': unexpected '{extra}' after the supply and age");
+        }
+        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp_c, aged_years })
+    }
+
+    /// The fresh corner an aged corner was aged from
+    pub fn fresh_name(&self) -> String {
+        match self.aged_years {
+            Some(years) => self.name.trim_end_matches(&format!("_aged{years}y")).to_string(),
+            None => self.name.clone(),
+        }
     }
 
     pub fn temp_k(&self) -> f64 {
@@ -152,7 +174,14 @@ mod tests {
         assert_eq!((corner.process.as_str(), corner.temp_c, corner.vdd), ("tt", 125.0, 1.8));
         assert!((corner.temp_k() - 398.15).abs() < 1e-9);
         assert_eq!(Corner::parse("ss_n40C_1v60").unwrap().temp_c, -40.0);
-        assert_eq!(Corner::parse("tt_150C_1v80_aged10y").unwrap().temp_c, 150.0);
+        let aged = Corner::parse("tt_150C_1v80_aged10y").unwrap();
+        assert_eq!((aged.temp_c, aged.aged_years), (150.0, Some(10)));
+        assert_eq!(aged.fresh_name(), "tt_150C_1v80");
+        assert_eq!(corner.aged_years, None);
+        assert_eq!(corner.fresh_name(), "tt_125C_1v80");
+        assert!(Corner::parse("tt_150C_1v80_old").is_err());
+        assert!(Corner::parse("tt_150C_1v80_aged10").is_err());
+        assert!(Corner::parse("tt_150C_1v80_aged10y_x").is_err());
         assert!(Corner::parse("tt_125_1v80").is_err());
         assert!(Corner::parse("xx_125C_1v80").is_err());
         assert!(Corner::parse("tt").is_err());

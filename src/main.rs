@@ -62,9 +62,22 @@ enum Command {
     },
     /// Id-Vg of inv_1 fresh and with its PMOS aged by 50 mV: shift_error_mv, nmos_shift_mv, current_error_pct
     Idvg,
-    /// Fresh Liberty of the sample's cells at its corners, into build/lib/CORNER/pufade_CORNER.lib
+    /// Aged netlists of the sample's cells for a mission profile, into build/CORNER/CELL.sp
+    Age {
+        /// An aged corner and its mission profile, CORNER=PROFILE, repeatable
+        #[arg(long = "corner", value_delimiter = ',', default_value = "tt_150C_1v80_aged10y=profiles/hot150.toml")]
+        corners: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = SAMPLE_CELLS)]
+        cells: Vec<String>,
+        #[arg(long, default_value = "models/nbti_sky130.toml")]
+        card: PathBuf,
+        /// Write the table of every PMOS's alpha and dVth here (reports/aged_cells.md)
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
+    /// Liberty of the sample's cells at its corners, into build/lib/CORNER/pufade_CORNER.lib
     Characterize {
-        #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80")]
+        #[arg(long, value_delimiter = ',', default_value = SAMPLE_CORNERS)]
         corners: Vec<String>,
         #[arg(long, value_delimiter = ',', default_value = SAMPLE_CELLS)]
         cells: Vec<String>,
@@ -89,7 +102,7 @@ enum Command {
     },
     /// reports/library.md from the written libraries and sign-off's report on them (after signoff run signoff/pufade.toml)
     LibraryReport {
-        #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80")]
+        #[arg(long, value_delimiter = ',', default_value = SAMPLE_CORNERS)]
         corners: Vec<String>,
         #[arg(long, default_value = "build/signoff/pufade/report.json")]
         signoff: PathBuf,
@@ -266,6 +279,27 @@ fn run(cli: Cli) -> Result<()> {
             println!("b_free = {}", free.b);
             println!("f0_free = {}", free.f0);
         }
+        Command::Age { corners, cells, card: card_path, report } => {
+            use pufade::nbti::age::{age_corner, render_report};
+            let card = Card::load(&card_path)?;
+            let options = pufade::characterize::library::Options::default();
+            let pool = Pool::new(&PathBuf::from("build/run"), cli.jobs)?;
+            let mut aged = Vec::new();
+            for pair in &corners {
+                let (name, profile) = pair.split_once('=').with_context(|| format!("--corner {pair} is not CORNER=PROFILE"))?;
+                let corner = Corner::parse(name)?;
+                let profile = pufade::nbti::Profile::load(profile)?;
+                let corner = age_corner(&pool, &corner, &profile, &card, &cells, &options.extracted, &options.netlists, &options.template)?;
+                for cell in &corner.cells {
+                    println!("{}", options.netlists.join(&corner.corner.name).join(format!("{}.sp", cell.cell)).display());
+                }
+                aged.push(corner);
+            }
+            if let Some(path) = report {
+                pufade::report::write_atomic(&path, &render_report(&aged, &card_path, &pufade::report::commit())?)?;
+                eprintln!("wrote {}", path.display());
+            }
+        }
         Command::Characterize { corners, cells, stats, out } => {
             let started = std::time::Instant::now();
             let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
@@ -339,9 +373,11 @@ fn run(cli: Cli) -> Result<()> {
             for name in &corners {
                 let corner = Corner::parse(name)?;
                 let path = pufade::characterize::library::library_path(&PathBuf::from("build/lib"), name);
-                let library = pufade::liberty::parser::read(&path)?;
+                let source = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+                let library = pufade::liberty::parser::parse(&source, &path.display().to_string())?;
                 let kit_ships = pufade::liberty::kit::kit_liberty_path(name).is_ok();
-                written.push(Written { corner, path, library, kit_ships });
+                let notes = pufade::characterize::report::opening_notes(&source);
+                written.push(Written { corner, path, library, kit_ships, notes });
             }
             let json = std::fs::read_to_string(&signoff).with_context(|| format!("cannot read {} (run signoff run signoff/pufade.toml first)", signoff.display()))?;
             let figures = SignoffFigures::parse(&json).with_context(|| signoff.display().to_string())?;
@@ -363,6 +399,9 @@ fn run(cli: Cli) -> Result<()> {
     }
     Ok(())
 }
+
+/// The corners of signoff/pufade.toml
+const SAMPLE_CORNERS: &str = "tt_025C_1v80,tt_150C_1v80,tt_150C_1v80_aged10y";
 
 /// The cells of signoff/pufade.toml
 const SAMPLE_CELLS: &str = "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__nor4_2,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__clkbuf_8,sky130_fd_sc_hd__mux2_2,sky130_fd_sc_hd__fa_1";

@@ -4,7 +4,7 @@ use std::fs;
 use std::path::Path;
 use std::process::Command;
 
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 
 /// Short commit, "-dirty" on a changed work tree
 pub fn commit() -> String {
@@ -45,4 +45,14 @@ pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
         return Err(err).with_context(|| format!("cannot write {}", path.display()));
     }
     Ok(())
+}
+
+pub fn sha256(path: &Path) -> Result<String> {
+    let out = Command::new("sha256sum").arg(path).output().context("cannot run sha256sum")?;
+    if !out.status.success() {
+        bail!("sha256sum {} failed", path.display());
+    }
+    let text = String::from_utf8_lossy(&out.stdout);
+    let hash = text.split_whitespace().next().filter(|h| h.len() == 64).with_context(|| format!("sha256sum printed '{}'", text.trim()))?;
+    Ok(hash.to_string())
 }

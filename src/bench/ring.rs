@@ -164,10 +164,10 @@ impl Ring {
         for device in &devices {
             biases.push(DeviceBias {
                 name: device.path.clone(),
-                vg: node_voltage(sim, &device.gate)?,
-                vd: node_voltage(sim, &device.drain)?,
-                vs: node_voltage(sim, &device.source)?,
-                vb: node_voltage(sim, &device.body)?,
+                vg: sim.node_voltage(&device.gate)?,
+                vd: sim.node_voltage(&device.drain)?,
+                vs: sim.node_voltage(&device.source)?,
+                vb: sim.node_voltage(&device.body)?,
             });
         }
 
@@ -278,13 +278,6 @@ impl Ring {
 pub fn source_name(device: &StressedPmos) -> String {
     let suffix = device.device.trim_start_matches(['X', 'x', 'M', 'm']);
     format!("v.{}.vnbti{}", device.instance.to_ascii_lowercase(), suffix.to_ascii_lowercase())
-}
-
-fn node_voltage(sim: &mut Simulator, net: &str) -> Result<f64> {
-    if net == "0" || net.eq_ignore_ascii_case("gnd") {
-        return Ok(0.0);
-    }
-    sim.scalar(&format!("v({net})"))
 }
 
 /// Bench inputs from sign-off, or their stand-ins outside it

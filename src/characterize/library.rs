@@ -71,7 +71,7 @@ pub fn jobs(corners: &[Corner], cells: &[String], options: &Options) -> Result<V
     for corner in corners {
         let models = model_header(corner)?;
         for cell in cells {
-            let netlist = prepare_netlist(&options.extracted, &options.netlists, &corner.name, cell)?;
+            let netlist = prepare_netlist(&options.extracted, &options.netlists, corner, cell)?;
             let grid_path = GridFile::path(&options.grids, cell);
             let grid = if grid_path.is_file() { Some(GridFile::load(&grid_path)?) } else { None };
             jobs.push(CellJob {
@@ -333,6 +333,10 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
             continue;
         }
         cells_done.sort_by(|a, b| a.name.cmp(&b.name));
+        let notes = match corner.aged_years {
+            Some(_) => vec![aged_note(&plan, corner, &options.extracted)?],
+            None => Vec::new(),
+        };
         let doc = LibraryDoc {
             name: format!("pufade_{}", corner.name),
             process: process_number(&corner.process)?,
@@ -341,6 +345,7 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
             operating_conditions: corner.name.clone(),
             header: header.clone(),
             cells: cells_done,
+            notes,
         };
         write_library_file(&doc, &path)?;
     }
@@ -351,6 +356,21 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
 }
 
 /// VmHWM in MB
+/// Every cell of an aged corner must come from one mission profile
+fn aged_note(plan: &Plan, corner: &Corner, extracted: &Path) -> Result<String> {
+    let mut profiles = Vec::new();
+    for job in plan.jobs.iter().filter(|job| job.corner.name == corner.name) {
+        let profile = crate::nbti::age::check_aged_netlist(&job.netlist, &extracted.join(format!("{}.spice", job.cell)))?;
+        if !profiles.contains(&profile) {
+            profiles.push(profile);
+        }
+    }
+    match profiles.as_slice() {
+        [profile] => Ok(format!("PMOS thresholds aged by NBTI in pufade age, {profile}.")),
+        _ => bail!("the cells of {} were aged by different mission profiles: {}", corner.name, profiles.join("; ")),
+    }
+}
+
 pub fn peak_rss_mb() -> Result<f64> {
     let status = std::fs::read_to_string("/proc/self/status").context("cannot read /proc/self/status")?;
     let line = status.lines().find(|l| l.starts_with("VmHWM:")).context("no VmHWM in /proc/self/status")?;

@@ -352,18 +352,32 @@ impl<'a> CellBench<'a> {
 
     pub fn leakage(&self, sim: &mut Simulator, state: &BTreeMap<String, bool>) -> Result<SupplyLeakage> {
         self.set_inputs(sim, None, state)?;
-
-        // ngspice's default gmin of 1e-12 S on every node would carry more
-        // current than the devices leak, so the operating point runs at 1e-15.
-        // Its default abstol and vntol would stop Newton with the smaller
-        // supply currents still at the solver's noise, so both are tightened.
-        sim.command(&format!("option gmin={LEAKAGE_GMIN:e} abstol={LEAKAGE_ABSTOL_A:e} vntol={LEAKAGE_VNTOL_V:e}"))?;
-        let run = sim.run("op", 1000);
-        sim.command(&format!("option gmin={DEFAULT_GMIN:e} abstol={DEFAULT_ABSTOL_A:e} vntol={DEFAULT_VNTOL_V:e}"))?;
-        run?;
+        quiet_op(sim)?;
         let to_nw = self.corner.vdd * 1e9;
         Ok(SupplyLeakage { vpwr_nw: -sim.scalar("i(vpwr)")? * to_nw, vpb_nw: -sim.scalar("i(vpb)")? * to_nw })
     }
+
+    /// Operating point of `state` with the PMOS bodies (VPB) at `vpb_v`, at the
+    /// leakage run's gmin; node voltages are read from the plot it leaves
+    pub fn operating_point(&self, sim: &mut Simulator, state: &BTreeMap<String, bool>, vpb_v: f64) -> Result<()> {
+        self.set_inputs(sim, None, state)?;
+        sim.command(&format!("alter vpb dc = {vpb_v:e}"))?;
+        let run = quiet_op(sim);
+        sim.command(&format!("alter vpb dc = {:e}", self.corner.vdd))?;
+        run
+    }
+}
+
+// ngspice's default gmin of 1e-12 S on every node would carry more current
+// than the devices leak, and would pull a floating stack node toward ground,
+// so the operating point runs at 1e-15. Its default abstol and vntol would
+// stop Newton with the smaller supply currents still at the solver's noise,
+// so both are tightened.
+fn quiet_op(sim: &mut Simulator) -> Result<()> {
+    sim.command(&format!("option gmin={LEAKAGE_GMIN:e} abstol={LEAKAGE_ABSTOL_A:e} vntol={LEAKAGE_VNTOL_V:e}"))?;
+    let run = sim.run("op", 1000);
+    sim.command(&format!("option gmin={DEFAULT_GMIN:e} abstol={DEFAULT_ABSTOL_A:e} vntol={DEFAULT_VNTOL_V:e}"))?;
+    run
 }
 
 pub const LEAKAGE_GMIN: f64 = 1e-15;

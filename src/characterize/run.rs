@@ -364,9 +364,16 @@ pub fn assemble(job: &CellJob, setup: &Setup, limits: &BTreeMap<String, f64>, st
 }
 
 // a fresh corner takes the extracted netlist unchanged
-pub fn prepare_netlist(extracted: &Path, netlists: &Path, corner: &str, cell: &str) -> Result<PathBuf> {
+/// A fresh corner gets the extracted netlist unchanged, and an aged corner
+/// takes the one pufade age wrote from that extraction
+pub fn prepare_netlist(extracted: &Path, netlists: &Path, corner: &Corner, cell: &str) -> Result<PathBuf> {
     let source = extracted.join(format!("{cell}.spice"));
-    let folder = netlists.join(corner);
+    let folder = netlists.join(&corner.name);
+    if corner.aged_years.is_some() {
+        let target = folder.join(format!("{cell}.sp"));
+        crate::nbti::age::check_aged_netlist(&target, &source)?;
+        return Ok(target);
+    }
     std::fs::create_dir_all(&folder)?;
     let target = folder.join(format!("{cell}.sp"));
     std::fs::copy(&source, &target)

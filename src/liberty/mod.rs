@@ -4,6 +4,7 @@ pub mod function;
 pub mod kit;
 pub mod model;
 pub mod parser;
+pub mod tables;
 pub mod writer;
 
 pub use parser::{Attribute, Group, Value};

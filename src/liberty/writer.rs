@@ -22,6 +22,8 @@ pub struct LibraryDoc {
     /// read from the kit's tt_025C_1v80 Liberty
     pub header: KitHeader,
     pub cells: Vec<CellModel>,
+    /// opening comments, one line each, such as the mission profile of an aged corner
+    pub notes: Vec<String>,
 }
 
 const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
@@ -206,6 +208,10 @@ fn header(out: &mut Out, lib: &LibraryDoc) -> Result<()> {
             crate::kit::QUALIFIED_MAX_TEMP_C,
             lib.temperature
         ));
+    }
+    for note in &lib.notes {
+        ensure!(!note.contains("*/") && !note.contains(['\n', '\r']), "library note `{note}` cannot stand in one comment");
+        out.line(&format!("/* {note} */"));
     }
     out.open(&format!("library (\"{}\")", lib.name));
     out.line(&h.driver_model_define.line());
@@ -591,6 +597,7 @@ mod tests {
             operating_conditions: "tt_025C_1v80".into(),
             header: crate::liberty::kit::kit_header().unwrap(),
             cells,
+            notes: Vec::new(),
         }
     }
 
@@ -636,6 +643,17 @@ mod tests {
         }
         let text = write_library(&LibraryDoc { temperature: 150.0, ..library(vec![inv()]) }).unwrap();
         assert!(text.contains("qualified up to 125 C, and this corner is at 150 C"), "{}", &text[..300]);
+    }
+
+    #[test]
+    fn notes_open_the_library() {
+        let notes = vec!["Aged by mission profile hot150".to_string()];
+        let text = write_library(&LibraryDoc { notes, ..library(vec![inv()]) }).unwrap();
+        let opening: Vec<&str> = text.lines().take_while(|line| !line.starts_with("library")).collect();
+        assert_eq!(opening.last(), Some(&"/* Aged by mission profile hot150 */"));
+        for bad in ["ends */ early", "two\nlines"] {
+            assert!(write_library(&LibraryDoc { notes: vec![bad.into()], ..library(vec![inv()]) }).is_err());
+        }
     }
 
     #[test]

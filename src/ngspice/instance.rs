@@ -523,6 +523,14 @@ impl Simulator {
         }
     }
 
+    /// v(net) of the last operating point; node 0 reads as 0
+    pub fn node_voltage(&mut self, net: &str) -> Result<f64> {
+        if net == "0" {
+            return Ok(0.0);
+        }
+        self.scalar(&format!("v({net})"))
+    }
+
     pub fn current_plot(&self) -> Result<String> {
         let name = unsafe { (self.api.cur_plot)() };
         if name.is_null() {

@@ -1,0 +1,25 @@
+# Planted bugs of the ageing step: each must fail the hand calculation of the aged nor4_2
+
+AGE_FAULTS = hot_temperature_sign swapped_probability dropped_duty
+AGE_FAULT_TEST = every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation
+FAULT_TREE = build/faults/tree
+
+.PHONY: age-faults
+
+# One copy of the project takes each patch in turn, so that cargo rebuilds
+# only the crate between faults. A fault counts as caught only when the copy
+# builds and the hand calculation itself reports FAILED.
+age-faults:
+	@rm -rf $(FAULT_TREE) && mkdir -p $(FAULT_TREE)
+	@tar -c --exclude=./build --exclude=./target --exclude=./.git . | tar -x -C $(FAULT_TREE)
+	@for fault in $(AGE_FAULTS); do \
+		tar -c --exclude=./build --exclude=./target --exclude=./.git src | tar -x -C $(FAULT_TREE); \
+		patch -d $(FAULT_TREE) -p1 --quiet < tests/faults/$$fault.patch || exit 1; \
+		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/target $(CARGO) test --release --locked --test age --no-run --quiet) || { echo "fault $$fault: the copy does not build"; exit 1; }; \
+		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/target $(CARGO) test --release --locked --test age $(AGE_FAULT_TEST)) > build/faults/$$fault.log 2>&1; \
+		if grep -q "$(AGE_FAULT_TEST) ... FAILED" build/faults/$$fault.log; then \
+			echo "fault $$fault: caught"; \
+		else \
+			echo "fault $$fault: missed (build/faults/$$fault.log)"; exit 1; \
+		fi; \
+	done

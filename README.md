@@ -6,10 +6,10 @@ pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model an
 
 On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared library, Rust and `signoff`, two commands do everything:
 
-    make            # extract the sample's cells, characterise them at both corners, sign the Liberty off
+    make            # extract the sample's cells, age them, characterise them at three corners, sign the Liberty off
     make test       # the test suite, which .ci/run calls
 
-`make` runs `pufade characterize`, `signoff run signoff/pufade.toml` and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
+`make` runs `pufade age`, `pufade characterize`, `signoff run signoff/pufade.toml` and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
 
 The second opinion on the fits needs lmfit and numpy. `make test` runs it with the interpreter named by `PUFADE_PYTHON`, by default `build/venv/bin/python`, which .ci/run sets up and which is made locally with
 
@@ -40,7 +40,8 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade ring --report` | Every bench of release 1 at once, into `reports/ring.md` and `reports/ring_points.csv` |
 | `pufade idvg` | The Id-Vg bench on inv_1 at tt_125C_1v80. It prints `shift_error_mv`, `nmos_shift_mv`, `current_error_pct` and the four PMOS thresholds, and reads the same sign-off variables as `pufade ring`. |
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
-| `pufade characterize` | Fresh Liberty of the sample's cells at its corners, `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids (the start grid for a cell with none). `--corners` and `--cells` take comma-separated lists, `--out` another folder. It prints on stderr, as jobs finish, how many of how many are done and the time taken, and the paths of the libraries on stdout. |
+| `pufade age` | Aged netlists of the sample's cells for a mission profile, `build/CORNER/CELL.sp`, and with `--report` the table of every PMOS's alpha and dVth (see Ageing the cells) |
+| `pufade characterize` | Liberty of the sample's cells at its corners (tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y), `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids (the start grid for a cell with none). An aged corner takes the netlists that `pufade age` wrote. `--corners` and `--cells` take comma-separated lists, `--out` another folder. It prints on stderr, as jobs finish, how many of how many are done and the time taken, and the paths of the libraries on stdout. |
 | `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss. It prints its progress as `pufade characterize` does. |
 | `pufade library-report` | `reports/library.md` from the written libraries and sign-off's `build/signoff/pufade/report.json`, so it runs after `signoff run signoff/pufade.toml`. It refuses a report.json whose inputs are not these libraries, by SHA-256. `--out` writes elsewhere. |
 | `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
@@ -58,6 +59,36 @@ The shift of one PMOS is
     dVth = A exp(-Ea/k (1/T - 1/Tref)) B(Vfwd) (alpha duty t / t0)^n
 
 with n = 1/6, Ea = 0.12 eV, Tref = 398.15 K and t0 = 1,000 s. A PMOS is stressed when Vgs <= -0.9 VDD, from the node voltages of its gate and source, the source being the higher of its two channel terminals. The same rule decides in the stopped ring (`.op`) and at every point of the running ring's transient. The shift is applied in the netlist: the aged PMOS's gate moves to a new node that a source `Vnbti` of value dVth feeds from the original gate net. The card gives each parameter's unit and source.
+
+## Ageing the cells
+
+A mission profile (`profiles/NAME.toml`) states what the part goes through in the field. Both profiles here are ten years powered without a break, with every input high half the time.
+
+| Key | Meaning | hot150 | hot125 |
+|---|---|---|---|
+| `years` | Lifetime, in years of 365.25 days | 10 | 10 |
+| `temperature_c` | Junction temperature, which must be the aged corner's | 150 | 125 |
+| `duty` | Share of the lifetime that the part is powered, 0 to 1 | 1.0 | 1.0 |
+| `vdd_v` | Supply, which must be the aged corner's | 1.8 | 1.8 |
+| `body_bias_v` | Forward bias of the PMOS bodies during the mission (VPWR - VPB), Vfwd in the model | 0 | 0 |
+| `[signal_probability] default` | Probability that an input is high | 0.5 | 0.5 |
+| `[signal_probability.CELL] PIN` | The same for one pin of one cell | none | none |
+
+A missing key, a probability or duty outside 0 to 1, negative years, or a pin or cell that is not aged makes the profile fail, and the message names the key.
+
+`pufade age` ages the extracted netlists for one or more corner and profile pairs, by default `--corner tt_150C_1v80_aged10y=profiles/hot150.toml`. For each cell it loads `build/extracted/CELL.spice` in the characterisation deck at the corner's temperature, with VPB at VDD less the body bias, and runs `.op` at every input vector (16 at most). Each vector weighs the product of p for every high input and 1 - p for every low one. A PMOS's alpha is the summed weight of the vectors in which the card's rule stresses it, and its dVth is the card's shift at the corner's temperature for that alpha and the profile's duty, years and body bias. Every PMOS with a nonzero alpha gets a `Vnbti` source, no other device is touched, and the result is written to `build/CORNER/CELL.sp` under the cell's own name, so that the characteriser and sign-off instantiate it as they would the fresh cell. `--report` writes the table of every PMOS's alpha and dVth (`reports/aged_cells.md`).
+
+The rule reads node voltages, so the nodes inside a series stack count. In nor4_2's pull-up (VPWR, A, B, C, D, Y), a node that the on devices below connect to Y at 0 sits near the PMOS threshold, where no device is stressed. A node cut off between two off devices floats up toward VDD through leakage, and a PMOS there with its gate low is stressed. The operating points run at gmin 1e-15 S for that reason, as the leakage runs do, because ngspice's default of 1e-12 S on every node would pull a floating node toward ground.
+
+An aged netlist opens with comments that name its profile and the SHA-256 of the extraction it came from. `pufade characterize` refuses an aged netlist from another extraction, and `pufade age` refuses a netlist that already holds NBTI sources. The aged Liberty opens with a comment that names the profile.
+
+`tests/age.rs` checks the step against a hand calculation. It ages nor4_2 at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, works each stack level's alpha out by hand from the stack (0.9, 0.6979, 0.2889 and 0.0189 from A down to D), and compares every one of the eight sources with the card's formula written out in the test, within 1%. `make age-faults`, which `make test` runs, plants three bugs in a copy of the project, and each must make that test fail:
+
+| Patch | Bug |
+|---|---|
+| `hot_temperature_sign.patch` | The Arrhenius exponent's sign is flipped, so 150 C gives 0.81 times the shift at 125 C instead of 1.23 |
+| `swapped_probability.patch` | A vector weighs 1 - p for a high input and p for a low one |
+| `dropped_duty.patch` | The profile's duty is dropped |
 
 ## Characterisation
 
@@ -176,12 +207,13 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 |---|---|
 | `src/ngspice/` | FFI to libngspice, one simulator, the worker pool |
 | `src/spice/` | Subcircuit parser, aged-netlist writer, flattening for operating points |
-| `src/nbti/` | Model card, stress rule |
+| `src/nbti/` | Model card, stress rule, mission profiles, the ageing step |
 | `src/fit/` | Levenberg-Marquardt, Eq. 4, Eq. 5 and Eq. 6, readers of the CSV tables |
 | `src/bench/` | Ring bench, Id-Vg bench, waveform measurements, session benchmark |
 | `src/liberty/` | Liberty reader, function parser, the kit's header, pins and areas, the writer |
 | `src/characterize/` | Arcs, measurements, index grids and their refinement, libraries over the worker pool |
 | `decks/` | SPICE deck templates |
+| `profiles/` | Mission profiles |
 | `grids/`, `liberty/` | Committed index grids and Liberty samples |
 | `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map` |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
