@@ -98,22 +98,24 @@ Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in a deck ma
 
 ### The sample
 
-CI characterises the eight cells at tt_025C_1v80 and tt_150C_1v80 on their committed grids and signs them off with `signoff/pufade.toml`. The table gives each cell's grid, its max_capacitance at both corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice (the slowest side state), from `signoff run signoff/pufade.toml` at commit 657da68 (`reports/library.md`, made by `pufade library-report` from that run). Sign-off's bound is 5% or 2 ps.
+CI ages the eight cells for the mission profile hot150, characterises them at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y on their committed grids, and signs them off with `signoff/pufade.toml`. The aged corner runs on the same grids and the same code as the fresh ones. The table gives each cell's grid, its max_capacitance at the two fresh corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice (the slowest side state), from `signoff run signoff/pufade.toml` at commit 11a7147 (`reports/library.md`, made by `pufade library-report` from that run). Sign-off's bound is 5% or 2 ps.
 
-| Cell | Timing groups | Grid (slews by loads) | max_capacitance at 25 C, 150 C (pF) | Worst entry at 25 C | Worst entry at 150 C |
-|---|---|---|---|---|---|
-| inv_1 | A to Y | 13 by 14 | 0.1416, 0.1578 | 0.53% | 0.29% |
-| nand2_1 | A, B to Y | 14 by 13 | 0.1404, 0.1566 | 0.93% | 1.08% |
-| xnor2_1 | A, B to Y, each positive_unate and negative_unate | 11 by 9 | 0.0690, 0.0777 | 0.95% | 1.55% |
-| nor4_2 | A, B, C, D to Y, three side inputs low | 13 by 11 | 0.0656, 0.0742 | 0.97% | 1.39% |
-| a2bb2oi_1 | A1_N, A2_N (positive_unate), B1, B2 to Y, three side states each | 12 by 10 | 0.0692, 0.0779 | 1.04% | 0.96% |
-| clkbuf_8 | A to X | 11 by 8 | 1.1340, 1.2635 | 0.35% | 0.89% |
-| mux2_2 | A0, A1 to X (S holding the other off), S to X both senses | 10 by 8 | 0.2831, 0.3153 | 1.14% | 1.34% |
-| fa_1 | A, B, CIN to COUT (positive_unate) and to SUM (both senses), two side states a group | 10 by 8 | COUT 0.1412 and SUM 0.1410, COUT 0.1572 and SUM 0.1570 | 2.41% | 2.20% |
+| Cell | Timing groups | Grid (slews by loads) | max_capacitance at 25 C, 150 C (pF) | Worst entry at 25 C | at 150 C | at 150 C aged |
+|---|---|---|---|---|---|---|
+| inv_1 | A to Y | 13 by 14 | 0.1416, 0.1578 | 0.53% | 0.29% | 0.71% |
+| nand2_1 | A, B to Y | 14 by 13 | 0.1404, 0.1566 | 0.93% | 1.08% | 1.03% |
+| xnor2_1 | A, B to Y, each positive_unate and negative_unate | 11 by 9 | 0.0690, 0.0777 | 0.95% | 1.55% | 1.54% |
+| nor4_2 | A, B, C, D to Y, three side inputs low | 13 by 11 | 0.0656, 0.0742 | 0.97% | 1.39% | 0.99% |
+| a2bb2oi_1 | A1_N, A2_N (positive_unate), B1, B2 to Y, three side states each | 12 by 10 | 0.0692, 0.0779 | 1.04% | 0.96% | 1.01% |
+| clkbuf_8 | A to X | 11 by 8 | 1.1340, 1.2635 | 0.35% | 0.89% | 0.44% |
+| mux2_2 | A0, A1 to X (S holding the other off), S to X both senses | 10 by 8 | 0.2831, 0.3153 | 1.14% | 1.34% | 1.78% |
+| fa_1 | A, B, CIN to COUT (positive_unate) and to SUM (both senses), two side states a group | 10 by 8 | COUT 0.1412 and SUM 0.1410, COUT 0.1572 and SUM 0.1570 | 2.41% | 2.20% | 2.93% |
 
-At that commit, all 580 arcs items passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 is 5.18%. fa_1's worst entry is CIN to SUM (negative_unate) rising at 809.2 ps against 790.1 ps at 25 C. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
+At that commit, all 871 arcs items passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 is 5.18%. fa_1's worst entry is CIN to SUM (negative_unate) rising at 809.2 ps against 790.1 ps at 25 C. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
 
-The device models of sky130 are qualified up to 125 C, so a corner above that (tt_150C_1v80) runs on extrapolated models. Its Liberty says so in a second opening comment, and `reports/library.md` marks it. CI maps `tests/cases/mapping/adder_compare.v`, a 4-bit adder whose sum is compared with a second word through XNOR and passed through a mux, onto each library it writes. Yosys proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and `tests/map.rs` shows that a different RTL fails the proof.
+The aged library shows its ageing where the PMOS carry an edge. At the centre of each table (the Ageing section of `reports/library.md` at commit 11a7147), the rising output of the one-stage inverting arcs (inv_1, nand2_1, nor4_2, a2bb2oi_1 from B1 and B2, xnor2_1's negative_unate groups) is 1.36 to 1.46 times the fresh cell_rise, because the pull-up PMOS carries that edge and has lost 186 to 268 mV of threshold (`reports/aged_cells.md`). Their falling output barely moves (0.97 to 1.00), since the NMOS carry it. It even gets a little faster, because the aged PMOS turns off earlier in the input ramp and fights the pull-down less. Arcs through two stages (clkbuf_8, mux2_2, fa_1, a2bb2oi_1 from A1_N and A2_N, xnor2_1's positive_unate groups) slow on both edges, by 1.15 to 1.37, because each output edge has a PMOS carrying one of its two stages.
+
+The device models of sky130 are qualified up to 125 C, so a corner above that (tt_150C_1v80 and its aged twin) runs on extrapolated models. Its Liberty says so in a second opening comment, and `reports/library.md` marks it. CI maps `tests/cases/mapping/adder_compare.v`, a 4-bit adder whose sum is compared with a second word through XNOR and passed through a mux, onto each library it writes. Yosys proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and `tests/map.rs` shows that a different RTL fails the proof.
 
 ### Runs
 
