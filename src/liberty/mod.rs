@@ -5,6 +5,7 @@ pub mod kit;
 pub mod model;
 pub mod parser;
 pub mod tables;
+pub mod worst;
 pub mod writer;
 
 pub use parser::{Attribute, Group, Value};
