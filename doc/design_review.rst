@@ -28,7 +28,7 @@ Findings of the design review
    * - 3
      - CI did not fit in 60 minutes on two cores, and ``.lib sky130.lib.spice tt`` cost about 10 s a load.
      - high
-     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. CI characterises the sample (the eight cells at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y) on the committed grids in ``grids/``, which ``pufade grid`` refines outside CI. ``signoff/full.toml`` is not built yet.
+     - ``kit::model_header`` includes the files of the corner's section directly. The ring bench splits its points into fixed chunks over the workers. CI characterises the sample (the eight cells at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y) on the committed grids in ``grids/``, which ``pufade grid`` refines outside CI. ``make full`` signs off all six corners with ``signoff/full.toml`` outside CI.
      - The step times that ``.ci/run`` prints, and ``reports/characterize_perf.md``
    * - 4
      - Bench rows at aged corners would see gate sources already in place, so nothing was stressed, and ``@m[vgs]`` is a magnitude for a PMOS.
@@ -53,8 +53,8 @@ Findings of the design review
    * - 8
      - ``pufade worst`` compared each library at its own table centre, so the wrong corner could be named in both orders.
      - high
-     - Not built yet (release 2). Every library will be evaluated at the same absolute slews and loads over the arcs that all of them have.
-     - Listed as not built yet
+     - ``pufade worst`` reads every library at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold, and names the corner with the greatest mean delay there, with its margin over the next.
+     - ``two_libraries_in_both_orders``, ``three_libraries_in_all_six_orders`` and ``differing_grids_are_read_at_common_points`` in ``src/liberty/worst.rs``
    * - 9
      - ngspice runs two threads whatever OMP_NUM_THREADS says, and a ``.spiceinit`` in the root overrides sign-off's.
      - medium
@@ -124,8 +124,8 @@ Findings of the second review of the plan
      - ``a_load_removes_the_circuit_before_it`` in ``tests/ngspice_session.rs``, and the peak memory per worker at the first and last job in ``reports/characterize_perf.md``
    * - 18
      - ``pufade worst`` refused libraries with a cell left out of one of them.
-     - Not built yet (``pufade worst`` comes with release 2).
-     - ``release2:worst-corner`` in ``signoff/pending``
+     - The comparison runs over the cells and timing groups that all libraries hold, prints each one it left out with the corners that lack it, and fails only when nothing is shared.
+     - ``a_cell_left_out_of_one_library_changes_nothing`` (in both orders) and ``nothing_shared_fails`` in ``src/liberty/worst.rs``
 
 Findings of the review of the landed tree
 -----------------------------------------

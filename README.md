@@ -44,6 +44,7 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade characterize` | Liberty of the sample's cells at its corners (tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y), `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids (the start grid for a cell with none). An aged corner takes the netlists that `pufade age` wrote. `--corners` and `--cells` take comma-separated lists, `--out` another folder. It prints on stderr, as jobs finish, how many of how many are done and the time taken, and the paths of the libraries on stdout. |
 | `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss. It prints its progress as `pufade characterize` does. |
 | `pufade library-report` | `reports/library.md` from the written libraries and sign-off's `build/signoff/pufade/report.json`, so it runs after `signoff run signoff/pufade.toml`. It refuses a report.json whose inputs are not these libraries, by SHA-256. `--out` writes elsewhere. |
+| `pufade worst LIB LIB...` | Names the worst-aged corner among two or more libraries, with its margin over the next, whatever order they come in (see Every corner). `--report` also writes the answer as Markdown. |
 | `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
 | `pufade bench-characterize` | The characteriser on the eight cells at tt_025C_1v80, with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
