@@ -3,20 +3,25 @@
 AGE_FAULTS = hot_temperature_sign swapped_probability dropped_duty
 AGE_FAULT_TEST = every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation
 FAULT_TREE = build/faults/tree
+FAULT_TARGET = build/faults/target
 
 .PHONY: age-faults
 
 # One copy of the project takes each patch in turn, so that cargo rebuilds
-# only the crate between faults. A fault counts as caught only when the copy
-# builds and the hand calculation itself reports FAILED.
+# only the crate between faults, and its target folder starts from a copy of
+# the project's, so that the crates it depends on are not built again. The
+# copy keeps a target folder of its own, because a shared one would take the
+# faulty binary as target/release/pufade. A fault counts as caught only when
+# the copy builds and the hand calculation itself reports FAILED.
 age-faults:
-	@rm -rf $(FAULT_TREE) && mkdir -p $(FAULT_TREE)
+	@rm -rf $(FAULT_TREE) $(FAULT_TARGET) && mkdir -p $(FAULT_TREE) $(FAULT_TARGET)/release
 	@tar -c --exclude=./build --exclude=./target --exclude=./.git . | tar -x -C $(FAULT_TREE)
+	@if [ -d target/release/deps ]; then cp -r target/release/deps target/release/build target/release/.fingerprint $(FAULT_TARGET)/release/; fi
 	@for fault in $(AGE_FAULTS); do \
 		tar -c --exclude=./build --exclude=./target --exclude=./.git src | tar -x -C $(FAULT_TREE); \
 		patch -d $(FAULT_TREE) -p1 --quiet < tests/faults/$$fault.patch || exit 1; \
-		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/target $(CARGO) test --release --locked --test age --no-run --quiet) || { echo "fault $$fault: the copy does not build"; exit 1; }; \
-		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/target $(CARGO) test --release --locked --test age $(AGE_FAULT_TEST)) > build/faults/$$fault.log 2>&1; \
+		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) $(CARGO) test --release --locked --test age --no-run --quiet) || { echo "fault $$fault: the copy does not build"; exit 1; }; \
+		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) $(CARGO) test --release --locked --test age $(AGE_FAULT_TEST)) > build/faults/$$fault.log 2>&1; \
 		if grep -q "$(AGE_FAULT_TEST) ... FAILED" build/faults/$$fault.log; then \
 			echo "fault $$fault: caught"; \
 		else \
