@@ -4,10 +4,11 @@ pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model an
 
 ## Set-up
 
-On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared library, Rust and `signoff`, two commands do everything:
+On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared library, Rust and `signoff`, these commands do everything:
 
     make            # extract the sample's cells, age them, characterise them at three corners, sign the Liberty off
     make test       # the test suite, which .ci/run calls
+    make full       # outside CI: both profiles, all six corners, signoff/full.toml
 
 `make` runs `pufade age`, `pufade characterize`, `signoff run signoff/pufade.toml` and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
 
@@ -117,6 +118,23 @@ At that commit, all 871 arcs items passed, and the median error of delays and sl
 The aged library shows its ageing where the PMOS carry an edge. At the centre of each table (the Ageing section of `reports/library.md` at commit 11a7147), the rising output of the one-stage inverting arcs (inv_1, nand2_1, nor4_2, a2bb2oi_1 from B1 and B2, xnor2_1's negative_unate groups) is 1.36 to 1.46 times the fresh cell_rise, because the pull-up PMOS carries that edge and has lost 186 to 268 mV of threshold (`reports/aged_cells.md`). Their falling output barely moves (0.97 to 1.00), since the NMOS carry it. It even gets a little faster, because the aged PMOS turns off earlier in the input ramp and fights the pull-down less. Arcs through two stages (clkbuf_8, mux2_2, fa_1, a2bb2oi_1 from A1_N and A2_N, xnor2_1's positive_unate groups) slow on both edges, by 1.15 to 1.37, because each output edge has a PMOS carrying one of its two stages.
 
 The device models of sky130 are qualified up to 125 C, so a corner above that (tt_150C_1v80 and its aged twin) runs on extrapolated models. Its Liberty says so in a second opening comment, and `reports/library.md` marks it. CI maps `tests/cases/mapping/adder_compare.v`, a 4-bit adder whose sum is compared with a second word through XNOR and passed through a mux, onto each library it writes. Yosys proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and `tests/map.rs` shows that a different RTL fails the proof.
+
+### Every corner
+
+`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took about 15 minutes on six cores. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
+
+The run at commit 64d7b0d ended in `SIGNOFF OPEN full`, with path_shift_margin (release 3) the only open row. All 1739 arcs items passed, and the median error against the kit's tables is 5.18% at tt_025C_1v80 and 4.51% at tt_100C_1v80, the two corners where the kit ships Liberty.
+
+| Corner | Device models | Worst entry against sign-off's ngspice |
+|---|---|---|
+| tt_025C_1v80 | qualified | 2.41%, fa_1 CIN to SUM (negative_unate), rising, between grid points |
+| tt_100C_1v80 | qualified | 2.60%, inv_1 A to Y, falling, between grid points |
+| tt_125C_1v80 | qualified | 2.58%, fa_1 CIN to SUM (negative_unate), rising |
+| tt_125C_1v80_aged10y | qualified | 2.46%, fa_1 CIN to SUM (negative_unate), rising, between grid points |
+| tt_150C_1v80 | extrapolated | 2.20%, fa_1 CIN to SUM (negative_unate), rising |
+| tt_150C_1v80_aged10y | extrapolated | 2.93%, fa_1 CIN to SUM (negative_unate), rising, between grid points |
+
+`pufade worst` names the worst-aged corner among two or more libraries. A table centre is no common ground, because each corner's load axis ends at its own max_capacitance and refinement moves the centre slew. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. On the four hot libraries of that run (`reports/worst_corner.md`) it names tt_150C_1v80_aged10y, at a mean of 580.22 ps, 17.92 ps (3.19%) above tt_125C_1v80_aged10y. The fresh libraries follow at 456.64 ps (125 C) and 451.54 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
 
 ### Runs
 
