@@ -93,7 +93,7 @@ Cases of the second review
      - Where it stands
    * - 1
      - Nothing holds the shifts written into aged cells. A wrong sign of the temperature exponent, or p swapped with 1 - p, would still sign off, because the ring runs at Tref and both profiles use p = 0.5.
-     - ``every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation`` in ``tests/age.rs`` ages nor4_2 through ``pufade age``'s own code at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, and compares each of the eight Vnbti sources with a hand calculation within 1%. The alphas are worked out from the stack by hand, including the stack nodes that float up between two off devices. ``make age-faults``, which ``make test`` runs, plants a flipped temperature exponent, p swapped with 1 - p and a dropped duty in a copy of the project, and each must make that test fail.
+     - ``every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation`` in ``tests/age.rs`` ages nor4_2 through ``pufade age``'s own code at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, and compares each of the eight Vnbti sources with a hand calculation within 1%. The test derives the alphas from a closed form of the stack, which counts the stack nodes that float up between two off devices. ``make age-faults``, which ``make test`` runs, plants a flipped temperature exponent, p swapped with 1 - p and a dropped duty in a copy of the project, and each must make that test fail.
 
 Findings of the second review of the plan
 -----------------------------------------

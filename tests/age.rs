@@ -111,7 +111,7 @@ fn every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation() {
     for (device, level) in devices {
         let expected = hand(alpha[level]);
         let written = shifts[device];
-        eprintln!("{device}: alpha {:.4}, {:.2} mV written, {:.2} mV by hand", alpha[level], written * 1e3, expected * 1e3);
+        eprintln!("{device}: alpha {:.4}, {:.2} mV written, {:.2} mV expected", alpha[level], written * 1e3, expected * 1e3);
         assert!((written / expected - 1.0).abs() < 0.01, "{device}: {written} V against {expected} V");
     }
     assert!(moved.iter().all(|polarity| *polarity == Polarity::P));

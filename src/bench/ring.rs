@@ -160,16 +160,7 @@ impl Ring {
             .into_iter()
             .filter(|m| m.polarity == Polarity::P)
             .collect();
-        let mut biases = Vec::new();
-        for device in &devices {
-            biases.push(DeviceBias {
-                name: device.path.clone(),
-                vg: sim.node_voltage(&device.gate)?,
-                vd: sim.node_voltage(&device.drain)?,
-                vs: sim.node_voltage(&device.source)?,
-                vb: sim.node_voltage(&device.body)?,
-            });
-        }
+        let biases = devices.iter().map(|device| DeviceBias::read(sim, device, &device.path)).collect::<Result<Vec<_>>>()?;
 
         let verdicts = classify(&self.card, &biases, self.corner.vdd)?;
         Ok(verdicts

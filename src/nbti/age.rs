@@ -144,16 +144,7 @@ pub fn age_cell(sim: &mut Simulator, job: &AgeJob) -> Result<CellAge> {
         bench
             .operating_point(sim, &state, vpb_v)
             .with_context(|| format!("{} operating point at {}", job.cell, describe(&state)))?;
-        let mut biases = Vec::with_capacity(pmos.len());
-        for device in &pmos {
-            biases.push(DeviceBias {
-                name: device.device.clone(),
-                vg: sim.node_voltage(&device.gate)?,
-                vd: sim.node_voltage(&device.drain)?,
-                vs: sim.node_voltage(&device.source)?,
-                vb: sim.node_voltage(&device.body)?,
-            });
-        }
+        let biases = pmos.iter().map(|device| DeviceBias::read(sim, device, &device.device)).collect::<Result<Vec<_>>>()?;
         let verdicts = classify(job.card, &biases, job.corner.vdd)?;
         weights.push(vector_weight(&probabilities, &levels)?);
         stressed.push(verdicts.into_iter().map(|(_, _, hit)| hit).collect::<Vec<bool>>());

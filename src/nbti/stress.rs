@@ -3,6 +3,8 @@
 use anyhow::{Result, ensure};
 
 use super::model::Card;
+use crate::ngspice::Simulator;
+use crate::spice::FlatMos;
 
 /// Operating point of one PMOS in volts, drain and source as written
 #[derive(Debug, Clone, PartialEq)]
@@ -15,6 +17,17 @@ pub struct DeviceBias {
 }
 
 impl DeviceBias {
+    /// Terminal voltages of a flattened device at the last operating point
+    pub fn read(sim: &mut Simulator, device: &FlatMos, name: &str) -> Result<DeviceBias> {
+        Ok(DeviceBias {
+            name: name.to_string(),
+            vg: sim.node_voltage(&device.gate)?,
+            vd: sim.node_voltage(&device.drain)?,
+            vs: sim.node_voltage(&device.source)?,
+            vb: sim.node_voltage(&device.body)?,
+        })
+    }
+
     /// Extracted netlists write drain and source in either order, so we take the
     /// higher of the two as the source of a PMOS.
     pub fn source_v(&self) -> f64 {

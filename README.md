@@ -84,7 +84,7 @@ The rule reads node voltages, so the nodes inside a series stack count. In nor4_
 
 An aged netlist opens with comments that name its profile and the SHA-256 of the extraction it came from. `pufade characterize` refuses an aged netlist from another extraction, and `pufade age` refuses a netlist that already holds NBTI sources. The aged Liberty opens with a comment that names the profile.
 
-`tests/age.rs` checks the step against a hand calculation. It ages nor4_2 at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, works each stack level's alpha out by hand from the stack (0.9, 0.6979, 0.2889 and 0.0189 from A down to D), and compares every one of the eight sources with the card's formula written out in the test, within 1%. `make age-faults`, which `make test` runs, plants three bugs in a copy of the project, and each must make that test fail:
+`tests/age.rs` checks the step against a hand calculation. It ages nor4_2 at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, derives each stack level's alpha from a closed form of the stack (0.9, 0.6979, 0.2889 and 0.0189 from A down to D), and compares every one of the eight sources with the card's formula written out in the test, within 1%. `make age-faults`, which `make test` runs, plants three bugs in a copy of the project, and each must make that test fail:
 
 | Patch | Bug |
 |---|---|
