@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use common::{folder, netlist, root};
 use pufade::characterize::measure::Thresholds;
 use pufade::kit::{Corner, model_header};
-use pufade::nbti::age::{AgeJob, CellAge, age_cell, aged_netlist, check_aged_netlist};
+use pufade::nbti::age::{AgeJob, CellAge, age_cell, aged_netlist, aged_profile, check_aged_netlist};
 use pufade::nbti::{Card, Profile};
 use pufade::ngspice::Simulator;
 use pufade::spice::netlist::{ElementKind, Polarity, parse_str};
@@ -177,6 +177,9 @@ fn the_characteriser_takes_only_an_aged_netlist_of_this_extraction() {
     let aged = folder.join("aged.sp");
     std::fs::write(&aged, &text).unwrap();
     check_aged_netlist(&aged, &extracted).unwrap();
+    let profile = aged_profile(&aged).unwrap();
+    assert!(profile.starts_with("mission profile probe (probe.toml): 10 years at 150 C, duty 1"), "{profile}");
+    assert!(aged_profile(&netlist(INV)).is_err());
 
     // another extraction, a netlist not written by pufade age, and no file
     std::fs::write(&extracted, std::fs::read_to_string(netlist(INV)).unwrap() + "* changed\n").unwrap();

@@ -334,7 +334,7 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
         }
         cells_done.sort_by(|a, b| a.name.cmp(&b.name));
         let notes = match corner.aged_years {
-            Some(_) => vec![aged_note(&plan, corner, &options.extracted)?],
+            Some(_) => vec![aged_note(&plan, corner)?],
             None => Vec::new(),
         };
         let doc = LibraryDoc {
@@ -357,10 +357,10 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
 
 /// VmHWM in MB
 /// Every cell of an aged corner must come from one mission profile
-fn aged_note(plan: &Plan, corner: &Corner, extracted: &Path) -> Result<String> {
+fn aged_note(plan: &Plan, corner: &Corner) -> Result<String> {
     let mut profiles = Vec::new();
     for job in plan.jobs.iter().filter(|job| job.corner.name == corner.name) {
-        let profile = crate::nbti::age::check_aged_netlist(&job.netlist, &extracted.join(format!("{}.spice", job.cell)))?;
+        let profile = crate::nbti::age::aged_profile(&job.netlist)?;
         if !profiles.contains(&profile) {
             profiles.push(profile);
         }

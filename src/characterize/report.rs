@@ -354,31 +354,13 @@ mod tests {
         }
     }
 
-    const AGEING: &str = r#"/* Generated for a test */
-/* PMOS thresholds aged by NBTI in pufade age, mission profile hot150 (profiles/hot150.toml): 10 years at 150 C. */
-library (probe) {
-    lu_table_template (del_2_3) {
-        variable_1 : input_net_transition;
-        variable_2 : total_output_net_capacitance;
-        index_1 ("0.01, 0.1");
-        index_2 ("0.001, 0.01, 0.1");
+    // the probe library of the table reader, opened as an aged library is
+    fn ageing_text() -> String {
+        format!(
+            "/* Generated for a test */\n/* PMOS thresholds aged by NBTI in pufade age, mission profile hot150 (profiles/hot150.toml): 10 years at 150 C. */\n{}",
+            crate::liberty::tables::tests::LIBRARY
+        )
     }
-    cell (inv) {
-        pin (Y) {
-            timing () {
-                related_pin : "A";
-                timing_sense : "negative_unate";
-                cell_rise (del_2_3) {
-                    values ("0.011, 0.012, 0.013", "0.021, 0.022, 0.023");
-                }
-                cell_fall (del_2_3) {
-                    values ("0.031, 0.032, 0.033", "0.041, 0.042, 0.043");
-                }
-            }
-        }
-    }
-}
-"#;
 
     fn probe(corner: &str, text: &str) -> Written {
         Written {
@@ -392,9 +374,9 @@ library (probe) {
 
     #[test]
     fn ageing_is_read_at_the_centre_of_the_fresh_axes() {
-        let fresh = probe("tt_150C_1v80", AGEING);
+        let fresh = probe("tt_150C_1v80", &ageing_text());
         // cell_rise 5 ps slower everywhere, cell_fall unchanged
-        let aged_text = AGEING.replace("\"0.011, 0.012, 0.013\", \"0.021, 0.022, 0.023\"", "\"0.016, 0.017, 0.018\", \"0.026, 0.027, 0.028\"");
+        let aged_text = ageing_text().replace("\"0.011, 0.012, 0.013\", \"0.021, 0.022, 0.023\"", "\"0.016, 0.017, 0.018\", \"0.026, 0.027, 0.028\"");
         let aged = probe("tt_150C_1v80_aged10y", &aged_text);
         assert_eq!(aged.notes.len(), 2);
 
@@ -403,7 +385,7 @@ library (probe) {
         let rows = ageing_rows(&aged, &fresh).unwrap();
         assert_eq!(rows, ["| tt_150C_1v80_aged10y | inv A to Y negative_unate | 0.0316 | 0.01000 | 1.347 | 1.000 |"]);
 
-        let without = probe("tt_150C_1v80_aged10y", &AGEING.replace("cell (inv)", "cell (buf)"));
+        let without = probe("tt_150C_1v80_aged10y", &ageing_text().replace("cell (inv)", "cell (buf)"));
         assert!(ageing_rows(&without, &fresh).unwrap()[0].contains("not in the aged library"));
     }
 

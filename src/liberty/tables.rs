@@ -110,11 +110,11 @@ pub fn axis_centre(axis: &[f64]) -> f64 {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::liberty::parser::parse;
 
-    const LIBRARY: &str = r#"library (probe) {
+    pub(crate) const LIBRARY: &str = r#"library (probe) {
     lu_table_template (del_2_3) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;

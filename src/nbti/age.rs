@@ -200,29 +200,37 @@ pub fn aged_netlist(job: &AgeJob, age: &CellAge) -> Result<String> {
     Ok(text)
 }
 
-/// An aged netlist must come from the extraction that is there now; its
-/// mission profile line is returned
-pub fn check_aged_netlist(aged: &Path, extracted: &Path) -> Result<String> {
-    let text = std::fs::read_to_string(aged)
-        .with_context(|| format!("cannot read {} (run pufade age first)", aged.display()))?;
-    let opening: Vec<&str> = text.lines().take_while(|line| line.starts_with('*')).collect();
-    let line = opening
-        .iter()
+/// An aged netlist must come from the extraction that is there now
+pub fn check_aged_netlist(aged: &Path, extracted: &Path) -> Result<()> {
+    let text = read_aged(aged)?;
+    let line = opening(&text)
         .find(|line| line.starts_with(PROVENANCE))
         .with_context(|| format!("{} was not written by pufade age", aged.display()))?;
     let recorded = line.rsplit(' ').next().unwrap_or_default();
-    let now = sha256(extracted)?;
     ensure!(
-        recorded == now,
+        recorded == sha256(extracted)?,
         "{} was aged from another extraction of {} (run pufade age again)",
         aged.display(),
         extracted.display()
     );
-    let profile = opening
-        .iter()
+    Ok(())
+}
+
+/// The mission profile line of an aged netlist
+pub fn aged_profile(aged: &Path) -> Result<String> {
+    let text = read_aged(aged)?;
+    let profile = opening(&text)
         .find_map(|line| line.strip_prefix(PROFILE))
         .with_context(|| format!("{} names no mission profile", aged.display()))?;
     Ok(format!("mission profile{profile}"))
+}
+
+fn read_aged(aged: &Path) -> Result<String> {
+    std::fs::read_to_string(aged).with_context(|| format!("cannot read {} (run pufade age first)", aged.display()))
+}
+
+fn opening(text: &str) -> impl Iterator<Item = &str> {
+    text.lines().take_while(|line| line.starts_with('*'))
 }
 
 pub struct AgedCorner {
