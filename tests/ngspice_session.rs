@@ -130,6 +130,18 @@ fn a_stop_condition_pauses_the_run_where_it_holds() {
     assert_eq!(ended, pufade::ngspice::RunEnd::Finished);
 }
 
+// A run this short can end, and print that it was paused, before bg_tran
+// returns, which must not fail the run.
+#[test]
+fn a_run_that_stops_at_once_is_not_an_error() {
+    let mut sim = Simulator::open(&run_folder("session-stop-at-once")).unwrap();
+    sim.load(&rc_deck("* rc stop at once")).unwrap();
+    for _ in 0..300 {
+        let ended = sim.run_until("tran 1p 1n 0 1p", "time > 1p", 100_000).unwrap();
+        assert_eq!(ended, pufade::ngspice::RunEnd::Stopped);
+    }
+}
+
 #[test]
 fn a_run_past_its_budget_fails_within_a_second() {
     let mut sim = Simulator::open(&run_folder("session-stop-after")).unwrap();

@@ -270,14 +270,8 @@ impl Simulator {
     // ngspice returns 0 from an alter of a device that does not exist, so the
     // command fails on any error line it prints
     pub fn command(&mut self, command: &str) -> Result<()> {
-        self.ensure_alive()?;
-        let text = CString::new(command).context("command holds a NUL byte")?;
         let before = self.output_len();
-        let status = unsafe { (self.api.command)(text.as_ptr() as *mut c_char) };
-        if status != 0 {
-            self.mark_dead(status);
-        }
-        self.ensure_alive()?;
+        let status = self.send(command)?;
 
         let printed: Vec<String> = self.shared.output.lock().map(|o| o.get(before..).unwrap_or_default().to_vec()).unwrap_or_default();
         if let Some(line) = printed.iter().find(|l| is_error_line(l)) {
@@ -286,6 +280,18 @@ impl Simulator {
             return Err(self.fail(&what, &printed, status));
         }
         Ok(())
+    }
+
+    // the command alone, with no look at what it printed
+    fn send(&mut self, command: &str) -> Result<c_int> {
+        self.ensure_alive()?;
+        let text = CString::new(command).context("command holds a NUL byte")?;
+        let status = unsafe { (self.api.command)(text.as_ptr() as *mut c_char) };
+        if status != 0 {
+            self.mark_dead(status);
+        }
+        self.ensure_alive()?;
+        Ok(status)
     }
 
     fn output_len(&self) -> usize {
@@ -430,8 +436,11 @@ impl Simulator {
         self.shared.budget.store(halt_after, Ordering::SeqCst);
         self.shared.over_budget.store(false, Ordering::SeqCst);
 
+        // A short run can end, and print how it ended, before bg_ returns, so
+        // the caller judges every line of the run at its end rather than
+        // failing the command on them.
         let before = *self.shared.finished_runs.lock().map_err(|_| anyhow!("poisoned lock"))?;
-        self.command(&format!("bg_{analysis}"))?;
+        self.send(&format!("bg_{analysis}"))?;
 
         let mut halted = false;
         {
