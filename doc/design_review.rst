@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design review of the plan, and the cases of the second review, to the fix in pufade and the test or run that covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+This table follows each finding of the reviews of the plan and of the landed tree to the fix in pufade and the test or run that covers it. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -39,7 +39,7 @@ Findings of the design review
      - The doubled-exponent and flipped-Vbs faults could pass when b was judged against the card's own n or Eq. 6 was refitted at run time.
      - high
      - Row ``b`` is bounded by the locked limits around 1/6, not by the card. The ring never refits Eq. 6. It reads k, l and m from the card, which only ``pufade eq6 --write-card`` writes.
-     - Fault ``flipped_vbs`` (row ``rd_ratio_fwd``, 0.962 in ``signoff run signoff/bench.toml``). Under ``doubled_exponent`` the gated range gave b = 0.344 while a failed long-range run only left out ``b_long``. Since every failed run now fails ``pufade ring``, the doubled exponent, which stops the ring at 1e7 s and beyond, fails the bench as a whole, and the fault is entered as that failure (``says = "fewer than the 30 needed"``).
+     - Fault ``flipped_vbs`` (row ``rd_ratio_fwd``, 0.962 in ``signoff run signoff/bench.toml``). Fault ``doubled_exponent`` (row ``b``, 0.344285 in ``signoff run signoff/bench.toml``). The long range, where the doubled shift stops the ring, is the bench ``ring_long`` of its own (R8).
    * - 6
      - With f0 free the ring's non-linearity alone puts b at about 0.176, so the row passed or failed by chance.
      - medium
@@ -166,5 +166,31 @@ A review of the first landed characteriser and benches found these faults in par
      - ``last_load_covers_the_greatest_max_capacitance`` in ``src/characterize/grid.rs``, ``a_grid_short_of_max_capacitance_is_refused`` and ``committed_load_indices_reach_max_capacitance`` in ``tests/characterize.rs``
    * - R7
      - A failed long-range ring run only left out ``b_long``, and ``pufade grid`` saved a grid whose centres still missed.
-     - Both commands fail, naming the failed run or every centre that misses.
-     - Fault ``doubled_exponent`` (``pufade ring`` fails), ``noisy_surface_fails_naming_its_misses`` and ``rounds_beyond_the_limit_fail`` in ``src/characterize/refine.rs``
+     - Both commands fail, naming the failed run or every centre that misses. The long range (1 s to 1e8 s) is the bench ``ring_long`` of its own, so that its failure leaves ``pufade ring`` its figures (R8).
+     - Fault ``doubled_exponent`` (row ``b``, see R8), ``noisy_surface_fails_naming_its_misses`` and ``rounds_beyond_the_limit_fail`` in ``src/characterize/refine.rs``
+
+Findings of the third review of the landed tree
+-----------------------------------------------
+
+A review of the tree after the aged Liberty landed read the code and ran mutated copies of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - R8
+     - With every failed run failing ``pufade ring``, the doubled exponent stopped the ring in the long range, so sign-off got no figure from the bench, and the fault was caught by the command's failure instead of on a value.
+     - ``pufade ring`` runs 1 s to 1e4 s only. ``pufade ring-long`` runs the same ring over 1 s to 1e8 s as the bench ``ring_long`` and prints ``b_long``, which the locked limits read as ``ring_long.b_long``.
+     - Fault ``doubled_exponent`` with ``fails = "spec:b"``: b = 0.344285 against 0.15667 to 0.17667 in ``signoff run signoff/bench.toml``, where the clean ring gives b_long = 0.184094
+   * - R9
+     - Nothing held the body bias of ``pufade age``. VPB at VDD plus the bias, or Vfwd fed to the card as minus the bias, passed every test, because every profile and case used 0 V.
+     - A hand calculation under 0.3 V of forward body bias, with B(+0.3 V) worked out from the card's k, l and m.
+     - ``a_forward_biased_inv_1_matches_a_hand_calculation`` in ``tests/age.rs`` (537.94 mV, and VPB read at 1.5 V), fault ``flipped_body_bias`` in ``make age-faults``. The negated Vfwd gave 259.19 mV and failed the same test in a mutated copy.
+   * - R10
+     - An aged netlist recorded neither the model card nor the profile's signal probabilities, so after ``pufade calibrate``, ``pufade eq6 --write-card`` or an edit of the profile, ``pufade characterize`` went on with the old shifts and the Liberty named the profile as current.
+     - The aged netlist records the path and SHA-256 of the profile file and the model card beside the extraction's. ``pufade characterize`` refuses it, naming the file, when any of the three reads differently, and the aged Liberty is noted only when every cell of the corner records the same profile and card.
+     - ``a_card_changed_after_ageing_stops_the_characteriser`` in ``tests/age.rs``, ``provenance_reads_back_and_fails_on_each_changed_file`` in ``src/spice/aged.rs``

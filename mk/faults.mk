@@ -1,7 +1,10 @@
-# Planted bugs of the ageing step: each must fail the hand calculation of the aged nor4_2
+# Planted bugs of the ageing step: each must fail its hand calculation in tests/age.rs
 
-AGE_FAULTS = hot_temperature_sign swapped_probability dropped_duty
-AGE_FAULT_TEST = every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation
+NOR4_HAND = every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation
+INV_BIAS_HAND = a_forward_biased_inv_1_matches_a_hand_calculation
+# patch:test
+AGE_FAULTS = hot_temperature_sign:$(NOR4_HAND) swapped_probability:$(NOR4_HAND) dropped_duty:$(NOR4_HAND) \
+	flipped_body_bias:$(INV_BIAS_HAND)
 FAULT_TREE = build/faults/tree
 FAULT_TARGET = build/faults/target
 
@@ -12,18 +15,19 @@ FAULT_TARGET = build/faults/target
 # the project's, so that the crates it depends on are not built again. The
 # copy keeps a target folder of its own, because a shared one would take the
 # faulty binary as target/release/pufade. A fault counts as caught only when
-# the copy builds and the hand calculation itself reports FAILED.
+# the copy builds and its hand calculation itself reports FAILED.
 age-faults:
 	@rm -rf $(FAULT_TREE) $(FAULT_TARGET) && mkdir -p $(FAULT_TREE) $(FAULT_TARGET)/release
 	@tar -c --exclude=./build --exclude=./target --exclude=./.git . | tar -x -C $(FAULT_TREE)
 	@if [ -d target/release/deps ]; then cp -r target/release/deps target/release/build target/release/.fingerprint $(FAULT_TARGET)/release/; fi
-	@for fault in $(AGE_FAULTS); do \
+	@for pair in $(AGE_FAULTS); do \
+		fault=$${pair%%:*}; test=$${pair#*:}; \
 		tar -c --exclude=./build --exclude=./target --exclude=./.git src | tar -x -C $(FAULT_TREE); \
 		patch -d $(FAULT_TREE) -p1 --quiet < tests/faults/$$fault.patch || exit 1; \
 		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) $(CARGO) test --release --locked --test age --no-run --quiet) || { echo "fault $$fault: the copy does not build"; exit 1; }; \
-		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) $(CARGO) test --release --locked --test age $(AGE_FAULT_TEST)) > build/faults/$$fault.log 2>&1; \
-		if grep -q "$(AGE_FAULT_TEST) ... FAILED" build/faults/$$fault.log; then \
-			echo "fault $$fault: caught"; \
+		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) $(CARGO) test --release --locked --test age $$test) > build/faults/$$fault.log 2>&1; \
+		if grep -q "$$test ... FAILED" build/faults/$$fault.log; then \
+			echo "fault $$fault: caught by $$test"; \
 		else \
 			echo "fault $$fault: missed (build/faults/$$fault.log)"; exit 1; \
 		fi; \

@@ -6,7 +6,7 @@ use anyhow::Result;
 
 use crate::bench::eq6::{Refit, eq6_report};
 use crate::bench::idvg::IdvgFigures;
-use crate::bench::ring::{RingFigures, STEP_S};
+use crate::bench::ring::{LongFigures, RingFigures, STEP_S};
 use crate::bench::ring_ac::AcFigures;
 use crate::fit::Eq6;
 
@@ -15,6 +15,7 @@ pub struct ReleaseOne<'a> {
     pub commit: &'a str,
     pub a_mv: f64,
     pub dc: &'a RingFigures,
+    pub long: &'a LongFigures,
     pub ac: &'a AcFigures,
     pub bias: (f64, f64),
     pub idvg: &'a IdvgFigures,
@@ -42,7 +43,7 @@ pub fn ring_report(r: &ReleaseOne) -> Result<String> {
         ("f0 (MHz)".into(), format!("{:.3}", dc.f0_hz / 1e6)),
         ("b, 1 s to 1e4 s, f0 held".into(), format!("{:.4}", dc.b.b)),
         ("b, 1 s to 1e4 s, f0 free".into(), format!("{:.4}", dc.b_free.b)),
-        ("b, 1 s to 1e8 s, f0 held".into(), format!("{:.4}", dc.b_long.b)),
+        ("b, 1 s to 1e8 s, f0 held (ring_long)".into(), format!("{:.4}", r.long.b_long.b)),
         ("R_D at 1,000 s (%)".into(), format!("{:.4}", dc.rd_1000s_pct)),
         ("R_D at 1 s, step against half step (% apart)".into(), format!("{:.4}", dc.resolution_pct())),
     ] {
@@ -50,8 +51,8 @@ pub fn ring_report(r: &ReleaseOne) -> Result<String> {
     }
     let _ = writeln!(text, "\nThe DC-stressed devices are {}.\n", dc.dc_stressed.iter().map(|d| format!("{}.{}", d.instance, d.device)).collect::<Vec<_>>().join(", "));
     let _ = writeln!(text, "| Stress (s) | f (MHz) | R_D (%) |\n|---:|---:|---:|");
-    for (t, f) in &dc.aged_hz {
-        let _ = writeln!(text, "| {t:.0e} | {:.3} | {:.4} |", f / 1e6, (dc.f0_hz - f) / dc.f0_hz * 100.0);
+    for (t, f) in &r.long.aged_hz {
+        let _ = writeln!(text, "| {t:.0e} | {:.3} | {:.4} |", f / 1e6, (r.long.f0_hz - f) / r.long.f0_hz * 100.0);
     }
 
     let ac = r.ac;

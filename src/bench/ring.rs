@@ -335,7 +335,6 @@ pub struct RingFigures {
     pub aged_hz: Vec<(f64, f64)>,
     pub b: crate::fit::Eq4,
     pub b_free: crate::fit::Eq4,
-    pub b_long: crate::fit::Eq4,
     pub rd_1000s_pct: f64,
     pub rd_1s_pct: f64,
     pub rd_1s_half_step_pct: f64,
@@ -353,63 +352,85 @@ impl RingFigures {
             format!("f0_mhz = {:.6}", self.f0_hz / 1e6),
             format!("b = {:.6}", self.b.b),
             format!("b_free = {:.6}", self.b_free.b),
-            format!("b_long = {:.6}", self.b_long.b),
             format!("rd_1000s_pct = {:.6}", self.rd_1000s_pct),
             format!("resolution_pct = {:.6}", self.resolution_pct()),
             format!("f0_step_difference_ppm = {:.3}", (self.f0_hz / self.f0_half_step_hz - 1.0) * 1e6),
         ]
     }
+}
 
-    /// Stress time against frequency, for the second opinion
-    pub fn points_csv(&self) -> String {
-        let mut text = format!("stress_s,frequency_hz\n0,{:.9e}\n", self.f0_hz);
-        for (t, f) in &self.aged_hz {
-            text += &format!("{t:e},{f:.9e}\n");
-        }
-        text
+/// The ring_long bench: Eq. 4 over 1 s to 1e8 s
+#[derive(Debug, Clone)]
+pub struct LongFigures {
+    pub f0_hz: f64,
+    pub aged_hz: Vec<(f64, f64)>,
+    pub b_long: crate::fit::Eq4,
+}
+
+impl LongFigures {
+    pub fn lines(&self) -> Vec<String> {
+        vec![format!("f0_mhz = {:.6}", self.f0_hz / 1e6), format!("b_long = {:.6}", self.b_long.b)]
     }
 }
 
+/// Stress time against frequency, for the second opinion
+pub fn points_csv(f0_hz: f64, aged_hz: &[(f64, f64)]) -> String {
+    let mut text = format!("stress_s,frequency_hz\n0,{f0_hz:.9e}\n");
+    for (t, f) in aged_hz {
+        text += &format!("{t:e},{f:.9e}\n");
+    }
+    text
+}
+
 impl Ring {
-    /// The DC-stress bench
-    pub fn dc_bench(&self, pool: &Pool) -> Result<RingFigures> {
+    /// Fresh frequency, then the frequency after each stress time, then the
+    /// extra points, all in one pool call
+    fn stress_series(&self, pool: &Pool, stressed: &[StressedPmos], times: &[f64], extra: &[Point]) -> Result<(f64, Vec<(f64, f64)>, Vec<f64>)> {
+        let mut points = vec![Point { stress_s: 0.0, step_s: STEP_S }];
+        points.extend(times.iter().map(|t| Point { stress_s: *t, step_s: STEP_S }));
+        points.extend_from_slice(extra);
+        let frequencies = self.frequencies(pool, stressed, &points).context("DC-stressed ring")?;
+        let aged = times.iter().copied().zip(frequencies[1..=times.len()].iter().copied()).collect();
+        Ok((frequencies[0], aged, frequencies[times.len() + 1..].to_vec()))
+    }
+
+    fn dc_stressed_or_fail(&self, pool: &Pool) -> Result<Vec<StressedPmos>> {
         let stressed = self.dc_stress_pool(pool)?;
         if stressed.is_empty() {
             bail!("no PMOS of the stopped ring is under DC stress, so there is nothing to age");
         }
+        Ok(stressed)
+    }
 
-        // fresh, the gated set, the half step, then the long range
-        let mut points = vec![Point { stress_s: 0.0, step_s: STEP_S }];
-        points.extend(STRESS_TIMES.iter().map(|t| Point { stress_s: *t, step_s: STEP_S }));
-        points.push(Point { stress_s: 0.0, step_s: STEP_S / 2.0 });
-        points.push(Point { stress_s: 1.0, step_s: STEP_S / 2.0 });
-        let gated = points.len();
-        points.extend(LONG_TIMES.iter().map(|t| Point { stress_s: *t, step_s: STEP_S }));
-        let frequencies = self.frequencies(pool, &stressed, &points).context("DC-stressed ring")?;
-
-        let f0 = frequencies[0];
-        let short: Vec<(f64, f64)> = STRESS_TIMES.iter().copied().zip(frequencies[1..=STRESS_TIMES.len()].iter().copied()).collect();
-        let (t_short, f_short): (Vec<f64>, Vec<f64>) = short.iter().copied().unzip();
-        let at = |t: f64| short.iter().find(|(s, _)| *s == t).map(|(_, f)| *f).context("missing stress time");
-
-        let mut aged = short.clone();
-        aged.extend(LONG_TIMES.iter().copied().zip(frequencies[gated..].iter().copied()));
-        let (t_all, f_all): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
-
-        let f0_half = frequencies[gated - 2];
-        let f1_half = frequencies[gated - 1];
+    /// The DC-stress bench over 1 s to 1e4 s, with the half-step check at 1 s
+    pub fn dc_bench(&self, pool: &Pool) -> Result<RingFigures> {
+        let stressed = self.dc_stressed_or_fail(pool)?;
+        let half_step = [Point { stress_s: 0.0, step_s: STEP_S / 2.0 }, Point { stress_s: 1.0, step_s: STEP_S / 2.0 }];
+        let (f0, aged, half) = self.stress_series(pool, &stressed, &STRESS_TIMES, &half_step)?;
+        let (t, f): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
+        let at = |time: f64| aged.iter().find(|(s, _)| *s == time).map(|(_, f)| *f).context("missing stress time");
         Ok(RingFigures {
             dc_stressed: stressed,
             f0_hz: f0,
-            f0_half_step_hz: f0_half,
-            b: crate::fit::fit_eq4(&t_short, &f_short, Some(f0))?,
-            b_free: crate::fit::fit_eq4(&t_short, &f_short, None)?,
-            b_long: crate::fit::fit_eq4(&t_all, &f_all, Some(f0)).context("Eq. 4 over the long range")?,
+            f0_half_step_hz: half[0],
+            b: crate::fit::fit_eq4(&t, &f, Some(f0))?,
+            b_free: crate::fit::fit_eq4(&t, &f, None)?,
             rd_1000s_pct: crate::fit::rd_pct(f0, at(1e3)?)?,
             rd_1s_pct: crate::fit::rd_pct(f0, at(1.0)?)?,
-            rd_1s_half_step_pct: crate::fit::rd_pct(f0_half, f1_half)?,
+            rd_1s_half_step_pct: crate::fit::rd_pct(half[0], half[1])?,
             aged_hz: aged,
         })
+    }
+
+    /// Eq. 4 over 1 s to 1e8 s with f0 held. A shift that stops the ring in
+    /// the long range fails this bench alone, so row b keeps its figure.
+    pub fn long_bench(&self, pool: &Pool) -> Result<LongFigures> {
+        let stressed = self.dc_stressed_or_fail(pool)?;
+        let times: Vec<f64> = STRESS_TIMES.iter().chain(&LONG_TIMES).copied().collect();
+        let (f0, aged, _) = self.stress_series(pool, &stressed, &times, &[])?;
+        let (t, f): (Vec<f64>, Vec<f64>) = aged.iter().copied().unzip();
+        let b_long = crate::fit::fit_eq4(&t, &f, Some(f0)).context("Eq. 4 over the long range")?;
+        Ok(LongFigures { f0_hz: f0, aged_hz: aged, b_long })
     }
 }
 

@@ -7,6 +7,7 @@ use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
 use crate::liberty::model::Table;
+use crate::liberty::tables::{bilinear_in, check_axis, check_table, geometric};
 
 pub const START_POINTS: usize = 8;
 pub const FIRST_SLEW_NS: f64 = 0.005;
@@ -24,20 +25,6 @@ pub const LOAD_MARGIN: f64 = 0.01;
 
 // steps of 0.1 fF
 const LOAD_STEPS_PER_PF: f64 = 10_000.0;
-
-/// Panics unless 0 < first < last, both finite, and count >= 2.
-pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
-    assert!(
-        first.is_finite() && last.is_finite() && 0.0 < first && first < last && count >= 2,
-        "no geometric series from {first} to {last} in {count} points"
-    );
-    let ratio = last / first;
-    let mut points: Vec<f64> = (0..count)
-        .map(|index| first * ratio.powf(index as f64 / (count - 1) as f64))
-        .collect();
-    points[count - 1] = last;
-    points
-}
 
 pub fn start_slews_ns() -> Vec<f64> {
     geometric(FIRST_SLEW_NS, LAST_SLEW_NS, START_POINTS)
@@ -82,62 +69,6 @@ pub fn split_axis(axis: &[f64], intervals: &[usize]) -> Result<Vec<f64>> {
         points.len()
     );
     Ok(points)
-}
-
-fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
-    ensure!(
-        axis.len() >= 2,
-        "the {name} has {} points, fewer than 2",
-        axis.len()
-    );
-    if let Some(bad) = axis.iter().find(|value| !value.is_finite()) {
-        bail!("the {name} holds {bad}");
-    }
-    if let Some(index) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
-        bail!(
-            "the {name} does not rise from point {index} ({}) to {} ({})",
-            axis[index],
-            index + 1,
-            axis[index + 1]
-        );
-    }
-    Ok(())
-}
-
-fn check_table(table: &Table) -> Result<()> {
-    check_axis("slew axis", &table.slews_ns)?;
-    check_axis("load axis", &table.loads_pf)?;
-    table.check()
-}
-
-/// The right end of the axis falls in the last interval.
-fn interval(name: &str, axis: &[f64], point: f64) -> Result<usize> {
-    let (first, last) = (axis[0], axis[axis.len() - 1]);
-    ensure!(
-        point.is_finite() && first <= point && point <= last,
-        "{name} {point} is outside the table's {first} to {last}"
-    );
-    Ok(axis[1..axis.len() - 1].partition_point(|&value| value <= point))
-}
-
-/// Linear in slew and in load, as OpenSTA reads a table. We refuse to
-/// extrapolate, so a point outside the table is an error.
-pub fn bilinear(table: &Table, slew_ns: f64, load_pf: f64) -> Result<f64> {
-    check_table(table)?;
-    let i = interval("slew", &table.slews_ns, slew_ns)?;
-    let j = interval("load", &table.loads_pf, load_pf)?;
-    Ok(bilinear_in(table, i, j, slew_ns, load_pf))
-}
-
-fn bilinear_in(table: &Table, i: usize, j: usize, slew_ns: f64, load_pf: f64) -> f64 {
-    let (s0, s1) = (table.slews_ns[i], table.slews_ns[i + 1]);
-    let (l0, l1) = (table.loads_pf[j], table.loads_pf[j + 1]);
-    let t = (slew_ns - s0) / (s1 - s0);
-    let u = (load_pf - l0) / (l1 - l0);
-    let v = &table.values;
-    let low = v[i][j] + u * (v[i][j + 1] - v[i][j]);
-    let high = v[i + 1][j] + u * (v[i + 1][j + 1] - v[i + 1][j]);
-    low + t * (high - low)
 }
 
 fn tolerance(simulated_ns: f64) -> f64 {
@@ -330,15 +261,6 @@ impl GridFile {
 mod tests {
     use super::*;
 
-    // corners of the last cell: 5 and 9 at slew 0.1, 10 and 20 at slew 0.5
-    fn three_by_three() -> Table {
-        Table {
-            slews_ns: vec![0.01, 0.1, 0.5],
-            loads_pf: vec![0.001, 0.01, 0.05],
-            values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 9.0], vec![6.0, 10.0, 20.0]],
-        }
-    }
-
     fn close(a: f64, b: f64) -> bool {
         (a - b).abs() <= 1e-12 * b.abs().max(1.0)
     }
@@ -368,70 +290,6 @@ mod tests {
         assert!(last_load_pf(&[]).is_err());
         assert!(last_load_pf(&[0.1578, f64::NAN]).is_err());
         assert!(last_load_pf(&[0.1578, FIRST_LOAD_PF]).is_err());
-    }
-
-    #[test]
-    #[should_panic]
-    fn geometric_needs_two_points() {
-        geometric(0.005, 1.5, 1);
-    }
-
-    #[test]
-    fn bilinear_in_last_interval_off_grid() {
-        // slew 0.2 in [0.1, 0.5]: t = 0.1 / 0.4 = 0.25
-        // load 0.03 in [0.01, 0.05]: u = 0.02 / 0.04 = 0.5
-        // at slew 0.1: 5 + 0.5 * (9 - 5) = 7
-        // at slew 0.5: 10 + 0.5 * (20 - 10) = 15
-        // result: 7 + 0.25 * (15 - 7) = 9
-        let value = bilinear(&three_by_three(), 0.2, 0.03).unwrap();
-        assert!(close(value, 9.0), "{value}");
-    }
-
-    #[test]
-    fn bilinear_in_first_interval_off_grid() {
-        // slew 0.04: t = 0.03 / 0.09 = 1/3, load 0.004: u = 0.003 / 0.009 = 1/3
-        // at slew 0.01: 1 + (2 - 1) / 3 = 4/3
-        // at slew 0.1: 3 + (5 - 3) / 3 = 11/3
-        // result: 4/3 + (11/3 - 4/3) / 3 = 19/9
-        let value = bilinear(&three_by_three(), 0.04, 0.004).unwrap();
-        assert!(close(value, 19.0 / 9.0), "{value}");
-    }
-
-    #[test]
-    fn bilinear_limits() {
-        let table = three_by_three();
-        assert_eq!(bilinear(&table, 0.5, 0.05).unwrap(), 20.0);
-        assert_eq!(bilinear(&table, 0.01, 0.001).unwrap(), 1.0);
-        assert!(bilinear(&table, 0.5 + 1e-9, 0.03).is_err());
-        assert!(bilinear(&table, 0.01 - 1e-9, 0.03).is_err());
-        assert!(bilinear(&table, 0.2, 0.05 + 1e-9).is_err());
-        assert!(bilinear(&table, 0.2, 0.001 - 1e-9).is_err());
-    }
-
-    #[test]
-    fn bilinear_bad_input() {
-        let table = three_by_three();
-        assert!(bilinear(&table, f64::NAN, 0.03).is_err());
-        assert!(bilinear(&table, 0.2, f64::NAN).is_err());
-
-        let mut holed = table.clone();
-        holed.values[1][1] = f64::NAN;
-        assert!(bilinear(&holed, 0.2, 0.03).is_err());
-
-        let mut flat = table.clone();
-        flat.slews_ns = vec![0.01, 0.1, 0.1];
-        assert!(bilinear(&flat, 0.05, 0.03).is_err());
-
-        let single = Table {
-            slews_ns: vec![0.1],
-            loads_pf: vec![0.01, 0.05],
-            values: vec![vec![1.0, 2.0]],
-        };
-        assert!(bilinear(&single, 0.1, 0.03).is_err());
-
-        let mut short = table;
-        short.values[2].pop();
-        assert!(bilinear(&short, 0.2, 0.03).is_err());
     }
 
     #[test]

@@ -15,6 +15,7 @@ use crate::kit::{Corner, model_header};
 use crate::liberty::kit::kit_header;
 use crate::liberty::writer::{LibraryDoc, write_library_file};
 use crate::ngspice::Pool;
+use crate::spice::Provenance;
 
 pub struct Options {
     pub extracted: PathBuf,
@@ -334,7 +335,11 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
         }
         cells_done.sort_by(|a, b| a.name.cmp(&b.name));
         let notes = match corner.aged_years {
-            Some(_) => vec![aged_note(&plan, corner)?],
+            Some(_) => {
+                let netlists: Vec<&Path> =
+                    plan.jobs.iter().filter(|job| job.corner.name == corner.name).map(|job| job.netlist.as_path()).collect();
+                vec![aged_note(&corner.name, &netlists)?]
+            }
             None => Vec::new(),
         };
         let doc = LibraryDoc {
@@ -355,22 +360,29 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
     Ok(times)
 }
 
-/// VmHWM in MB
-/// Every cell of an aged corner must come from one mission profile
-fn aged_note(plan: &Plan, corner: &Corner) -> Result<String> {
-    let mut profiles = Vec::new();
-    for job in plan.jobs.iter().filter(|job| job.corner.name == corner.name) {
-        let profile = crate::nbti::age::aged_profile(&job.netlist)?;
-        if !profiles.contains(&profile) {
-            profiles.push(profile);
+/// Every cell of an aged corner must come from one mission profile and one
+/// model card, each as it reads now
+fn aged_note(corner: &str, netlists: &[&Path]) -> Result<String> {
+    let mut records: Vec<Provenance> = Vec::new();
+    for netlist in netlists {
+        let record = Provenance::read(netlist)?;
+        if let Some(first) = records.first() {
+            let differs = [
+                (first.profile != record.profile, "mission profiles", &first.profile, &record.profile),
+                (first.profile_file != record.profile_file, "mission profile files", &first.profile_file.sha256, &record.profile_file.sha256),
+                (first.card != record.card, "model cards", &first.card.sha256, &record.card.sha256),
+            ];
+            if let Some((_, what, one, other)) = differs.iter().find(|(differs, ..)| *differs) {
+                bail!("the cells of {corner} were aged with different {what}: {one} and {other} ({})", netlist.display());
+            }
         }
+        records.push(record);
     }
-    match profiles.as_slice() {
-        [profile] => Ok(format!("PMOS thresholds aged by NBTI in pufade age, {profile}.")),
-        _ => bail!("the cells of {} were aged by different mission profiles: {}", corner.name, profiles.join("; ")),
-    }
+    let record = records.first().with_context(|| format!("no cell of {corner} to note"))?;
+    Ok(format!("PMOS thresholds aged by NBTI in pufade age, mission profile {}.", record.profile))
 }
 
+/// VmHWM in MB
 pub fn peak_rss_mb() -> Result<f64> {
     let status = std::fs::read_to_string("/proc/self/status").context("cannot read /proc/self/status")?;
     let line = status.lines().find(|l| l.starts_with("VmHWM:")).context("no VmHWM in /proc/self/status")?;
@@ -386,5 +398,58 @@ fn process_number(process: &str) -> Result<f64> {
     match process {
         "tt" | "ss" | "ff" | "sf" | "fs" => Ok(1.0),
         other => bail!("unknown process corner {other}"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::Source;
+
+    fn source(path: &str, digit: char) -> Source {
+        Source { path: PathBuf::from(path), sha256: digit.to_string().repeat(64) }
+    }
+
+    fn record(profile: &str, profile_digit: char, card_digit: char) -> Provenance {
+        Provenance {
+            profile: format!("{profile} (profiles/{profile}.toml): 10 years at 150 C"),
+            profile_file: source(&format!("profiles/{profile}.toml"), profile_digit),
+            card: source("models/nbti_sky130.toml", card_digit),
+            extraction: source("build/extracted/cell.spice", 'e'),
+        }
+    }
+
+    #[test]
+    fn the_aged_note_needs_one_profile_and_one_card() {
+        let folder = std::env::temp_dir().join(format!("pufade-aged-note-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let write = |name: &str, record: &Provenance| {
+            let path = folder.join(name);
+            std::fs::write(&path, format!("* cell\n{}.subckt c A\n.ends\n", record.comments())).unwrap();
+            path
+        };
+        let same = [write("a.sp", &record("hot150", '1', 'c')), write("b.sp", &record("hot150", '1', 'c'))];
+        let note = aged_note("aged", &[&same[0], &same[1]]).unwrap();
+        assert_eq!(note, "PMOS thresholds aged by NBTI in pufade age, mission profile hot150 (profiles/hot150.toml): 10 years at 150 C.");
+
+        // another card, another profile file, another profile, in both orders
+        let others = [
+            (write("card.sp", &record("hot150", '1', 'd')), "different model cards"),
+            (write("file.sp", &record("hot150", '2', 'c')), "different mission profile files"),
+            (write("name.sp", &record("hot125", '1', 'c')), "different mission profiles"),
+        ];
+        for (other, expected) in &others {
+            for order in [[&same[0], other], [other, &same[0]]] {
+                let error = aged_note("aged", &[order[0].as_path(), order[1].as_path()]).unwrap_err().to_string();
+                assert!(error.contains(expected), "{error}");
+            }
+        }
+
+        // no cell, and a netlist without the record
+        assert!(aged_note("aged", &[]).is_err());
+        let bare = folder.join("bare.sp");
+        std::fs::write(&bare, ".subckt c A\n.ends\n").unwrap();
+        assert!(aged_note("aged", &[&same[0], &bare]).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

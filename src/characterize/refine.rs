@@ -5,12 +5,11 @@ use std::time::Instant;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use crate::characterize::grid::{
-    bilinear, centres, last_load_pf, misses, refine_shared, split_axis, start_loads_pf, start_slews_ns,
-};
+use crate::characterize::grid::{centres, last_load_pf, misses, refine_shared, split_axis, start_loads_pf, start_slews_ns};
 use crate::characterize::library::{Options, Outcome, Plan, Work, execute, jobs};
 use crate::kit::Corner;
 use crate::liberty::model::Table;
+use crate::liberty::tables::bilinear;
 use crate::ngspice::Pool;
 
 pub const ROUNDS: usize = 8;
@@ -192,7 +191,8 @@ pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Option
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterize::grid::{MAX_POINTS, geometric};
+    use crate::characterize::grid::MAX_POINTS;
+    use crate::liberty::tables::geometric;
 
     fn start() -> Index {
         Index { slews_ns: start_slews_ns(), loads_pf: start_loads_pf(0.2) }
@@ -214,7 +214,7 @@ mod tests {
         }
     }
 
-    // value at fractions t (slew) and u (load) of a cell, worked out apart from grid::bilinear
+    // value at fractions t (slew) and u (load) of a cell, worked out apart from tables::bilinear
     fn by_hand(corners: [[f64; 2]; 2], t: f64, u: f64) -> f64 {
         let low = corners[0][0] + u * (corners[0][1] - corners[0][0]);
         let high = corners[1][0] + u * (corners[1][1] - corners[1][0]);

@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use serde_json::Value;
 
-use crate::characterize::grid::bilinear;
+use crate::liberty::tables::bilinear;
 use crate::kit::Corner;
 use crate::liberty::parser::Group;
 use crate::liberty::tables::{axis_centre, timing_tables};

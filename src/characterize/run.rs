@@ -33,10 +33,6 @@ pub struct CellJob {
     pub thresholds: Thresholds,
 }
 
-pub fn pins(cell: &KitCell, direction: Direction) -> Vec<String> {
-    cell.pins.iter().filter(|p| p.direction == direction).map(|p| p.name.clone()).collect()
-}
-
 // Each table takes its own worst side state (greatest delay, transition and
 // energy), so the three need not come from one state.
 pub fn worst_of(samples: &[Sample]) -> Result<Sample> {
@@ -88,8 +84,8 @@ impl Setup {
     pub fn new(job: &CellJob) -> Result<Setup> {
         let kit = kit_cell(&job.cell)?;
         let groups = arc_groups(&kit)?;
-        let inputs = pins(&kit, Direction::Input);
-        let outputs = pins(&kit, Direction::Output);
+        let inputs = kit.pin_names(Direction::Input);
+        let outputs = kit.pin_names(Direction::Output);
         let netlist = crate::spice::parse_file(&job.netlist)?;
         let subckt = netlist.subckt(&job.cell)?;
         let bench = CellBench::new(subckt, &job.corner, &inputs, &outputs, job.thresholds.clone())?;
@@ -363,7 +359,6 @@ pub fn assemble(job: &CellJob, setup: &Setup, limits: &BTreeMap<String, f64>, st
     Ok(CellModel { name: job.cell.clone(), area: lef_area(&job.cell)?, inputs: statics.inputs, outputs, leakage: statics.leakage })
 }
 
-// a fresh corner takes the extracted netlist unchanged
 /// A fresh corner gets the extracted netlist unchanged, and an aged corner
 /// takes the one pufade age wrote from that extraction
 pub fn prepare_netlist(extracted: &Path, netlists: &Path, corner: &Corner, cell: &str) -> Result<PathBuf> {
@@ -371,7 +366,7 @@ pub fn prepare_netlist(extracted: &Path, netlists: &Path, corner: &Corner, cell:
     let folder = netlists.join(&corner.name);
     if corner.aged_years.is_some() {
         let target = folder.join(format!("{cell}.sp"));
-        crate::nbti::age::check_aged_netlist(&target, &source)?;
+        crate::spice::check_aged_netlist(&target, &source)?;
         return Ok(target);
     }
     std::fs::create_dir_all(&folder)?;

@@ -315,6 +315,11 @@ impl KitCell {
     pub fn outputs(&self) -> impl Iterator<Item = &KitPin> {
         self.pins.iter().filter(|pin| pin.direction == Direction::Output)
     }
+
+    /// Names of the pins of one direction, in the kit's order
+    pub fn pin_names(&self, direction: Direction) -> Vec<String> {
+        self.pins.iter().filter(|pin| pin.direction == direction).map(|pin| pin.name.clone()).collect()
+    }
 }
 
 pub fn kit_cell(name: &str) -> Result<KitCell> {

@@ -8,8 +8,7 @@ use anyhow::{Context, Result, bail, ensure};
 
 use super::model::Table;
 use super::parser::{Group, parse};
-use super::tables::{ArcKey, timing_tables};
-use crate::characterize::grid::{bilinear, geometric};
+use super::tables::{ArcKey, bilinear, geometric, timing_tables};
 
 /// Points a side of the square of slews and loads on which each table is read
 pub const POINTS: usize = 5;

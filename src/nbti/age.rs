@@ -10,20 +10,16 @@ use super::model::{Card, Stress};
 use super::profile::Profile;
 use super::stress::{DeviceBias, classify};
 use crate::characterize::measure::{CellBench, Thresholds, read_template};
-use crate::characterize::run::pins;
 use crate::kit::Corner;
 use crate::liberty::kit::{Direction, kit_cell};
 use crate::ngspice::{Pool, Simulator};
-use crate::report::{sha256, write_atomic};
-use crate::spice::aged::{has_nbti_sources, write_aged};
+use crate::report::write_atomic;
+use crate::spice::aged::{Provenance, Source, has_nbti_sources, write_aged};
 use crate::spice::flat::{TopInstance, flatten_mos};
 use crate::spice::netlist::{Polarity, parse_file};
 
 /// 16 input vectors
 pub const MAX_INPUTS: usize = 4;
-
-const PROVENANCE: &str = "* fresh netlist";
-const PROFILE: &str = "* mission profile";
 
 /// One cell of one aged corner
 pub struct AgeJob<'a> {
@@ -31,6 +27,8 @@ pub struct AgeJob<'a> {
     pub corner: &'a Corner,
     pub profile: &'a Profile,
     pub card: &'a Card,
+    /// the file `card` was read from
+    pub card_path: &'a Path,
     /// build/extracted/CELL.spice
     pub extracted: PathBuf,
     pub header: &'a [String],
@@ -111,8 +109,8 @@ pub fn age_cell(sim: &mut Simulator, job: &AgeJob) -> Result<CellAge> {
     );
 
     let kit = kit_cell(&job.cell)?;
-    let inputs = pins(&kit, Direction::Input);
-    let outputs = pins(&kit, Direction::Output);
+    let inputs = kit.pin_names(Direction::Input);
+    let outputs = kit.pin_names(Direction::Output);
     ensure!(
         inputs.len() <= MAX_INPUTS,
         "{} has {} inputs, and pufade age runs at most {} vectors",
@@ -191,46 +189,18 @@ pub fn aged_netlist(job: &AgeJob, age: &CellAge) -> Result<String> {
     let subckt = netlist.subckt(&job.cell)?;
     let body = write_aged(subckt, &age.shifts(), &subckt.name)?;
     let profile = job.profile;
+    let provenance = Provenance {
+        profile: format!("{} ({}): {}", profile.name, profile.path.display(), profile.summary()),
+        profile_file: Source::of(&profile.path).with_context(|| format!("mission profile {}", profile.name))?,
+        card: Source::of(job.card_path).context("model card")?,
+        extraction: Source::of(&job.extracted)?,
+    };
     let mut text = String::new();
     writeln!(text, "* {} at {}, written by pufade age", job.cell, job.corner.name)?;
-    writeln!(text, "{PROFILE} {} ({}): {}", profile.name, profile.path.display(), profile.summary())?;
-    writeln!(text, "{PROVENANCE} {} sha256 {}", job.extracted.display(), sha256(&job.extracted)?)?;
+    text.push_str(&provenance.comments());
     writeln!(text, "* each Vnbti source raises one PMOS gate by that device's threshold shift in volts")?;
     text.push_str(&body);
     Ok(text)
-}
-
-/// An aged netlist must come from the extraction that is there now
-pub fn check_aged_netlist(aged: &Path, extracted: &Path) -> Result<()> {
-    let text = read_aged(aged)?;
-    let line = opening(&text)
-        .find(|line| line.starts_with(PROVENANCE))
-        .with_context(|| format!("{} was not written by pufade age", aged.display()))?;
-    let recorded = line.rsplit(' ').next().unwrap_or_default();
-    ensure!(
-        recorded == sha256(extracted)?,
-        "{} was aged from another extraction of {} (run pufade age again)",
-        aged.display(),
-        extracted.display()
-    );
-    Ok(())
-}
-
-/// The mission profile line of an aged netlist
-pub fn aged_profile(aged: &Path) -> Result<String> {
-    let text = read_aged(aged)?;
-    let profile = opening(&text)
-        .find_map(|line| line.strip_prefix(PROFILE))
-        .with_context(|| format!("{} names no mission profile", aged.display()))?;
-    Ok(format!("mission profile{profile}"))
-}
-
-fn read_aged(aged: &Path) -> Result<String> {
-    std::fs::read_to_string(aged).with_context(|| format!("cannot read {} (run pufade age first)", aged.display()))
-}
-
-fn opening(text: &str) -> impl Iterator<Item = &str> {
-    text.lines().take_while(|line| line.starts_with('*'))
 }
 
 pub struct AgedCorner {
@@ -239,16 +209,23 @@ pub struct AgedCorner {
     pub cells: Vec<CellAge>,
 }
 
+/// What every aged corner shares
+pub struct AgeInputs<'a> {
+    pub card: &'a Card,
+    pub card_path: &'a Path,
+    /// holds CELL.spice
+    pub extracted: &'a Path,
+    pub template: &'a Path,
+}
+
 /// Ages every cell for one corner and writes NETLISTS/CORNER/CELL.sp
 pub fn age_corner(
     pool: &Pool,
     corner: &Corner,
     profile: &Profile,
-    card: &Card,
+    inputs: &AgeInputs,
     cells: &[String],
-    extracted: &Path,
     netlists: &Path,
-    template: &Path,
 ) -> Result<AgedCorner> {
     profile.check_corner(corner)?;
     profile.check_cells(cells)?;
@@ -260,10 +237,11 @@ pub fn age_corner(
             cell: cell.clone(),
             corner,
             profile,
-            card,
-            extracted: extracted.join(format!("{cell}.spice")),
+            card: inputs.card,
+            card_path: inputs.card_path,
+            extracted: inputs.extracted.join(format!("{cell}.spice")),
             header: &header,
-            template,
+            template: inputs.template,
             thresholds: &thresholds,
         })
         .collect();

@@ -1,8 +1,12 @@
-//! Aged subcircuit copies with a Vnbti source on each PMOS gate
+//! Aged subcircuit copies with a Vnbti source on each PMOS gate, and the record of what they came from
 
-use anyhow::{Result, anyhow, bail, ensure};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail, ensure};
 
 use super::netlist::{ElementKind, Polarity, Subckt};
+use crate::report::sha256;
 
 /// Any voltage source named Vnbti*
 pub fn has_nbti_sources(sub: &Subckt) -> bool {
@@ -157,6 +161,108 @@ fn replace_field(text: &str, index: usize, expected: &str, new: &str) -> Option<
     Some(format!("{}{}{}", &text[..begin], new, &text[end..]))
 }
 
+// Provenance lines of an aged netlist
+const PROFILE: &str = "* mission profile";
+const PROFILE_FILE: &str = "* profile file";
+const CARD: &str = "* model card";
+const EXTRACTION: &str = "* fresh netlist";
+
+/// A file that an aged netlist was made from
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Source {
+    pub path: PathBuf,
+    pub sha256: String,
+}
+
+impl Source {
+    pub fn of(path: &Path) -> Result<Source> {
+        Ok(Source { path: path.to_path_buf(), sha256: sha256(path)? })
+    }
+
+    fn line(&self, label: &str) -> String {
+        format!("{label} {} sha256 {}", self.path.display(), self.sha256)
+    }
+
+    fn parse(line: &str, label: &str) -> Option<Source> {
+        let (path, hash) = line.strip_prefix(label)?.strip_prefix(' ')?.rsplit_once(" sha256 ")?;
+        (hash.len() == 64 && hash.chars().all(|c| c.is_ascii_hexdigit()))
+            .then(|| Source { path: PathBuf::from(path), sha256: hash.to_string() })
+    }
+}
+
+/// The mission profile of an aged netlist and the three files it was made
+/// from: the profile, the model card and the fresh extraction
+#[derive(Debug, Clone, PartialEq)]
+pub struct Provenance {
+    /// name, path and summary, as in "hot150 (profiles/hot150.toml): 10 years at 150 C, ..."
+    pub profile: String,
+    pub profile_file: Source,
+    pub card: Source,
+    pub extraction: Source,
+}
+
+impl Provenance {
+    /// Opening comment lines
+    pub fn comments(&self) -> String {
+        let mut text = String::new();
+        let _ = writeln!(text, "{PROFILE} {}", self.profile);
+        let _ = writeln!(text, "{}", self.profile_file.line(PROFILE_FILE));
+        let _ = writeln!(text, "{}", self.card.line(CARD));
+        let _ = writeln!(text, "{}", self.extraction.line(EXTRACTION));
+        text
+    }
+
+    pub fn read(aged: &Path) -> Result<Provenance> {
+        let text = std::fs::read_to_string(aged).with_context(|| format!("cannot read {} (run pufade age first)", aged.display()))?;
+        let opening: Vec<&str> = text.lines().take_while(|line| line.starts_with('*')).collect();
+        let source = |label: &str, what: &str| {
+            let line = opening
+                .iter()
+                .find(|line| line.starts_with(label))
+                .with_context(|| format!("{} records no {what}, so it was not written by this pufade age", aged.display()))?;
+            Source::parse(line, label).with_context(|| format!("{}: cannot read `{line}`", aged.display()))
+        };
+        let extraction = source(EXTRACTION, "fresh netlist")?;
+        let card = source(CARD, "model card")?;
+        let profile_file = source(PROFILE_FILE, "mission profile file")?;
+        let profile = opening
+            .iter()
+            .find_map(|line| line.strip_prefix(PROFILE).filter(|rest| rest.starts_with(' ')))
+            .with_context(|| format!("{} names no mission profile", aged.display()))?;
+        Ok(Provenance { profile: profile.trim_start().to_string(), profile_file, card, extraction })
+    }
+
+    /// The extraction must be the one at `extracted` now, and the card and
+    /// the profile must still read as they did when the cell was aged.
+    pub fn check(&self, aged: &Path, extracted: &Path) -> Result<()> {
+        ensure!(
+            self.extraction.sha256 == sha256(extracted)?,
+            "{} was aged from another extraction of {} (run pufade age again)",
+            aged.display(),
+            extracted.display()
+        );
+        for (source, what) in [(&self.card, "model card"), (&self.profile_file, "mission profile")] {
+            let now = sha256(&source.path).with_context(|| format!("{what} {} of {}", source.path.display(), aged.display()))?;
+            ensure!(
+                now == source.sha256,
+                "{} was aged with another {what} {} (sha256 {} then, {now} now); run pufade age again",
+                aged.display(),
+                source.path.display(),
+                source.sha256
+            );
+        }
+        Ok(())
+    }
+}
+
+/// An aged netlist must come from the extraction that is there now, the
+/// model card and the mission profile as they are now
+pub fn check_aged_netlist(aged: &Path, extracted: &Path) -> Result<Provenance> {
+    let provenance = Provenance::read(aged)?;
+    provenance.check(aged, extracted)?;
+    Ok(provenance)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -262,6 +368,58 @@ mod tests {
             .unwrap_err()
             .to_string();
         assert_eq!(message, "aged gate net A_nbti0 of X0 already exists in c");
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("pufade-aged-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn provenance_reads_back_and_fails_on_each_changed_file() {
+        let folder = scratch("provenance");
+        let file = |name: &str, text: &str| {
+            let path = folder.join(name);
+            std::fs::write(&path, text).unwrap();
+            path
+        };
+        let card = file("card.toml", "n = 1\n");
+        let profile = file("hot.toml", "years = 10\n");
+        let extracted = file("cell.spice", ".subckt c A\n.ends\n");
+        let provenance = Provenance {
+            profile: "hot (hot.toml): 10 years at 150 C".into(),
+            profile_file: Source::of(&profile).unwrap(),
+            card: Source::of(&card).unwrap(),
+            extraction: Source::of(&extracted).unwrap(),
+        };
+        let aged = file("aged.sp", &format!("* c at x\n{}.subckt c A\n.ends\n", provenance.comments()));
+        assert_eq!(check_aged_netlist(&aged, &extracted).unwrap(), provenance);
+
+        // each file changed in turn
+        for (path, named) in [(&card, "another model card"), (&profile, "another mission profile"), (&extracted, "another extraction")] {
+            let before = std::fs::read_to_string(path).unwrap();
+            std::fs::write(path, before.clone() + "* changed\n").unwrap();
+            let error = format!("{:#}", check_aged_netlist(&aged, &extracted).unwrap_err());
+            assert!(error.contains(named) && error.contains(&path.display().to_string()), "{error}");
+            std::fs::write(path, before).unwrap();
+        }
+
+        // a missing card, a missing line, a garbled hash
+        std::fs::rename(&card, folder.join("moved.toml")).unwrap();
+        let error = format!("{:#}", check_aged_netlist(&aged, &extracted).unwrap_err());
+        assert!(error.contains("model card") && error.contains("card.toml"), "{error}");
+        std::fs::rename(folder.join("moved.toml"), &card).unwrap();
+        let text = std::fs::read_to_string(&aged).unwrap();
+        let no_card: String = text.lines().filter(|line| !line.starts_with(CARD)).map(|line| format!("{line}\n")).collect();
+        let error = format!("{:#}", Provenance::read(&file("no_card.sp", &no_card)).unwrap_err());
+        assert!(error.contains("records no model card"), "{error}");
+        let garbled = text.replace(&provenance.card.sha256, "12ab");
+        let error = format!("{:#}", Provenance::read(&file("garbled.sp", &garbled)).unwrap_err());
+        assert!(error.contains("cannot read `* model card"), "{error}");
+        assert!(Provenance::read(&folder.join("missing.sp")).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

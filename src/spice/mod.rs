@@ -5,7 +5,7 @@ pub mod flat;
 pub mod netlist;
 pub mod template;
 
-pub use aged::{has_nbti_sources, write_aged};
+pub use aged::{Provenance, Source, check_aged_netlist, has_nbti_sources, write_aged};
 pub use flat::{FlatMos, TopInstance, ensure_fresh, flatten_mos};
 pub use netlist::{
     Element, ElementKind, Netlist, Polarity, Subckt, parse_file, parse_number, parse_str,

@@ -1,6 +1,6 @@
 # pufade
 
-pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. The second release characterises cells into Liberty that OpenSTA and Yosys read. So far it writes fresh Liberty for inv_1, nand2_1, xnor2_1, nor4_2, a2bb2oi_1 and clkbuf_8 at tt_025C_1v80 and tt_150C_1v80. Aged Liberty and the path correlation follow.
+pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. The second release characterises cells into Liberty that OpenSTA and Yosys read: fresh and aged Liberty of eight cells (inv_1, nand2_1, xnor2_1, nor4_2, a2bb2oi_1, clkbuf_8, mux2_2 and fa_1) at six corners, three of which CI builds and signs off on every landing. The path correlation against OpenSTA (release 3) and the Monte Carlo burn-in (release 4) follow.
 
 ## Set-up
 
@@ -34,7 +34,8 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 
 | Command | What it does |
 |---|---|
-| `pufade ring` | The ring bench at tt_125C_1v80. It prints `dc_stressed`, `f0_mhz`, `b`, `b_free`, `b_long`, `rd_1000s_pct` and `resolution_pct` as `name = value` lines. If any run fails, the long range from 1e5 s to 1e8 s included, the command fails and gives the reason. Under sign-off it reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`. Outside it uses its own model header and `build/extracted/`. |
+| `pufade ring` | The ring bench at tt_125C_1v80, stressed from 1 s to 1e4 s. It prints `dc_stressed`, `f0_mhz`, `b`, `b_free`, `rd_1000s_pct` and `resolution_pct` as `name = value` lines. If any run fails, the command fails and gives the reason. Under sign-off it reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`. Outside it uses its own model header and `build/extracted/`. |
+| `pufade ring-long` | The same ring over 1 s to 1e8 s (the nine stress times of `pufade ring` and 1e5 s to 1e8 s), fitted with f0 held. It prints `f0_mhz` and `b_long`, and fails on any failed run. It is a bench of its own, so that a shift which stops the ring in the long range leaves `pufade ring` its figures. |
 | `pufade ring-ac` | The running ring under AC stress. Each PMOS's alpha is the share of 20 periods in which the card's stress rule holds. In the same run ngspice's `meas` finds the crossings of the loop PMOS's Vgs against VPWR at the card's threshold, and we pair them into the gate's low share over 20 whole periods of the gate. It prints `stressed`, `alpha_error` (the two figures apart), `rd_ratio` (R_D at 1,000 s of AC over DC stress), `loop_alpha`, `loop_low_share` and every PMOS's alpha. |
 | `pufade ring-bias` | The ring fresh and aged 1,000 s at zero and +0.3 V forward body bias. It prints `rd_ratio_fwd`. |
 | `pufade ring --sweep` | A study outside CI: f0 and R_D at every bias of Table II, into `reports/ring_bias.md` and `reports/ring_bias.csv`. `scripts/plot_ring_bias.py` (matplotlib) draws the two plots beside them. |
@@ -82,15 +83,22 @@ A missing key, a probability or duty outside 0 to 1, negative years, or a pin or
 
 The rule reads node voltages, so the nodes inside a series stack count. In nor4_2's pull-up (VPWR, A, B, C, D, Y), a node that the on devices below connect to Y at 0 sits near the PMOS threshold, where no device is stressed. A node cut off between two off devices floats up toward VDD through leakage, and a PMOS there with its gate low is stressed. The operating points run at gmin 1e-15 S for that reason, as the leakage runs do, because ngspice's default of 1e-12 S on every node would pull a floating node toward ground.
 
-An aged netlist opens with comments that name its profile and the SHA-256 of the extraction it came from. `pufade characterize` refuses an aged netlist from another extraction, and `pufade age` refuses a netlist that already holds NBTI sources. The aged Liberty opens with a comment that names the profile.
+An aged netlist opens with comments that name its mission profile and record the path and SHA-256 of the three files it was made from: the profile, the model card and the extraction. `pufade characterize` refuses an aged netlist when one of them no longer reads as it did, and names that file. So a card rewritten by `pufade calibrate` or `pufade eq6 --write-card`, or a profile whose signal probabilities were edited, stops the characteriser until `pufade age` has run again. The aged Liberty opens with a comment that names the profile, and it is written only when every cell of the corner records the same profile and card. `pufade age` refuses a netlist that already holds NBTI sources.
 
-`tests/age.rs` checks the step against a hand calculation. It ages nor4_2 at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, derives each stack level's alpha from a closed form of the stack (0.9, 0.6979, 0.2889 and 0.0189 from A down to D), and compares every one of the eight sources with the card's formula written out in the test, within 1%. `make age-faults`, which `make test` runs, plants three bugs in a copy of the project, and each must make that test fail:
+`tests/age.rs` checks the step against a hand calculation. It ages nor4_2 at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, derives each stack level's alpha from a closed form of the stack (0.9, 0.6979, 0.2889 and 0.0189 from A down to D), and compares every one of the eight sources with the card's formula written out in the test, within 1%.
 
-| Patch | Bug |
-|---|---|
-| `hot_temperature_sign.patch` | The Arrhenius exponent's sign is flipped, so 150 C gives 0.81 times the shift at 125 C instead of 1.23 |
-| `swapped_probability.patch` | A vector weighs 1 - p for a high input and p for a low one |
-| `dropped_duty.patch` | The profile's duty is dropped |
+A second hand calculation covers body bias, which both profiles leave at 0 V. It ages inv_1 at 150 C for a profile with its PMOS bodies 0.3 V below VPWR (`tests/cases/profiles/inv_forward_bias.toml`, A high half the time). The PMOS is stressed whenever A is low, so alpha is 0.5, and the test works its shift out with B(+0.3 V) = (k exp(0.3 l) + m) / (k + m) = 2.05 from the card's k, l and m, 537.94 mV in all. It also reads VPB at the last operating point, which must be 1.5 V.
+
+`make age-faults`, which `make test` runs, plants four bugs in a copy of the project, and each must make its hand calculation fail:
+
+| Patch | Bug | Caught by |
+|---|---|---|
+| `hot_temperature_sign.patch` | The Arrhenius exponent's sign is flipped, so 150 C gives 0.81 times the shift at 125 C instead of 1.23 | nor4_2 |
+| `swapped_probability.patch` | A vector weighs 1 - p for a high input and p for a low one | nor4_2 |
+| `dropped_duty.patch` | The profile's duty is dropped | nor4_2 |
+| `flipped_body_bias.patch` | The operating points put VPB above VPWR by the body bias, a reverse bias | inv_1 under forward bias (VPB reads 2.1 V) |
+
+Fed to the card as -0.3 V instead, the same bias gives B(-0.3 V) = 0.99 and a shift of 259.19 mV, which the inv_1 case fails as well.
 
 ## Characterisation
 
@@ -134,7 +142,7 @@ The run at commit 64d7b0d ended in `SIGNOFF OPEN full`, with path_shift_margin (
 | tt_150C_1v80 | extrapolated | 2.20%, fa_1 CIN to SUM (negative_unate), rising |
 | tt_150C_1v80_aged10y | extrapolated | 2.93%, fa_1 CIN to SUM (negative_unate), rising, between grid points |
 
-`pufade worst` names the worst-aged corner among two or more libraries. A table centre is no common ground, because each corner's load axis ends at its own max_capacitance and refinement moves the centre slew. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. On the four hot libraries of that run (`reports/worst_corner.md`) it names tt_150C_1v80_aged10y, at a mean of 580.22 ps, 17.92 ps (3.19%) above tt_125C_1v80_aged10y. The fresh libraries follow at 456.64 ps (125 C) and 451.54 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
+`pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. On the four hot libraries of that run (`reports/worst_corner.md`) it names tt_150C_1v80_aged10y, at a mean of 580.22 ps, 17.92 ps (3.19%) above tt_125C_1v80_aged10y. The fresh libraries follow at 456.64 ps (125 C) and 451.54 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
 
 ### Runs
 
@@ -197,9 +205,9 @@ For example, at tt_125C_1v80 (`reports/ring.md`, made by `pufade ring --report`)
 | `nmos_shift.patch` | `Polarity::of_model` tests the names in the wrong order, so the NMOS is aged | row `vth_shift` (50 mV) |
 | `dc_in_oscillating.patch` | the running ring keeps the stopped ring's alpha | rows `alpha_error` and `ac_stressed` |
 | `flipped_vbs.patch` | Eq. 6 is fed Vbody - Vsource | row `rd_ratio_fwd` |
-| `doubled_exponent.patch` | the time exponent is 2n | `pufade ring` fails |
+| `doubled_exponent.patch` | the time exponent is 2n | row `b` (0.344285) |
 
-The doubled exponent shifts the ring's PMOS by 0.62 V at 1e7 s and 1.35 V at 1e8 s, so the aged ring no longer gives the 30 crossings that its frequency needs and `pufade ring` fails, as any failed run must make it. Sign-off takes a bench that exits non-zero as giving no figure, so the fault is entered as the command's own failure (`says = "fewer than the 30 needed"`) rather than as row `b`.
+The doubled exponent shifts the ring's PMOS by 0.62 V at 1e7 s and 1.35 V at 1e8 s, so the ring aged that far no longer gives the 30 crossings that its frequency needs. That range therefore has a bench of its own, `ring_long` (`pufade ring-long`), which fails on the fault as on any failed run, while `pufade ring` stays within 1 s to 1e4 s and gives row `b` its figure. In `signoff run signoff/bench.toml` at this change, the fault reads b = 0.344285 against the bound of 0.15667 to 0.17667, and the clean ring reads b_long = 0.184094 as before the split.
 
 ## Body bias and Eq. 6
 
