@@ -39,7 +39,7 @@ Findings of the design review
      - The doubled-exponent and flipped-Vbs faults could pass when b was judged against the card's own n or Eq. 6 was refitted at run time.
      - high
      - Row ``b`` is bounded by the locked limits around 1/6, not by the card. The ring never refits Eq. 6. It reads k, l and m from the card, which only ``pufade eq6 --write-card`` writes.
-     - Fault ``flipped_vbs`` (row ``rd_ratio_fwd``, 0.962 in ``signoff run signoff/bench.toml``). Fault ``doubled_exponent`` (row ``b``, 0.344285 in ``signoff run signoff/bench.toml``). The long range, where the doubled shift stops the ring, is the bench ``ring_long`` of its own (R8).
+     - Fault ``flipped_vbs`` (row ``rd_ratio_fwd``, 0.962 in ``signoff run signoff/bench.toml``). Fault ``doubled_exponent`` (row ``b``, 0.344285 in ``signoff run signoff/bench.toml`` at 21eb559). The long range, where the doubled shift stops the ring, is the bench ``ring_long`` of its own (R8).
    * - 6
      - With f0 free the ring's non-linearity alone puts b at about 0.176, so the row passed or failed by chance.
      - medium
@@ -185,7 +185,7 @@ A review of the tree after the aged Liberty landed read the code and ran mutated
    * - R8
      - With every failed run failing ``pufade ring``, the doubled exponent stopped the ring in the long range, so sign-off got no figure from the bench, and the fault was caught by the command's failure instead of on a value.
      - ``pufade ring`` runs 1 s to 1e4 s only. ``pufade ring-long`` runs the same ring over 1 s to 1e8 s as the bench ``ring_long`` and prints ``b_long``, which the locked limits read as ``ring_long.b_long``.
-     - Fault ``doubled_exponent`` with ``fails = "spec:b"``: b = 0.344285 against 0.15667 to 0.17667 in ``signoff run signoff/bench.toml``, where the clean ring gives b_long = 0.184094
+     - Fault ``doubled_exponent`` with ``fails = "spec:b"``: b = 0.344285 against 0.15667 to 0.17667 in ``signoff run signoff/bench.toml`` at 21eb559, where the clean ring gives b = 0.170823 and b_long = 0.184094
    * - R9
      - Nothing held the body bias of ``pufade age``. VPB at VDD plus the bias, or Vfwd fed to the card as minus the bias, passed every test, because every profile and case used 0 V.
      - A hand calculation under 0.3 V of forward body bias, with B(+0.3 V) worked out from the card's k, l and m.

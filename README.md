@@ -207,7 +207,7 @@ For example, at tt_125C_1v80 (`reports/ring.md`, made by `pufade ring --report`)
 | `flipped_vbs.patch` | Eq. 6 is fed Vbody - Vsource | row `rd_ratio_fwd` |
 | `doubled_exponent.patch` | the time exponent is 2n | row `b` (0.344285) |
 
-The doubled exponent shifts the ring's PMOS by 0.62 V at 1e7 s and 1.35 V at 1e8 s, so the ring aged that far no longer gives the 30 crossings that its frequency needs. That range therefore has a bench of its own, `ring_long` (`pufade ring-long`), which fails on the fault as on any failed run, while `pufade ring` stays within 1 s to 1e4 s and gives row `b` its figure. In `signoff run signoff/bench.toml` at this change, the fault reads b = 0.344285 against the bound of 0.15667 to 0.17667, and the clean ring reads b_long = 0.184094 as before the split.
+The doubled exponent shifts the ring's PMOS by 0.62 V at 1e7 s and 1.35 V at 1e8 s, so the ring aged that far no longer gives the 30 crossings that its frequency needs. That range therefore has a bench of its own, `ring_long` (`pufade ring-long`), which fails on the fault as on any failed run, while `pufade ring` stays within 1 s to 1e4 s and gives row `b` its figure. In `signoff run signoff/bench.toml` at commit 21eb559, the fault reads b = 0.344285 against the bound of 0.15667 to 0.17667, and the clean ring reads b = 0.170823 and b_long = 0.184094, as before the split.
 
 ## Body bias and Eq. 6
 
