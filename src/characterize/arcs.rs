@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use crate::liberty::model::Sense;
+use crate::liberty::model::{Condition, Sense};
 use crate::liberty::function::Expr;
 use crate::liberty::kit::KitCell;
 
@@ -96,6 +96,22 @@ pub fn all_states<S: AsRef<str>>(inputs: &[S]) -> Vec<State> {
         .collect()
 }
 
+/// The condition of each side state of group `position`: none where its pin
+/// pair has one side state and one sense, else the level of every side input.
+pub fn conditions(groups: &[ArcGroup], position: usize) -> Vec<Option<Condition>> {
+    let group = &groups[position];
+    let states: usize = groups
+        .iter()
+        .filter(|other| other.input == group.input && other.output == group.output)
+        .map(|other| other.side_states.len())
+        .sum();
+    group
+        .side_states
+        .iter()
+        .map(|state| (states > 1).then(|| Condition(state.iter().map(|(pin, level)| (pin.clone(), *level)).collect())))
+        .collect()
+}
+
 // e.g. "!A&B"
 pub fn when(state: &State) -> String {
     state.iter().map(|(pin, &high)| if high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
@@ -171,6 +187,42 @@ mod tests {
             ("S", Sense::NegativeUnate),
         ];
         assert_eq!(order, expected);
+    }
+
+    #[test]
+    fn a_pin_pair_of_one_state_and_one_sense_gains_no_condition() {
+        for cell in ["inv_1", "nand2_1", "nor4_2", "clkbuf_8"] {
+            let groups = arc_groups(&kit_cell(cell).unwrap()).unwrap();
+            for position in 0..groups.len() {
+                assert_eq!(conditions(&groups, position), [None], "{cell} {}", groups[position].input);
+            }
+        }
+
+        // xnor2_1's A has one state a sense, so each sense takes its condition
+        let groups = arc_groups(&kit_cell("xnor2_1").unwrap()).unwrap();
+        let whens: Vec<String> = (0..2).flat_map(|g| conditions(&groups, g)).map(|c| c.unwrap().when()).collect();
+        assert_eq!(whens, ["B", "!B"]);
+    }
+
+    // a2bb2oi_1's B1 moves Y while A1_N or A2_N is high and B2 is high
+    #[test]
+    fn every_side_state_of_a2bb2oi_1_b1_takes_its_condition() {
+        let groups = arc_groups(&kit_cell("a2bb2oi_1").unwrap()).unwrap();
+        let position = groups.iter().position(|g| g.input == "B1").unwrap();
+        let found: Vec<(String, String)> = conditions(&groups, position)
+            .into_iter()
+            .map(|c| {
+                let c = c.unwrap();
+                (c.when(), c.sdf_cond())
+            })
+            .collect();
+        let expected = [
+            ("!A1_N&A2_N&B2", "A1_N == 1'b0 && A2_N == 1'b1 && B2 == 1'b1"),
+            ("A1_N&!A2_N&B2", "A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1"),
+            ("A1_N&A2_N&B2", "A1_N == 1'b1 && A2_N == 1'b1 && B2 == 1'b1"),
+        ];
+        let expected: Vec<(String, String)> = expected.iter().map(|(w, s)| (w.to_string(), s.to_string())).collect();
+        assert_eq!(found, expected);
     }
 
     // every side state of one group, as (pin, level) pairs in the order of its inputs

@@ -6,6 +6,7 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail, ensure};
 
 use crate::characterize::grid::{centres, last_load_pf, misses, refine_shared, split_axis, start_loads_pf, start_slews_ns};
+use crate::characterize::arcs::when;
 use crate::characterize::library::{Options, Outcome, Plan, Work, execute, jobs};
 use crate::kit::Corner;
 use crate::liberty::model::Table;
@@ -170,7 +171,11 @@ pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Option
             let Outcome::Tables(found) = result? else { bail!("{corner}: a table job returned something else") };
             for arc_tables in found {
                 let group = &plan.setups[*position].groups[arc_tables.group];
-                let arc = format!("{} to {} ({})", group.input, group.output, group.sense.liberty());
+                let state = match when(&group.side_states[arc_tables.state]) {
+                    state if state.is_empty() => String::new(),
+                    state => format!(" when {state}"),
+                };
+                let arc = format!("{} to {} ({}){state}", group.input, group.output, group.sense.liberty());
                 let [delay, transition] = arc_tables.centres.context("no centre values")?;
                 let (delay_kind, transition_kind) =
                     if arc_tables.output_rises { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };

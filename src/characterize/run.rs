@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use crate::characterize::arcs::{ArcGroup, State, all_states, arc_groups, greatest, when};
+use crate::characterize::arcs::{ArcGroup, State, all_states, arc_groups, conditions, greatest, when};
 use crate::characterize::grid::{GridFile, centres};
 use crate::characterize::measure::{CellBench, Edge, Sample, Thresholds, read_template};
 use crate::kit::Corner;
@@ -126,11 +126,13 @@ impl Setup {
     }
 }
 
-/// The tables of one group on one input edge
+/// The tables of one side state of one group on one input edge
 #[derive(Debug, Clone)]
 pub struct ArcTables {
     /// position in Setup::groups
     pub group: usize,
+    /// position in the group's side_states
+    pub state: usize,
     pub output_rises: bool,
     pub delay: Table,
     pub transition: Table,
@@ -165,7 +167,14 @@ impl<'a> ArcRunner<'a> {
         Ok(draw)
     }
 
+    /// The slowest side state's delay, and each other figure's worst state
     pub fn point(&mut self, sim: &mut Simulator, group: &ArcGroup, slew_ns: f64, load_pf: f64) -> Result<Sample> {
+        let samples = self.point_states(sim, group, slew_ns, load_pf)?;
+        worst_of(&samples).with_context(|| format!("{} to {}", group.input, group.output))
+    }
+
+    /// One sample a side state, in the group's order
+    pub fn point_states(&mut self, sim: &mut Simulator, group: &ArcGroup, slew_ns: f64, load_pf: f64) -> Result<Vec<Sample>> {
         let output_rises = self.arc.rising == (group.sense == Sense::PositiveUnate);
         let edge = Edge {
             pin: &self.arc.input,
@@ -191,7 +200,7 @@ impl<'a> ArcRunner<'a> {
             }
             samples.push(sample);
         }
-        worst_of(&samples).with_context(|| format!("{} to {}", group.input, group.output))
+        Ok(samples)
     }
 
     /// The least load at which a group of this arc reaches `target_ns`, by
@@ -238,43 +247,40 @@ impl<'a> ArcRunner<'a> {
         let mut out = Vec::new();
         let (setup, arc) = (self.setup, self.arc);
         for (position, group) in setup.groups_of(arc) {
-            let mut tables: Vec<Table> = (0..3).map(|_| empty_table(slews, loads)).collect();
+            let states = group.side_states.len();
+            let mut tables: Vec<[Table; 3]> = (0..states).map(|_| [0; 3].map(|_| empty_table(slews, loads))).collect();
             let mut output_rises = None;
             for (i, slew) in slews.iter().enumerate() {
                 for (j, load) in loads.iter().enumerate() {
-                    let sample = self.point(sim, group, *slew, *load)?;
-                    output_rises = Some(sample.output_rises);
-                    tables[0].values[i][j] = sample.delay_ns;
-                    tables[1].values[i][j] = sample.transition_ns;
-                    tables[2].values[i][j] = sample.energy_pj;
+                    for (state, sample) in self.point_states(sim, group, *slew, *load)?.into_iter().enumerate() {
+                        output_rises = Some(sample.output_rises);
+                        tables[state][0].values[i][j] = sample.delay_ns;
+                        tables[state][1].values[i][j] = sample.transition_ns;
+                        tables[state][2].values[i][j] = sample.energy_pj;
+                    }
                 }
             }
 
-            let centre_tables = if with_centres {
+            let mut centre_tables: Vec<Option<[Vec<Vec<f64>>; 2]>> = vec![None; states];
+            if with_centres {
                 let (slew_centres, load_centres) = (centres(slews), centres(loads));
-                let mut delay = vec![vec![0.0; load_centres.len()]; slew_centres.len()];
-                let mut transition = delay.clone();
+                let empty = vec![vec![0.0; load_centres.len()]; slew_centres.len()];
+                let mut found: Vec<[Vec<Vec<f64>>; 2]> = vec![[empty.clone(), empty]; states];
                 for (i, slew) in slew_centres.iter().enumerate() {
                     for (j, load) in load_centres.iter().enumerate() {
-                        let sample = self.point(sim, group, *slew, *load)?;
-                        delay[i][j] = sample.delay_ns;
-                        transition[i][j] = sample.transition_ns;
+                        for (state, sample) in self.point_states(sim, group, *slew, *load)?.into_iter().enumerate() {
+                            found[state][0][i][j] = sample.delay_ns;
+                            found[state][1][i][j] = sample.transition_ns;
+                        }
                     }
                 }
-                Some([delay, transition])
-            } else {
-                None
-            };
+                centre_tables = found.into_iter().map(Some).collect();
+            }
 
-            let mut tables = tables.into_iter();
-            out.push(ArcTables {
-                group: position,
-                output_rises: output_rises.context("an empty index")?,
-                delay: tables.next().unwrap(),
-                transition: tables.next().unwrap(),
-                energy: tables.next().unwrap(),
-                centres: centre_tables,
-            });
+            let output_rises = output_rises.context("an empty index")?;
+            for (state, ([delay, transition, energy], centres)) in tables.into_iter().zip(centre_tables).enumerate() {
+                out.push(ArcTables { group: position, state, output_rises, delay, transition, energy, centres });
+            }
         }
         Ok(out)
     }
@@ -319,25 +325,26 @@ pub fn statics(sim: &mut Simulator, bench: &CellBench, setup: &Setup, job: &Cell
 pub fn assemble(job: &CellJob, setup: &Setup, limits: &BTreeMap<String, f64>, statics: Statics, tables: &[ArcTables]) -> Result<CellModel> {
     let mut timing: BTreeMap<String, Vec<TimingGroup>> = BTreeMap::new();
     for (position, group) in setup.groups.iter().enumerate() {
-        let find = |output_rises: bool| -> Result<&ArcTables> {
-            tables
-                .iter()
-                .find(|t| t.group == position && t.output_rises == output_rises)
-                .with_context(|| {
-                    format!("{}: no {} tables from {} to {}", job.cell, if output_rises { "rising" } else { "falling" }, group.input, group.output)
+        for (state, condition) in conditions(&setup.groups, position).into_iter().enumerate() {
+            let find = |output_rises: bool| -> Result<&ArcTables> {
+                tables.iter().find(|t| t.group == position && t.state == state && t.output_rises == output_rises).with_context(|| {
+                    let edge = if output_rises { "rising" } else { "falling" };
+                    format!("{}: no {edge} tables from {} to {} in side state {state}", job.cell, group.input, group.output)
                 })
-        };
-        let (rise, fall) = (find(true)?, find(false)?);
-        timing.entry(group.output.clone()).or_default().push(TimingGroup {
-            related_pin: group.input.clone(),
-            sense: group.sense,
-            cell_rise: rise.delay.clone(),
-            cell_fall: fall.delay.clone(),
-            rise_transition: rise.transition.clone(),
-            fall_transition: fall.transition.clone(),
-            rise_power: rise.energy.clone(),
-            fall_power: fall.energy.clone(),
-        });
+            };
+            let (rise, fall) = (find(true)?, find(false)?);
+            timing.entry(group.output.clone()).or_default().push(TimingGroup {
+                related_pin: group.input.clone(),
+                sense: group.sense,
+                condition,
+                cell_rise: rise.delay.clone(),
+                cell_fall: fall.delay.clone(),
+                rise_transition: rise.transition.clone(),
+                fall_transition: fall.transition.clone(),
+                rise_power: rise.energy.clone(),
+                fall_power: fall.energy.clone(),
+            });
+        }
     }
 
     let outputs = setup

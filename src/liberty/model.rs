@@ -1,5 +1,7 @@
 // Cells as a Liberty library holds them, in its units
 
+use std::collections::BTreeMap;
+
 // input slew (ns) by output load (pF)
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
@@ -47,11 +49,34 @@ impl Sense {
     }
 }
 
-// all side states of one sense
+/// The level of every side input under which a timing group holds
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Condition(pub Vec<(String, bool)>);
+
+impl Condition {
+    /// Liberty's form, e.g. "A1_N&!A2_N&B2"
+    pub fn when(&self) -> String {
+        self.0.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+    }
+
+    /// SDF's form, e.g. "A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1"
+    pub fn sdf_cond(&self) -> String {
+        self.0.iter().map(|(pin, high)| format!("{pin} == 1'b{}", u8::from(*high))).collect::<Vec<_>>().join(" && ")
+    }
+
+    pub fn levels(&self) -> BTreeMap<String, bool> {
+        self.0.iter().cloned().collect()
+    }
+}
+
+/// One side state of a pin pair, under its condition, or every side state of
+/// one sense where the pair has no other
 #[derive(Debug, Clone, PartialEq)]
 pub struct TimingGroup {
     pub related_pin: String,
     pub sense: Sense,
+    /// None where the pin pair has one side state and one sense
+    pub condition: Option<Condition>,
     /// ns
     pub cell_rise: Table,
     pub cell_fall: Table,
@@ -165,6 +190,7 @@ mod tests {
         TimingGroup {
             related_pin: pin.into(),
             sense,
+            condition: None,
             cell_rise: delay.clone(),
             cell_fall: delay.clone(),
             rise_transition: delay.clone(),

@@ -1,11 +1,13 @@
 // Liberty text of characterised cells, for OpenSTA and Yosys
 
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
 use anyhow::{Context, Result, bail, ensure};
 
-use crate::liberty::model::{CellModel, InputPin, OutputPin, Table, TimingGroup};
+use crate::liberty::function::Expr;
+use crate::liberty::model::{CellModel, InputPin, OutputPin, Sense, Table, TimingGroup};
 use crate::liberty::kit::KitHeader;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -336,6 +338,70 @@ fn check_cell(cell: &CellModel) -> Result<()> {
                 check_table(&what, table)?;
             }
         }
+        check_conditions(cell, pin).with_context(|| format!("pin {}", pin.name))?;
+    }
+    Ok(())
+}
+
+/// A conditional group names every other input once, and its state moves the
+/// output with the related pin in the group's sense. The conditions of a pin
+/// pair cover each of its side states once, with no unconditional group beside them.
+fn check_conditions(cell: &CellModel, pin: &OutputPin) -> Result<()> {
+    let function = Expr::parse(&pin.function)?;
+    for input in &cell.inputs {
+        let groups: Vec<&TimingGroup> = pin.timing.iter().filter(|group| group.related_pin == input.name).collect();
+        let conditional = groups.iter().filter(|group| group.condition.is_some()).count();
+        if conditional == 0 {
+            continue;
+        }
+        ensure!(
+            conditional == groups.len(),
+            "{} of the {} timing groups from {} have a condition, and an unconditional group would stand beside them",
+            conditional,
+            groups.len(),
+            input.name
+        );
+
+        let mut seen = Vec::new();
+        for group in groups {
+            let condition = group.condition.as_ref().expect("counted as conditional");
+            let place = format!("from {} when {}", input.name, condition.when());
+            for (position, (side, _)) in condition.0.iter().enumerate() {
+                ensure!(*side != input.name, "{place}: the condition names the related pin");
+                ensure!(cell.inputs.iter().any(|other| other.name == *side), "{place}: {side} is no input");
+                ensure!(!condition.0[..position].iter().any(|(other, _)| other == side), "{place}: {side} is named twice");
+            }
+            ensure!(condition.0.len() + 1 == cell.inputs.len(), "{place}: the condition does not name every side input");
+
+            let mut levels = condition.levels();
+            levels.insert(input.name.clone(), false);
+            let low = function.eval(&levels)?;
+            levels.insert(input.name.clone(), true);
+            let high = function.eval(&levels)?;
+            ensure!(low != high, "{place}: {} does not move {} in that state", input.name, pin.name);
+            let sense = if high { Sense::PositiveUnate } else { Sense::NegativeUnate };
+            ensure!(sense == group.sense, "{place}: the state is {}, not {}", sense.liberty(), group.sense.liberty());
+            ensure!(!seen.contains(&condition.when()), "{place}: the condition is written twice");
+            seen.push(condition.when());
+        }
+
+        let sides: Vec<&str> = cell.inputs.iter().map(|other| other.name.as_str()).filter(|other| *other != input.name).collect();
+        let sensitising = (0..1usize << sides.len())
+            .filter(|bits| {
+                let mut levels: BTreeMap<String, bool> =
+                    sides.iter().enumerate().map(|(index, side)| (side.to_string(), bits >> index & 1 == 1)).collect();
+                levels.insert(input.name.clone(), false);
+                let low = function.eval(&levels);
+                levels.insert(input.name.clone(), true);
+                matches!((low, function.eval(&levels)), (Ok(low), Ok(high)) if low != high)
+            })
+            .count();
+        ensure!(
+            seen.len() == sensitising,
+            "the conditions from {} cover {} of its {sensitising} side states",
+            input.name,
+            seen.len()
+        );
     }
     Ok(())
 }
@@ -462,6 +528,10 @@ fn write_timing(out: &mut Out, group: &TimingGroup, named: &[NamedIndex]) {
     out.quoted("related_pin", &group.related_pin);
     out.quoted("timing_sense", group.sense.liberty());
     out.quoted("timing_type", "combinational");
+    if let Some(condition) = &group.condition {
+        out.quoted("when", &condition.when());
+        out.quoted("sdf_cond", &condition.sdf_cond());
+    }
     write_table(out, "cell_rise", &group.cell_rise, named, true);
     write_table(out, "cell_fall", &group.cell_fall, named, true);
     write_table(out, "rise_transition", &group.rise_transition, named, true);
@@ -500,7 +570,7 @@ mod tests {
     use std::process::Command;
 
     use super::*;
-    use crate::liberty::model::{Leakage, Sense};
+    use crate::liberty::model::{Condition, Leakage};
 
     const TIMING_GROUP: &str = include_str!("../../tests/cases/liberty/writer_timing_group.lib");
 
@@ -525,6 +595,7 @@ mod tests {
         TimingGroup {
             related_pin: related_pin.into(),
             sense: Sense::NegativeUnate,
+            condition: None,
             cell_rise: table(slews_ns, loads_pf, 0.02),
             cell_fall: table(slews_ns, loads_pf, 0.015),
             rise_transition: table(slews_ns, loads_pf, 0.014),
@@ -807,6 +878,7 @@ mod tests {
         cell.outputs[0].timing = vec![TimingGroup {
             related_pin: "A".into(),
             sense: Sense::NegativeUnate,
+            condition: None,
             cell_rise: Table {
                 slews_ns: slews.to_vec(),
                 loads_pf: loads.to_vec(),
@@ -820,6 +892,97 @@ mod tests {
         }];
         let text = write_library(&library(vec![cell])).unwrap();
         assert_eq!(group_text(&text, "timing ()"), TIMING_GROUP);
+    }
+
+    // a2bb2oi_1's B1 moves Y in three side states, each written as a group of its own
+    fn a2bb2oi() -> CellModel {
+        let slews = [0.005, 0.1, 1.5];
+        let loads = [0.0005, 0.01, 0.07];
+        let pins = ["A1_N", "A2_N", "B1", "B2"];
+        let mut timing: Vec<TimingGroup> = pins.iter().filter(|pin| **pin != "B1").map(|pin| group(pin, &slews, &loads)).collect();
+        for (position, levels) in [[false, true, true], [true, false, true], [true, true, true]].iter().enumerate() {
+            let mut state = group("B1", &slews, &loads);
+            state.condition = Some(Condition(["A1_N", "A2_N", "B2"].iter().map(|pin| pin.to_string()).zip(levels.iter().copied()).collect()));
+            state.cell_rise = table(&slews, &loads, 0.03 + 0.01 * position as f64);
+            timing.push(state);
+        }
+        CellModel {
+            name: "sky130_fd_sc_hd__a2bb2oi_1".into(),
+            area: 8.7584,
+            inputs: pins.iter().map(|pin| input(pin, 0.0016, 0.0015)).collect(),
+            outputs: vec![OutputPin {
+                name: "Y".into(),
+                function: "(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)".into(),
+                max_capacitance: 0.07,
+                timing,
+            }],
+            leakage: vec![leakage("!A1_N&!A2_N&!B1&!B2", 0.002, 0.0001)],
+        }
+    }
+
+    #[test]
+    fn a_state_of_three_side_inputs_is_written_as_when_and_sdf_cond() {
+        let text = write_library(&library(vec![a2bb2oi()])).unwrap();
+        assert_eq!(text.matches("sdf_cond : ").count(), 3);
+        assert!(text.contains("when : \"A1_N&!A2_N&B2\";"), "{text}");
+        assert!(text.contains("sdf_cond : \"A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1\";"), "{text}");
+        assert!(text.contains("sdf_cond : \"A1_N == 1'b0 && A2_N == 1'b1 && B2 == 1'b1\";"), "{text}");
+
+        // a pin pair of one state and one sense is written without a condition
+        let text = write_library(&library(vec![inv()])).unwrap();
+        assert!(!group_text(&text, "timing ()").contains("when"), "{text}");
+    }
+
+    #[test]
+    fn each_state_keeps_its_own_tables_in_either_order() {
+        let forward = a2bb2oi();
+        let mut backward = forward.clone();
+        backward.outputs[0].timing.reverse();
+        for cell in [forward, backward] {
+            let text = write_library(&library(vec![cell])).unwrap();
+            let library = crate::liberty::parser::parse(&text, "conditions.lib").unwrap();
+            let arcs = crate::liberty::tables::timing_tables(&library).unwrap();
+            for (when, base) in [("!A1_N&A2_N&B2", 0.03), ("A1_N&!A2_N&B2", 0.04), ("A1_N&A2_N&B2", 0.05)] {
+                let (_, tables) = arcs.iter().find(|(key, _)| key.related_pin == "B1" && key.when == when).unwrap();
+                let expected = table(&[0.005, 0.1, 1.5], &[0.0005, 0.01, 0.07], base).values;
+                let written = tables["cell_rise"].values.iter().flatten();
+                assert!(written.zip(expected.iter().flatten()).all(|(a, b)| (a - b).abs() < 1e-12), "{when}");
+            }
+        }
+    }
+
+    #[test]
+    fn bad_conditions_fail() {
+        let side = |levels: &[(&str, bool)]| Some(Condition(levels.iter().map(|(pin, high)| (pin.to_string(), *high)).collect()));
+        let cases: [(Option<Condition>, &str); 5] = [
+            (side(&[("A1_N", true), ("A1_N", false), ("B2", true)]), "A1_N is named twice"),
+            (side(&[("A1_N", false), ("A2_N", false), ("B2", true)]), "does not move Y"),
+            (side(&[("A1_N", true), ("B1", false), ("B2", true)]), "names the related pin"),
+            (side(&[("A1_N", true), ("B2", true)]), "does not name every side input"),
+            (None, "an unconditional group would stand beside them"),
+        ];
+        for (condition, expected) in cases {
+            let mut cell = a2bb2oi();
+            let last = cell.outputs[0].timing.len() - 1;
+            cell.outputs[0].timing[last].condition = condition;
+            let error = format!("{:#}", write_library(&library(vec![cell])).unwrap_err());
+            assert!(error.contains(expected), "{error}");
+        }
+
+        // a state left out, a state written twice, a state of the wrong sense
+        let mut short = a2bb2oi();
+        short.outputs[0].timing.pop();
+        let error = format!("{:#}", write_library(&library(vec![short])).unwrap_err());
+        assert!(error.contains("cover 2 of its 3 side states"), "{error}");
+        let mut twice = a2bb2oi();
+        let copy = twice.outputs[0].timing[3].clone();
+        twice.outputs[0].timing[4] = copy;
+        let error = format!("{:#}", write_library(&library(vec![twice])).unwrap_err());
+        assert!(error.contains("written twice"), "{error}");
+        let mut sense = a2bb2oi();
+        sense.outputs[0].timing[3].sense = Sense::PositiveUnate;
+        let error = format!("{:#}", write_library(&library(vec![sense])).unwrap_err());
+        assert!(error.contains("not positive_unate"), "{error}");
     }
 
     #[test]
