@@ -389,6 +389,39 @@ mod tests {
         assert!(ageing_rows(&without, &fresh).unwrap()[0].contains("not in the aged library"));
     }
 
+    // a2bb2oi_1's B1 in three side states, every entry of a state at its value
+    fn a2bb2oi_text(values: [(&str, f64); 3]) -> String {
+        let mut text = String::from("library (probe) {\n  cell (sky130_fd_sc_hd__a2bb2oi_1) {\n    pin (Y) {\n");
+        for (when, value) in values {
+            let table = |kind: &str| {
+                format!("        {kind} (scalar) {{ index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.1\"); values (\"{value}, {value}\", \"{value}, {value}\"); }}\n")
+            };
+            text += &format!(
+                "      timing () {{\n        related_pin : \"B1\";\n        timing_sense : \"negative_unate\";\n        when : \"{when}\";\n{}{}      }}\n",
+                table("cell_rise"),
+                table("cell_fall")
+            );
+        }
+        text + "    }\n  }\n}\n"
+    }
+
+    #[test]
+    fn ageing_of_a2bb2oi_1_is_read_under_each_condition() {
+        let fresh = probe("tt_150C_1v80", &a2bb2oi_text([("!A1_N&A2_N&B2", 0.1), ("A1_N&!A2_N&B2", 0.2), ("A1_N&A2_N&B2", 0.4)]));
+        let expected = [
+            "| tt_150C_1v80_aged10y | a2bb2oi_1 B1 to Y negative_unate when !A1_N&A2_N&B2 | 0.1000 | 0.01000 | 1.500 | 1.500 |",
+            "| tt_150C_1v80_aged10y | a2bb2oi_1 B1 to Y negative_unate when A1_N&!A2_N&B2 | 0.1000 | 0.01000 | 1.100 | 1.100 |",
+            "| tt_150C_1v80_aged10y | a2bb2oi_1 B1 to Y negative_unate when A1_N&A2_N&B2 | 0.1000 | 0.01000 | 1.250 | 1.250 |",
+        ];
+        let forward = [("!A1_N&A2_N&B2", 0.15), ("A1_N&!A2_N&B2", 0.22), ("A1_N&A2_N&B2", 0.5)];
+        let mut backward = forward;
+        backward.reverse();
+        for states in [forward, backward] {
+            let aged = probe("tt_150C_1v80_aged10y", &a2bb2oi_text(states));
+            assert_eq!(ageing_rows(&aged, &fresh).unwrap(), expected);
+        }
+    }
+
     fn judged(hash: &str, figures: &str) -> SignoffFigures {
         let text = report(SLOW, figures).replace(r#""build/lib/x.lib": "ab""#, &format!(r#""liberty/pufade_tt_025C_1v80.lib": "{hash}""#));
         SignoffFigures::parse(&text).unwrap()

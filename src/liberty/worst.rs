@@ -337,6 +337,41 @@ mod tests {
         }
     }
 
+    // a2bb2oi_1's B1 in three side states, each state's delay flat at its base
+    fn a2bb2oi(corner: &str, bases: [f64; 3]) -> CornerLibrary {
+        let whens = ["!A1_N&A2_N&B2", "A1_N&!A2_N&B2", "A1_N&A2_N&B2"];
+        let mut text = format!("library (pufade_{corner}) {{\n  default_operating_conditions : \"{corner}\";\n  cell (a2bb2oi_1) {{\n    pin (Y) {{\n");
+        for (when, base) in whens.iter().zip(bases) {
+            let table = |kind: &str| {
+                format!("      {kind} (scalar) {{ index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.1\"); values (\"{base}, {base}\", \"{base}, {base}\"); }}\n")
+            };
+            let _ = write!(
+                text,
+                "      timing () {{\n      related_pin : \"B1\";\n      timing_sense : \"negative_unate\";\n      when : \"{when}\";\n{}{}      }}\n",
+                table("cell_rise"),
+                table("cell_fall")
+            );
+        }
+        text.push_str("    }\n  }\n}\n");
+        CornerLibrary::from_group(&PathBuf::from(format!("{corner}.lib")), &parse(&text, "a2bb2oi.lib").unwrap()).unwrap()
+    }
+
+    // The first corner is slower in its slowest state and faster on the mean
+    // over the states, so only a reading of each group under its own condition
+    // names the second.
+    #[test]
+    fn every_side_state_of_a2bb2oi_1_counts_under_its_own_condition() {
+        let fresh = || a2bb2oi("tt_150C_1v80", [0.1, 0.1, 0.3]);
+        let aged = || a2bb2oi("tt_150C_1v80_aged10y", [0.25, 0.25, 0.05]);
+        for libraries in [vec![fresh(), aged()], vec![aged(), fresh()]] {
+            let ranking = rank(&libraries).unwrap();
+            assert_eq!(ranking.worst().corner, "tt_150C_1v80_aged10y");
+            assert_eq!((ranking.arcs, ranking.entries), (3, 3 * 2 * POINTS * POINTS));
+            assert!((ranking.worst().mean_delay_ns - 0.55 / 3.0).abs() < 1e-12);
+            assert!(ranking.left_out.is_empty(), "{:?}", ranking.left_out);
+        }
+    }
+
     #[test]
     fn nothing_shared_fails() {
         let first = library("tt_150C_1v80", &[("inv", 0.020)], &SLEWS, &LOADS);
