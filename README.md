@@ -102,7 +102,21 @@ Fed to the card as -0.3 V instead, the same bias gives B(-0.3 V) = 0.99 and a sh
 
 ## Characterisation
 
-The arcs of a cell follow from the `function` of each output in the kit's tt_025C_1v80 Liberty, which is read for pin directions, functions and the library header only. For every input we find the side states that make the output depend on it, and states of one sense form one timing group (`positive_unate` or `negative_unate`). Every side state of a group is simulated at every table entry, and each table takes its own worst state there: cell_rise and cell_fall the greatest delay, the transitions the greatest transition, and rise_power and fall_power the greatest energy. So a delay is that of the slowest state, as sign-off takes it, while the slew and energy beside it may come from another state. max_capacitance is the least load at which any state reaches the limit.
+The arcs of a cell follow from the `function` of each output in the kit's tt_025C_1v80 Liberty, which is read for pin directions, functions and the library header only. For every input we find the side states that make the output depend on it, and the sense of each (`positive_unate` or `negative_unate`). Every side state is simulated at every table entry.
+
+A pin pair with one side state and one sense (inv_1, nand2_1, nor4_2, clkbuf_8) gets one timing group without a condition. Every other pin pair gets one timing group a side state, with the same related_pin, that state's sense, a `when` that names the level of every side input and the same condition in SDF's syntax as `sdf_cond`. Its cell_rise, cell_fall, rise_transition and fall_transition are that state's own values. For example, a2bb2oi_1's B1 moves Y in three states, and the group of one of them reads:
+
+    timing () {
+        related_pin : "B1";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        when : "A1_N&!A2_N&B2";
+        sdf_cond : "A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1";
+        ...
+
+OpenSTA then times the state that a path holds: under `set_case_analysis` on the side inputs it takes that state's group, and with no side input constant it takes the greatest delay over the groups, which is the slowest state (`tests/opensta.rs`). No group without a condition stands beside the conditional ones, because `read_sdf` applies an IOPATH without COND to every arc between its two pins, so such an entry written after the COND entries would overwrite them on the way back from SDF. The writer refuses a conditional group that leaves out or repeats a side input, names the related pin, holds a state that does not move the output in its sense, or a pin pair whose conditions do not cover each of its states once.
+
+As in the kit's Liberty, each related pin has one internal_power group, and each of its entries is the greatest energy over the side states of that pin. max_capacitance is the least load at which any state reaches the limit.
 
 Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in a deck made from `decks/cell.sp`, and each point is set by `alter` on the sources and loads. The thresholds come from the header that the writer copies, and a header whose units are not ns, V, pF and nW, or whose slew_derate_from_library is not 1, is refused.
 
@@ -174,7 +188,7 @@ One job is one arc: a related pin, an output and the input's edge, with every si
 | rise_capacitance, fall_capacitance | charge that the pin draws while its input ramps over the swing, with a 50 ps slew, over the swing. The charge after the ramp, while the output settles, does not load the driver's edge and is left out, so the edges differ by the Miller charge (inv_1 at tt_025C_1v80 in `tests/second_simulation.rs`: 2.41 fF rising, 2.15 fF falling) |
 | leakage_power | current from each positive supply at `.op` in every input state, at gmin 1e-15, abstol 1e-18 A and vntol 1e-12 V, times VDD. Each state has one group for VPWR and one for VPB, each naming its supply in `related_pg_pin`, and the state's leakage is their sum. With the output low, the reverse-biased drain junction to the n-well draws most of inv_1's leakage from VPB |
 | cell_leakage_power | the mean over the states of that sum |
-| rise_power, fall_power | charge from VPWR up to the settled stop, less the leakage before and after the output's 50% point, and less the charge then on the load where VPWR charges it (C V^2 once the output sits at its rail). As in the kit's Liberty, each related pin has one internal_power group, so for a non-unate pin (xnor2_1's A and B, mux2_2's S, fa_1's SUM) each entry is the greater of its two timing groups' energies |
+| rise_power, fall_power | charge from VPWR up to the settled stop, less the leakage before and after the output's 50% point, and less the charge then on the load where VPWR charges it (C V^2 once the output sits at its rail). As in the kit's Liberty, each related pin has one internal_power group, so where a pin has several timing groups (every pin of xnor2_1, a2bb2oi_1, mux2_2 and fa_1) each entry is the greatest of their energies |
 | max_capacitance | the load at which the output transition reaches default_max_transition (1.5 ns) at a 100 ps input slew |
 
 `tests/second_simulation.rs` characterises inv_1 on a 3 by 3 grid and reads the written Liberty back. At slew 0.1 ns and load 0.01 pF it compares cell_rise, cell_fall and both transitions with ngspice `meas` TRIG/TARG at the header's thresholds (within 1%), and rise_power and fall_power with the charge from VPWR by `meas integ` over a 4 ns window (within 2%). It compares rise_capacitance and fall_capacitance with the charge over each ramp of one run, each leakage group with its supply's `.op` current, and the slower transition at max_capacitance with 1.5 ns (within 0.5%). Its decks are written in the test, apart from `decks/cell.sp`.
