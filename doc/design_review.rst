@@ -127,6 +127,38 @@ Findings of the second review of the plan
      - The comparison runs over the cells and timing groups that all libraries hold, prints each one it left out with the corners that lack it, and fails only when nothing is shared.
      - ``a_cell_left_out_of_one_library_changes_nothing`` (in both orders) and ``nothing_shared_fails`` in ``src/liberty/worst.rs``
 
+Findings of the third review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - 19
+     - A SPEF net with wire capacitance and no resistor loses its load pins' capacitance in OpenSTA, with no warning.
+     - Not built yet (release 3). Each net of a path's SPEF will tie its wire capacitance to every pin by a small resistor, and the timing script will check each net's total load.
+     - Listed in ``signoff/pending`` as ``release3:paths`` and ``release3:sdf-spef``
+   * - 20
+     - ``read_sdf`` applies an IOPATH without COND to every arc between its two pins, so an unconditional entry overwrote the conditional ones of a non-unate or multi-state pin pair.
+     - Every side state and sense of a pin pair with more than one gets its own timing group with ``when`` and ``sdf_cond``, and no unconditional group stands beside them. The writer refuses a pin pair whose conditions leave out, repeat or mislabel a state.
+     - ``sdf_round_trip_keeps_every_conditional_arc`` and ``case_analysis_picks_the_state_group`` in ``tests/opensta.rs``, ``bad_conditions_fail`` and ``each_state_keeps_its_own_tables_in_either_order`` in ``src/liberty/writer.rs``
+   * - 21
+     - A conditional group missing at one corner, or a ``when`` that does not match the state a path holds, sends OpenSTA to another group with no warning.
+     - The library part is built: OpenSTA takes the group of the state that case analysis sets. The check of each path stage's enabled arc comes with the paths bench (release 3).
+     - ``case_analysis_picks_the_state_group`` in ``tests/opensta.rs``. The stage check is listed as ``release3:paths``
+   * - 22
+     - Burn-in before and after were not like for like, because of BSIM's vth, the redraw of mismatch on every load and off PMOS.
+     - Not built yet (release 4).
+     - Listed as ``release4:burnin``
+   * - 23
+     - The Monte Carlo budget could not hold.
+     - Not built yet (release 4).
+     - Listed as ``release4:burnin``
+
 Findings of the review of the landed tree
 -----------------------------------------
 
