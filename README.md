@@ -122,41 +122,41 @@ Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in a deck ma
 
 ### The sample
 
-CI ages the eight cells for the mission profile hot150, characterises them at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y on their committed grids, and signs them off with `signoff/pufade.toml`. The aged corner runs on the same grids and the same code as the fresh ones. The table gives each cell's grid, its max_capacitance at the two fresh corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice (the slowest side state), from `signoff run signoff/pufade.toml` at commit 11a7147 (`reports/library.md`, made by `pufade library-report` from that run). Sign-off's bound is 5% or 2 ps.
+CI ages the eight cells for the mission profile hot150, characterises them at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y on their committed grids, and signs them off with `signoff/pufade.toml`. The aged corner runs on the same grids and the same code as the fresh ones. The table gives each cell's timing groups, its grid, its max_capacitance at the two fresh corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice, from `signoff run signoff/pufade.toml` at commit 2b52ee9 (`reports/library.md`, made by `pufade library-report` from that run). Sign-off judges each conditional group at the state its `when` allows, and its bound is 5% or 2 ps.
 
 | Cell | Timing groups | Grid (slews by loads) | max_capacitance at 25 C, 150 C (pF) | Worst entry at 25 C | at 150 C | at 150 C aged |
 |---|---|---|---|---|---|---|
-| inv_1 | A to Y | 13 by 14 | 0.1416, 0.1578 | 0.53% | 0.29% | 0.71% |
-| nand2_1 | A, B to Y | 14 by 13 | 0.1404, 0.1566 | 0.93% | 1.08% | 1.03% |
-| xnor2_1 | A, B to Y, each positive_unate and negative_unate | 11 by 9 | 0.0690, 0.0777 | 0.95% | 1.55% | 1.54% |
-| nor4_2 | A, B, C, D to Y, three side inputs low | 13 by 11 | 0.0656, 0.0742 | 0.97% | 1.39% | 0.99% |
-| a2bb2oi_1 | A1_N, A2_N (positive_unate), B1, B2 to Y, three side states each | 12 by 10 | 0.0692, 0.0779 | 1.04% | 0.96% | 1.01% |
-| clkbuf_8 | A to X | 11 by 8 | 1.1340, 1.2635 | 0.35% | 0.89% | 0.44% |
-| mux2_2 | A0, A1 to X (S holding the other off), S to X both senses | 10 by 8 | 0.2831, 0.3153 | 1.14% | 1.34% | 1.78% |
-| fa_1 | A, B, CIN to COUT (positive_unate) and to SUM (both senses), two side states a group | 10 by 8 | COUT 0.1412 and SUM 0.1410, COUT 0.1572 and SUM 0.1570 | 2.41% | 2.20% | 2.93% |
+| inv_1 | 1: A to Y | 13 by 14 | 0.1416, 0.1578 | 0.53% | 0.29% | 0.71% |
+| nand2_1 | 2: A, B to Y | 14 by 13 | 0.1404, 0.1566 | 0.93% | 1.08% | 1.03% |
+| xnor2_1 | 4: A, B to Y, one state a sense | 11 by 9 | 0.0690, 0.0777 | 0.98% | 1.03% | 1.73% |
+| nor4_2 | 4: A, B, C, D to Y, three side inputs low | 13 by 11 | 0.0656, 0.0742 | 0.97% | 1.39% | 0.99% |
+| a2bb2oi_1 | 12: A1_N, A2_N (positive_unate), B1, B2 to Y, three states each | 12 by 10 | 0.0692, 0.0779 | 1.10% | 1.22% | 1.11% |
+| clkbuf_8 | 1: A to X | 11 by 8 | 1.1340, 1.2635 | 0.35% | 0.89% | 0.44% |
+| mux2_2 | 6: A0, A1 to X (S holding the other off, two states each), S to X one state a sense | 10 by 8 | 0.2831, 0.3153 | 2.11% | 1.44% | 1.03% |
+| fa_1 | 18: A, B, CIN to COUT (positive_unate) and to SUM (both senses), two states a sense | 10 by 8 | COUT 0.1412 and SUM 0.1410, COUT 0.1572 and SUM 0.1570 | 2.73% | 2.60% | 2.33% |
 
-At that commit, all 871 arcs items passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 is 5.18%. fa_1's worst entry is CIN to SUM (negative_unate) rising at 809.2 ps against 790.1 ps at 25 C. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
+At that commit, all 1327 arcs items passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 is 5.84%, against 5.18% at commit 11a7147 before the conditional groups. The kit's groups have no condition and hold the slowest state, so a faster state's own table lies further from them. fa_1's worst entry is CIN to SUM with A high and B low, rising, at 589.74 ps against 574.05 ps at 25 C. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
 
-The aged library shows its ageing where the PMOS carry an edge. At the centre of each table (the Ageing section of `reports/library.md` at commit 11a7147), the rising output of the one-stage inverting arcs (inv_1, nand2_1, nor4_2, a2bb2oi_1 from B1 and B2, xnor2_1's negative_unate groups) is 1.36 to 1.46 times the fresh cell_rise, because the pull-up PMOS carries that edge and has lost 186 to 268 mV of threshold (`reports/aged_cells.md`). Their falling output barely moves (0.97 to 1.00), since the NMOS carry it. It even gets a little faster, because the aged PMOS turns off earlier in the input ramp and fights the pull-down less. Arcs through two stages (clkbuf_8, mux2_2, fa_1, a2bb2oi_1 from A1_N and A2_N, xnor2_1's positive_unate groups) slow on both edges, by 1.15 to 1.37, because each output edge has a PMOS carrying one of its two stages.
+The aged library shows its ageing where the PMOS carry an edge. At the centre of each table (the Ageing section of `reports/library.md` at commit 2b52ee9), the rising output of the one-stage inverting arcs (inv_1, nand2_1, nor4_2, a2bb2oi_1 from B1 and B2, xnor2_1's negative_unate groups) is 1.36 to 1.46 times the fresh cell_rise, because the pull-up PMOS carries that edge and has lost 186 to 268 mV of threshold (`reports/aged_cells.md`). Their falling output barely moves (0.97 to 1.00), since the NMOS carry it. It even gets a little faster, because the aged PMOS turns off earlier in the input ramp and fights the pull-down less. Arcs through two stages (clkbuf_8, mux2_2, fa_1, a2bb2oi_1 from A1_N and A2_N, xnor2_1's positive_unate groups) slow on both edges, by 1.15 to 1.37, because each output edge has a PMOS carrying one of its two stages. The side state moves the ratio too: a2bb2oi_1's A1_N rising slows by 1.285 with B1 and B2 low and by 1.355 with B2 high.
 
 The device models of sky130 are qualified up to 125 C, so a corner above that (tt_150C_1v80 and its aged twin) runs on extrapolated models. Its Liberty says so in a second opening comment, and `reports/library.md` marks it. CI maps `tests/cases/mapping/adder_compare.v`, a 4-bit adder whose sum is compared with a second word through XNOR and passed through a mux, onto each library it writes. Yosys proves the mapped netlist equal to the RTL with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, and `tests/map.rs` shows that a different RTL fails the proof.
 
 ### Every corner
 
-`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took about 15 minutes on six cores. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
+`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took 15.5 minutes on six cores at commit 2c50c33. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
 
-The run at commit 64d7b0d ended in `SIGNOFF OPEN full`, with path_shift_margin (release 3) the only open row. All 1739 arcs items passed, and the median error against the kit's tables is 5.18% at tt_025C_1v80 and 4.51% at tt_100C_1v80, the two corners where the kit ships Liberty.
+The run at commit 2b52ee9 ended in `SIGNOFF OPEN full`, with path_shift_margin (release 3) the only open row. All 2651 arcs items passed, and the median error against the kit's tables is 5.84% at tt_025C_1v80 and 5.20% at tt_100C_1v80, the two corners where the kit ships Liberty (5.18% and 4.51% at commit 64d7b0d, before the conditional groups).
 
 | Corner | Device models | Worst entry against sign-off's ngspice |
 |---|---|---|
-| tt_025C_1v80 | qualified | 2.41%, fa_1 CIN to SUM (negative_unate), rising, between grid points |
+| tt_025C_1v80 | qualified | 2.73%, fa_1 CIN to SUM with A high and B low, rising |
 | tt_100C_1v80 | qualified | 2.60%, inv_1 A to Y, falling, between grid points |
-| tt_125C_1v80 | qualified | 2.58%, fa_1 CIN to SUM (negative_unate), rising |
-| tt_125C_1v80_aged10y | qualified | 2.46%, fa_1 CIN to SUM (negative_unate), rising, between grid points |
-| tt_150C_1v80 | extrapolated | 2.20%, fa_1 CIN to SUM (negative_unate), rising |
-| tt_150C_1v80_aged10y | extrapolated | 2.93%, fa_1 CIN to SUM (negative_unate), rising, between grid points |
+| tt_125C_1v80 | qualified | 2.55%, fa_1 B to SUM with A high and CIN low, rising, between grid points |
+| tt_125C_1v80_aged10y | qualified | 2.93%, fa_1 CIN to SUM with A low and B high, rising, between grid points |
+| tt_150C_1v80 | extrapolated | 2.60%, fa_1 CIN to SUM with A high and B low, rising, between grid points |
+| tt_150C_1v80_aged10y | extrapolated | 2.33%, fa_1 A to SUM with B low and CIN high, rising, between grid points |
 
-`pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. On the four hot libraries of that run (`reports/worst_corner.md`) it names tt_150C_1v80_aged10y, at a mean of 580.22 ps, 17.92 ps (3.19%) above tt_125C_1v80_aged10y. The fresh libraries follow at 456.64 ps (125 C) and 451.54 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
+`pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. Each conditional group counts under its own condition. On the four hot libraries of that run (`reports/worst_corner.md`, 48 timing groups) it names tt_150C_1v80_aged10y, at a mean of 591.48 ps, 18.51 ps (3.23%) above tt_125C_1v80_aged10y. The fresh libraries follow at 464.30 ps (125 C) and 459.06 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
 
 ### Runs
 
