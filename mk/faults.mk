@@ -7,6 +7,8 @@ AGE_FAULTS = hot_temperature_sign:$(NOR4_HAND) swapped_probability:$(NOR4_HAND) 
 	flipped_body_bias:$(INV_BIAS_HAND)
 FAULT_TREE = build/faults/tree
 FAULT_TARGET = build/faults/target
+# each patch changes a line or two, so the copy builds incrementally
+FAULT_CARGO = CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) CARGO_PROFILE_RELEASE_INCREMENTAL=true $(CARGO)
 
 .PHONY: age-faults
 
@@ -24,8 +26,8 @@ age-faults:
 		fault=$${pair%%:*}; test=$${pair#*:}; \
 		tar -c --exclude=./build --exclude=./target --exclude=./.git src | tar -x -C $(FAULT_TREE); \
 		patch -d $(FAULT_TREE) -p1 --quiet < tests/faults/$$fault.patch || exit 1; \
-		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) $(CARGO) test --release --locked --test age --no-run --quiet) || { echo "fault $$fault: the copy does not build"; exit 1; }; \
-		(cd $(FAULT_TREE) && CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) $(CARGO) test --release --locked --test age $$test) > build/faults/$$fault.log 2>&1; \
+		(cd $(FAULT_TREE) && $(FAULT_CARGO) test --release --locked --test age --no-run --quiet) || { echo "fault $$fault: the copy does not build"; exit 1; }; \
+		(cd $(FAULT_TREE) && $(FAULT_CARGO) test --release --locked --test age $$test) > build/faults/$$fault.log 2>&1; \
 		if grep -q "$$test ... FAILED" build/faults/$$fault.log; then \
 			echo "fault $$fault: caught by $$test"; \
 		else \
