@@ -7,6 +7,7 @@ pub mod kit;
 pub mod liberty;
 pub mod map;
 pub mod nbti;
+pub mod paths;
 pub mod ngspice;
 pub mod report;
 pub mod spice;

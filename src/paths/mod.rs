@@ -1,0 +1,5 @@
+//! Paths timed by OpenSTA from our libraries against whole-path ngspice runs
+
+pub mod case;
+
+pub use case::{Net, PathCase, Stage};
