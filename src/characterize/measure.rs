@@ -19,8 +19,9 @@ pub const MAX_STEP_S: f64 = 10e-12;
 pub const FIRST_STEP_S: f64 = 1e-12;
 pub const CHGTOL_C: f64 = 1e-16;
 pub const TRTOL: f64 = 1.0;
+pub const RELTOL: f64 = 1e-4;
 
-const RAMP_START_S: f64 = 50e-12;
+pub const RAMP_START_S: f64 = 50e-12;
 
 // Settled: the ramp has ended, the output is within 1% of its rail, and the
 // supply draw less the load's charging current is within 0.1 uA of the final
@@ -30,7 +31,7 @@ pub const SETTLED_DRAW_A: f64 = 1e-7;
 
 // limits by count, and a stop time that only a run that never settles reaches
 pub const POINT_BUDGET: usize = 30_000;
-const STOP_CEILING_S: f64 = 200e-9;
+pub const STOP_CEILING_S: f64 = 200e-9;
 
 // shares of the swing, from the header that the writer copies
 #[derive(Debug, Clone, PartialEq)]
@@ -210,7 +211,7 @@ impl<'a> CellBench<'a> {
                 ("inputs", inputs.join("\n")),
                 ("nets", nets.join(" ")),
                 ("loads", loads.join("\n")),
-                ("reltol", "1e-4".into()),
+                ("reltol", format!("{RELTOL:e}")),
                 ("chgtol", format!("{CHGTOL_C:e}")),
                 ("trtol", format!("{TRTOL}")),
             ],
@@ -383,7 +384,7 @@ fn quiet_op(sim: &mut Simulator) -> Result<()> {
 pub const LEAKAGE_GMIN: f64 = 1e-15;
 pub const LEAKAGE_ABSTOL_A: f64 = 1e-18;
 pub const LEAKAGE_VNTOL_V: f64 = 1e-12;
-const DEFAULT_GMIN: f64 = 1e-12;
+pub const DEFAULT_GMIN: f64 = 1e-12;
 const DEFAULT_ABSTOL_A: f64 = 1e-12;
 const DEFAULT_VNTOL_V: f64 = 1e-6;
 
