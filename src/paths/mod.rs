@@ -2,5 +2,6 @@
 
 pub mod case;
 pub mod figures;
+pub mod spice;
 
 pub use case::{Net, PathCase, Stage};
