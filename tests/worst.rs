@@ -19,5 +19,5 @@ fn the_hot_samples_name_the_150_c_aged_corner_in_either_order() {
     assert_eq!(first.worst().corner, "tt_150C_1v80_aged10y");
     assert_eq!(first.corners[1].corner, "tt_125C_1v80_aged10y");
     assert!(first.left_out.is_empty(), "{:?}", first.left_out);
-    assert_eq!(first.arcs, 29);
+    assert_eq!(first.arcs, 48);
 }
