@@ -1,5 +1,9 @@
 //! Paths timed by OpenSTA from our libraries against whole-path ngspice runs
 
 pub mod case;
+pub mod netlist;
+pub mod sta;
+pub mod timing;
 
 pub use case::{Net, PathCase, Stage};
+pub use timing::{PathFiles, StaPath, StaStage, time_files, time_path, write_files};
