@@ -2,6 +2,10 @@
 
 pub mod case;
 pub mod figures;
+pub mod netlist;
 pub mod spice;
+pub mod sta;
+pub mod timing;
 
 pub use case::{Net, PathCase, Stage};
+pub use timing::{PathFiles, StaPath, StaStage, time_files, time_path, write_files};
