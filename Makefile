@@ -48,7 +48,7 @@ test: build extract $(VENV)/bin/python
 	$(CARGO) test --release --locked
 	$(PYTHON) tests/test_extract_tables.py
 	$(PUFADE_PYTHON) tests/test_second_opinion.py
-	$(MAKE) --no-print-directory age-faults
+	$(MAKE) --no-print-directory planted-faults
 
 signoff: build extract
 	signoff run signoff/bench.toml

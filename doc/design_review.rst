@@ -93,7 +93,7 @@ Cases of the second review
      - Where it stands
    * - 1
      - Nothing holds the shifts written into aged cells. A wrong sign of the temperature exponent, or p swapped with 1 - p, would still sign off, because the ring runs at Tref and both profiles use p = 0.5.
-     - ``every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation`` in ``tests/age.rs`` ages nor4_2 through ``pufade age``'s own code at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, and compares each of the eight Vnbti sources with a hand calculation within 1%. The test derives the alphas from a closed form of the stack, which counts the stack nodes that float up between two off devices. ``make age-faults``, which ``make test`` runs, plants a flipped temperature exponent, p swapped with 1 - p and a dropped duty in a copy of the project, and each must make that test fail.
+     - ``every_dvth_of_an_aged_nor4_2_matches_a_hand_calculation`` in ``tests/age.rs`` ages nor4_2 through ``pufade age``'s own code at 150 C, duty 0.6 and probabilities A 0.1, B 0.3, C 0.7 and D 0.9, and compares each of the eight Vnbti sources with a hand calculation within 1%. The test derives the alphas from a closed form of the stack, which counts the stack nodes that float up between two off devices. ``make planted-faults``, which ``make test`` runs, plants a flipped temperature exponent, p swapped with 1 - p and a dropped duty in a copy of the project, and each must make that test fail.
 
 Findings of the second review of the plan
 -----------------------------------------
@@ -221,7 +221,7 @@ A review of the tree after the aged Liberty landed read the code and ran mutated
    * - R9
      - Nothing held the body bias of ``pufade age``. VPB at VDD plus the bias, or Vfwd fed to the card as minus the bias, passed every test, because every profile and case used 0 V.
      - A hand calculation under 0.3 V of forward body bias, with B(+0.3 V) worked out from the card's k, l and m.
-     - ``a_forward_biased_inv_1_matches_a_hand_calculation`` in ``tests/age.rs`` (537.94 mV, and VPB read at 1.5 V), fault ``flipped_body_bias`` in ``make age-faults``. The negated Vfwd gave 259.19 mV and failed the same test in a mutated copy.
+     - ``a_forward_biased_inv_1_matches_a_hand_calculation`` in ``tests/age.rs`` (537.94 mV, and VPB read at 1.5 V), fault ``flipped_body_bias`` in ``make planted-faults``. The negated Vfwd gave 259.19 mV and failed the same test in a mutated copy.
    * - R10
      - An aged netlist recorded neither the model card nor the profile's signal probabilities, so after ``pufade calibrate``, ``pufade eq6 --write-card`` or an edit of the profile, ``pufade characterize`` went on with the old shifts and the Liberty named the profile as current.
      - The aged netlist records the path and SHA-256 of the profile file and the model card beside the extraction's. ``pufade characterize`` refuses it, naming the file, when any of the three reads differently, and the aged Liberty is noted only when every cell of the corner records the same profile and card.

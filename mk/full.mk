@@ -17,3 +17,4 @@ full: build
 		--verdict build/signoff-full.txt --title "Liberty at every corner" --out reports/full_signoff.md || exit 1; \
 	exit $$status
 	$(PUFADE) worst $(foreach corner,$(HOT_CORNERS),build/lib/$(corner)/pufade_$(corner).lib) --report reports/worst_corner.md
+	$(PUFADE) paths --corners $(FULL_CORNERS) --report reports/paths.md

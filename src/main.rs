@@ -137,6 +137,15 @@ enum Command {
         #[arg(long, default_value = "adder_compare")]
         top: String,
     },
+    /// chain11, mixed1 and mixed2 timed by OpenSTA against whole-path ngspice: error_pct, stage_error_pct, and shift_margin at an aged corner
+    Paths {
+        /// Corners to run outside sign-off, which names its own
+        #[arg(long, value_delimiter = ',', default_value = SAMPLE_CORNERS)]
+        corners: Vec<String>,
+        /// Write the tables of every path, edge and stage here (reports/paths.md)
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// 50 inv_1 transients in one libngspice session against one ngspice process per point
     BenchNgspice {
         #[arg(long, default_value = "build/run/session-bench")]
@@ -192,6 +201,7 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Worst { libs, report } => worst(&libs, report.as_deref()),
         Command::Map { lib, rtl, top } => map(&lib, &rtl, &top),
+        Command::Paths { corners, report } => paths(&corners, report.as_deref(), jobs),
         Command::BenchNgspice { run_dir, report } => pufade::bench::session::bench_ngspice(&run_dir, &report),
     }
 }
@@ -474,6 +484,54 @@ fn worst(libs: &[PathBuf], report: Option<&Path>) -> Result<()> {
             pufade::report::commit()
         );
         pufade::report::write_atomic(path, &text)?;
+    }
+    Ok(())
+}
+
+fn paths(corners: &[String], report: Option<&Path>, jobs: usize) -> Result<()> {
+    use pufade::paths::bench::{CornerInputs, check_loads, load_cases, render_report, run_corner};
+    use pufade::paths::spice::{CellNetlists, TEMPLATE, cells};
+    let root = Path::new(".");
+    let cases = load_cases(root)?;
+    check_loads(&cases, root)?;
+    let names = cells(&cases);
+
+    // under sign-off, the corner it names and its netlist, in its folder
+    let signoff_dir = std::env::var_os("SIGNOFF_DIR").map(PathBuf::from);
+    let corners: Vec<String> = match std::env::var("SIGNOFF_CORNER") {
+        Ok(corner) => vec![corner],
+        Err(_) => corners.to_vec(),
+    };
+    let folder = signoff_dir.clone().unwrap_or_else(|| PathBuf::from("build"));
+    let pool = Pool::new(&folder.join("run"), jobs)?;
+
+    let mut runs = Vec::new();
+    for name in &corners {
+        let corner = Corner::parse(name)?;
+        let fresh = match corner.aged_years {
+            Some(_) => Some(CellNetlists::for_corner(Path::new("build"), &corner.fresh_name(), &names)?),
+            None => None,
+        };
+        let inputs = CornerInputs {
+            library: pufade::characterize::library::library_path(Path::new("build/lib"), name),
+            header: pufade::kit::header_for(&corner)?,
+            netlists: CellNetlists::signoff_or(Path::new("build"), name, &names)?,
+            fresh,
+            folder: folder.join("paths").join(name),
+            corner,
+        };
+        let run = run_corner(&pool, &cases, inputs, Path::new(TEMPLATE))?;
+        let figures = run.figures()?;
+        if corners.len() > 1 {
+            println!("# {name}");
+        }
+        print_lines(&figures.lines());
+        eprintln!("{name}: worst path {}, worst stage {}", figures.worst_path, figures.worst_stage);
+        runs.push(run);
+    }
+    if let Some(path) = report {
+        pufade::report::write_atomic(path, &render_report(&runs, &pufade::report::commit())?)?;
+        eprintln!("wrote {}", path.display());
     }
     Ok(())
 }

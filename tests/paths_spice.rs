@@ -2,7 +2,6 @@ mod common;
 
 use std::path::PathBuf;
 use std::sync::OnceLock;
-use std::time::Instant;
 
 use common::{CORNER, folder, netlist, root};
 
@@ -146,33 +145,4 @@ fn a_netlist_without_a_cell_fails_naming_it() {
     setup.netlists = CellNetlists::read(&files).unwrap();
     let error = format!("{:#}", setup.deck(&mixed).unwrap_err());
     assert!(error.contains("mixed1 stage 3") && error.contains("no netlist holds sky130_fd_sc_hd__fa_1"), "{error}");
-}
-
-#[test]
-#[ignore = "all three cases on one worker, for the wall time"]
-fn all_cases_on_one_worker() {
-    let cases = [case("chain11"), case("mixed1"), case("mixed2")];
-    let setup = setup(&cases);
-    let pool = Pool::new(&folder("paths-spice-one"), 1).unwrap();
-    let started = Instant::now();
-    let runs = run_cases(&pool, &cases, &setup).unwrap();
-    let wall_s = started.elapsed().as_secs_f64();
-    runs.iter().for_each(print);
-    for runs in &runs {
-        for path in &runs.edges {
-            for (index, stage) in path.stages.iter().enumerate() {
-                eprintln!(
-                    "{} {} stage {}: {:.2} ps, slew in {:.2} ps, out {:.2} ps {}",
-                    runs.case,
-                    if path.input_rises { "rising" } else { "falling" },
-                    index + 1,
-                    stage.delay_ns * 1e3,
-                    stage.input_slew_ns * 1e3,
-                    stage.output_slew_ns * 1e3,
-                    if stage.output_rises { "rising" } else { "falling" }
-                );
-            }
-        }
-    }
-    eprintln!("three cases, both edges, one worker: {wall_s:.2} s");
 }

@@ -196,3 +196,20 @@ fn opensta_passes_on_the_worst_slew_of_every_group_of_a_stage() {
     assert!(near(second.delay_ns, at_worst), "OpenSTA {} ns, table {at_worst} ns", second.delay_ns);
     assert!(at_worst - at_own > 0.01, "{at_worst} ns against {at_own} ns");
 }
+
+// chain11's first inverter drives 2 fF of wire and the next inverter's A, which
+// OpenSTA takes at its fall_capacitance (2.151 fF) for a falling output and its
+// rise_capacitance (2.408 fF) for a rising one. Read by hand from the committed
+// inv_1 tables at 50 ps (tests/paths_spice.rs works the interpolation out),
+// that is 40.410 ps falling and 72.409 ps rising.
+#[test]
+fn chain11_first_stage_is_the_table_read_by_hand() {
+    let chain = case("chain11");
+    let paths = time_path(&chain, &sample("tt_025C_1v80"), &folder("sta-paths-chain11")).unwrap_or_else(|error| panic!("{error:#}"));
+    check_paths(&chain, &paths);
+    for (path, hand_ns, load_pf) in [(&paths[0], 0.040410, 0.004151), (&paths[1], 0.072409, 0.004408)] {
+        let first = &path.stages[0];
+        assert!((first.delay_ns - hand_ns).abs() <= 1e-6, "{} ns against {hand_ns} ns", first.delay_ns);
+        assert!((first.load_pf - load_pf).abs() <= 1e-6, "{} pF against {load_pf} pF", first.load_pf);
+    }
+}

@@ -1,5 +1,6 @@
 //! Paths timed by OpenSTA from our libraries against whole-path ngspice runs
 
+pub mod bench;
 pub mod case;
 pub mod figures;
 pub mod netlist;

@@ -71,7 +71,11 @@ pub struct CellNetlists {
 impl CellNetlists {
     pub fn read(files: &[PathBuf]) -> Result<CellNetlists> {
         ensure!(!files.is_empty(), "no netlist file was given");
-        let netlists = files.iter().map(parse_file).collect::<Result<Vec<Netlist>>>()?;
+        let mut expanded = Vec::new();
+        for file in files {
+            expanded.extend(included(file)?);
+        }
+        let netlists = expanded.iter().map(parse_file).collect::<Result<Vec<Netlist>>>()?;
         for (index, netlist) in netlists.iter().enumerate() {
             for subckt in &netlist.subckts {
                 if let Some(other) = netlists[..index].iter().find(|other| other.subckt(&subckt.name).is_ok()) {
@@ -107,6 +111,26 @@ impl CellNetlists {
     pub fn files(&self) -> Vec<&Path> {
         self.netlists.iter().map(|netlist| netlist.path.as_path()).collect()
     }
+}
+
+/// A file of `.include` lines alone, as sign-off writes $SIGNOFF_NETLIST for
+/// per-cell netlists, stands for the files it includes; any other file for itself.
+fn included(file: &Path) -> Result<Vec<PathBuf>> {
+    let text = std::fs::read_to_string(file).with_context(|| format!("cannot read {}", file.display()))?;
+    let lines: Vec<(usize, &str)> =
+        text.lines().enumerate().map(|(index, line)| (index + 1, line.trim())).filter(|(_, line)| !line.is_empty() && !line.starts_with('*')).collect();
+    let is_include = |line: &str| line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".include") || word.eq_ignore_ascii_case(".inc"));
+    if !lines.iter().any(|(_, line)| is_include(line)) {
+        return Ok(vec![file.to_path_buf()]);
+    }
+    let mut files = Vec::new();
+    for (number, line) in lines {
+        ensure!(is_include(line), "{}:{number}: `{line}` stands beside .include lines", file.display());
+        let target = line.split_once(char::is_whitespace).map(|(_, rest)| rest.trim().trim_matches('"')).unwrap_or_default();
+        ensure!(!target.is_empty(), "{}:{number}: .include names no file", file.display());
+        files.push(PathBuf::from(target));
+    }
+    Ok(files)
 }
 
 pub fn corner_files(folder: &Path, corner: &str, cells: &[String]) -> Vec<PathBuf> {
@@ -453,5 +477,25 @@ mod tests {
         }
         assert_eq!(path.stages.iter().map(|stage| stage.output_rises).collect::<Vec<_>>(), [false, true, false]);
         assert!((path.delay_ns - 0.3).abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_file_of_includes_stands_for_the_files_it_names() {
+        let folder = std::env::temp_dir().join(format!("pufade-includes-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let cell = folder.join("cell.sp");
+        std::fs::write(&cell, ".subckt c A Y\n.ends\n").unwrap();
+        let list = folder.join("cells.spice");
+        std::fs::write(&list, format!("* cells\n.include \"{}\"\n", cell.display())).unwrap();
+        assert_eq!(included(&list).unwrap(), [cell.clone()]);
+        assert_eq!(included(&cell).unwrap(), [cell.clone()]);
+        CellNetlists::read(&[list.clone()]).unwrap().subckt("c").unwrap();
+
+        std::fs::write(&list, format!(".include \"{}\"\n.subckt d A\n.ends\n", cell.display())).unwrap();
+        assert!(included(&list).unwrap_err().to_string().contains("stands beside .include lines"));
+        std::fs::write(&list, ".include\n").unwrap();
+        assert!(included(&list).is_err());
+        assert!(included(&folder.join("missing.spice")).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -89,7 +89,7 @@ An aged netlist opens with comments that name its mission profile and record the
 
 A second hand calculation covers body bias, which both profiles leave at 0 V. It ages inv_1 at 150 C for a profile with its PMOS bodies 0.3 V below VPWR (`tests/cases/profiles/inv_forward_bias.toml`, A high half the time). The PMOS is stressed whenever A is low, so alpha is 0.5, and the test works its shift out with B(+0.3 V) = (k exp(0.3 l) + m) / (k + m) = 2.05 from the card's k, l and m, 537.94 mV in all. It also reads VPB at the last operating point, which must be 1.5 V.
 
-`make age-faults`, which `make test` runs, plants four bugs in a copy of the project, and each must make its hand calculation fail:
+`make planted-faults`, which `make test` runs, plants each patch of its list in a copy of the project and runs the test named beside it, which must fail. Four of them are bugs of the ageing step, each caught by its hand calculation:
 
 | Patch | Bug | Caught by |
 |---|---|---|
