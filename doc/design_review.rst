@@ -139,17 +139,17 @@ Findings of the third review of the plan
      - Fix
      - Test or run
    * - 19
-     - A SPEF net with wire capacitance and no resistor loses its load pins' capacitance in OpenSTA, with no warning.
-     - Not built yet (release 3). Each net of a path's SPEF will tie its wire capacitance to every pin by a small resistor, and the timing script will check each net's total load.
-     - Listed in ``signoff/pending`` as ``release3:paths`` and ``release3:sdf-spef``
+     - A SPEF net with wire capacitance and no resistor is not annotated as a whole in OpenSTA, with no warning. In the paths' own probe it kept the load pins' capacitance and lost the wire (``OpenSTA finds 0-0 pF of wire, the case gives 0.001 pF``).
+     - Each net of a path's SPEF ties its wire capacitance on an internal node to every pin and port of the net by a 1 mOhm resistor. Before timing, ``pufade paths`` checks that every net but the input is annotated and that each net's total capacitance is its wire plus the Liberty capacitance of the pin it feeds, for the edge, or the output load.
+     - Planted faults ``spef_without_wire`` and ``spef_without_resistors`` in ``make planted-faults``, each failing ``mixed1_times_each_stage_on_its_own_group_and_load`` in ``tests/sta_paths.rs``
    * - 20
      - ``read_sdf`` applies an IOPATH without COND to every arc between its two pins, so an unconditional entry overwrote the conditional ones of a non-unate or multi-state pin pair.
      - Every side state and sense of a pin pair with more than one gets its own timing group with ``when`` and ``sdf_cond``, and no unconditional group stands beside them. The writer refuses a pin pair whose conditions leave out, repeat or mislabel a state.
      - ``sdf_round_trip_keeps_every_conditional_arc`` and ``case_analysis_picks_the_state_group`` in ``tests/opensta.rs``, ``bad_conditions_fail`` and ``each_state_keeps_its_own_tables_in_either_order`` in ``src/liberty/writer.rs``
    * - 21
      - A conditional group missing at one corner, or a ``when`` that does not match the state a path holds, sends OpenSTA to another group with no warning.
-     - The library part is built: OpenSTA takes the group of the state that case analysis sets. The check of each path stage's enabled arc comes with the paths bench (release 3).
-     - ``case_analysis_picks_the_state_group`` in ``tests/opensta.rs``. The stage check is listed as ``release3:paths``
+     - OpenSTA takes the group of the state that case analysis sets. Before timing, ``pufade paths`` reads every group of each stage's pin pair with ``report_edges`` and fails, naming cell, arc and corner, unless the one group left enabled is the stage's own. A path cell missing from a library fails the path, and ``path_error`` has no pending route.
+     - ``case_analysis_picks_the_state_group`` in ``tests/opensta.rs``, ``a_stage_on_another_group_fails_naming_it`` and ``a_library_without_a_path_cell_fails_naming_it`` in ``tests/sta_paths.rs``
    * - 22
      - Burn-in before and after were not like for like, because of BSIM's vth, the redraw of mismatch on every load and off PMOS.
      - Not built yet (release 4).

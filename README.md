@@ -49,6 +49,7 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade worst LIB LIB...` | Names the worst-aged corner among two or more libraries, with its margin over the next, whatever order they come in (see Every corner). `--report` also writes the answer as Markdown. |
 | `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
 | `pufade bench-characterize` | The characteriser on the eight cells at tt_025C_1v80, with one worker and with every core, into `reports/characterize_perf.md` |
+| `pufade paths` | chain11, mixed1 and mixed2 timed by OpenSTA and simulated whole in ngspice (see Path correlation). Under sign-off it runs the corner that sign-off names and prints `error_pct`, `stage_error_pct`, and at an aged corner `shift_margin` and every path's shift. Outside it runs `--corners` (the sample's by default), and `--report` writes the tables of every path, edge and stage. |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
 | `pufade fit-eq4 FILE` | Fits Eq. 4 to a ring bench's `ring_points.csv` and prints `a`, `b`, `f0` with f0 held at the fresh frequency, then `a_free`, `b_free`, `f0_free` with all three free. `--max-stress-s 1e4` keeps to the ring's gated range. |
@@ -195,6 +196,46 @@ One job is one arc: a related pin, an output and the input's edge, with every si
 
 Every table of a cell shares one index, which `pufade grid` refines over the sample's corners outside CI. The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads, both geometric. The loads run from 0.5 fF to the greatest max_capacitance of the sample's corners plus 1%, rounded up to the next 0.1 fF, so that no legal load at any corner is extrapolated and a rebuilt max_capacitance up to 1% higher still lies on the table. `pufade characterize` refuses an index whose last load lies below the max_capacitance it finds. Each round of `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 14 points an axis. Points are only inserted, so the last load stays. When centres still miss with both axes full, or the index still changes after 8 rounds, `pufade grid` names each miss (corner, table, arc, slew, load, simulated and interpolated value), writes no grid file for that cell and exits non-zero. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
 
+## Path correlation
+
+Release 3 asks whether OpenSTA's view of a path, from our fresh and aged libraries, agrees with a transistor-level run of the same path on the same devices. `pufade paths` answers it for three paths, each a case file in `tests/cases/paths/`:
+
+| Path | Stages | Wires and ends |
+|---|---|---|
+| `chain11` | 11 inv_1 in series, as in case study 2 of the burn-in slides | 2 fF on every net, 5 fF more on the output, 50 ps input slew (20% to 80%) |
+| `mixed1` | a2bb2oi_1 (A1_N), mux2_2 (A0), fa_1 (CIN to SUM), nor4_2 (A), clkbuf_8, xnor2_1 (A, positive sense) | 1 fF to 5 fF a net, 5 fF more on the output, 50 ps |
+| `mixed2` | xnor2_1 (A, negative sense), fa_1 (A to COUT), clkbuf_8, a2bb2oi_1 (B1), nor4_2 (C), mux2_2 (S, negative sense) | as mixed1 |
+
+A case gives each stage's cell, its path pins, the level of every side input and the wire capacitance of the net it drives. It is refused, naming what is wrong, when a pin is not the cell's, a side input has no level or a level that does not let the path pin move the output, or a net's load (its wire plus the pin it feeds) reaches its driver's max_capacitance at any corner of `signoff/full.toml`, read from the committed samples. mixed1 holds a2bb2oi_1 with B1 and B2 low (114 ps rising at the grid's fastest slew against 163 ps with B2 high) and fa_1 with A and B high, states that are not their slowest, so OpenSTA must take their conditional groups.
+
+For each corner, `pufade paths` writes each path's Verilog, SPEF and SDC under `build/paths/CORNER/` and runs OpenSTA on the corner's library (`tcl/time_paths.tcl`). The SPEF puts each net's wire capacitance on an internal node tied to every pin and port of the net by a 1 mOhm resistor, because OpenSTA 3.1.0 does not annotate a net whose capacitance has no resistor to its pins, and says nothing (our probe kept the pins and lost the wire). The SDC holds a virtual clock, `set_input_transition`, `set_load` and `set_case_analysis` on every side input. Before anything is timed, the driver checks that every net but the input is annotated, that each net's total capacitance is its wire plus the Liberty capacitance of the pin it feeds for that edge (OpenSTA takes `rise_capacitance` or `fall_capacitance`), and that the one group of each stage's pin pair left enabled is the stage's own (`report_edges`, which names each group's condition; `report_dcalc` in 3.1.0 prints every group without one). The path is then reported for each launch edge through every stage's expected edge, in the full format with 6 digits, because `-format json` rounds arrivals to four significant digits. Any warning or error line of OpenSTA, or a line the readers do not know, fails the command. OpenSTA also writes SDF, whose COND entries must match the conditional groups, and a second run reads it back with `read_sdf` and must give every arc the delay it had, to half a unit of the SDF's last digit.
+
+ngspice then runs each path whole from `decks/path.sp` on the corner's cell netlists (`build/CORNER/CELL.sp`, aged at an aged corner), with the same wires, the side inputs at the rails and a straight input ramp, for both input edges in one loaded deck. A run stops by the characteriser's settled rule (ramp ended, every net within 1% of its final rail, the VPWR draw within 0.1 uA of the final state's), with a point budget. The 50% crossings of the nets give the stage delays, and a net that crosses twice fails the run. At an aged corner the same paths also run on the fresh netlists of the same temperature.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `error_pct` | The worst abs(OpenSTA - ngspice) / ngspice over the three paths and both edges | `path_error`, at most 10%, at every corner. An accuracy gate: it never stands on the pending list |
+| `stage_error_pct` | The same for the worst single stage | printed (`path_stage_error`) |
+| `shift_margin` | At an aged corner, chain11's ngspice shift, aged over fresh, over twice the summed stage tolerance max(5% of the fresh stage delay, 2 ps), the worse edge | `path_shift_margin`, at least 1 at tt_150C_1v80_aged10y |
+| `shift_pct_PATH_EDGE` | Each path's shift as a share of its fresh delay | printed |
+
+`make full` at commit 6939314 ended in `SIGNOFF PASS full`, and `reports/paths.md` holds every path, edge and stage of that run at the six corners:
+
+| Corner | error_pct | stage_error_pct | shift_margin | chain11 shift (rise, fall) |
+|---|---:|---:|---:|---|
+| tt_025C_1v80 | 3.28 | 7.17 | | |
+| tt_100C_1v80 | 4.14 | 8.43 | | |
+| tt_125C_1v80 | 4.34 | 8.72 | | |
+| tt_125C_1v80_aged10y | 3.96 | 6.67 | 1.769 | +17.69%, +20.84% |
+| tt_150C_1v80 | 4.49 | 8.97 | | |
+| tt_150C_1v80_aged10y | 4.07 | 6.51 | 2.189 | +21.89%, +25.88% |
+
+OpenSTA is slow on no path and fast on all of them by 0.3% to 4.5%. The worst path is chain11 at every corner, where each stage lands 3% to 4% fast. Every table entry was measured from a straight ramp, while in the chain each inverter is driven by its neighbour's rounded edge, and the falling slews that OpenSTA passes on are about 4.5 ps short of ngspice's (29.3 ps against 33.9 ps at 25 C). The worst stage is chain11's last, which drives 7 fF (6.5% to 9.0%). Ten years at 150 C slow chain11 by 22% and 26%, 2.2 times what the stage tolerances could hide.
+
+OpenSTA keeps one slew a pin and edge, the greatest over every arc into the pin, including arcs that case analysis disables. The report shows it at mixed1's first stage: a2bb2oi_1 with B1 and B2 low gives a 75.7 ps rising edge in ngspice, while OpenSTA passes on the 118.8 ps of the state with B2 high, and times the next stage (mux2_2) 2.5% slow. That is OpenSTA's view, measured and reported per stage, and not bent in the library.
+
+Tests hold each figure that sign-off does not simulate again: the path delay against the sum of its stage delays in both tools, chain11's first stage against the inv_1 table read by hand (40.410 ps and 72.409 ps, which OpenSTA matches to 1 fs and ngspice to 1.2% and 2.4%), the SPEF's capacitance of one net against the case, and a shift margin worked out by hand. `make planted-faults` also plants three path bugs: `spef_without_wire` and `spef_without_resistors` fail `mixed1_times_each_stage_on_its_own_group_and_load` (`tests/sta_paths.rs`), and `swapped_path_edges` (the ngspice run labelled rising has a falling input) fails `chain11_first_stage_matches_the_committed_library` (`tests/paths_spice.rs`).
+
 ## The Id-Vg bench
 
 The Id-Vg bench shows that a `Vnbti` source is a threshold shift of the PMOS and of nothing else. It writes two decks of inv_1, one fresh and one with its PMOS aged by 50 mV through `write_aged`, and sweeps each transistor in the linear region (|Vds| = 50 mV) in 1 mV gate steps. The PMOS current is read at the VPWR source and the NMOS current at VGND, because the drain source carries both.
@@ -255,10 +296,12 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 | `src/bench/` | Ring bench, Id-Vg bench, waveform measurements, session benchmark |
 | `src/liberty/` | Liberty reader, function parser, the kit's header, pins and areas, the writer |
 | `src/characterize/` | Arcs, measurements, index grids and their refinement, libraries over the worker pool |
-| `decks/` | SPICE deck templates |
+| `src/paths/` | Path cases, their Verilog, SPEF and SDC, the OpenSTA driver and its readers, whole-path ngspice runs, the path figures and report |
+| `tcl/` | OpenSTA scripts of `pufade paths` |
+| `decks/` | SPICE deck templates (`cell.sp`, `path.sp`) |
 | `profiles/` | Mission profiles |
 | `grids/`, `liberty/` | Committed index grids and Liberty samples |
 | `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map` |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
-| `tests/` | Integration tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere (`fixtures/spice/` holds the mission cells as `signoff extract` writes them), `faults/` for planted bugs |
+| `tests/` | Integration tests, `cases/` for inputs we write (`cases/paths/` the path cases, `cases/sta/` OpenSTA scripts of the tests), `fixtures/` for files from elsewhere (`fixtures/spice/` holds the mission cells as `signoff extract` writes them), `faults/` for planted bugs |
 | `doc/` | Design notes, with the project's review table in `design_review.rst` |
