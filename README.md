@@ -219,7 +219,7 @@ ngspice then runs each path whole from `decks/path.sp` on the corner's cell netl
 | `shift_margin` | At an aged corner, chain11's ngspice shift, aged over fresh, over twice the summed stage tolerance max(5% of the fresh stage delay, 2 ps), the worse edge | `path_shift_margin`, at least 1 at tt_150C_1v80_aged10y |
 | `shift_pct_PATH_EDGE` | Each path's shift as a share of its fresh delay | printed |
 
-`make full` at commit 6939314 ended in `SIGNOFF PASS full`, and `reports/paths.md` holds every path, edge and stage of that run at the six corners:
+`make full` at commit 6939314 ended in `SIGNOFF PASS full`. `reports/paths.md` holds every path, edge and stage at the six corners, from `pufade paths --report` at commit 05e150f, which gave the same figures as that run:
 
 | Corner | error_pct | stage_error_pct | shift_margin | chain11 shift (rise, fall) |
 |---|---:|---:|---:|---|
