@@ -144,9 +144,9 @@ The device models of sky130 are qualified up to 125 C, so a corner above that (t
 
 ### Every corner
 
-`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took 15.5 minutes on six cores at commit 2c50c33. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
+`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took 15.5 minutes on six cores at commit 6939314. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
 
-The run at commit 2b52ee9 ended in `SIGNOFF OPEN full`, with path_shift_margin (release 3) the only open row. All 2651 arcs items passed, and the median error against the kit's tables is 5.84% at tt_025C_1v80 and 5.20% at tt_100C_1v80, the two corners where the kit ships Liberty (5.18% and 4.51% at commit 64d7b0d, before the conditional groups).
+The run at commit 6939314 ended in `SIGNOFF PASS full`, with the paths bench of release 3 (see Path correlation) among its rows. All 2651 arcs items passed, and the median error against the kit's tables is 5.84% at tt_025C_1v80 and 5.20% at tt_100C_1v80, the two corners where the kit ships Liberty (5.18% and 4.51% at commit 64d7b0d, before the conditional groups).
 
 | Corner | Device models | Worst entry against sign-off's ngspice |
 |---|---|---|
