@@ -6,6 +6,9 @@ PYTHON ?= python3
 # the interpreter with lmfit and numpy for the second opinion
 VENV = build/venv
 PUFADE_PYTHON ?= $(VENV)/bin/python
+# the packages the scripts import; a change of this list installs them again
+VENV_PACKAGES = lmfit==1.3.4 numpy==2.4.6 matplotlib==3.11.2
+VENV_STAMP = $(VENV)/installed-$(shell echo $(VENV_PACKAGES) | sha256sum | cut -c1-12)
 SAMPLE_LIBS = build/lib/tt_025C_1v80/pufade_tt_025C_1v80.lib build/lib/tt_150C_1v80/pufade_tt_150C_1v80.lib \
 	build/lib/tt_150C_1v80_aged10y/pufade_tt_150C_1v80_aged10y.lib
 
@@ -40,14 +43,16 @@ calibrate-check: build extract
 ring: build extract
 	$(PUFADE) ring
 
-$(VENV)/bin/python:
-	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check lmfit==1.3.4 numpy==2.4.6
+$(VENV_STAMP):
+	[ -x $(VENV)/bin/python ] || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
 
-test: build extract $(VENV)/bin/python
+test: build extract $(VENV_STAMP)
 	$(CARGO) test --release --locked
 	$(PYTHON) tests/test_extract_tables.py
 	$(PUFADE_PYTHON) tests/test_second_opinion.py
+	$(PUFADE_PYTHON) tests/test_plot_histograms.py
 	$(MAKE) --no-print-directory planted-faults
 
 signoff: build extract

@@ -16,5 +16,6 @@ full: build
 	$(PUFADE) library-report --corners $(FULL_CORNERS) --signoff build/signoff/full/report.json \
 		--verdict build/signoff-full.txt --title "Liberty at every corner" --out reports/full_signoff.md || exit 1; \
 	exit $$status
-	$(PUFADE) worst $(foreach corner,$(HOT_CORNERS),build/lib/$(corner)/pufade_$(corner).lib) --report reports/worst_corner.md
-	$(PUFADE) paths --corners $(FULL_CORNERS) --report reports/paths.md
+	$(MAKE) --no-print-directory paths-report PATHS_DIR=reports PATHS_CORNERS=$(FULL_CORNERS) PATHS_SIGNOFF=build/signoff/full/report.json
+	$(PUFADE) worst $(foreach corner,$(HOT_CORNERS),build/lib/$(corner)/pufade_$(corner).lib) --paths reports/paths.csv \
+		--report reports/worst_corner.md

@@ -3,6 +3,7 @@
 pub mod bench;
 pub mod characterize;
 pub mod fit;
+pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod map;

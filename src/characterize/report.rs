@@ -102,6 +102,15 @@ impl SignoffFigures {
         worst
     }
 
+    /// The figures must be of exactly this library, by SHA-256
+    pub fn check_judged(&self, library: &Path, report_json: &Path) -> Result<()> {
+        let hash = sha256(library)?;
+        if self.inputs.get(&library.display().to_string()) != Some(&hash) {
+            bail!("{} is not the library that {} judged; run sign-off on it again", library.display(), report_json.display());
+        }
+        Ok(())
+    }
+
     pub fn kit_median_pct(&self, corner: &str) -> Option<f64> {
         self.figures.get(&format!("kit_median_error_{corner}_extracted_pct")).copied()
     }
@@ -191,17 +200,8 @@ pub fn verdict_line(log: &str) -> Result<String> {
 
 pub fn render(written: &[Written], signoff: &SignoffFigures, report_json: &Path, heading: &Heading) -> Result<String> {
     let commit = heading.commit;
-    // the figures must be of exactly these libraries
     for library in written {
-        let hash = sha256(&library.path)?;
-        let named = signoff.inputs.get(&library.path.display().to_string());
-        if named != Some(&hash) {
-            bail!(
-                "{} is not the library that {} judged; run signoff run signoff/pufade.toml again",
-                library.path.display(),
-                report_json.display()
-            );
-        }
+        signoff.check_judged(&library.path, report_json)?;
     }
 
     let mut text = String::new();
@@ -420,6 +420,22 @@ mod tests {
             let aged = probe("tt_150C_1v80_aged10y", &a2bb2oi_text(states));
             assert_eq!(ageing_rows(&aged, &fresh).unwrap(), expected);
         }
+    }
+
+    #[test]
+    fn a_report_of_other_libraries_is_refused() {
+        let library = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/pufade_tt_025C_1v80.lib");
+        let hash = sha256(&library).unwrap();
+        let named = |hash: &str| {
+            let text = report(SLOW, "").replace(r#""build/lib/x.lib": "ab""#, &format!(r#""{}": "{hash}""#, library.display()));
+            SignoffFigures::parse(&text).unwrap()
+        };
+        named(&hash).check_judged(&library, Path::new("report.json")).unwrap();
+        let other = hash.replacen(&hash[..1], if hash.starts_with('0') { "1" } else { "0" }, 1);
+        let error = named(&other).check_judged(&library, Path::new("report.json")).unwrap_err().to_string();
+        assert!(error.contains("is not the library that report.json judged"), "{error}");
+        let error = named(&hash).check_judged(&library.with_file_name("pufade_tt_150C_1v80.lib"), Path::new("report.json")).unwrap_err().to_string();
+        assert!(error.contains("pufade_tt_150C_1v80.lib is not the library"), "{error}");
     }
 
     fn judged(hash: &str, figures: &str) -> SignoffFigures {

@@ -211,6 +211,65 @@ pub fn rank(libraries: &[CornerLibrary]) -> Result<Ranking> {
     Ok(Ranking { corners, arcs, entries, left_out })
 }
 
+/// The corners by the mean ngspice delay of the paths, slowest first, from the
+/// CSV that `pufade paths --report` writes (corner,path,edge,opensta_ps,ngspice_ps).
+/// Every corner must hold the same paths and edges.
+pub fn rank_by_paths(csv: &str, source: &str, corners: &[String]) -> Result<Vec<(String, f64)>> {
+    let mut rows: BTreeMap<String, BTreeMap<(String, String), f64>> = BTreeMap::new();
+    let mut header = false;
+    for (number, line) in csv.lines().enumerate().map(|(index, line)| (index + 1, line.trim())) {
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let fields: Vec<&str> = line.split(',').collect();
+        if !header {
+            ensure!(fields == ["corner", "path", "edge", "opensta_ps", "ngspice_ps"], "{source}:{number}: `{line}` is not the header of a paths CSV");
+            header = true;
+            continue;
+        }
+        let [corner, path, edge, _, ngspice] = fields.as_slice() else { bail!("{source}:{number}: `{line}` does not have five fields") };
+        let delay: f64 = ngspice.parse().ok().filter(|value: &f64| value.is_finite() && *value > 0.0).with_context(|| format!("{source}:{number}: `{ngspice}` is no delay"))?;
+        ensure!(
+            rows.entry(corner.to_string()).or_default().insert((path.to_string(), edge.to_string()), delay).is_none(),
+            "{source}:{number}: {corner} {path} {edge} comes twice"
+        );
+    }
+
+    let mut ranked = Vec::new();
+    let mut first: Option<(&String, Vec<&(String, String)>)> = None;
+    for corner in corners {
+        let delays = rows.get(corner).with_context(|| format!("{source} holds no path of {corner}"))?;
+        let keys: Vec<&(String, String)> = delays.keys().collect();
+        match &first {
+            Some((name, expected)) => ensure!(keys == *expected, "{source} holds other paths at {corner} than at {name}"),
+            None => first = Some((corner, keys)),
+        }
+        ranked.push((corner.clone(), delays.values().sum::<f64>() / delays.len() as f64));
+    }
+    ensure!(ranked.len() >= 2, "ranking corners by path delay takes two or more, got {}", ranked.len());
+    ranked.sort_by(|a, b| b.1.total_cmp(&a.1).then_with(|| a.0.cmp(&b.0)));
+    ensure!(ranked[0].1 != ranked[1].1, "{} and {} tie at a mean path delay of {} ps", ranked[0].0, ranked[1].0, ranked[0].1);
+    Ok(ranked)
+}
+
+/// Both rankings side by side, and which corners they name
+pub fn render_both(tables: &Ranking, paths: &[(String, f64)]) -> String {
+    let mut text = String::from("| Rank | By library entries | Mean entry (ps) | By path delay, ngspice | Mean path (ps) |\n|---:|---|---:|---|---:|\n");
+    for (rank, (entry, path)) in tables.corners.iter().zip(paths).enumerate() {
+        let _ = writeln!(text, "| {} | {} | {:.2} | {} | {:.2} |", rank + 1, entry.corner, entry.mean_delay_ns * 1e3, path.0, path.1);
+    }
+    let (by_tables, by_paths) = (&tables.worst().corner, &paths[0].0);
+    if by_tables == by_paths {
+        let _ = writeln!(text, "\nBoth name {by_tables}.");
+    } else {
+        let _ = writeln!(
+            text,
+            "\nThe library entries name {by_tables} and the paths name {by_paths}. The entries weigh every timing group at the same slews and loads alike, while a path weighs only the arcs it passes through, at the slews and loads it gives them."
+        );
+    }
+    text
+}
+
 /// POINTS geometric slews and loads over the range that every table covers
 fn common_points(tables: &[&Table]) -> Option<(Vec<f64>, Vec<f64>)> {
     let span = |axis: fn(&Table) -> &Vec<f64>| -> Option<Vec<f64>> {
@@ -370,6 +429,33 @@ mod tests {
             assert!((ranking.worst().mean_delay_ns - 0.55 / 3.0).abs() < 1e-12);
             assert!(ranking.left_out.is_empty(), "{:?}", ranking.left_out);
         }
+    }
+
+    const PATHS: &str = "# made in a test\ncorner,path,edge,opensta_ps,ngspice_ps\n\
+        hot,chain11,rise,700,734\nhot,chain11,fall,760,790\n\
+        hot_aged,chain11,rise,690,720\nhot_aged,chain11,fall,780,810\n";
+
+    #[test]
+    fn corners_rank_by_mean_path_delay_in_either_order() {
+        // hot: (734 + 790) / 2 = 762 ps, hot_aged: (720 + 810) / 2 = 765 ps
+        for corners in [["hot", "hot_aged"], ["hot_aged", "hot"]] {
+            let corners: Vec<String> = corners.iter().map(|c| c.to_string()).collect();
+            let ranked = rank_by_paths(PATHS, "paths.csv", &corners).unwrap();
+            assert_eq!(ranked, [("hot_aged".to_string(), 765.0), ("hot".to_string(), 762.0)]);
+        }
+    }
+
+    #[test]
+    fn a_garbled_or_partial_paths_csv_fails() {
+        let corners = ["hot".to_string(), "hot_aged".to_string()];
+        let missing = PATHS.replace("hot_aged,chain11,fall,780,810\n", "");
+        assert!(rank_by_paths(&missing, "paths.csv", &corners).unwrap_err().to_string().contains("other paths at hot_aged"));
+        let garbled = PATHS.replace("734", "x");
+        assert!(rank_by_paths(&garbled, "paths.csv", &corners).unwrap_err().to_string().contains("`x` is no delay"));
+        assert!(rank_by_paths(PATHS, "paths.csv", &["hot".to_string(), "cold".to_string()]).is_err());
+        assert!(rank_by_paths(&PATHS.replace("corner,path", "corner;path"), "paths.csv", &corners).is_err());
+        let tie = PATHS.replace("hot_aged,chain11,rise,690,720", "hot_aged,chain11,rise,690,734").replace("hot_aged,chain11,fall,780,810", "hot_aged,chain11,fall,780,790");
+        assert!(rank_by_paths(&tie, "paths.csv", &corners).unwrap_err().to_string().contains("tie"));
     }
 
     #[test]

@@ -292,3 +292,23 @@ pub fn render_report(runs: &[CornerRun], commit: &str) -> Result<String> {
     }
     Ok(text)
 }
+
+/// Every path's delay in both views, for pufade worst
+pub fn delays_csv(runs: &[CornerRun], generator: &str) -> String {
+    let mut text = format!("# {generator}\ncorner,path,edge,opensta_ps,ngspice_ps\n");
+    for run in runs {
+        for case in &run.cases {
+            for edge in &case.edges {
+                text += &format!(
+                    "{},{},{},{:.3},{:.3}\n",
+                    run.corner.name,
+                    case.case.name,
+                    edge_name(edge.spice.input_rises),
+                    edge.sta.delay_ns * 1e3,
+                    edge.spice.delay_ns * 1e3
+                );
+            }
+        }
+    }
+    text
+}

@@ -2,7 +2,9 @@
 
 pub mod bench;
 pub mod case;
+pub mod classes;
 pub mod figures;
+pub mod histograms;
 pub mod netlist;
 pub mod spice;
 pub mod sta;

@@ -12,10 +12,10 @@ On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared l
 
 `make` runs `pufade age`, `pufade characterize`, `signoff run signoff/pufade.toml` and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
 
-The second opinion on the fits needs lmfit and numpy. `make test` runs it with the interpreter named by `PUFADE_PYTHON`, by default `build/venv/bin/python`, which .ci/run sets up and which is made locally with
+The second opinion on the fits needs lmfit and numpy, and the histogram plots matplotlib. `make test` and `make paths-report` run them with the interpreter named by `PUFADE_PYTHON`, by default `build/venv/bin/python`, which make sets up with the packages it names:
 
     python3 -m venv build/venv
-    build/venv/bin/pip install lmfit==1.3.4 numpy==2.4.6
+    build/venv/bin/pip install lmfit==1.3.4 numpy==2.4.6 matplotlib==3.11.2
 
 `make ring` runs the ring bench of release 1, `make calibrate-check` compares the card's A with a fresh calibration, and `make signoff` runs the sign-off of the benches (`signoff run signoff/bench.toml`). `make bench-characterize` writes `reports/characterize_perf.md` and `make bench-ngspice` the session benchmark `reports/ngspice_session.md`.
 
@@ -301,7 +301,7 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 | `decks/` | SPICE deck templates (`cell.sp`, `path.sp`) |
 | `profiles/` | Mission profiles |
 | `grids/`, `liberty/` | Committed index grids and Liberty samples |
-| `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map` |
+| `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map`, the plots of the ring sweep and of the path histograms |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | Integration tests, `cases/` for inputs we write (`cases/paths/` the path cases, `cases/sta/` OpenSTA scripts of the tests), `fixtures/` for files from elsewhere (`fixtures/spice/` holds the mission cells as `signoff extract` writes them), `faults/` for planted bugs |
 | `doc/` | Design notes, with the project's review table in `design_review.rst` |
