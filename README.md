@@ -236,6 +236,23 @@ OpenSTA keeps one slew a pin and edge, the greatest over every arc into the pin,
 
 Tests hold each figure that sign-off does not simulate again: the path delay against the sum of its stage delays in both tools, chain11's first stage against the inv_1 table read by hand (40.410 ps and 72.409 ps, which OpenSTA matches to 1 fs and ngspice to 1.2% and 2.4%), the SPEF's capacitance of one net against the case, and a shift margin worked out by hand. `make planted-faults` also plants three path bugs: `spef_without_wire` and `spef_without_resistors` fail `mixed1_times_each_stage_on_its_own_group_and_load` (`tests/sta_paths.rs`), and `swapped_path_edges` (the ngspice run labelled rising has a falling input) fails `chain11_first_stage_matches_the_committed_library` (`tests/paths_spice.rs`).
 
+### Histograms
+
+`make paths-report` runs `pufade paths --report` after sign-off and draws the plots. The report (`reports/paths.md` from `make full`, `build/report/paths.md` in CI) holds, beside the tables above, eight histograms, each a Markdown table of bins and counts under its PNG, with one CSV of counts by arc class beside it, drawn by `scripts/plot_histograms.py`. An arc class is a cell, its related pin, its output, the output's edge and the sense, and a conditional group adds its state, for example `a2bb2oi_1 A1_N to Y rise positive_unate when !A2_N&!B1&!B2`.
+
+| Histogram | Values | Bins |
+|---|---|---|
+| `paths_stage_delay_error`, `paths_stage_slew_error` | every stage of every path and edge at each corner, (OpenSTA - ngspice) / ngspice | 1% from -10% to +10% for delay, 3% from -30% to +30% for the output slew |
+| `signoff_delay_error_on_grid`, `_between`, `signoff_slew_error_on_grid`, `_between` | every delay and slew entry of sign-off's arcs check, (table_ps - ngspice_ps) / ngspice_ps from its report.json, which must have judged these very libraries (by SHA-256) | 0.5% from -5% to +5% |
+| `paths_stage_ageing` | every path stage's ngspice delay at tt_150C_1v80_aged10y over the same stage on the fresh netlists | 0.05 from 0.8 to 1.6 |
+| `library_ageing` | every cell_rise and cell_fall entry of the aged library at 150 C over the fresh one at the same slew and load | as above |
+
+A value on a bin edge counts in the bin above it, values outside the edges are counted apart rather than dropped, and a missing or NaN value fails the report. Under each error histogram the report lists the classes whose mean lies further than 5% (sign-off's cell bound) from zero.
+
+In the run of commit 0ba1e11 on the libraries of `make full` at 6939314, every one of sign-off's 2304 delay and slew entries at the six corners lies within 3% of its ngspice run (2.93% at worst). The path stages spread wider. Their delays sit 2.2% to 3.0% fast on the mean at each corner (46 stages a corner), with clkbuf_8's rising output and nor4_2 from C falling the only classes past 5%. Their output slews are where OpenSTA's view of a path departs from ngspice. a2bb2oi_1 with B1 and B2 low passes on a rising slew 56% to 59% above ngspice's, fa_1 CIN to SUM with A and B high a falling one 19% to 32% above, and xnor2_1 A to Y with B high a rising one more than twice ngspice's, each the slowest group's slew of the pin pair that case analysis disables. inv_1's falling slew in chain11, on the other hand, is 10% to 13% short of ngspice's at every corner. At 150 C, ten years of ageing slow the path stages by 1.33 on the mean where the output rises (the pull-up PMOS carries the edge) and by 1.13 where it falls, and the library entries by 1.35 and 1.14.
+
+`pufade worst --paths reports/paths.csv` also ranks the corners by the mean ngspice delay of the three paths over both edges, and `reports/worst_corner.md` sets the two rankings side by side. On the four hot libraries both name tt_150C_1v80_aged10y (1261.23 ps against 1217.43 ps at tt_125C_1v80_aged10y by path), and both put tt_125C_1v80 ahead of tt_150C_1v80.
+
 ## The Id-Vg bench
 
 The Id-Vg bench shows that a `Vnbti` source is a threshold shift of the PMOS and of nothing else. It writes two decks of inv_1, one fresh and one with its PMOS aged by 50 mV through `write_aged`, and sweeps each transistor in the linear region (|Vds| = 50 mV) in 1 mV gate steps. The PMOS current is read at the VPWR source and the NMOS current at VGND, because the drain source carries both.
