@@ -107,6 +107,16 @@ pub fn extrapolated_temperature(temp_c: f64) -> bool {
 /// libs.tech/combined/sky130.lib.spice and include the files directly, because
 /// `.lib` costs about 10 s a load.
 pub fn model_header(corner: &Corner) -> Result<Vec<String>> {
+    section_header(corner, &corner.process)
+}
+
+/// The corner's process with the kit's mismatch models (section tt_mm for tt),
+/// which draw every device's mismatch when the netlist is read
+pub fn mismatch_header(corner: &Corner) -> Result<Vec<String>> {
+    section_header(corner, &format!("{}_mm", corner.process))
+}
+
+fn section_header(corner: &Corner, section: &str) -> Result<Vec<String>> {
     let root = pdk_root()?;
     let lib = combined_lib(&root);
     let text = fs::read_to_string(&lib).with_context(|| format!("cannot read {}", lib.display()))?;
@@ -118,7 +128,7 @@ pub fn model_header(corner: &Corner) -> Result<Vec<String>> {
     for (number, raw) in text.lines().enumerate() {
         let line = raw.trim();
         let lower = line.to_ascii_lowercase();
-        if lower.starts_with(".lib ") && lower[5..].trim() == corner.process {
+        if lower.starts_with(".lib ") && lower[5..].trim() == section {
             inside = true;
             found = true;
             continue;
@@ -141,11 +151,11 @@ pub fn model_header(corner: &Corner) -> Result<Vec<String>> {
             }
             lines.push(format!(".include {}", path.display()));
         } else {
-            bail!("{}:{}: unexpected line in section {}: {line}", lib.display(), number + 1, corner.process);
+            bail!("{}:{}: unexpected line in section {section}: {line}", lib.display(), number + 1);
         }
     }
     if !found {
-        bail!("{} has no section for process '{}'", lib.display(), corner.process);
+        bail!("{} has no section {section}", lib.display());
     }
     lines.push(format!(".temp {}", corner.temp_c));
     lines.push(format!(".param vdd={}", corner.vdd));

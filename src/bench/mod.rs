@@ -1,3 +1,4 @@
+pub mod burnin;
 pub mod eq6;
 pub mod idvg;
 pub mod measure;

@@ -89,11 +89,11 @@ impl Thresholds {
         Ok(thresholds)
     }
 
-    fn input(&self, rising: bool) -> f64 {
+    pub fn input(&self, rising: bool) -> f64 {
         if rising { self.input_rise } else { self.input_fall }
     }
 
-    fn output(&self, rising: bool) -> f64 {
+    pub fn output(&self, rising: bool) -> f64 {
         if rising { self.output_rise } else { self.output_fall }
     }
 

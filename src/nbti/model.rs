@@ -27,6 +27,8 @@ pub struct Card {
     pub k_pct: f64,
     pub l_per_v: f64,
     pub m_pct: f64,
+    /// exponent of the overdrive term (1/V)
+    pub k2_per_v: f64,
 }
 
 /// Lifetime stress of one PMOS
@@ -70,7 +72,7 @@ impl Card {
             );
         }
 
-        let non_negative = [("ea_ev", self.ea_ev), ("a_mv", self.a_mv)];
+        let non_negative = [("ea_ev", self.ea_ev), ("a_mv", self.a_mv), ("k2_per_v", self.k2_per_v)];
         for (key, value) in non_negative {
             ensure!(
                 value.is_finite() && value >= 0.0,
@@ -125,6 +127,16 @@ impl Card {
             "forward body bias must be finite, got {vfwd_v}"
         );
         Ok((self.k_pct * (self.l_per_v * vfwd_v).exp() + self.m_pct) / (self.k_pct + self.m_pct))
+    }
+
+    /// F of the card: the device's own overdrive against the nominal device's,
+    /// both |Vgs| - |Vth| in volts under the same stress
+    pub fn overdrive_factor(&self, overdrive_v: f64, nominal_overdrive_v: f64) -> Result<f64> {
+        for (what, value) in [("overdrive", overdrive_v), ("nominal overdrive", nominal_overdrive_v)] {
+            ensure!(value.is_finite() && value > 0.0, "{what} must be positive, got {value} V; the device is not on under stress");
+        }
+        let term = |overdrive: f64| overdrive * (self.k2_per_v * overdrive).exp();
+        Ok((term(overdrive_v) / term(nominal_overdrive_v)).powf(self.n()))
     }
 
     /// Shift magnitude in volts
@@ -373,6 +385,29 @@ mod tests {
         assert_eq!(card.stress_vgs_fraction, 0.9);
         assert_eq!((card.ref_vdd_v, card.ref_vfwd_v), (1.8, 0.0));
         assert!(card.body_factor(0.0).unwrap() == 1.0);
+    }
+
+    // At K2 = 1.5 /V, a device 20 mV below the nominal threshold of a 1.1 V
+    // overdrive has F = ((1.12 e^(1.5 x 1.12)) / (1.1 e^(1.5 x 1.1)))^(1/6)
+    // = (1.12 / 1.1)^(1/6) e^(0.03 / 6) = 1.0030 x 1.0050 = 1.00803.
+    #[test]
+    fn overdrive_factor_at_one_point() {
+        let card = Card { k2_per_v: 1.5, ..card() };
+        assert_eq!(card.overdrive_factor(1.1, 1.1).unwrap(), 1.0);
+        let factor = card.overdrive_factor(1.12, 1.1).unwrap();
+        let hand = (1.12f64 / 1.1).powf(1.0 / 6.0) * (0.03f64 / 6.0).exp();
+        assert!((factor - hand).abs() < 1e-12 && (factor - 1.00803).abs() < 1e-5, "{factor}");
+        assert!(card.overdrive_factor(1.08, 1.1).unwrap() < 1.0);
+        assert!(card.overdrive_factor(-0.1, 1.1).is_err());
+        assert!(card.overdrive_factor(1.1, 0.0).is_err());
+    }
+
+    #[test]
+    fn a_missing_or_negative_k2_fails_naming_it() {
+        let without: String = CARD.lines().filter(|line| !line.starts_with("k2_per_v")).map(|line| format!("{line}\n")).collect();
+        assert!(format!("{:#}", Card::parse(&without).unwrap_err()).contains("k2_per_v"));
+        let negative = CARD.replace("k2_per_v = 0.0", "k2_per_v = -0.5");
+        assert!(format!("{:#}", Card::parse(&negative).unwrap_err()).contains("k2_per_v"));
     }
 
     #[test]
