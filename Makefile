@@ -53,6 +53,7 @@ test: build extract $(VENV_STAMP)
 	$(PYTHON) tests/test_extract_tables.py
 	$(PUFADE_PYTHON) tests/test_second_opinion.py
 	$(PUFADE_PYTHON) tests/test_plot_histograms.py
+	$(PUFADE_PYTHON) tests/test_plot_burnin.py
 	$(MAKE) --no-print-directory planted-faults
 
 signoff: build extract

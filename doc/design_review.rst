@@ -152,12 +152,12 @@ Findings of the third review of the plan
      - ``case_analysis_picks_the_state_group`` in ``tests/opensta.rs``, ``a_stage_on_another_group_fails_naming_it`` and ``a_library_without_a_path_cell_fails_naming_it`` in ``tests/sta_paths.rs``
    * - 22
      - Burn-in before and after were not like for like, because of BSIM's vth, the redraw of mismatch on every load and off PMOS.
-     - Not built yet (release 4).
-     - Listed as ``release4:burnin``
+     - Each deck of 50 chains is loaded once after ``setseed``, with a 0 V NBTI source on every PMOS. Each PMOS's threshold is read at the operating point in which it is on, and the burn-in shifts are set with ``alter`` in the same loaded circuit, so the fresh and burned-in runs share their draws. The aged threshold is the fresh one plus its source.
+     - ``two_small_decks_repeat_their_draws_and_add_up`` in ``tests/burnin.rs`` (copies differ, a seed repeats its draws, the thresholds read after the ``alter`` equal the fresh ones)
    * - 23
      - The Monte Carlo budget could not hold.
-     - Not built yet (release 4).
-     - Listed as ``release4:burnin``
+     - Two decks of 50 chains, one a worker, one rising edge to the settled stop, and the K2 and time sweep outside CI (``make burnin-sweep``).
+     - The bench took 1 minute 52 seconds on two cores with a peak of 3.07 GB for the process of two workers, and 111 s of sign-off's spec check
 
 Findings of the review of the landed tree
 -----------------------------------------

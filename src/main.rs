@@ -600,7 +600,11 @@ fn burnin(profile: &Path, card: &Path, sweep: bool, jobs: usize) -> Result<()> {
     let folder = std::env::var_os("SIGNOFF_DIR").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("build/burnin"));
     std::fs::create_dir_all(&folder)?;
     let case = pufade::paths::PathCase::load(Path::new("tests/cases/paths/chain11.toml"))?;
-    let netlists = CellNetlists::signoff_or(Path::new("build"), &corner.name, &[INV.to_string()])?;
+    // sign-off's netlist of the corner, else the extracted cell, which a fresh corner takes unchanged
+    let netlists = match std::env::var_os("SIGNOFF_NETLIST") {
+        Some(path) if !path.is_empty() => CellNetlists::read(&[PathBuf::from(path)])?,
+        _ => CellNetlists::read(&[PathBuf::from(format!("build/extracted/{INV}.spice"))])?,
+    };
     let fresh = netlists.subckt(INV)?.clone();
 
     // the nominal device at the bench's corner and at the burn-in temperature

@@ -50,6 +50,7 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
 | `pufade bench-characterize` | The characteriser on the eight cells at tt_025C_1v80, with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade paths` | chain11, mixed1 and mixed2 timed by OpenSTA and simulated whole in ngspice (see Path correlation). Under sign-off it runs the corner that sign-off names and prints `error_pct`, `stage_error_pct`, and at an aged corner `shift_margin` and every path's shift. Outside it runs `--corners` (the sample's by default), and `--report` writes the tables of every path, edge and stage. |
+| `pufade burnin` | The Monte Carlo burn-in bench (see Monte Carlo burn-in). It prints the spreads and means of the chain delays and of the PMOS thresholds, fresh and after burn-in, and writes every chain's delays to `chains.csv` in its folder. `--sweep` runs the study over K2 and the burn-in time into `reports/burnin.md`. |
 | `pufade bench-ngspice` | 50 inv_1 transients in one session against one ngspice process per point |
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
 | `pufade fit-eq4 FILE` | Fits Eq. 4 to a ring bench's `ring_points.csv` and prints `a`, `b`, `f0` with f0 held at the fresh frequency, then `a_free`, `b_free`, `f0_free` with all three free. `--max-stress-s 1e4` keeps to the ring's gated range. |
@@ -253,6 +254,27 @@ In the run of commit 0ba1e11 on the libraries of `make full` at 6939314, every o
 
 `pufade worst --paths reports/paths.csv` also ranks the corners by the mean ngspice delay of the three paths over both edges, and `reports/worst_corner.md` sets the two rankings side by side. On the four hot libraries both name tt_150C_1v80_aged10y (1261.23 ps against 1217.43 ps at tt_125C_1v80_aged10y by path), and both put tt_125C_1v80 ahead of tt_150C_1v80.
 
+## Monte Carlo burn-in
+
+Release 4 tests the burn-in slides' claim that an NBTI burn-in narrows the delay spread of an 11-stage inverter chain (their case study 2: 154.7 ps mean, a spread of 10.3 ps fresh and 8.1 ps after, 3000 samples). The mechanism is that a device with a lower threshold has a larger overdrive under stress and shifts more, so the card now carries the slides' combined form as a factor F = ((Vov exp(K2 Vov)) / (Vov0 exp(K2 Vov0)))^n, where Vov = |Vgs| - |Vth| is the device's own overdrive and Vov0 that of a device at the nominal threshold of its model, size and corner. F is 1 for every device without mismatch, so `pufade age`, the ring and every library stay exactly as they were. No source on this machine gives K2 for a device of this form, so the card takes 0 and says so, and the study below sweeps it.
+
+`pufade burnin` runs 100 copies of chain11 (the case file of the paths) at tt_025C_1v80 with the kit's mismatch section (`tt_mm`), in two decks of 50 chains, one a worker, with the seeds of `profiles/burnin.toml`. The kit draws mismatch per device when the netlist is read, and ngspice draws again on every load, so each deck is loaded once, after `setseed`. Every PMOS carries a `Vnbti` source at 0 V from the start. The bench reads each PMOS's threshold (BSIM's `vth`) at the operating point in which its gate is low and it is on, runs every chain fresh on a rising input to the settled stop, sets every source with `alter` to that device's burn-in shift, and runs the same loaded chains again, so the draws are the very same. BSIM's `vth` does not see a gate source, so the thresholds read after the `alter` must equal the fresh ones, and the aged threshold is the fresh one plus its shift. A device's overdrive under stress is the burn-in supply less its threshold at the burn-in temperature, which is taken as the nominal device's there (651.87 mV at 125 C) plus the device's own offset from nominal at the bench's corner (860.06 mV nominal at 25 C).
+
+The burn-in of `profiles/burnin.toml` is the slides' 4.5 hours at 125 C, the top of the kit's qualified range and the card's reference temperature, at 1.8 V, the card's reference supply, because the card states no law for the supply beyond the overdrive term. The input is high half the time, so every PMOS of the chain is stressed half the time.
+
+| Figure | Meaning |
+|---|---|
+| `mean_fresh_ps`, `sigma_fresh_ps` | mean and sample standard deviation of the 100 chain delays, fresh (row `burnin_sigma_fresh`, printed) |
+| `mean_after_ps`, `sigma_after_ps` | the same after burn-in (row `burnin_sigma_after`, printed) |
+| `sigma_ratio` | spread after over spread fresh |
+| `vth_sigma_fresh_pct`, `vth_sigma_after_pct` | the spread of every PMOS threshold over its mean, the figure of the slides' case study 1 |
+
+In `signoff run signoff/pufade.toml` at commit 5f3612a the bench gave a fresh mean of 607.95 ps with a spread of 7.308 ps, and 628.86 ps with 7.588 ps after burn-in, a ratio of 1.038, while the PMOS threshold spread went from 1.694% to 1.607% of its mean. It took 111 s of sign-off's spec check and 1 minute 52 seconds on two cores on its own, with a peak of 3.07 GB for the process of two workers.
+
+`make burnin-sweep` runs the study outside CI: the same decks burned in for 1 and 4.5 hours at K2 of 0, 1.5 and 3 per volt, into `reports/burnin.md` and its plot. The claim does not hold under this model. The spread widens after every burn-in, to 1.025 to 1.038 of its fresh value against the slides' 0.786, although the threshold spread narrows a little (to 1.574% at K2 = 3 and 4.5 h). A mismatch sigma near 14 mV moves a device's overdrive of about 1.15 V by about 1%, which changes its shift by n times that, a few tenths of a millivolt on a shift of about 41 mV. That narrowing is far smaller than the growth of every stage's sensitivity to its threshold as the thresholds rise, which the 3.4% slower mean shows.
+
+`tests/burnin.rs` runs two decks of three chains: copies differ, a seed repeats its draws and another draws anew, the thresholds after the `alter` equal the fresh ones, chain 0's delay is the sum of its stage delays, and the mean and spread match a second calculation from the CSV of every chain that the bench writes. Unit tests work out one PMOS's shift by hand from its threshold, the profile and the card, and check the spread (which fails on equal delays, naming the deck, because a spread of zero means that no mismatch was drawn) and the profile's keys.
+
 ## The Id-Vg bench
 
 The Id-Vg bench shows that a `Vnbti` source is a threshold shift of the PMOS and of nothing else. It writes two decks of inv_1, one fresh and one with its PMOS aged by 50 mV through `write_aged`, and sweeps each transistor in the linear region (|Vds| = 50 mV) in 1 mV gate steps. The PMOS current is read at the VPWR source and the NMOS current at VGND, because the drain source carries both.
@@ -316,7 +338,7 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 | `src/paths/` | Path cases, their Verilog, SPEF and SDC, the OpenSTA driver and its readers, whole-path ngspice runs, the path figures and report |
 | `tcl/` | OpenSTA scripts of `pufade paths` |
 | `decks/` | SPICE deck templates (`cell.sp`, `path.sp`) |
-| `profiles/` | Mission profiles |
+| `profiles/` | Mission profiles, and the burn-in profile |
 | `grids/`, `liberty/` | Committed index grids and Liberty samples |
 | `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map`, the plots of the ring sweep and of the path histograms |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
