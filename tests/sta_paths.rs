@@ -199,7 +199,7 @@ fn opensta_passes_on_the_worst_slew_of_every_group_of_a_stage() {
 
 // chain11's first inverter drives 2 fF of wire and the next inverter's A, which
 // OpenSTA takes at its fall_capacitance (2.151 fF) for a falling output and its
-// rise_capacitance (2.408 fF) for a rising one. Read by hand from the committed
+// rise_capacitance (2.408 fF) for a rising one. Interpolated from the committed
 // inv_1 tables at 50 ps (tests/paths_spice.rs works the interpolation out),
 // that is 40.410 ps falling and 72.409 ps rising.
 #[test]

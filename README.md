@@ -235,7 +235,7 @@ OpenSTA is slow on no path and fast on all of them by 0.3% to 4.5%. The worst pa
 
 OpenSTA keeps one slew a pin and edge, the greatest over every arc into the pin, including arcs that case analysis disables. The report shows it at mixed1's first stage: a2bb2oi_1 with B1 and B2 low gives a 75.7 ps rising edge in ngspice, while OpenSTA passes on the 118.8 ps of the state with B2 high, and times the next stage (mux2_2) 2.5% slow. That is OpenSTA's view, measured and reported per stage, and not bent in the library.
 
-Tests hold each figure that sign-off does not simulate again: the path delay against the sum of its stage delays in both tools, chain11's first stage against the inv_1 table read by hand (40.410 ps and 72.409 ps, which OpenSTA matches to 1 fs and ngspice to 1.2% and 2.4%), the SPEF's capacitance of one net against the case, and a shift margin worked out by hand. `make planted-faults` also plants three path bugs: `spef_without_wire` and `spef_without_resistors` fail `mixed1_times_each_stage_on_its_own_group_and_load` (`tests/sta_paths.rs`), and `swapped_path_edges` (the ngspice run labelled rising has a falling input) fails `chain11_first_stage_matches_the_committed_library` (`tests/paths_spice.rs`).
+Tests hold each figure that sign-off does not simulate again: the path delay against the sum of its stage delays in both tools, chain11's first stage against the inv_1 table interpolated in the test's comment (40.410 ps and 72.409 ps, which OpenSTA matches to 1 fs and ngspice to 1.2% and 2.4%), the SPEF's capacitance of one net against the case, and a shift margin worked out in the test's comment. `make planted-faults` also plants three path bugs: `spef_without_wire` and `spef_without_resistors` fail `mixed1_times_each_stage_on_its_own_group_and_load` (`tests/sta_paths.rs`), and `swapped_path_edges` (the ngspice run labelled rising has a falling input) fails `chain11_first_stage_matches_the_committed_library` (`tests/paths_spice.rs`).
 
 ### Histograms
 
@@ -273,7 +273,7 @@ In `signoff run signoff/pufade.toml` at commit 5f3612a the bench gave a fresh me
 
 `make burnin-sweep` runs the study outside CI: the same decks burned in for 1 and 4.5 hours at K2 of 0, 1.5 and 3 per volt, into `reports/burnin.md` and its plot. The claim does not hold under this model. The spread widens after every burn-in, to 1.025 to 1.038 of its fresh value against the slides' 0.786, although the threshold spread narrows a little (to 1.574% at K2 = 3 and 4.5 h). A mismatch sigma near 14.6 mV moves a device's overdrive of about 1.15 V by 1.3%, which moves its shift by n (1/Vov + K2) times that, 0.09 mV at K2 = 0 and 0.39 mV at K2 = 3 on a shift of about 41 mV. The delay spread meanwhile grows about as the mean delay does (by 3.8% against 3.4% at K2 = 0 and 4.5 h).
 
-`tests/burnin.rs` runs two decks of three chains: copies differ, a seed repeats its draws and another draws anew, the thresholds after the `alter` equal the fresh ones, chain 0's delay is the sum of its stage delays, and the mean and spread match a second calculation from the CSV of every chain that the bench writes. Unit tests work out one PMOS's shift by hand from its threshold, the profile and the card, and check the spread (which fails on equal delays, naming the deck, because a spread of zero means that no mismatch was drawn) and the profile's keys.
+`tests/burnin.rs` runs two decks of three chains: copies differ, a seed repeats its draws and another draws anew, the thresholds after the `alter` equal the fresh ones, chain 0's delay is the sum of its stage delays, and the mean and spread match a second calculation from the CSV of every chain that the bench writes. Unit tests work out one PMOS's shift from its threshold, the profile and the card in a comment, and check the spread (which fails on equal delays, naming the deck, because a spread of zero means that no mismatch was drawn) and the profile's keys.
 
 ## The Id-Vg bench
 
