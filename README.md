@@ -10,7 +10,7 @@ On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared l
     make test       # the test suite, which .ci/run calls
     make full       # outside CI: both profiles, all six corners, signoff/full.toml
 
-`make` runs `pufade age`, `pufade characterize`, `signoff run signoff/pufade.toml` and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`).
+`make` runs `pufade age`, `pufade characterize`, `signoff run signoff/pufade.toml` (whose benches time the paths and run the burn-in) and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`). `make paths-report` then writes the paths' report with its histograms, and `make burnin-sweep` the burn-in study.
 
 The second opinion on the fits needs lmfit and numpy, and the histogram plots matplotlib. `make test` and `make paths-report` run them with the interpreter named by `PUFADE_PYTHON`, by default `build/venv/bin/python`, which make sets up with the packages it names:
 
@@ -25,8 +25,9 @@ The second opinion on the fits needs lmfit and numpy, and the histogram plots ma
 |---|---|
 | `signoff` | Extracts the cells (`signoff extract`) and signs off the benches against the locked limits in `signoff/*.limits.toml`. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending` with its reason. |
 | ngspice 45 with `libngspice.so` | Every simulation, through the FFI in `src/ngspice/`. `NGSPICE_LIBRARY` can name the library when the linker cache does not find it. |
-| sky130A in `$PDK_ROOT` | Device models of `libs.tech/combined`, included file by file for the corner's process |
+| sky130A in `$PDK_ROOT` | Device models of `libs.tech/combined`, included file by file for the corner's process, and its mismatch sections (`tt_mm`) for the burn-in bench |
 | Yosys (0.69 here; .ci/run installs Debian's package where there is none) | Maps a small design onto each written library and proves the netlist equal to its RTL (`pufade map`) |
+| OpenSTA (`sta`, 3.1.0 here) | Times the paths on each written library with their SPEF and SDC, and writes and reads back their SDF (`pufade paths`, `tests/opensta.rs`) |
 
 The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as the error crate. The worker pool is plain scoped threads over one job queue.
 
