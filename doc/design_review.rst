@@ -157,7 +157,7 @@ Findings of the third review of the plan
    * - 23
      - The Monte Carlo budget could not hold.
      - Two decks of 50 chains, one a worker, one rising edge to the settled stop, and the K2 and time sweep outside CI (``make burnin-sweep``).
-     - The bench took 1 minute 52 seconds on two cores with a peak of 3.07 GB for the process of two workers, and 111 s of sign-off's spec check
+     - The bench took 1 minute 52 seconds on two cores with a peak of 3.07 GB for the process of two workers. The sign-off step of ``.ci/run`` on a clean clone of 737c655, with the burn-in and paths benches, took 151 s on two cores, and the whole run 2156 s
 
 Findings of the review of the landed tree
 -----------------------------------------

@@ -270,7 +270,7 @@ The burn-in of `profiles/burnin.toml` is the slides' 4.5 hours at 125 C, the top
 | `sigma_ratio` | spread after over spread fresh |
 | `vth_sigma_fresh_pct`, `vth_sigma_after_pct` | the spread of every PMOS threshold over its mean, the figure of the slides' case study 1 |
 
-In `signoff run signoff/pufade.toml` at commit 5f3612a the bench gave a fresh mean of 607.95 ps with a spread of 7.308 ps, and 628.86 ps with 7.588 ps after burn-in, a ratio of 1.038, while the PMOS threshold spread went from 1.694% to 1.607% of its mean. It took 111 s of sign-off's spec check and 1 minute 52 seconds on two cores on its own, with a peak of 3.07 GB for the process of two workers.
+In the sign-off of `.ci/run` on a clean clone of commit 737c655, on two cores, the bench gave a fresh mean of 607.95 ps with a spread of 7.308 ps, and 628.86 ps with 7.588 ps after burn-in, a ratio of 1.038, while the PMOS threshold spread went from 1.694% to 1.607% of its mean. The process of its two workers peaked at 3.07 GB. Run on its own on two cores before the sweep was added, it took 1 minute 52 seconds.
 
 `make burnin-sweep` runs the study outside CI: the same decks burned in for 1 and 4.5 hours at K2 of 0, 1.5 and 3 per volt, into `reports/burnin.md` and its plot (run at commit f38a8d2). The claim does not hold under this model. The spread widens after every burn-in, to 1.025 to 1.038 of its fresh value against the slides' 0.786, although the threshold spread narrows a little (to 1.574% at K2 = 3 and 4.5 h). A mismatch sigma near 14.6 mV moves a device's overdrive of about 1.15 V by 1.3%, which moves its shift by n (1/Vov + K2) times that, 0.09 mV at K2 = 0 and 0.39 mV at K2 = 3 on a shift of about 41 mV. The delay spread meanwhile grows about as the mean delay does (by 3.8% against 3.4% at K2 = 0 and 4.5 h).
 
