@@ -7,8 +7,8 @@ use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 
 use crate::characterize::measure::{
-    CHGTOL_C, DEFAULT_GMIN, FIRST_STEP_S, MAX_STEP_S, POINT_BUDGET, RAMP_START_S, RELTOL, SETTLED_DRAW_A, SETTLED_RAIL_SHARE,
-    STOP_CEILING_S, TRTOL, Thresholds, read_template,
+    FIRST_STEP_S, MAX_STEP_S, POINT_BUDGET, RAMP_START_S, SETTLED_DRAW_A, SETTLED_RAIL_SHARE,
+    STOP_CEILING_S, Thresholds, read_template, transient_settings,
 };
 use crate::kit::Corner;
 use crate::nbti::{Card, Stress};
@@ -196,26 +196,21 @@ impl<'a> Chains<'a> {
         }
         let outputs: Vec<String> = (0..self.count).map(|chain| format!("v({})", self.output(chain))).collect();
 
-        let text = render(
-            &self.template,
-            &[
-                ("chains", self.count.to_string()),
-                ("path", self.case.name.clone()),
-                ("corner", self.corner.name.clone()),
-                ("seed", seed.to_string()),
-                ("header", self.header.join("\n")),
-                ("netlist", self.cell.to_spice().trim_end().to_string()),
-                ("vdd", format!("{}", self.corner.vdd)),
-                ("stages", stages.join("\n")),
-                ("wires", wires.join("\n")),
-                ("outputs", outputs.join(" + ")),
-                ("saved", saved.join(" ")),
-                ("reltol", format!("{RELTOL:e}")),
-                ("chgtol", format!("{CHGTOL_C:e}")),
-                ("trtol", format!("{TRTOL}")),
-                ("gmin", format!("{DEFAULT_GMIN:e}")),
-            ],
-        )?;
+        let mut vars = vec![
+            ("chains", self.count.to_string()),
+            ("path", self.case.name.clone()),
+            ("corner", self.corner.name.clone()),
+            ("seed", seed.to_string()),
+            ("header", self.header.join("\n")),
+            ("netlist", self.cell.to_spice().trim_end().to_string()),
+            ("vdd", format!("{}", self.corner.vdd)),
+            ("stages", stages.join("\n")),
+            ("wires", wires.join("\n")),
+            ("outputs", outputs.join(" + ")),
+            ("saved", saved.join(" ")),
+        ];
+        vars.extend(transient_settings());
+        let text = render(&self.template, &vars)?;
         Ok(text.lines().map(str::to_string).collect())
     }
 

@@ -385,6 +385,12 @@ pub const LEAKAGE_GMIN: f64 = 1e-15;
 pub const LEAKAGE_ABSTOL_A: f64 = 1e-18;
 pub const LEAKAGE_VNTOL_V: f64 = 1e-12;
 pub const DEFAULT_GMIN: f64 = 1e-12;
+
+/// The solver settings of a deck that runs a transient of several cells, as
+/// template variables: the characteriser's step rule at ngspice's default gmin
+pub fn transient_settings() -> [(&'static str, String); 4] {
+    [("reltol", format!("{RELTOL:e}")), ("chgtol", format!("{CHGTOL_C:e}")), ("trtol", format!("{TRTOL}")), ("gmin", format!("{DEFAULT_GMIN:e}"))]
+}
 const DEFAULT_ABSTOL_A: f64 = 1e-12;
 const DEFAULT_VNTOL_V: f64 = 1e-6;
 

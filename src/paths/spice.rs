@@ -5,8 +5,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail, ensure};
 
 use crate::characterize::measure::{
-    CHGTOL_C, DEFAULT_GMIN, FIRST_STEP_S, MAX_STEP_S, POINT_BUDGET, RAMP_START_S, RELTOL, SETTLED_DRAW_A, SETTLED_RAIL_SHARE,
-    STOP_CEILING_S, TRTOL, Thresholds, read_template,
+    FIRST_STEP_S, MAX_STEP_S, POINT_BUDGET, RAMP_START_S, SETTLED_DRAW_A, SETTLED_RAIL_SHARE,
+    STOP_CEILING_S, Thresholds, read_template, transient_settings,
 };
 use crate::kit::Corner;
 use crate::liberty::kit::{Direction, kit_cell, kit_header};
@@ -221,22 +221,17 @@ impl PathSetup {
         }
 
         let netlists: Vec<String> = cells.iter().map(|cell| cell.to_spice().trim_end().to_string()).collect();
-        let text = render(
-            &self.template,
-            &[
-                ("path", case.name.clone()),
-                ("corner", self.label.clone()),
-                ("header", self.header.join("\n")),
-                ("netlists", netlists.join("\n")),
-                ("vdd", format!("{}", self.corner.vdd)),
-                ("stages", stages.join("\n")),
-                ("wires", wires.join("\n")),
-                ("reltol", format!("{RELTOL:e}")),
-                ("chgtol", format!("{CHGTOL_C:e}")),
-                ("trtol", format!("{TRTOL}")),
-                ("gmin", format!("{DEFAULT_GMIN:e}")),
-            ],
-        )?;
+        let mut vars = vec![
+            ("path", case.name.clone()),
+            ("corner", self.label.clone()),
+            ("header", self.header.join("\n")),
+            ("netlists", netlists.join("\n")),
+            ("vdd", format!("{}", self.corner.vdd)),
+            ("stages", stages.join("\n")),
+            ("wires", wires.join("\n")),
+        ];
+        vars.extend(transient_settings());
+        let text = render(&self.template, &vars)?;
         Ok(text.lines().map(str::to_string).collect())
     }
 
