@@ -1,15 +1,15 @@
 // Yosys maps the adder onto the committed libraries and proves it equal to its RTL
 
+mod common;
+
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
+
+use common::{empty_folder, root};
 
 use pufade::map::{MIN_KINDS, check_library, library_cells, map_and_prove, map_and_prove_against};
 
 const TOP: &str = "adder_compare";
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn rtl() -> PathBuf {
     root().join("tests/cases/mapping/adder_compare.v")
@@ -19,16 +19,9 @@ fn library(corner: &str) -> PathBuf {
     root().join("liberty").join(format!("pufade_{corner}.lib"))
 }
 
-fn folder(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
 fn maps_and_proves(corner: &str) {
     let library = library(corner);
-    let folder = folder(&format!("map-{corner}"));
+    let folder = empty_folder(&format!("map-{corner}"));
     let mapping = check_library(&library, &rtl(), TOP, &folder).unwrap();
 
     let cells = library_cells(&library).unwrap();
@@ -51,7 +44,7 @@ fn adder_maps_onto_the_150c_library() {
 #[test]
 fn a_garbled_library_fails() {
     let garbled = root().join("tests/cases/liberty/open_group.lib");
-    let folder = folder("map-garbled");
+    let folder = empty_folder("map-garbled");
     assert!(check_library(&garbled, &rtl(), TOP, &folder).is_err());
 
     // Yosys must refuse it too when the parser is not asked first
@@ -68,7 +61,7 @@ fn a_gold_that_differs_fails_the_proof() {
     ];
     for (index, (right, wrong)) in variants.iter().enumerate() {
         assert!(text.contains(right), "{right}");
-        let folder = folder(&format!("map-wrong-gold-{index}"));
+        let folder = empty_folder(&format!("map-wrong-gold-{index}"));
         let gold = folder.join("gold.v");
         fs::write(&gold, text.replace(right, wrong)).unwrap();
 
@@ -79,7 +72,7 @@ fn a_gold_that_differs_fails_the_proof() {
 
 #[test]
 fn an_unknown_top_fails() {
-    let folder = folder("map-unknown-top");
+    let folder = empty_folder("map-unknown-top");
     let error = format!("{:#}", map_and_prove(&library("tt_025C_1v80"), &rtl(), "adder", &folder).unwrap_err());
     assert!(error.contains("ERROR:"), "{error}");
 }

@@ -1,8 +1,12 @@
 // OpenSTA on the committed sample: case analysis over the conditional timing groups and an SDF round trip
 
+mod common;
+
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
+
+use common::{empty_folder, root};
 use anyhow::{Context, Result, bail, ensure};
 use pufade::liberty::model::Table;
 use pufade::liberty::parser::{self, Group};
@@ -30,19 +34,8 @@ const SDF_LOAD_PF: f64 = 0.025;
 // tenths of a fs below 1 ns, so we allow 1 fs in all.
 const PRINTED_NS: f64 = 1e-6;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
 fn cases() -> PathBuf {
     root().join("tests/cases/sta")
-}
-
-fn folder(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
 }
 
 fn cell_of(instance: &str) -> Result<&'static str> {
@@ -421,7 +414,7 @@ fn case_analysis_picks_the_state_group() {
     free.push('}');
     let settings =
         [library_setting(), ("slew", slew.to_string()), ("load", load.to_string()), ("states", states), ("pairs", free)];
-    let text = run_sta(&folder("opensta-case-analysis"), "case_analysis", &settings, "case_analysis.tcl");
+    let text = run_sta(&empty_folder("opensta-case-analysis"), "case_analysis", &settings, "case_analysis.tcl");
 
     let sections = sections(&text).unwrap();
     let mut iter = sections.iter();
@@ -475,7 +468,7 @@ fn opensta_reads_every_committed_library() {
     // Each library is read in a session of its own. OpenSTA matches the timing
     // groups of a cell across the libraries of one session and warns wherever
     // one library has a group a side state and another one group for them all.
-    let folder = folder("opensta-libraries");
+    let folder = empty_folder("opensta-libraries");
     for path in &libraries {
         let library = parser::read(path).unwrap();
         let name = library.args.first().unwrap().clone();
@@ -565,7 +558,7 @@ fn sdf_round_trip_keeps_every_conditional_arc() {
     let expected = sample.expected_conds();
     println!("{} conditional groups in the three cells", expected.len());
 
-    let folder = folder("opensta-sdf-round-trip");
+    let folder = empty_folder("opensta-sdf-round-trip");
     let first = write_run(&folder);
     let paths = sdf_paths(&first.sdf).unwrap();
     let problems = sdf_cond_problems(&expected, &paths);
@@ -593,7 +586,7 @@ fn sdf_round_trip_keeps_every_conditional_arc() {
 #[test]
 fn an_unconditional_iopath_after_the_conditional_ones_overwrites_them() {
     let sample = Sample::read();
-    let folder = folder("opensta-sdf-unconditional");
+    let folder = empty_folder("opensta-sdf-unconditional");
     let first = write_run(&folder);
     let paths = sdf_paths(&first.sdf).unwrap();
     let last = paths.iter().filter(|path| path.instance == "aoi" && path.from == "A1_N" && path.to == "Y").last().unwrap();

@@ -1,7 +1,11 @@
 // The OpenSTA half of pufade paths on the committed cases and sample libraries
 
+mod common;
+
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
+
+use common::{empty_folder, root};
 use std::thread;
 
 use pufade::liberty::parser;
@@ -10,23 +14,12 @@ use pufade::paths::{PathCase, StaPath, time_files, time_path, write_files};
 
 const CORNERS: [&str; 6] = ["tt_025C_1v80", "tt_100C_1v80", "tt_125C_1v80", "tt_125C_1v80_aged10y", "tt_150C_1v80", "tt_150C_1v80_aged10y"];
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
 fn case(name: &str) -> PathCase {
     PathCase::load(&root().join("tests/cases/paths").join(format!("{name}.toml"))).unwrap()
 }
 
 fn sample(corner: &str) -> PathBuf {
     root().join("liberty").join(format!("pufade_{corner}.lib"))
-}
-
-fn folder(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
 }
 
 fn table(name: &str, corner: &str, paths: &[StaPath]) -> String {
@@ -70,7 +63,7 @@ fn check_paths(case: &PathCase, paths: &[StaPath]) {
 #[test]
 fn mixed1_times_each_stage_on_its_own_group_and_load() {
     let mixed = case("mixed1");
-    let paths = time_path(&mixed, &sample("tt_025C_1v80"), &folder("sta-paths-mixed1")).unwrap_or_else(|error| panic!("{error:#}"));
+    let paths = time_path(&mixed, &sample("tt_025C_1v80"), &empty_folder("sta-paths-mixed1")).unwrap_or_else(|error| panic!("{error:#}"));
     print!("{}", table("mixed1", "tt_025C_1v80", &paths));
     check_paths(&mixed, &paths);
 
@@ -97,7 +90,7 @@ fn every_case_times_at_every_sample_corner() {
             .map(|(name, corner)| {
                 scope.spawn(move || {
                     let path_case = case(name);
-                    let paths = time_path(&path_case, &sample(corner), &folder(&format!("sta-paths-{name}-{corner}")))
+                    let paths = time_path(&path_case, &sample(corner), &empty_folder(&format!("sta-paths-{name}-{corner}")))
                         .map_err(|error| format!("{name} at {corner}: {error:#}"))?;
                     check_paths(&path_case, &paths);
                     Ok(table(name, corner, &paths))
@@ -119,7 +112,7 @@ fn every_case_times_at_every_sample_corner() {
 #[test]
 fn a_warning_from_opensta_fails_the_driver() {
     let mixed = case("mixed1");
-    let files = write_files(&mixed, &folder("sta-paths-warning")).unwrap();
+    let files = write_files(&mixed, &empty_folder("sta-paths-warning")).unwrap();
     let mut spef = fs::read_to_string(&files.spef).unwrap();
     spef.push_str("\n*D_NET stray 1.000000\n*CONN\n*I x1:Y O\n*CAP\n1 stray:1 1.000000\n*END\n");
     fs::write(&files.spef, spef).unwrap();
@@ -130,7 +123,7 @@ fn a_warning_from_opensta_fails_the_driver() {
 
 #[test]
 fn a_library_without_a_path_cell_fails_naming_it() {
-    let folder = folder("sta-paths-missing-cell");
+    let folder = empty_folder("sta-paths-missing-cell");
     let text = fs::read_to_string(sample("tt_025C_1v80")).unwrap();
     let library = folder.join("without_fa_1.lib");
     fs::write(&library, text.replace("cell (\"sky130_fd_sc_hd__fa_1\")", "cell (\"other\")")).unwrap();
@@ -144,7 +137,7 @@ fn a_library_without_a_path_cell_fails_naming_it() {
 #[test]
 fn a_stage_on_another_group_fails_naming_it() {
     let mixed = case("mixed1");
-    let files = write_files(&mixed, &folder("sta-paths-other-group")).unwrap();
+    let files = write_files(&mixed, &empty_folder("sta-paths-other-group")).unwrap();
     let sdc = fs::read_to_string(&files.sdc).unwrap();
     let moved = sdc.replace("set_case_analysis 1 [get_ports s3_B]", "set_case_analysis 0 [get_ports s3_B]");
     assert_ne!(moved, sdc);
@@ -162,7 +155,7 @@ fn a_stage_on_another_group_fails_naming_it() {
 #[test]
 fn opensta_passes_on_the_worst_slew_of_every_group_of_a_stage() {
     let mixed = case("mixed1");
-    let paths = time_path(&mixed, &sample("tt_025C_1v80"), &folder("sta-paths-worst-slew")).unwrap_or_else(|error| panic!("{error:#}"));
+    let paths = time_path(&mixed, &sample("tt_025C_1v80"), &empty_folder("sta-paths-worst-slew")).unwrap_or_else(|error| panic!("{error:#}"));
     let library = parser::read(&sample("tt_025C_1v80")).unwrap();
     let tables = timing_tables(&library).unwrap();
     let group_value = |stage: usize, kind: &str, when: &str, slew: f64, load: f64| {
@@ -205,7 +198,7 @@ fn opensta_passes_on_the_worst_slew_of_every_group_of_a_stage() {
 #[test]
 fn chain11_first_stage_is_the_table_read_by_hand() {
     let chain = case("chain11");
-    let paths = time_path(&chain, &sample("tt_025C_1v80"), &folder("sta-paths-chain11")).unwrap_or_else(|error| panic!("{error:#}"));
+    let paths = time_path(&chain, &sample("tt_025C_1v80"), &empty_folder("sta-paths-chain11")).unwrap_or_else(|error| panic!("{error:#}"));
     check_paths(&chain, &paths);
     for (path, hand_ns, load_pf) in [(&paths[0], 0.040410, 0.004151), (&paths[1], 0.072409, 0.004408)] {
         let first = &path.stages[0];

@@ -1,4 +1,4 @@
-// Cells and run folders shared by the characterisation tests
+// Cells and run folders shared by the integration tests
 #![allow(dead_code)]
 
 use std::path::{Path, PathBuf};
@@ -39,3 +39,9 @@ pub fn folder(name: &str) -> PathBuf {
     folder
 }
 
+
+pub fn empty_folder(name: &str) -> PathBuf {
+    let folder = folder(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
