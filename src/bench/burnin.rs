@@ -7,12 +7,12 @@ use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 
 use crate::characterize::measure::{
-    FIRST_STEP_S, MAX_STEP_S, POINT_BUDGET, RAMP_START_S, SETTLED_DRAW_A, SETTLED_RAIL_SHARE,
-    STOP_CEILING_S, Thresholds, read_template, transient_settings,
+    MAX_STEP_S, POINT_BUDGET, RAMP_START_S, Thresholds, read_template, run_settled, settled_conditions, settled_rail,
+    transient_settings,
 };
 use crate::kit::Corner;
 use crate::nbti::{Card, Stress};
-use crate::ngspice::{RunEnd, Simulator};
+use crate::ngspice::Simulator;
 use crate::paths::PathCase;
 use crate::paths::spice::single_crossing;
 use crate::spice::{Subckt, render, write_aged};
@@ -260,17 +260,9 @@ impl<'a> Chains<'a> {
         sim.command(&format!("alter @vin[pwl] = [ 0 0 {RAMP_START_S:e} 0 {ramp_end:e} {vdd} ]"))?;
         // an odd chain ends low on a rising input, so the sum of the outputs
         // falls under one output's 1% only when every output has
-        let outputs_settled = if stages % 2 == 1 { format!("outputs < {:e}", SETTLED_RAIL_SHARE * vdd) } else { format!("outputs > {:e}", (self.count as f64 - SETTLED_RAIL_SHARE) * vdd) };
-        let conditions = format!(
-            "time > {ramp_end:e} when {outputs_settled} when draw < {:e} when draw > {:e}",
-            final_draw_a + SETTLED_DRAW_A,
-            final_draw_a - SETTLED_DRAW_A
-        );
-        let stop = ramp_end + STOP_CEILING_S;
-        let ended = sim.run_until(&format!("tran {FIRST_STEP_S:e} {stop:e} 0 {MAX_STEP_S:e}"), &conditions, POINT_BUDGET).with_context(|| what.to_string())?;
-        if ended != RunEnd::Stopped {
-            bail!("{what}: the chains have not settled by {stop:e} s");
-        }
+        let outputs = settled_rail("outputs", stages % 2 == 0, self.count as f64, vdd);
+        let conditions = settled_conditions(ramp_end, &[outputs], "draw", final_draw_a);
+        run_settled(sim, ramp_end, MAX_STEP_S, POINT_BUDGET, &conditions, what)?;
 
         let time = sim.vector("time")?;
         let input = sim.vector("v(in)")?;

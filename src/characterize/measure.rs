@@ -269,23 +269,9 @@ impl<'a> CellBench<'a> {
         let point = format!("{} {pin} {} at {slew_ns} ns and {load_pf} pF", self.subckt.name, edge_name(rising));
 
         let out_net = net(output);
-        let rail = if edge.output_rises {
-            format!("{out_net} > {:e}", (1.0 - SETTLED_RAIL_SHARE) * vdd)
-        } else {
-            format!("{out_net} < {:e}", SETTLED_RAIL_SHARE * vdd)
-        };
-        let conditions = format!(
-            "time > {ramp_end:e} when {rail} when draw_{out_net} < {:e} when draw_{out_net} > {:e}",
-            final_draw_a + SETTLED_DRAW_A,
-            final_draw_a - SETTLED_DRAW_A
-        );
-        let stop = ramp_end + STOP_CEILING_S;
-        let ended = sim
-            .run_until(&format!("tran {FIRST_STEP_S:e} {stop:e} 0 {:e}", self.max_step_s), &conditions, self.point_budget)
-            .with_context(|| point.clone())?;
-        if ended != RunEnd::Stopped {
-            bail!("{point}: the cell has not settled by {stop:e} s");
-        }
+        let rail = settled_rail(&out_net, edge.output_rises, 1.0, vdd);
+        let conditions = settled_conditions(ramp_end, &[rail], &format!("draw_{out_net}"), final_draw_a);
+        run_settled(sim, ramp_end, self.max_step_s, self.point_budget, &conditions, &point)?;
 
         let time = sim.vector("time")?;
         let input = sim.vector(&format!("v({})", net(pin)))?;
@@ -388,6 +374,34 @@ pub const DEFAULT_GMIN: f64 = 1e-12;
 
 /// The solver settings of a deck that runs a transient of several cells, as
 /// template variables: the characteriser's step rule at ngspice's default gmin
+/// A node's settled condition: within SETTLED_RAIL_SHARE of VDD of the rail
+/// it moves to. `nodes` counts the outputs that the node sums (one for a net).
+pub fn settled_rail(node: &str, rises: bool, nodes: f64, vdd: f64) -> String {
+    if rises { format!("{node} > {:e}", (nodes - SETTLED_RAIL_SHARE) * vdd) } else { format!("{node} < {:e}", SETTLED_RAIL_SHARE * vdd) }
+}
+
+/// The settled stop for ngspice's `stop when`: the ramp has ended, every
+/// rail condition holds, and the draw named is within SETTLED_DRAW_A of its
+/// final operating point
+pub fn settled_conditions(ramp_end_s: f64, rails: &[String], draw: &str, final_draw_a: f64) -> String {
+    let mut conditions = format!("time > {ramp_end_s:e}");
+    for rail in rails {
+        conditions += &format!(" when {rail}");
+    }
+    conditions += &format!(" when {draw} < {:e} when {draw} > {:e}", final_draw_a + SETTLED_DRAW_A, final_draw_a - SETTLED_DRAW_A);
+    conditions
+}
+
+/// Runs the transient to the settled stop; reaching the stop ceiling first fails
+pub fn run_settled(sim: &mut Simulator, ramp_end_s: f64, max_step_s: f64, point_budget: usize, conditions: &str, what: &str) -> Result<()> {
+    let stop = ramp_end_s + STOP_CEILING_S;
+    let ended = sim
+        .run_until(&format!("tran {FIRST_STEP_S:e} {stop:e} 0 {max_step_s:e}"), conditions, point_budget)
+        .with_context(|| what.to_string())?;
+    ensure!(ended == RunEnd::Stopped, "{what}: has not settled by {stop:e} s");
+    Ok(())
+}
+
 pub fn transient_settings() -> [(&'static str, String); 4] {
     [("reltol", format!("{RELTOL:e}")), ("chgtol", format!("{CHGTOL_C:e}")), ("trtol", format!("{TRTOL}")), ("gmin", format!("{DEFAULT_GMIN:e}"))]
 }
@@ -440,6 +454,19 @@ pub fn read_template(path: &Path) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn settled_conditions_name_every_rail_and_the_draw_band() {
+        let rails = [settled_rail("n1", true, 1.0, 1.0), settled_rail("n2", false, 1.0, 1.0)];
+        assert_eq!(
+            settled_conditions(1e-10, &rails, "draw", 2e-6),
+            "time > 1e-10 when n1 > 9.9e-1 when n2 < 1e-2 when draw < 2.1e-6 when draw > 1.9e-6"
+        );
+
+        // fifty rising outputs summed: every one within 1% of VDD
+        assert_eq!(settled_rail("outputs", true, 50.0, 1.0), "outputs > 4.999e1");
+        assert_eq!(settled_rail("outputs", false, 50.0, 1.0), "outputs < 1e-2");
+    }
 
     #[test]
     fn crossings_in_both_directions() {

@@ -5,12 +5,12 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail, ensure};
 
 use crate::characterize::measure::{
-    FIRST_STEP_S, MAX_STEP_S, POINT_BUDGET, RAMP_START_S, SETTLED_DRAW_A, SETTLED_RAIL_SHARE,
-    STOP_CEILING_S, Thresholds, read_template, transient_settings,
+    MAX_STEP_S, POINT_BUDGET, RAMP_START_S, Thresholds, read_template, run_settled, settled_conditions, settled_rail,
+    transient_settings,
 };
 use crate::kit::Corner;
 use crate::liberty::kit::{Direction, kit_cell, kit_header};
-use crate::ngspice::{Pool, RunEnd, Simulator};
+use crate::ngspice::{Pool, Simulator};
 use crate::paths::case::{OUTPUT, PathCase};
 use crate::spice::{Netlist, Subckt, parse_file, render};
 
@@ -256,24 +256,14 @@ impl PathSetup {
         sim.command(&format!("alter @vin[pwl] = [ 0 {from} {RAMP_START_S:e} {from} {ramp_end:e} {to} ]"))?;
 
         // settled conditions
-        let mut conditions = format!("time > {ramp_end:e}");
-        for (index, rises) in case.output_edges(input_rises).into_iter().enumerate() {
-            let net = case.net_name(index);
-            if rises {
-                conditions += &format!(" when {net} > {:e}", (1.0 - SETTLED_RAIL_SHARE) * vdd);
-            } else {
-                conditions += &format!(" when {net} < {:e}", SETTLED_RAIL_SHARE * vdd);
-            }
-        }
-        conditions += &format!(" when draw < {:e} when draw > {:e}", final_draw_a + SETTLED_DRAW_A, final_draw_a - SETTLED_DRAW_A);
-
-        let stop = ramp_end + STOP_CEILING_S;
-        let ended = sim
-            .run_until(&format!("tran {FIRST_STEP_S:e} {stop:e} 0 {:e}", self.max_step_s), &conditions, self.point_budget)
-            .with_context(|| run.clone())?;
-        if ended != RunEnd::Stopped {
-            bail!("{run}: the path has not settled by {stop:e} s");
-        }
+        let rails: Vec<String> = case
+            .output_edges(input_rises)
+            .into_iter()
+            .enumerate()
+            .map(|(index, rises)| settled_rail(&case.net_name(index), rises, 1.0, vdd))
+            .collect();
+        let conditions = settled_conditions(ramp_end, &rails, "draw", final_draw_a);
+        run_settled(sim, ramp_end, self.max_step_s, self.point_budget, &conditions, &run)?;
 
         let time = sim.vector("time")?;
         let waves = case.nets().iter().map(|net| sim.vector(&format!("v({})", net.name))).collect::<Result<Vec<_>>>();
