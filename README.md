@@ -1,6 +1,6 @@
 # pufade
 
-pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. The second release characterises cells into Liberty that OpenSTA and Yosys read: fresh and aged Liberty of eight cells (inv_1, nand2_1, xnor2_1, nor4_2, a2bb2oi_1, clkbuf_8, mux2_2 and fa_1) at six corners, three of which CI builds and signs off on every landing. The path correlation against OpenSTA (release 3) and the Monte Carlo burn-in (release 4) follow.
+pufade ages sky130_fd_sc_hd combinational cells with a stated PMOS NBTI model and measures what the ageing does in ngspice. It drives libngspice directly, one simulator per worker, and every number it writes comes from its own ngspice runs on the kit's extracted cells. The first release is the ageing bench: the five-stage ring of the substrate-bias paper, stressed from the circuit itself, aged with the model card `models/nbti_sky130.toml`, and fitted with Eq. 4 and Eq. 5 of that paper. The second release characterises cells into Liberty that OpenSTA and Yosys read: fresh and aged Liberty of eight cells (inv_1, nand2_1, xnor2_1, nor4_2, a2bb2oi_1, clkbuf_8, mux2_2 and fa_1) at six corners, three of which CI builds and signs off on every landing. The third release times three paths (an 11-stage inverter chain and two paths through the other cells) in OpenSTA on those libraries and runs each path whole in ngspice. OpenSTA comes out fast by 0.3% to 4.5% of the path delay at all six corners (`make full` at commit 6939314, see Path correlation). The fourth runs 100 mismatch copies of the chain before and after an NBTI burn-in, to test the burn-in slides' claim that the delay spread narrows. Under our model it does not: 7.308 ps fresh and 7.588 ps after, in the sign-off of `.ci/run` at commit 737c655 (see Monte Carlo burn-in).
 
 ## Set-up
 
