@@ -40,6 +40,50 @@ pub struct Corner {
     pub temp_c: f64,
     /// years of the mission profile in an aged corner's name (aged10y)
     pub aged_years: Option<u32>,
+    /// resistor and capacitor models, as sign-off's corner keys res and cap
+    pub rescap: RcCorner,
+}
+
+/// The kit's resistor and capacitor corners, which move together (sections ll and hh)
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub enum RcCorner {
+    #[default]
+    Nominal,
+    Low,
+    High,
+}
+
+impl RcCorner {
+    pub fn parse(text: &str) -> Result<RcCorner> {
+        match text {
+            "nominal" => Ok(RcCorner::Nominal),
+            "low" => Ok(RcCorner::Low),
+            "high" => Ok(RcCorner::High),
+            other => bail!("res and cap corner '{other}' is not nominal, low or high"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            RcCorner::Nominal => "nominal",
+            RcCorner::Low => "low",
+            RcCorner::High => "high",
+        }
+    }
+
+    // the included files of the nominal sections and their replacements
+    fn files(self) -> Vec<(&'static str, String)> {
+        let level = self.name();
+        match self {
+            RcCorner::Nominal => Vec::new(),
+            _ => vec![
+                ("continuous/parameters_res_nom.spice", format!("continuous/parameters_res_{level}.spice")),
+                ("continuous/parameters_cap_nom.spice", format!("continuous/parameters_cap_{level}.spice")),
+                ("rescap/res_typical__cap_typical.spice", format!("rescap/res_{level}__cap_{level}.spice")),
+                ("rescap/res_typical__cap_typical__lin.spice", format!("rescap/res_{level}__cap_{level}__lin.spice")),
+            ],
+        }
+    }
 }
 
 impl Corner {
@@ -75,7 +119,7 @@ impl Corner {
         if let Some(extra) = parts.next() {
             bail!("corner '{name}': unexpected '{extra}' after the supply and age");
         }
-        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp_c, aged_years })
+        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp_c, aged_years, rescap: RcCorner::Nominal })
     }
 
     /// The fresh corner an aged corner was aged from
@@ -120,9 +164,20 @@ fn section_header(corner: &Corner, section: &str) -> Result<Vec<String>> {
     let root = pdk_root()?;
     let lib = combined_lib(&root);
     let text = fs::read_to_string(&lib).with_context(|| format!("cannot read {}", lib.display()))?;
-    let folder = lib.parent().unwrap();
+    section_lines(&text, &lib, corner, section)
+}
 
-    let mut lines = vec![format!("* {} device models", corner.name)];
+/// The section's lines, with the resistor and capacitor files of the corner's
+/// res and cap level in place of the nominal ones, as sign-off's header has them
+fn section_lines(text: &str, lib: &Path, corner: &Corner, section: &str) -> Result<Vec<String>> {
+    let folder = lib.parent().context("the combined library has no folder")?;
+    let swaps = corner.rescap.files();
+    let mut swapped = vec![false; swaps.len()];
+
+    let mut lines = vec![match corner.rescap {
+        RcCorner::Nominal => format!("* {} device models", corner.name),
+        level => format!("* {} device models, res {}, cap {}", corner.name, level.name(), level.name()),
+    }];
     let mut inside = false;
     let mut found = false;
     for (number, raw) in text.lines().enumerate() {
@@ -145,6 +200,13 @@ fn section_header(corner: &Corner, section: &str) -> Result<Vec<String>> {
         if lower.starts_with(".param") {
             lines.push(line.to_string());
         } else if let Some(file) = lower.strip_prefix(".include").map(|_| line[8..].trim().trim_matches('"')) {
+            let file = match swaps.iter().position(|(nominal, _)| *nominal == file) {
+                Some(position) => {
+                    swapped[position] = true;
+                    swaps[position].1.as_str()
+                }
+                None => file,
+            };
             let path = folder.join(file);
             if !path.is_file() {
                 bail!("{}:{}: included file {} is missing", lib.display(), number + 1, path.display());
@@ -156,6 +218,9 @@ fn section_header(corner: &Corner, section: &str) -> Result<Vec<String>> {
     }
     if !found {
         bail!("{} has no section {section}", lib.display());
+    }
+    if let Some(position) = swapped.iter().position(|done| !done) {
+        bail!("{}: section {section} does not include {}, so res and cap cannot be set {}", lib.display(), swaps[position].0, corner.rescap.name());
     }
     lines.push(format!(".temp {}", corner.temp_c));
     lines.push(format!(".param vdd={}", corner.vdd));
@@ -195,6 +260,42 @@ mod tests {
         assert!(Corner::parse("tt_125_1v80").is_err());
         assert!(Corner::parse("xx_125C_1v80").is_err());
         assert!(Corner::parse("tt").is_err());
+    }
+
+    #[test]
+    fn res_and_cap_follow_the_corner_keys() {
+        let mut corner = Corner::parse("ss_100C_1v60").unwrap();
+        let nominal = model_header(&corner).unwrap();
+        assert!(nominal[0].ends_with("ss_100C_1v60 device models"));
+        let includes = |header: &[String], word: &str| header.iter().filter(|line| line.contains(word)).count();
+        assert_eq!(includes(&nominal, "parameters_res_nom.spice"), 1);
+        assert_eq!(includes(&nominal, "res_typical__cap_typical"), 2);
+
+        for (level, word) in [(RcCorner::High, "high"), (RcCorner::Low, "low")] {
+            corner.rescap = level;
+            let header = model_header(&corner).unwrap();
+            assert_eq!(header[0], format!("* ss_100C_1v60 device models, res {word}, cap {word}"));
+            assert_eq!(header.len(), nominal.len());
+            assert_eq!(includes(&header, &format!("parameters_res_{word}.spice")), 1);
+            assert_eq!(includes(&header, &format!("parameters_cap_{word}.spice")), 1);
+            assert_eq!(includes(&header, &format!("rescap/res_{word}__cap_{word}.spice")), 1);
+            assert_eq!(includes(&header, &format!("rescap/res_{word}__cap_{word}__lin.spice")), 1);
+            assert_eq!(includes(&header, "_nom.spice") + includes(&header, "typical"), 0);
+            // the transistors stay the process's
+            assert_eq!(includes(&header, "parameters_fet_ss.spice"), 1);
+        }
+
+        // a section without the nominal files cannot take the keys
+        let root = pdk_root().unwrap();
+        let lib = combined_lib(&root);
+        let text = ".lib ss\n.include continuous/parameters_fet_ss.spice\n.endl ss\n";
+        let error = section_lines(text, &lib, &corner, "ss").unwrap_err().to_string();
+        assert!(error.contains("does not include continuous/parameters_res_nom.spice"), "{error}");
+        corner.rescap = RcCorner::Nominal;
+        section_lines(text, &lib, &corner, "ss").unwrap();
+
+        assert_eq!(RcCorner::parse("high").unwrap(), RcCorner::High);
+        assert!(RcCorner::parse("typical").is_err());
     }
 
     #[test]

@@ -93,6 +93,9 @@ enum Command {
         /// Folder of the libraries, CORNER/pufade_CORNER.lib beneath it
         #[arg(long, default_value = "build/lib")]
         out: PathBuf,
+        /// Resistor and capacitor models of every corner, as sign-off's keys res and cap: nominal, low or high
+        #[arg(long, default_value = "nominal")]
+        rescap: String,
     },
     /// The characteriser on eight cells at one corner with one worker and with every core, into reports/characterize_perf.md
     BenchCharacterize {
@@ -105,6 +108,13 @@ enum Command {
         corners: Vec<String>,
         #[arg(long, value_delimiter = ',', default_value = SAMPLE_CELLS)]
         cells: Vec<String>,
+        /// Start from each committed grid, its last load moved out to the greatest
+        /// max_capacitance of the corners, instead of from the start grid
+        #[arg(long)]
+        extend: bool,
+        /// More corners whose max_capacitance the load axis must reach, without refining on their tables
+        #[arg(long, value_delimiter = ',')]
+        reach: Vec<String>,
     },
     /// reports/library.md from the written libraries and sign-off's report on them (after signoff run signoff/pufade.toml)
     LibraryReport {
@@ -119,6 +129,26 @@ enum Command {
         verdict: Option<PathBuf>,
         #[arg(long, default_value = "Liberty of the sample")]
         title: String,
+    },
+    /// reports/process_corners.md from the sign-off runs of make process at the slow and fast corners
+    ProcessReport {
+        #[arg(long, value_delimiter = ',', default_value = "ss_100C_1v60,ff_n40C_1v95")]
+        corners: Vec<String>,
+        /// Sign-off's report on the libraries at nominal res and cap
+        #[arg(long, default_value = "build/signoff/process_study/report.json")]
+        study: PathBuf,
+        #[arg(long, default_value = "build/lib")]
+        libs: PathBuf,
+        /// Sign-off's report on the libraries at the corners' res and cap keys
+        #[arg(long, default_value = "build/signoff/process_rescap/report.json")]
+        rescap: PathBuf,
+        #[arg(long, default_value = "build/lib_rescap")]
+        rescap_libs: PathBuf,
+        /// sign-off's kept output of signoff/process.toml, whose last line is quoted
+        #[arg(long)]
+        verdict: Option<PathBuf>,
+        #[arg(long, default_value = "reports/process_corners.md")]
+        out: PathBuf,
     },
     /// Names the worst-aged corner among two or more libraries, whatever their order
     Worst {
@@ -194,7 +224,7 @@ enum Command {
 fn run(cli: Cli) -> Result<()> {
     pufade::kit::check_kit(&cli.kit)?;
     // the fits only read files, so they run without the kit's models
-    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. } | Command::Map { .. } | Command::Worst { .. }) {
+    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. } | Command::Map { .. } | Command::Worst { .. } | Command::ProcessReport { .. }) {
         pufade::kit::pdk_root()?;
     }
     let jobs = cli.jobs;
@@ -210,11 +240,14 @@ fn run(cli: Cli) -> Result<()> {
         Command::Eq6 { write_card, card, table_ii, table_iii } => eq6(write_card, &card, &table_ii, &table_iii),
         Command::FitEq4 { file, max_stress_s } => fit_eq4(&file, max_stress_s),
         Command::Age { corners, cells, card, report } => age(&corners, &cells, &card, report.as_deref(), jobs),
-        Command::Characterize { corners, cells, stats, out } => characterize(&corners, &cells, stats.as_deref(), out, jobs),
+        Command::Characterize { corners, cells, stats, out, rescap } => characterize(&corners, &cells, stats.as_deref(), out, &rescap, jobs),
         Command::BenchCharacterize { corner } => bench_characterize(&corner),
-        Command::Grid { corners, cells } => grid(&corners, &cells, jobs),
+        Command::Grid { corners, cells, extend, reach } => grid(&corners, &cells, extend, &reach, jobs),
         Command::LibraryReport { corners, signoff, out, verdict, title } => {
             library_report(&corners, &signoff, &out, verdict.as_deref(), &title)
+        }
+        Command::ProcessReport { corners, study, libs, rescap, rescap_libs, verdict, out } => {
+            process_report(&corners, (&study, &libs), (&rescap, &rescap_libs), verdict.as_deref(), &out)
         }
         Command::Worst { libs, report, paths } => worst(&libs, report.as_deref(), paths.as_deref()),
         Command::Map { lib, rtl, top } => map(&lib, &rtl, &top),
@@ -396,9 +429,10 @@ fn age(corners: &[String], cells: &[String], card_path: &Path, report: Option<&P
     Ok(())
 }
 
-fn characterize(corners: &[String], cells: &[String], stats: Option<&Path>, out: PathBuf, jobs: usize) -> Result<()> {
+fn characterize(corners: &[String], cells: &[String], stats: Option<&Path>, out: PathBuf, rescap: &str, jobs: usize) -> Result<()> {
     let started = std::time::Instant::now();
-    let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
+    let rescap = pufade::kit::RcCorner::parse(rescap)?;
+    let corners = corners.iter().map(|c| Ok(Corner { rescap, ..Corner::parse(c)? })).collect::<Result<Vec<_>>>()?;
     let pool = Pool::new(Path::new("build/run"), jobs)?.with_progress("pufade characterize");
     let options = pufade::characterize::library::Options { out, ..Default::default() };
     let times = pufade::characterize::library::characterize(&pool, &corners, cells, &options)?;
@@ -430,16 +464,26 @@ fn bench_characterize(corner: &str) -> Result<()> {
     Ok(())
 }
 
-fn grid(corners: &[String], cells: &[String], jobs: usize) -> Result<()> {
+fn grid(corners: &[String], cells: &[String], extend: bool, reach: &[String], jobs: usize) -> Result<()> {
     use pufade::characterize::grid::GridFile;
+    use pufade::characterize::refine::Index;
     let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
+    let reach = reach.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
     let pool = Pool::new(Path::new("build/run"), jobs)?.with_progress("pufade grid");
     let options = pufade::characterize::library::Options::default();
     let generated_by = format!("pufade grid at commit {}", pufade::report::commit());
     let mut failed = Vec::new();
     for cell in cells {
+        let committed = match extend {
+            true => {
+                let grid = GridFile::load(&GridFile::path(&options.grids, cell))?;
+                Some(Index { slews_ns: grid.slews_ns, loads_pf: grid.loads_pf })
+            }
+            false => None,
+        };
+
         // a cell that still misses keeps the grid file it had
-        let refinement = match pufade::characterize::refine::refine_cell(&pool, cell, &corners, &options) {
+        let refinement = match pufade::characterize::refine::refine_cell(&pool, cell, &corners, &reach, &options, committed.as_ref()) {
             Ok(refinement) => refinement,
             Err(error) => {
                 eprintln!("pufade: {error:#}");
@@ -455,6 +499,15 @@ fn grid(corners: &[String], cells: &[String], jobs: usize) -> Result<()> {
         };
         grid.save(&GridFile::path(&options.grids, cell))?;
         eprintln!("{cell}: {} slews by {} loads after {} rounds", grid.slews_ns.len(), grid.loads_pf.len(), refinement.rounds);
+        if let Some(committed) = &committed {
+            eprintln!(
+                "{cell}: {} slews and {} loads gained, last load {} pF against {} pF",
+                grid.slews_ns.len() - committed.slews_ns.len(),
+                grid.loads_pf.len() - committed.loads_pf.len(),
+                grid.loads_pf[grid.loads_pf.len() - 1],
+                committed.loads_pf[committed.loads_pf.len() - 1]
+            );
+        }
     }
     if !failed.is_empty() {
         bail!("no grid written for {}", failed.join(", "));
@@ -490,6 +543,27 @@ fn library_report(corners: &[String], signoff: &Path, out: &Path, verdict: Optio
     eprintln!("wrote {}", out.display());
     Ok(())
 }
+
+fn process_report(corners: &[String], study: (&Path, &Path), rescap: (&Path, &Path), verdict: Option<&Path>, out: &Path) -> Result<()> {
+    use pufade::characterize::process_report::{Heading, Run, render};
+    let nominal = Run::load(study.0, study.1, corners)?;
+    let keyed = Run::load(rescap.0, rescap.1, corners)?;
+    let verdict_line = match verdict {
+        Some(path) => {
+            let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+            Some(pufade::characterize::report::verdict_line(&text).with_context(|| path.display().to_string())?)
+        }
+        None => None,
+    };
+    let commit = pufade::report::commit();
+    let heading = Heading { commit: &commit, verdict_line: verdict_line.as_deref(), bound_pct: KIT_MEDIAN_BOUND_PCT };
+    pufade::report::write_atomic(out, &render(corners, &nominal, &keyed, &heading)?)?;
+    eprintln!("wrote {}", out.display());
+    Ok(())
+}
+
+/// sign-off's bound on the median error against the kit's tables of an extracted cell
+const KIT_MEDIAN_BOUND_PCT: f64 = 10.0;
 
 fn worst(libs: &[PathBuf], report: Option<&Path>, paths: Option<&Path>) -> Result<()> {
     use pufade::liberty::worst::{CornerLibrary, rank, rank_by_paths, render_both};

@@ -11,9 +11,10 @@ use crate::characterize::grid::{GridFile, last_load_pf, start_loads_pf, start_sl
 use crate::characterize::measure::Thresholds;
 use crate::characterize::run::{Arc, ArcRunner, ArcTables, CellJob, Setup, Statics, assemble, prepare_netlist, statics};
 use crate::liberty::model::CellModel;
-use crate::kit::{Corner, model_header};
+use crate::kit::{Corner, RcCorner, model_header};
 use crate::liberty::kit::kit_header;
-use crate::liberty::writer::{LibraryDoc, write_library_file};
+use crate::liberty::supplies::check_supplies;
+use crate::liberty::writer::{LibraryDoc, write_library};
 use crate::ngspice::Pool;
 use crate::spice::Provenance;
 
@@ -334,7 +335,7 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
             continue;
         }
         cells_done.sort_by(|a, b| a.name.cmp(&b.name));
-        let notes = match corner.aged_years {
+        let mut notes = match corner.aged_years {
             Some(_) => {
                 let netlists: Vec<&Path> =
                     plan.jobs.iter().filter(|job| job.corner.name == corner.name).map(|job| job.netlist.as_path()).collect();
@@ -342,22 +343,36 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
             }
             None => Vec::new(),
         };
+        if corner.rescap != RcCorner::Nominal {
+            let level = corner.rescap.name();
+            notes.push(format!("Resistor and capacitor models of the kit at res {level} and cap {level}."));
+        }
         let doc = LibraryDoc {
             name: format!("pufade_{}", corner.name),
             process: process_number(&corner.process)?,
             voltage: corner.vdd,
             temperature: corner.temp_c,
             operating_conditions: corner.name.clone(),
-            header: header.clone(),
+            header: header.at_supply(corner.vdd)?,
             cells: cells_done,
             notes,
         };
-        write_library_file(&doc, &path)?;
+        write_checked(&doc, &path, corner)?;
     }
     if !failed.is_empty() {
         bail!("{} cell(s) failed, and their corners have no library:\n{}", failed.len(), failed.join("\n"));
     }
     Ok(times)
+}
+
+/// The text is read back and its supplies held to the corner before the
+/// file is written, so a library at the wrong supply never lands
+pub fn write_checked(doc: &LibraryDoc, path: &Path, corner: &Corner) -> Result<()> {
+    let source = path.display().to_string();
+    let text = write_library(doc).with_context(|| format!("{source} not written"))?;
+    let written = crate::liberty::parser::parse(&text, &source)?;
+    check_supplies(&written, &source, corner).with_context(|| format!("{source} not written"))?;
+    crate::report::write_atomic(path, &text)
 }
 
 /// Every cell of an aged corner must come from one mission profile and one

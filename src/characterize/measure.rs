@@ -340,8 +340,14 @@ impl<'a> CellBench<'a> {
     pub fn leakage(&self, sim: &mut Simulator, state: &BTreeMap<String, bool>) -> Result<SupplyLeakage> {
         self.set_inputs(sim, None, state)?;
         quiet_op(sim)?;
+        let mut currents = Vec::new();
+        for source in ["vpwr", "vpb", "vgnd", "vnb"].into_iter().map(String::from).chain(self.inputs.iter().map(|p| format!("vin_{}", p.to_ascii_lowercase()))) {
+            let amps = sim.scalar(&format!("i({source})"))?;
+            currents.push((source, amps));
+        }
+        balanced(&currents).with_context(|| format!("{} leakage at {}", self.subckt.name, crate::characterize::arcs::when(state)))?;
         let to_nw = self.corner.vdd * 1e9;
-        Ok(SupplyLeakage { vpwr_nw: -sim.scalar("i(vpwr)")? * to_nw, vpb_nw: -sim.scalar("i(vpb)")? * to_nw })
+        Ok(SupplyLeakage { vpwr_nw: -currents[0].1 * to_nw, vpb_nw: -currents[1].1 * to_nw })
     }
 
     /// Operating point of `state` with the PMOS bodies (VPB) at `vpb_v`, at the
@@ -359,13 +365,40 @@ impl<'a> CellBench<'a> {
 // than the devices leak, and would pull a floating stack node toward ground,
 // so the operating point runs at 1e-15. Its default abstol and vntol would
 // stop Newton with the smaller supply currents still at the solver's noise,
-// so both are tightened.
+// so both are tightened. reltol goes back to ngspice's 1e-3: at -40 C the
+// devices' pA currents carry more rounding noise than 1e-4 of themselves, so
+// Newton, gmin and source stepping all failed there, and the fallback left a
+// point whose supplies did not balance by 56 nA (clkbuf_8 at ff_n40C_1v95).
 fn quiet_op(sim: &mut Simulator) -> Result<()> {
-    sim.command(&format!("option gmin={LEAKAGE_GMIN:e} abstol={LEAKAGE_ABSTOL_A:e} vntol={LEAKAGE_VNTOL_V:e}"))?;
+    sim.command(&format!(
+        "option gmin={LEAKAGE_GMIN:e} abstol={LEAKAGE_ABSTOL_A:e} vntol={LEAKAGE_VNTOL_V:e} reltol={LEAKAGE_RELTOL:e}"
+    ))?;
     let run = sim.run("op", 1000);
-    sim.command(&format!("option gmin={DEFAULT_GMIN:e} abstol={DEFAULT_ABSTOL_A:e} vntol={DEFAULT_VNTOL_V:e}"))?;
+    sim.command(&format!("option gmin={DEFAULT_GMIN:e} abstol={DEFAULT_ABSTOL_A:e} vntol={DEFAULT_VNTOL_V:e} reltol={RELTOL:e}"))?;
     run
 }
+
+/// The currents of every source to ground at an operating point must sum to
+/// nothing within the larger of BALANCE_SHARE of the supplies' draw and
+/// BALANCE_FLOOR_A, or the point did not converge
+pub fn balanced(currents: &[(String, f64)]) -> Result<()> {
+    ensure!(currents.len() >= 2 && currents.iter().all(|(_, amps)| amps.is_finite()), "no supply currents to balance: {currents:?}");
+    let residual: f64 = currents.iter().map(|(_, amps)| amps).sum();
+    let drawn = (currents[0].1 + currents[1].1).abs();
+    let bound = (BALANCE_SHARE * drawn).max(BALANCE_FLOOR_A);
+    if residual.abs() > bound {
+        let listed: Vec<String> = currents.iter().map(|(name, amps)| format!("i({name}) = {amps:.6e} A")).collect();
+        bail!(
+            "the operating point did not converge: its source currents sum to {residual:.3e} A, more than {bound:.3e} A ({})",
+            listed.join(", ")
+        );
+    }
+    Ok(())
+}
+
+pub const LEAKAGE_RELTOL: f64 = 1e-3;
+pub const BALANCE_SHARE: f64 = 0.01;
+pub const BALANCE_FLOOR_A: f64 = 1e-13;
 
 pub const LEAKAGE_GMIN: f64 = 1e-15;
 pub const LEAKAGE_ABSTOL_A: f64 = 1e-18;
@@ -454,6 +487,28 @@ pub fn read_template(path: &Path) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn currents(values: &[f64]) -> Vec<(String, f64)> {
+        ["vpwr", "vpb", "vgnd", "vnb", "vin_a"].iter().zip(values).map(|(name, amps)| (name.to_string(), *amps)).collect()
+    }
+
+    #[test]
+    fn an_operating_point_must_balance_its_sources() {
+        // clkbuf_8 at ff_n40C_1v95 with A high: converged, and the fallback's point
+        balanced(&currents(&[-2.59584e-14, -9.68985e-12, 9.700077e-12, 1.560005e-14, 0.0])).unwrap();
+        let error = balanced(&currents(&[2.30356e-8, 8.623615e-8, -2.11215e-8, -3.23437e-8, 0.0])).unwrap_err().to_string();
+        assert!(error.contains("did not converge") && error.contains("i(vpb) = 8.623615e-8 A"), "{error}");
+
+        // 1% of a 1 nA draw, either way round, and the 0.1 pA floor under a small draw
+        balanced(&currents(&[-0.5e-9, -0.5e-9, 1.0e-9, 0.0, 0.0099e-9])).unwrap();
+        assert!(balanced(&currents(&[-0.5e-9, -0.5e-9, 1.0e-9, 0.0, 0.0102e-9])).is_err());
+        assert!(balanced(&currents(&[-0.5e-9, -0.5e-9, 0.9898e-9, 0.0, 0.0])).is_err());
+        balanced(&currents(&[-1e-12, 0.0, 1e-12, 0.0, 0.99e-13])).unwrap();
+        assert!(balanced(&currents(&[-1e-12, 0.0, 1e-12, 0.0, 1.01e-13])).is_err());
+
+        assert!(balanced(&currents(&[f64::NAN, 0.0, 0.0])).is_err());
+        assert!(balanced(&[]).is_err());
+    }
 
     #[test]
     fn settled_conditions_name_every_rail_and_the_draw_band() {

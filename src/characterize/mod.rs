@@ -4,4 +4,5 @@ pub mod measure;
 pub mod run;
 pub mod library;
 pub mod refine;
+pub mod process_report;
 pub mod report;

@@ -133,10 +133,36 @@ where
     bail!("the index still changes after {ROUNDS} rounds")
 }
 
-/// Refines the index of `cell` over the sample's corners, which share it.
-pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Options) -> Result<Refinement> {
+/// A committed index whose load axis must reach `last_load_pf`: its last load
+/// moves out to it, and every other point stays, so the refinement that
+/// follows only adds points where the wider last interval misses.
+pub fn extended(committed: &Index, last_load_pf: f64) -> Result<Index> {
+    let Some(&last) = committed.loads_pf.last() else { bail!("the committed load axis is empty") };
+    if last_load_pf <= last {
+        return Ok(committed.clone());
+    }
+    let mut loads_pf = committed.loads_pf.clone();
+    *loads_pf.last_mut().unwrap() = last_load_pf;
+    Ok(Index { slews_ns: committed.slews_ns.clone(), loads_pf })
+}
+
+/// Refines the index of `cell` over `corners`, which share it, from the
+/// start grid, or from the committed one when `committed` is given. The load
+/// axis reaches the greatest max_capacitance of `corners` and of `reach`,
+/// corners that the cell is characterised at but whose tables do not refine it.
+pub fn refine_cell(
+    pool: &Pool,
+    cell: &str,
+    corners: &[Corner],
+    reach: &[Corner],
+    options: &Options,
+    committed: Option<&Index>,
+) -> Result<Refinement> {
     let started = Instant::now();
-    let plan = Plan::new(jobs(corners, &[cell.to_string()], options)?)?;
+    let mut every = corners.to_vec();
+    every.extend(reach.iter().filter(|corner| !corners.iter().any(|c| c.name == corner.name)).cloned());
+    let plan = Plan::new(jobs(&every, &[cell.to_string()], options)?)?;
+    let refined: Vec<usize> = (0..plan.jobs.len()).filter(|&p| corners.iter().any(|c| c.name == plan.jobs[p].corner.name)).collect();
     let mut times = Vec::new();
 
     // max_capacitance at every corner
@@ -145,14 +171,15 @@ pub fn refine_cell(pool: &Pool, cell: &str, corners: &[Corner], options: &Option
         let found = found.with_context(|| plan.name(position))?;
         limits.extend(found.into_values());
     }
-    let start = Index {
-        slews_ns: start_slews_ns(),
-        loads_pf: start_loads_pf(last_load_pf(&limits).with_context(|| cell.to_string())?),
+    let last = last_load_pf(&limits).with_context(|| cell.to_string())?;
+    let start = match committed {
+        Some(index) => extended(index, last).with_context(|| cell.to_string())?,
+        None => Index { slews_ns: start_slews_ns(), loads_pf: start_loads_pf(last) },
     };
 
     let sample = |index: &Index| -> Result<Vec<SampledTable>> {
         let mut works = Vec::new();
-        for position in 0..plan.jobs.len() {
+        for &position in &refined {
             for arc in plan.setups[position].arcs() {
                 works.push(Work::Tables {
                     cell: position,
@@ -294,6 +321,17 @@ mod tests {
         assert!((miss.load_pf - 0.0005f64.sqrt()).abs() < 1e-12);
         assert!((miss.interpolated_ns - fast_centre).abs() < 1e-12);
         assert_eq!(miss.simulated_ns, fast_centre - 0.0011);
+    }
+
+    #[test]
+    fn an_extended_axis_moves_only_its_last_load() {
+        let committed = Index { slews_ns: vec![0.005, 0.05, 1.5], loads_pf: vec![0.0005, 0.004, 0.03, 0.0785] };
+        assert_eq!(extended(&committed, 0.0785).unwrap(), committed);
+        assert_eq!(extended(&committed, 0.07).unwrap(), committed);
+        let moved = extended(&committed, 0.0786).unwrap();
+        assert_eq!(moved.slews_ns, committed.slews_ns);
+        assert_eq!(moved.loads_pf, [0.0005, 0.004, 0.03, 0.0786]);
+        assert!(extended(&Index { slews_ns: vec![0.005], loads_pf: vec![] }, 0.1).is_err());
     }
 
     #[test]

@@ -5,7 +5,7 @@ use std::fs;
 use std::path::PathBuf;
 use std::sync::{Arc, Mutex, PoisonError};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 
 use super::parser::{self, Group};
 use crate::kit::{Corner, PDK, pdk_root};
@@ -148,6 +148,27 @@ impl KitHeader {
             nom_temperature: lib.number("nom_temperature")?,
             nom_voltage: lib.number("nom_voltage")?,
         })
+    }
+}
+
+impl KitHeader {
+    /// The header of a library at another supply. Every voltage_map entry at
+    /// the header's nom_voltage moves to `vdd` and the grounds stay at 0 V;
+    /// an entry at any other level has no rule, so it fails.
+    pub fn at_supply(&self, vdd: f64) -> Result<KitHeader> {
+        ensure!(vdd.is_finite() && vdd > 0.0, "a library's supply must be above 0 V, not {vdd}");
+        let mut voltage_map = Vec::with_capacity(self.voltage_map.len());
+        for (name, volts) in &self.voltage_map {
+            let moved = if *volts == 0.0 {
+                0.0
+            } else if *volts == self.nom_voltage {
+                vdd
+            } else {
+                bail!("voltage_map {name} is at {volts} V, neither 0 V nor the header's nom_voltage {} V", self.nom_voltage);
+            };
+            voltage_map.push((name.clone(), moved));
+        }
+        Ok(KitHeader { voltage_map, nom_voltage: vdd, ..self.clone() })
     }
 }
 
@@ -419,6 +440,33 @@ mod tests {
         assert_eq!(header.voltage_map.len(), 8);
         assert!(header.voltage_map.contains(&("VPWR".to_string(), 1.8)));
         assert_eq!(header.nom_voltage, 1.8);
+    }
+
+    #[test]
+    fn every_supply_entry_follows_the_corner() {
+        let header = kit_header().unwrap();
+        let slow = header.at_supply(1.6).unwrap();
+        assert_eq!(slow.nom_voltage, 1.6);
+        assert_eq!(slow.voltage_map.len(), header.voltage_map.len());
+        for ((name, volts), (tt_name, tt_volts)) in slow.voltage_map.iter().zip(&header.voltage_map) {
+            assert_eq!(name, tt_name);
+            assert_eq!(*volts, if *tt_volts == 0.0 { 0.0 } else { 1.6 }, "{name}");
+        }
+        for supply in ["VPWR", "VPB", "KAPWR"] {
+            assert!(slow.voltage_map.contains(&(supply.to_string(), 1.6)), "{supply}");
+        }
+        for ground in ["VGND", "VNB", "VSS"] {
+            assert!(slow.voltage_map.contains(&(ground.to_string(), 0.0)), "{ground}");
+        }
+        // units and thresholds stay the tt header's
+        assert_eq!(KitHeader { voltage_map: header.voltage_map.clone(), nom_voltage: header.nom_voltage, ..slow.clone() }, header);
+
+        let mut odd = header.clone();
+        odd.voltage_map.push(("VDDIO".into(), 3.3));
+        let error = odd.at_supply(1.6).unwrap_err().to_string();
+        assert!(error.contains("voltage_map VDDIO is at 3.3 V"), "{error}");
+        assert!(header.at_supply(0.0).is_err());
+        assert!(header.at_supply(f64::NAN).is_err());
     }
 
     #[test]

@@ -4,6 +4,7 @@ pub mod function;
 pub mod kit;
 pub mod model;
 pub mod parser;
+pub mod supplies;
 pub mod tables;
 pub mod worst;
 pub mod writer;

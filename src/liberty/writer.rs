@@ -791,6 +791,43 @@ mod tests {
         assert!(power.contains("fall_power (\"pow_sky130_fd_sc_hd__nand2_1_3_3\")"));
     }
 
+    #[test]
+    fn a_library_at_1v6_reads_back_every_supply_at_1v6() {
+        let header = crate::liberty::kit::kit_header().unwrap().at_supply(1.6).unwrap();
+        let doc = LibraryDoc {
+            name: "pufade_ss_100C_1v60".into(),
+            voltage: 1.6,
+            temperature: 100.0,
+            operating_conditions: "ss_100C_1v60".into(),
+            header,
+            ..library(vec![inv()])
+        };
+        let text = write_library(&doc).unwrap();
+        let read = crate::liberty::parser::parse(&text, "ss.lib").unwrap();
+        let map: Vec<(String, f64)> = read
+            .attributes_named("voltage_map")
+            .map(|attribute| match &attribute.value {
+                crate::liberty::Value::Complex(args) => (args[0].clone(), args[1].parse().unwrap()),
+                other => panic!("{other:?}"),
+            })
+            .collect();
+        assert_eq!(map.len(), 8);
+        for (name, volts) in &map {
+            let ground = ["VGND", "VNB", "VSS"].contains(&name.as_str());
+            assert_eq!(*volts, if ground { 0.0 } else { 1.6 }, "{name}");
+        }
+        assert_eq!(read.simple("nom_voltage"), Some("1.600000000"));
+        assert_eq!(read.find("operating_conditions", "ss_100C_1v60").unwrap().simple("voltage"), Some("1.600000000"));
+        let corner = crate::kit::Corner::parse("ss_100C_1v60").unwrap();
+        crate::liberty::supplies::check_supplies(&read, "ss.lib", &corner).unwrap();
+
+        // the tt header's map under a 1.6 V corner is what the check refuses
+        let stale = write_library(&LibraryDoc { header: crate::liberty::kit::kit_header().unwrap(), ..doc }).unwrap();
+        let read = crate::liberty::parser::parse(&stale, "stale.lib").unwrap();
+        let error = format!("{:#}", crate::liberty::supplies::check_supplies(&read, "stale.lib", &corner).unwrap_err());
+        assert!(error.contains("voltage_map VPWR is at 1.8 V") && error.contains("voltage_map VPB is at 1.8 V"), "{error}");
+    }
+
     fn numbers(text: &str) -> Vec<f64> {
         text.split(',')
             .map(|field| field.trim().parse().unwrap())
