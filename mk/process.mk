@@ -4,6 +4,8 @@
 # corners that met the median
 
 PROCESS_CORNERS = ss_100C_1v60,ff_n40C_1v95
+# signoff/process.toml judges the typical corner beside them
+PROCESS_WRITTEN = tt_025C_1v80,$(PROCESS_CORNERS)
 
 .PHONY: process
 
@@ -11,7 +13,7 @@ PROCESS_CORNERS = ss_100C_1v60,ff_n40C_1v95
 # unreadable configuration (exit 2) or a missing report stops the target there.
 process: build
 	signoff extract signoff/process.toml
-	$(PUFADE) characterize --corners $(PROCESS_CORNERS)
+	$(PUFADE) characterize --corners $(PROCESS_WRITTEN)
 	$(PUFADE) characterize --corners ss_100C_1v60 --rescap high --out build/lib_rescap
 	$(PUFADE) characterize --corners ff_n40C_1v95 --rescap low --out build/lib_rescap
 	for study in process_study process_rescap; do \
