@@ -144,6 +144,9 @@ enum Command {
         rescap: PathBuf,
         #[arg(long, default_value = "build/lib_rescap")]
         rescap_libs: PathBuf,
+        /// Sign-off's report of signoff/process.toml, whose typical corner is the baseline
+        #[arg(long, default_value = "build/signoff/process/report.json")]
+        typical: PathBuf,
         /// sign-off's kept output of signoff/process.toml, whose last line is quoted
         #[arg(long)]
         verdict: Option<PathBuf>,
@@ -246,8 +249,8 @@ fn run(cli: Cli) -> Result<()> {
         Command::LibraryReport { corners, signoff, out, verdict, title } => {
             library_report(&corners, &signoff, &out, verdict.as_deref(), &title)
         }
-        Command::ProcessReport { corners, study, libs, rescap, rescap_libs, verdict, out } => {
-            process_report(&corners, (&study, &libs), (&rescap, &rescap_libs), verdict.as_deref(), &out)
+        Command::ProcessReport { corners, study, libs, rescap, rescap_libs, typical, verdict, out } => {
+            process_report(&corners, (&study, &libs), (&rescap, &rescap_libs), &typical, verdict.as_deref(), &out)
         }
         Command::Worst { libs, report, paths } => worst(&libs, report.as_deref(), paths.as_deref()),
         Command::Map { lib, rtl, top } => map(&lib, &rtl, &top),
@@ -544,10 +547,19 @@ fn library_report(corners: &[String], signoff: &Path, out: &Path, verdict: Optio
     Ok(())
 }
 
-fn process_report(corners: &[String], study: (&Path, &Path), rescap: (&Path, &Path), verdict: Option<&Path>, out: &Path) -> Result<()> {
+fn process_report(
+    corners: &[String],
+    study: (&Path, &Path),
+    rescap: (&Path, &Path),
+    typical: &Path,
+    verdict: Option<&Path>,
+    out: &Path,
+) -> Result<()> {
     use pufade::characterize::process_report::{Heading, Run, render};
     let nominal = Run::load(study.0, study.1, corners)?;
     let keyed = Run::load(rescap.0, rescap.1, corners)?;
+    let base_corner = pufade::liberty::kit::HEADER_CORNER;
+    let base = Run::load(typical, study.1, &[base_corner.to_string()])?;
     let verdict_line = match verdict {
         Some(path) => {
             let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -557,7 +569,7 @@ fn process_report(corners: &[String], study: (&Path, &Path), rescap: (&Path, &Pa
     };
     let commit = pufade::report::commit();
     let heading = Heading { commit: &commit, verdict_line: verdict_line.as_deref(), bound_pct: KIT_MEDIAN_BOUND_PCT };
-    pufade::report::write_atomic(out, &render(corners, &nominal, &keyed, &heading)?)?;
+    pufade::report::write_atomic(out, &render(corners, &nominal, &keyed, (&base, base_corner), &heading)?)?;
     eprintln!("wrote {}", out.display());
     Ok(())
 }

@@ -18,7 +18,10 @@ pub const MEDIAN_AGREEMENT_PCT: f64 = 0.01;
 #[derive(Debug, Clone, PartialEq)]
 pub struct Entry {
     pub cell: String,
+    pub arc: String,
     pub table: String,
+    /// position in the kit's table, "1 0"
+    pub index: String,
     pub own_ps: f64,
     pub kit_ps: f64,
 }
@@ -49,7 +52,14 @@ pub fn read_reference(text: &str, source: &str) -> Result<Vec<Entry>> {
         };
         ensure!(fields.len() == COLUMNS.len(), "{source}:{}: {} fields, not {}", index + 1, fields.len(), COLUMNS.len());
         ensure!(kit_ps != 0.0, "{source}:{}: the kit's entry is 0 ps", index + 1);
-        entries.push(Entry { cell: fields[0].to_string(), table: fields[3].to_string(), own_ps, kit_ps });
+        entries.push(Entry {
+            cell: fields[0].to_string(),
+            arc: fields[1].to_string(),
+            table: fields[3].to_string(),
+            index: fields[4].to_string(),
+            own_ps,
+            kit_ps,
+        });
     }
     ensure!(!entries.is_empty(), "{source} holds no entry");
     Ok(entries)
@@ -154,6 +164,49 @@ impl Run {
     }
 }
 
+/// How far a corner lies from the typical one, in the kit's tables and in ours,
+/// over the entries that both reference runs hold
+#[derive(Debug, Clone, PartialEq)]
+pub struct Spread {
+    pub matched: usize,
+    /// median of corner over typical, kit's and ours
+    pub kit_ratio: f64,
+    pub own_ratio: f64,
+    /// median of our ratio over the kit's, less one, in percent: negative where
+    /// our corner lies closer to typical on the slow side
+    pub shortfall_pct: f64,
+    /// the same for each table kind
+    pub by_table: Vec<(String, f64)>,
+}
+
+pub fn spread(corner: &[Entry], typical: &[Entry]) -> Result<Spread> {
+    let key = |entry: &Entry| (entry.cell.clone(), entry.arc.clone(), entry.table.clone(), entry.index.clone());
+    let typical: BTreeMap<_, &Entry> = typical.iter().map(|entry| (key(entry), entry)).collect();
+    let mut pairs = Vec::new();
+    for entry in corner {
+        if let Some(base) = typical.get(&key(entry)) {
+            ensure!(base.own_ps != 0.0, "{} {} {} at the typical corner is 0 ps", entry.cell, entry.arc, entry.table);
+            pairs.push((entry.table.as_str(), entry.kit_ps / base.kit_ps, entry.own_ps / base.own_ps));
+        }
+    }
+    ensure!(!pairs.is_empty(), "no entry of the corner is at the typical corner too");
+    let shortfall = |keep: &dyn Fn(&str) -> bool| -> Result<f64> {
+        median(&pairs.iter().filter(|(table, ..)| keep(table)).map(|(_, kit, own)| 100.0 * (own / kit - 1.0)).collect::<Vec<_>>())
+    };
+    let by_table = TABLE_KINDS
+        .iter()
+        .filter(|kind| pairs.iter().any(|(table, ..)| table == *kind))
+        .map(|kind| Ok((kind.to_string(), shortfall(&|table| table == *kind)?)))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(Spread {
+        matched: pairs.len(),
+        kit_ratio: median(&pairs.iter().map(|(_, kit, _)| *kit).collect::<Vec<_>>())?,
+        own_ratio: median(&pairs.iter().map(|(.., own)| *own).collect::<Vec<_>>())?,
+        shortfall_pct: shortfall(&|_| true)?,
+        by_table,
+    })
+}
+
 /// The largest relative difference between the delay and slew entries of two
 /// libraries, which must hold the same timing groups on the same indices
 pub fn largest_difference_pct(one: &Group, other: &Group) -> Result<f64> {
@@ -184,7 +237,7 @@ pub struct Heading<'a> {
     pub bound_pct: f64,
 }
 
-pub fn render(corners: &[String], nominal: &Run, keyed: &Run, heading: &Heading) -> Result<String> {
+pub fn render(corners: &[String], nominal: &Run, keyed: &Run, typical: (&Run, &str), heading: &Heading) -> Result<String> {
     let mut text = String::from("# Slow and fast corners of the sample\n\n");
     let _ = writeln!(
         text,
@@ -224,6 +277,36 @@ pub fn render(corners: &[String], nominal: &Run, keyed: &Run, heading: &Heading)
             keyed.signoff_median(corner)?,
             worst.percent(),
             worst.item,
+        );
+    }
+
+    let (base, base_corner) = typical;
+    let _ = writeln!(
+        text,
+        "\n## Against the typical corner\n\nEach entry at the corner over the same entry at {base_corner}, in the kit's tables and in ours, from the reference entries of `{}` (signoff/process.toml). Where our ratio falls short of the kit's, the kit's shipped tables lie further from typical than the kit's present models do. At {base_corner} itself our median error is {:.2}% ({:+.2}% signed).\n",
+        base.report_json.display(),
+        base.signoff_median(base_corner)?,
+        base.medians(base_corner, |_| true)?.signed_pct,
+    );
+    let _ = writeln!(text, "| Corner | Entries | Kit's ratio | Our ratio | Ours over the kit's | cell_rise | cell_fall | rise_transition | fall_transition |");
+    let _ = writeln!(text, "|---|---:|---:|---:|---:|---:|---:|---:|---:|");
+    for corner in corners {
+        let found = spread(&nominal.entries[corner], &base.entries[base_corner])?;
+        let tables: Vec<String> = TABLE_KINDS
+            .iter()
+            .map(|kind| match found.by_table.iter().find(|(table, _)| table == kind) {
+                Some((_, pct)) => format!("{pct:+.2}%"),
+                None => "none".into(),
+            })
+            .collect();
+        let _ = writeln!(
+            text,
+            "| {corner} | {} | {:.3} | {:.3} | {:+.2}% | {} |",
+            found.matched,
+            found.kit_ratio,
+            found.own_ratio,
+            found.shortfall_pct,
+            tables.join(" | ")
         );
     }
 
@@ -319,6 +402,32 @@ mod tests {
             entries: BTreeMap::from([("ss_100C_1v60".to_string(), read_reference(CSV, "ref.csv").unwrap())]),
             libraries: BTreeMap::new(),
         }
+    }
+
+    #[test]
+    fn the_spread_is_each_ratio_to_the_typical_entry() {
+        let typical = read_reference(CSV, "tt.csv").unwrap();
+        // the kit's slow entries at 2, 1.5 and 1.25 times typical, ours at 1.8, 1.5 and 1.5
+        let slow = read_reference(
+            &CSV.replace("90.0,100.0", "162.0,200.0").replace("110.0,100.0", "165.0,150.0").replace("80.0,100.0", "120.0,125.0"),
+            "ss.csv",
+        )
+        .unwrap();
+        let found = spread(&slow, &typical).unwrap();
+        assert_eq!(found.matched, 3);
+        assert!((found.kit_ratio - 1.5).abs() < 1e-12 && (found.own_ratio - 1.5).abs() < 1e-12);
+        // ours over the kit's: 0.9, 1.0 and 1.2
+        assert!((found.shortfall_pct - 0.0).abs() < 1e-9, "{found:?}");
+        let rise = &found.by_table[0];
+        assert_eq!(rise.0, "cell_rise");
+        assert!((rise.1 - 5.0).abs() < 1e-9, "{found:?}");
+        assert!((found.by_table[1].1 - 0.0).abs() < 1e-9);
+        assert_eq!(found.by_table.len(), 2);
+
+        // an entry missing at the typical corner is left out; none shared fails
+        assert_eq!(spread(&slow, &typical[..2]).unwrap().matched, 2);
+        let other = read_reference(&CSV.replace("1 0", "2 2"), "other.csv").unwrap();
+        assert!(spread(&slow, &other).unwrap_err().to_string().contains("no entry of the corner"));
     }
 
     #[test]
