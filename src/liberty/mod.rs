@@ -1,5 +1,6 @@
 // Reading and writing Liberty
 
+pub mod families;
 pub mod function;
 pub mod kit;
 pub mod model;
