@@ -26,6 +26,7 @@ fn options(folder: &Path) -> Options {
         grids: folder.join("no_grids"),
         template: root().join("decks/cell.sp"),
         out: folder.join("lib"),
+        cells: root().join("cells"),
     }
 }
 

@@ -43,6 +43,7 @@ fn characterized(folder: &Path) -> Group {
         grids: folder.join("grids"),
         template: root().join("decks/cell.sp"),
         out: folder.join("lib"),
+        cells: root().join("cells"),
     };
     let pool = Pool::new(&folder.join("run"), 1).unwrap();
     characterize(&pool, &[Corner::parse(CORNER).unwrap()], &[INV.into()], &options).unwrap();

@@ -12,6 +12,7 @@ use crate::characterize::measure::Thresholds;
 use crate::characterize::run::{Arc, ArcRunner, ArcTables, CellJob, Setup, Statics, assemble, prepare_netlist, statics};
 use crate::liberty::model::CellModel;
 use crate::kit::{Corner, RcCorner, model_header};
+use crate::liberty::families::Families;
 use crate::liberty::kit::kit_header;
 use crate::liberty::supplies::check_supplies;
 use crate::liberty::writer::{LibraryDoc, write_library};
@@ -25,6 +26,8 @@ pub struct Options {
     pub grids: PathBuf,
     pub template: PathBuf,
     pub out: PathBuf,
+    /// cells/FAMILY.txt, whose order every library keeps
+    pub cells: PathBuf,
 }
 
 impl Default for Options {
@@ -35,6 +38,7 @@ impl Default for Options {
             grids: PathBuf::from("grids"),
             template: PathBuf::from("decks/cell.sp"),
             out: PathBuf::from("build/lib"),
+            cells: PathBuf::from("cells"),
         }
     }
 }
@@ -306,6 +310,7 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
 
     // one library a corner, written only when every cell of it passed
     let header = kit_header()?;
+    let families = Families::load(&options.cells)?;
     let mut failed = Vec::new();
     for corner in corners {
         let mut cells_done: Vec<CellModel> = Vec::new();
@@ -334,7 +339,7 @@ pub fn characterize(pool: &Pool, corners: &[Corner], cells: &[String], options: 
             let _ = std::fs::remove_file(&path);
             continue;
         }
-        cells_done.sort_by(|a, b| a.name.cmp(&b.name));
+        families.sort(&mut cells_done, |cell| cell.name.as_str());
         let mut notes = match corner.aged_years {
             Some(_) => {
                 let netlists: Vec<&Path> =
