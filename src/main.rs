@@ -22,6 +22,10 @@ struct Cli {
     #[arg(long, default_value = "sky130hd", global = true)]
     kit: String,
 
+    /// Folder of the workers' copies of libngspice, one a command that runs beside others
+    #[arg(long, default_value = "build/run", global = true)]
+    run_dir: PathBuf,
+
     #[command(subcommand)]
     command: Command,
 }
@@ -158,6 +162,16 @@ enum Command {
         #[arg(long, default_value = "reports/process_corners.md")]
         out: PathBuf,
     },
+    /// reports/FAMILY.md from the run of make library FAMILY=NAME and its sign-off
+    FamilyReport {
+        family: String,
+        /// The signed-off corners, the kit's first
+        #[arg(long, value_delimiter = ',', default_value = "tt_025C_1v80,tt_150C_1v80_aged10y")]
+        corners: Vec<String>,
+        /// The fresh corner at the aged corner's temperature, for the ageing ratios
+        #[arg(long, default_value = "tt_150C_1v80")]
+        fresh_twin: String,
+    },
     /// Names the worst-aged corner among two or more libraries, whatever their order
     Worst {
         #[arg(required = true, num_args = 2..)]
@@ -232,10 +246,11 @@ enum Command {
 fn run(cli: Cli) -> Result<()> {
     pufade::kit::check_kit(&cli.kit)?;
     // the fits only read files, so they run without the kit's models
-    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. } | Command::Map { .. } | Command::Worst { .. } | Command::ProcessReport { .. }) {
+    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. } | Command::Map { .. } | Command::Worst { .. } | Command::ProcessReport { .. } | Command::FamilyReport { .. }) {
         pufade::kit::pdk_root()?;
     }
     let jobs = cli.jobs;
+    let run_dir = cli.run_dir.as_path();
     match cli.command {
         Command::Ring { card, report: true, table_ii, table_iii, .. } => ring_report(&card, &table_ii, &table_iii, jobs),
         Command::Ring { card, sweep: true, table_ii, .. } => ring_sweep(&card, &table_ii, jobs),
@@ -248,16 +263,17 @@ fn run(cli: Cli) -> Result<()> {
         Command::Eq6 { write_card, card, table_ii, table_iii } => eq6(write_card, &card, &table_ii, &table_iii),
         Command::FitEq4 { file, max_stress_s } => fit_eq4(&file, max_stress_s),
         Command::Cells { out } => cells(&out),
-        Command::Age { corners, cells, card, report } => age(&corners, &cells, &card, report.as_deref(), jobs),
-        Command::Characterize { corners, cells, stats, out, rescap } => characterize(&corners, &cells, stats.as_deref(), out, &rescap, jobs),
+        Command::Age { corners, cells, card, report } => age(&corners, &cells, &card, report.as_deref(), run_dir, jobs),
+        Command::Characterize { corners, cells, stats, out, rescap } => characterize(&corners, &cells, stats.as_deref(), out, &rescap, run_dir, jobs),
         Command::BenchCharacterize { corner } => bench_characterize(&corner),
-        Command::Grid { corners, cells, extend, reach } => grid(&corners, &cells, extend, &reach, jobs),
+        Command::Grid { corners, cells, extend, reach } => grid(&corners, &cells, extend, &reach, run_dir, jobs),
         Command::LibraryReport { corners, signoff, out, verdict, title } => {
             library_report(&corners, &signoff, &out, verdict.as_deref(), &title)
         }
         Command::ProcessReport { corners, study, libs, rescap, rescap_libs, typical, verdict, out } => {
             process_report(&corners, (&study, &libs), (&rescap, &rescap_libs), &typical, verdict.as_deref(), &out)
         }
+        Command::FamilyReport { family, corners, fresh_twin } => family_report(&family, &corners, &fresh_twin),
         Command::Worst { libs, report, paths } => worst(&libs, report.as_deref(), paths.as_deref()),
         Command::Map { lib, rtl, top } => map(&lib, &rtl, &top),
         Command::Paths { corners, report, signoff } => paths(&corners, report.as_deref(), &signoff, jobs),
@@ -422,11 +438,11 @@ fn cells(out: &Path) -> Result<()> {
     Ok(())
 }
 
-fn age(corners: &[String], cells: &[String], card_path: &Path, report: Option<&Path>, jobs: usize) -> Result<()> {
+fn age(corners: &[String], cells: &[String], card_path: &Path, report: Option<&Path>, run_dir: &Path, jobs: usize) -> Result<()> {
     use pufade::nbti::age::{age_corner, render_report};
     let card = Card::load(card_path)?;
     let options = pufade::characterize::library::Options::default();
-    let pool = Pool::new(Path::new("build/run"), jobs)?;
+    let pool = Pool::new(run_dir, jobs)?;
     let mut aged = Vec::new();
     for pair in corners {
         let (name, profile) = pair.split_once('=').with_context(|| format!("--corner {pair} is not CORNER=PROFILE"))?;
@@ -451,11 +467,11 @@ fn age(corners: &[String], cells: &[String], card_path: &Path, report: Option<&P
     Ok(())
 }
 
-fn characterize(corners: &[String], cells: &[String], stats: Option<&Path>, out: PathBuf, rescap: &str, jobs: usize) -> Result<()> {
+fn characterize(corners: &[String], cells: &[String], stats: Option<&Path>, out: PathBuf, rescap: &str, run_dir: &Path, jobs: usize) -> Result<()> {
     let started = std::time::Instant::now();
     let rescap = pufade::kit::RcCorner::parse(rescap)?;
     let corners = corners.iter().map(|c| Ok(Corner { rescap, ..Corner::parse(c)? })).collect::<Result<Vec<_>>>()?;
-    let pool = Pool::new(Path::new("build/run"), jobs)?.with_progress("pufade characterize");
+    let pool = Pool::new(run_dir, jobs)?.with_progress("pufade characterize");
     let options = pufade::characterize::library::Options { out, ..Default::default() };
     let times = pufade::characterize::library::characterize(&pool, &corners, cells, &options)?;
     let mut by_cell: BTreeMap<(String, String), (f64, f64, usize)> = BTreeMap::new();
@@ -486,12 +502,12 @@ fn bench_characterize(corner: &str) -> Result<()> {
     Ok(())
 }
 
-fn grid(corners: &[String], cells: &[String], extend: bool, reach: &[String], jobs: usize) -> Result<()> {
+fn grid(corners: &[String], cells: &[String], extend: bool, reach: &[String], run_dir: &Path, jobs: usize) -> Result<()> {
     use pufade::characterize::grid::GridFile;
     use pufade::characterize::refine::Index;
     let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
     let reach = reach.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
-    let pool = Pool::new(Path::new("build/run"), jobs)?.with_progress("pufade grid");
+    let pool = Pool::new(run_dir, jobs)?.with_progress("pufade grid");
     let options = pufade::characterize::library::Options::default();
     let generated_by = format!("pufade grid at commit {}", pufade::report::commit());
     let mut failed = Vec::new();
@@ -589,6 +605,44 @@ fn process_report(
     let commit = pufade::report::commit();
     let heading = Heading { commit: &commit, verdict_line: verdict_line.as_deref(), bound_pct: KIT_MEDIAN_BOUND_PCT };
     pufade::report::write_atomic(out, &render(corners, &nominal, &keyed, (&base, base_corner), &heading)?)?;
+    eprintln!("wrote {}", out.display());
+    Ok(())
+}
+
+fn family_report(family: &str, corners: &[String], fresh_twin: &str) -> Result<()> {
+    use pufade::characterize::family_report::{FamilyLibrary, FamilyRun, left_out, render};
+    let folder = PathBuf::from("build/family").join(family);
+    let library = |corner: &str| FamilyLibrary::load(corner, &pufade::characterize::library::library_path(&folder, corner));
+    let libraries = corners.iter().map(|corner| library(corner)).collect::<Result<Vec<_>>>()?;
+    let twin = library(fresh_twin)?;
+
+    let signoff = PathBuf::from("build/signoff").join(family);
+    let report_json = signoff.join("report.json");
+    let json = std::fs::read_to_string(&report_json).with_context(|| format!("cannot read {}", report_json.display()))?;
+    let figures = pufade::characterize::report::SignoffFigures::parse(&json).with_context(|| report_json.display().to_string())?;
+    let log = folder.join("signoff.txt");
+    let log_text = std::fs::read_to_string(&log).with_context(|| format!("cannot read {}", log.display()))?;
+    let verdict_line = pufade::characterize::report::verdict_line(&log_text).with_context(|| log.display().to_string())?;
+    let pending = std::fs::read_to_string("signoff/pending").context("cannot read signoff/pending")?;
+    let families = pufade::liberty::families::Families::load(Path::new("cells"))?;
+
+    let commit = pufade::report::commit();
+    let reference = signoff.join("models").join(format!("reference.{}.csv", corners[0]));
+    let left_out = left_out(&pending, family);
+    let run = FamilyRun {
+        family,
+        commit: &commit,
+        report_json: &report_json,
+        figures: &figures,
+        verdict_line: &verdict_line,
+        libraries: &libraries,
+        fresh_twin: &twin,
+        reference: &reference,
+        left_out: &left_out,
+        cells: families.cells(family)?,
+    };
+    let out = PathBuf::from("reports").join(format!("{family}.md"));
+    pufade::report::write_atomic(&out, &render(&run)?)?;
     eprintln!("wrote {}", out.display());
     Ok(())
 }

@@ -4,5 +4,6 @@ pub mod measure;
 pub mod run;
 pub mod library;
 pub mod refine;
+pub mod family_report;
 pub mod process_report;
 pub mod report;
