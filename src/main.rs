@@ -169,6 +169,25 @@ enum Command {
         #[arg(long)]
         paths: Option<PathBuf>,
     },
+    /// Joins Liberty shards of one corner into the library that one run over all their cells writes
+    Merge {
+        #[arg(long)]
+        out: PathBuf,
+        /// A family whose every cell the library must hold, repeatable
+        #[arg(long)]
+        family: Vec<String>,
+        /// More cells the library must hold, by their full names
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// Rows NAME:liberty:CELL/CORNER/present here excuse a required cell that no shard holds
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Folder of the family lists, which set the order of the cells
+        #[arg(long, default_value = "cells")]
+        families: PathBuf,
+        #[arg(required = true)]
+        shards: Vec<PathBuf>,
+    },
     /// Maps a small design onto a written library with Yosys and proves it equal to its RTL
     Map {
         #[arg(long)]
@@ -232,7 +251,7 @@ enum Command {
 fn run(cli: Cli) -> Result<()> {
     pufade::kit::check_kit(&cli.kit)?;
     // the fits only read files, so they run without the kit's models
-    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. } | Command::Map { .. } | Command::Worst { .. } | Command::ProcessReport { .. }) {
+    if !matches!(cli.command, Command::Eq6 { .. } | Command::FitEq4 { .. } | Command::Map { .. } | Command::Merge { .. } | Command::Worst { .. } | Command::ProcessReport { .. }) {
         pufade::kit::pdk_root()?;
     }
     let jobs = cli.jobs;
@@ -259,6 +278,7 @@ fn run(cli: Cli) -> Result<()> {
             process_report(&corners, (&study, &libs), (&rescap, &rescap_libs), &typical, verdict.as_deref(), &out)
         }
         Command::Worst { libs, report, paths } => worst(&libs, report.as_deref(), paths.as_deref()),
+        Command::Merge { out, family, cells, pending, families, shards } => merge(&shards, &out, &family, &cells, &pending, &families),
         Command::Map { lib, rtl, top } => map(&lib, &rtl, &top),
         Command::Paths { corners, report, signoff } => paths(&corners, report.as_deref(), &signoff, jobs),
         Command::Burnin { profile, card, sweep } => burnin(&profile, &card, sweep, jobs),
@@ -762,6 +782,18 @@ fn burnin(profile: &Path, card: &Path, sweep: bool, jobs: usize) -> Result<()> {
     pufade::report::write_atomic(&folder.join("chains.csv"), &chains_csv(&runs, &generator))?;
     print_lines(&figures.lines());
     println!("peak_rss_mb = {:.1}", pufade::characterize::library::peak_rss_mb()?);
+    Ok(())
+}
+
+fn merge(shards: &[PathBuf], out: &Path, family: &[String], cells: &[String], pending: &Path, folder: &Path) -> Result<()> {
+    use pufade::liberty::merge::{merge_files, required_cells};
+    let families = pufade::liberty::families::Families::load(folder)?;
+    let required = required_cells(&families, family, cells)?;
+    let merged = merge_files(shards, out, &families, &required, pending)?;
+    for left in &merged.left_out {
+        eprintln!("{}: {} ({})", left.cell, left.reason, pending.display());
+    }
+    println!("{} {} cells", out.display(), merged.cells.len());
     Ok(())
 }
 

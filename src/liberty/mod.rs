@@ -3,6 +3,7 @@
 pub mod families;
 pub mod function;
 pub mod kit;
+pub mod merge;
 pub mod model;
 pub mod parser;
 pub mod supplies;

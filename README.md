@@ -48,6 +48,7 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss. It prints its progress as `pufade characterize` does. |
 | `pufade library-report` | `reports/library.md` from the written libraries and sign-off's `build/signoff/pufade/report.json`, so it runs after `signoff run signoff/pufade.toml`. It refuses a report.json whose inputs are not these libraries, by SHA-256. `--out` writes elsewhere. |
 | `pufade worst LIB LIB...` | Names the worst-aged corner among two or more libraries, with its margin over the next, whatever order they come in (see Every corner). `--report` also writes the answer as Markdown. |
+| `pufade merge --out LIB SHARD.lib...` | Joins libraries of one corner, each holding some of the cells, into the library that one run over all of them writes, byte for byte. The shards' headers must be the same text, and a cell in two shards is refused. Every cell of each `--family` list and of `--cells` must be in a shard, unless `signoff/pending` (`--pending`) has a row `NAME:liberty:CELL/CORNER/present` for it, whose reason is printed on stderr. The cells follow the order of `cells/FAMILY.txt` (`--families`). It prints the path and the number of cells, and a refused merge writes nothing. |
 | `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
 | `pufade bench-characterize` | The characteriser on the eight cells at tt_025C_1v80, with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade paths` | chain11, mixed1 and mixed2 timed by OpenSTA and simulated whole in ngspice (see Path correlation). Under sign-off it runs the corner that sign-off names and prints `error_pct`, `stage_error_pct`, and at an aged corner `shift_margin` and every path's shift. Outside it runs `--corners` (the sample's by default), and `--report` writes the tables of every path, edge and stage. |
