@@ -190,7 +190,17 @@ pub fn merge(shards: &[Shard], families: &Families, required: &[String], pending
     }
 
     let missing: Vec<&str> = required.iter().map(String::as_str).filter(|cell| !holders.contains_key(cell)).collect();
-    let left_out = excused(&missing, &first.corner, pending)?;
+    let mut left_out = excused(&missing, &first.corner, pending)?;
+
+    // a cell whose tables missed stays out even where a shard holds it
+    if pending.is_file() {
+        let text = fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
+        for (cell, reason) in listed_out(&text, &first.corner) {
+            if holders.remove(cell.as_str()).is_some() {
+                left_out.push(LeftOut { cell, reason });
+            }
+        }
+    }
 
     let mut names: Vec<&str> = holders.keys().copied().collect();
     families.sort(&mut names, |name| name);
@@ -236,6 +246,21 @@ fn same_header(first: &Shard, other: &Shard) -> Result<()> {
     )
 }
 
+/// Cells of the rows NAME:liberty:CELL/CORNER/present at `corner`, with their reasons
+fn listed_out(pending: &str, corner: &str) -> Vec<(String, String)> {
+    let suffix = format!("/{corner}/present");
+    pending
+        .lines()
+        .filter_map(|row| {
+            let row = row.trim();
+            let (key, reason) = row.split_once(char::is_whitespace).unwrap_or((row, ""));
+            let (name, item) = key.split_once(":liberty:")?;
+            let cell = item.strip_suffix(&suffix).filter(|cell| !name.is_empty() && !cell.is_empty() && !cell.contains('/'))?;
+            Some((cell.to_string(), reason.trim().to_string()))
+        })
+        .collect()
+}
+
 /// A required cell that no shard holds is left out only on a pending row
 /// NAME:liberty:CELL/CORNER/present, with its reason.
 fn excused(missing: &[&str], corner: &str, pending: &Path) -> Result<Vec<LeftOut>> {
@@ -245,15 +270,11 @@ fn excused(missing: &[&str], corner: &str, pending: &Path) -> Result<Vec<LeftOut
     let text = fs::read_to_string(pending)
         .with_context(|| format!("no shard holds {}, and the pending file {} cannot be read", missing.join(", "), pending.display()))?;
 
+    let listed = listed_out(&text, corner);
     let mut left_out = Vec::new();
     let mut unexcused = Vec::new();
     for cell in missing {
-        let suffix = format!(":liberty:{cell}/{corner}/present");
-        let reason = text.lines().find_map(|row| {
-            let row = row.trim();
-            let (key, reason) = row.split_once(char::is_whitespace).unwrap_or((row, ""));
-            key.strip_suffix(&suffix).filter(|name| !name.is_empty()).map(|_| reason.trim().to_string())
-        });
+        let reason = listed.iter().find(|(listed, _)| listed == cell).map(|(_, reason)| reason.clone());
         match reason {
             Some(reason) => left_out.push(LeftOut { cell: cell.to_string(), reason }),
             None => unexcused.push(*cell),
@@ -434,6 +455,15 @@ mod tests {
         let merged = merge_files(&shards, &out, &families(), &required, &pending).unwrap();
         assert_eq!(merged.left_out, [LeftOut { cell: "sky130_fd_sc_hd__buf_1".into(), reason: "left out: its rise misses".into() }]);
         assert_eq!(fs::read_to_string(&out).unwrap(), write_library(&library(vec![inv(), nand2()])).unwrap());
+
+        // a held cell listed at this corner is not written
+        fs::write(&pending, "x:liberty:sky130_fd_sc_hd__buf_1/tt_025C_1v80/present  left out: its rise misses
+y:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  6.1% against 5%
+").unwrap();
+        let merged = merge_files(&shards, &out, &families(), &required, &pending).unwrap();
+        assert_eq!(merged.cells, ["sky130_fd_sc_hd__nand2_1"]);
+        assert_eq!(merged.left_out.len(), 2);
+        assert_eq!(fs::read_to_string(&out).unwrap(), write_library(&library(vec![nand2()])).unwrap());
         fs::remove_dir_all(&folder).unwrap();
     }
 
