@@ -159,6 +159,38 @@ Findings of the third review of the plan
      - Two decks of 50 chains, one a worker, one rising edge to the settled stop, and the K2 and time sweep outside CI (``make burnin-sweep``).
      - The bench took 1 minute 52 seconds on two cores with a peak of 3.07 GB for the process of two workers. The sign-off step of ``.ci/run`` on a clean clone of 737c655, with the burn-in and paths benches, took 151 s on two cores, and the whole run 2156 s
 
+Findings of the fourth review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - 24
+     - The kit's slow and fast corners cannot meet the 10% median with the kit's present models, so a family run there would be lost.
+     - ``make process`` characterises the sample at ss_100C_1v60 and ff_n40C_1v95 before any family runs there and holds it to the kit's tables with sign-off's reference check, once at nominal res and cap and once at the keys ``res`` and ``cap`` (high at ss, low at ff). Both corners miss, so ``signoff/process.toml`` writes neither, and ``signoff/pending`` lists both with their medians and the other corners of each process as not written. No corner is marked ``unlike_kit``.
+     - ``make process`` at RUNCOMMIT: medians 11.01% at ss_100C_1v60 and 17.74% at ff_n40C_1v95 at either res and cap setting, and ``reports/process_corners.md`` from that run. Families run at tt_025C_1v80 and tt_150C_1v80_aged10y only.
+   * - 25
+     - The writer copied the tt header's ``voltage_map``, so a library at 1.6 V said 1.8 V for VPWR and VPB and failed sign-off's liberty check on every cell.
+     - ``KitHeader::at_supply`` moves every map entry at the header's supply to the corner's VDD and keeps the grounds at 0 V, and ``nom_voltage`` and the operating conditions follow the corner. Each library is read back before it is written and ``check_supplies`` refuses it unless every supply attribute agrees with its corner.
+     - ``a_library_at_1v6_reads_back_every_supply_at_1v6`` in ``src/liberty/writer.rs``, ``every_supply_entry_follows_the_corner`` in ``src/liberty/kit.rs``, ``one_entry_left_at_1v8_fails_naming_it`` and ``a_microvolt_is_the_limit`` in ``src/liberty/supplies.rs``. Sign-off's liberty check passed on both process corners in ``make process``.
+   * - 26
+     - The budgets of release 5 did not fit: every grid refined again at every corner, and the CI budget without the family representatives.
+     - Families run at two corners and are refined once. Each family is one issue, measured under five hours on eight cores, the complex family is cut in two by input count, and the characteriser's cost comes first. A representative joins CI only where a family brings a new kind of arc or pin.
+     - Not built yet: the families and their timing come with ``make library FAMILY=...`` (release 5, part 1 on), the characteriser's cost with its own issue.
+   * - 27
+     - Sign-off does not simulate ``three_state_disable`` arcs or an output's capacitance, so a disable delay at 50% instead of 10% or swapped 0-to-Z and 1-to-Z tables would pass.
+     - A second simulation of one disable entry on each edge and of Z's capacitance with the driver off, tight enough to catch a factor of 2 or a swapped edge, with planted patches for both faults.
+     - Not built yet: the three-state cells and their tests.
+   * - 28
+     - Holding a disabled Z at half the supply hides the stress of einvn_1's data PMOS on a bus held high, so its shift came out 7% to 12% low.
+     - A profile gives each three-state output its bus's high probability while disabled (``bus_high``, 0.5 by default), and each disabled vector runs with Z driven to each rail, weighted by it.
+     - Not built yet: the three-state cells and the hand calculation of einvn_1's shifts in ``tests/age.rs``.
+
 Findings of the review of the landed tree
 -----------------------------------------
 

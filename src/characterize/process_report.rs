@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail, ensure};
 
-use crate::characterize::report::{SignoffFigures, opening_notes};
+use crate::characterize::report::{SignoffFigures, closest_to_bound, opening_notes};
 use crate::liberty::parser::{self, Group};
 use crate::liberty::tables::{TABLE_KINDS, timing_tables};
 
@@ -254,7 +254,7 @@ pub fn render(corners: &[String], nominal: &Run, keyed: &Run, typical: (&Run, &s
     }
     let _ = writeln!(
         text,
-        "\nThe error of an entry is our table against the kit's at the same slew and load, over the kit's value. The kit median is sign-off's figure over every delay and slew entry, and its bound is {}%. The signed median is negative where our tables are faster than the kit's. The per-cell and per-table medians are ours, from the same entries, and our whole median agrees with sign-off's to {MEDIAN_AGREEMENT_PCT} points. The worst entry is the largest relative error of a delay or slew entry against sign-off's own ngspice run.\n",
+        "\nThe error of an entry is our table against the kit's at the same slew and load, over the kit's value. The kit median is sign-off's figure over every delay and slew entry, and its bound is {}%. The signed median is negative where our tables are faster than the kit's. The per-cell and per-table medians are ours, from the same entries, and our whole median agrees with sign-off's to {MEDIAN_AGREEMENT_PCT} points. The worst entry is the delay or slew entry that uses most of sign-off's allowance against its own ngspice run (5% or 2 ps, the larger).\n",
         heading.bound_pct
     );
 
@@ -266,16 +266,17 @@ pub fn render(corners: &[String], nominal: &Run, keyed: &Run, typical: (&Run, &s
         let level = keyed.rescap(corner)?;
         let moved = largest_difference_pct(&nominal.libraries[corner].1, &keyed.libraries[corner].1)
             .with_context(|| format!("{corner}: the libraries at res and cap nominal and {level}"))?;
-        let worst = nominal.figures.worst(corner).with_context(|| format!("{} has no arcs entry at {corner}", nominal.report_json.display()))?;
+        let worst = closest_to_bound(nominal.figures.arcs.iter().filter(|arc| arc.item.split('/').nth(1) == Some(corner.as_str())))
+            .with_context(|| format!("{} has no arcs entry at {corner}", nominal.report_json.display()))?;
         let written = if median <= heading.bound_pct { "yes" } else { "no, the median is above the bound" };
         let _ = writeln!(
             text,
-            "| {corner} | {} | {median:.2}% | {:+.2}% ({}) | {:.2}% (res and cap {level}) | {moved:.4}% | {:.2}% ({}) | {written} |",
+            "| {corner} | {} | {median:.2}% | {:+.2}% ({}) | {:.2}% (res and cap {level}) | {moved:.4}% | {}, {} | {written} |",
             whole.count,
             whole.signed_pct,
             whole.side(),
             keyed.signoff_median(corner)?,
-            worst.percent(),
+            worst.describe(),
             worst.item,
         );
     }
@@ -319,21 +320,16 @@ pub fn render(corners: &[String], nominal: &Run, keyed: &Run, typical: (&Run, &s
         cells.dedup();
         for cell in cells {
             let medians = nominal.medians(corner, |entry| entry.cell == cell)?;
-            let worst = nominal
-                .figures
-                .arcs
-                .iter()
-                .filter(|arc| arc.item.split('/').take(2).eq([cell, corner.as_str()]))
-                .max_by(|a, b| a.percent().total_cmp(&b.percent()))
+            let worst = closest_to_bound(nominal.figures.arcs.iter().filter(|arc| arc.item.split('/').take(2).eq([cell, corner.as_str()])))
                 .with_context(|| format!("{} has no arcs entry of {cell} at {corner}", nominal.report_json.display()))?;
             let _ = writeln!(
                 text,
-                "| {} | {} | {:.2}% | {:+.2}% | {:.2}% ({}) |",
+                "| {} | {} | {:.2}% | {:+.2}% | {}, {} |",
                 cell.trim_start_matches(crate::liberty::kit::CELL_PREFIX),
                 medians.count,
                 medians.error_pct,
                 medians.signed_pct,
-                worst.percent(),
+                worst.describe(),
                 worst.item.splitn(3, '/').nth(2).unwrap_or(&worst.item),
             );
         }

@@ -10,7 +10,7 @@ use serde_json::Value;
 use crate::liberty::tables::bilinear;
 use crate::kit::Corner;
 use crate::liberty::parser::Group;
-use crate::liberty::tables::{axis_centre, timing_tables};
+use crate::liberty::tables::{ArcKey, axis_centre, timing_tables};
 use crate::report::sha256;
 
 /// One delay or slew entry that sign-off compared with its own ngspice run
@@ -22,10 +22,35 @@ pub struct ArcError {
     pub ngspice_ps: f64,
 }
 
+/// Sign-off's allowance on a delay or slew entry: 5% of ngspice or 2 ps, the larger
+pub const ALLOWANCE_SHARE: f64 = 0.05;
+pub const ALLOWANCE_FLOOR_PS: f64 = 2.0;
+
 impl ArcError {
     pub fn percent(&self) -> f64 {
         100.0 * (self.table_ps - self.ngspice_ps).abs() / self.ngspice_ps.abs()
     }
+
+    /// The share of sign-off's allowance that the entry uses, 1 at the bound
+    pub fn used(&self) -> f64 {
+        (self.table_ps - self.ngspice_ps).abs() / (ALLOWANCE_SHARE * self.ngspice_ps.abs()).max(ALLOWANCE_FLOOR_PS)
+    }
+
+    /// e.g. "2.82% (2.31 ps, 0.56 of the allowance)"
+    pub fn describe(&self) -> String {
+        format!("{:.2}% ({:.2} ps, {:.2} of the allowance)", self.percent(), (self.table_ps - self.ngspice_ps).abs(), self.used())
+    }
+}
+
+/// The entry that uses most of sign-off's allowance, among those kept; ties go to the earlier
+pub fn closest_to_bound<'a>(arcs: impl Iterator<Item = &'a ArcError>) -> Option<&'a ArcError> {
+    let mut worst: Option<&ArcError> = None;
+    for arc in arcs {
+        if worst.is_none_or(|w| arc.used() > w.used()) {
+            worst = Some(arc);
+        }
+    }
+    worst
 }
 
 /// What the report takes from sign-off's report.json
@@ -136,42 +161,64 @@ pub fn opening_notes(text: &str) -> Vec<String> {
         .collect()
 }
 
-// aged over fresh at the geometric centre of the fresh table's axes
-fn ageing_rows(aged: &Written, fresh: &Written) -> Result<Vec<String>> {
-    let aged_arcs = timing_tables(&aged.library).with_context(|| aged.path.display().to_string())?;
-    let fresh_arcs = timing_tables(&fresh.library).with_context(|| fresh.path.display().to_string())?;
-    let mut rows = Vec::new();
-    for (key, fresh_tables) in &fresh_arcs {
-        let Some(aged_tables) = aged_arcs.get(key) else {
-            rows.push(format!("| {} | {} | not in the aged library | | | |", aged.corner.name, key.label()));
-            continue;
-        };
-        let rise = fresh_tables.get("cell_rise").with_context(|| format!("{} has no cell_rise at {}", key.label(), fresh.corner.name))?;
-        let (slew_ns, load_pf) = (axis_centre(&rise.slews_ns), axis_centre(&rise.loads_pf));
-        let mut ratios = Vec::new();
-        for kind in ["cell_rise", "cell_fall"] {
-            let (Some(old), Some(new)) = (fresh_tables.get(kind), aged_tables.get(kind)) else {
-                bail!("{} lacks {kind} at {} or {}", key.label(), fresh.corner.name, aged.corner.name);
-            };
-            let ratio = bilinear(new, slew_ns, load_pf)? / bilinear(old, slew_ns, load_pf)?;
-            ratios.push(format!("{ratio:.3}"));
-        }
-        rows.push(format!(
-            "| {} | {} | {slew_ns:.4} | {load_pf:.5} | {} | {} |",
-            aged.corner.name,
-            key.label(),
-            ratios[0],
-            ratios[1]
-        ));
-    }
-    Ok(rows)
+/// One timing group's aged over fresh delays at the geometric centre of the
+/// fresh table's axes, or None where the aged library lacks the group
+pub struct CentreRatio {
+    pub key: ArcKey,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    /// cell_rise and cell_fall, aged over fresh
+    pub ratios: Option<(f64, f64)>,
 }
 
-fn timing_groups(cell: &Group) -> usize {
+pub fn centre_ratios(aged: &Group, fresh: &Group) -> Result<Vec<CentreRatio>> {
+    let aged_arcs = timing_tables(aged)?;
+    let fresh_arcs = timing_tables(fresh)?;
+    let mut found = Vec::new();
+    for (key, fresh_tables) in fresh_arcs {
+        let rise = fresh_tables.get("cell_rise").with_context(|| format!("{} has no cell_rise in the fresh library", key.label()))?;
+        let (slew_ns, load_pf) = (axis_centre(&rise.slews_ns), axis_centre(&rise.loads_pf));
+        let ratios = match aged_arcs.get(&key) {
+            None => None,
+            Some(aged_tables) => {
+                let mut pair = [0.0; 2];
+                for (slot, kind) in ["cell_rise", "cell_fall"].into_iter().enumerate() {
+                    let (Some(old), Some(new)) = (fresh_tables.get(kind), aged_tables.get(kind)) else {
+                        bail!("{} lacks {kind} in the fresh or the aged library", key.label());
+                    };
+                    pair[slot] = bilinear(new, slew_ns, load_pf)? / bilinear(old, slew_ns, load_pf)?;
+                }
+                Some((pair[0], pair[1]))
+            }
+        };
+        found.push(CentreRatio { key, slew_ns, load_pf, ratios });
+    }
+    Ok(found)
+}
+
+fn ageing_rows(aged: &Written, fresh: &Written) -> Result<Vec<String>> {
+    let ratios = centre_ratios(&aged.library, &fresh.library)
+        .with_context(|| format!("{} over {}", aged.path.display(), fresh.path.display()))?;
+    Ok(ratios
+        .iter()
+        .map(|found| match found.ratios {
+            None => format!("| {} | {} | not in the aged library | | | |", aged.corner.name, found.key.label()),
+            Some((rise, fall)) => format!(
+                "| {} | {} | {:.4} | {:.5} | {rise:.3} | {fall:.3} |",
+                aged.corner.name,
+                found.key.label(),
+                found.slew_ns,
+                found.load_pf
+            ),
+        })
+        .collect())
+}
+
+pub fn timing_groups(cell: &Group) -> usize {
     cell.groups_of("pin").map(|pin| pin.groups_of("timing").count()).sum()
 }
 
-fn grid(cell: &Group) -> Option<(usize, usize)> {
+pub fn grid(cell: &Group) -> Option<(usize, usize)> {
     let table = cell.groups_of("pin").flat_map(|pin| pin.groups_of("timing")).flat_map(|timing| timing.groups_of("cell_rise")).next()?;
     let length = |key: &str| table.complex(key).map(|args| args[0].split(',').count());
     Some((length("index_1")?, length("index_2")?))
@@ -306,6 +353,23 @@ mod tests {
     const SLOW: &str = r#"{"name": "c/tt_025C_1v80/slew/A-Y/rise", "table_ps": 71.4, "ngspice_ps": [42.61, 71.31]}"#;
     const FAST: &str = r#"{"name": "c/tt_025C_1v80/delay/A-Y/fall", "table_ps": 20.5, "ngspice_ps": 20.4}"#;
     const HOT: &str = r#"{"name": "c/tt_150C_1v80/delay/A-Y/fall", "table_ps": 30.0, "ngspice_ps": [29.0]}"#;
+
+    #[test]
+    fn the_entry_closest_to_its_allowance_in_either_order() {
+        let entry = |table_ps: f64, ngspice_ps: f64| ArcError { item: format!("{table_ps}/{ngspice_ps}"), table_ps, ngspice_ps };
+        // 0.7 ps on -1.35 ps is 52% but a third of the 2 ps floor; 4.9 ps on 100 ps is 0.98 of 5%
+        let small = entry(-2.05, -1.35);
+        let large = entry(104.9, 100.0);
+        for order in [[&small, &large], [&large, &small]] {
+            assert_eq!(closest_to_bound(order.into_iter()).unwrap().item, large.item);
+        }
+        assert!((small.used() - 0.35).abs() < 1e-9 && (large.used() - 0.98).abs() < 1e-9);
+        // just past the 2 ps floor and just past 5%
+        assert!(entry(12.01, 10.0).used() > 1.0 && entry(11.99, 10.0).used() < 1.0);
+        assert!(entry(210.1, 200.0).used() > 1.0 && entry(209.9, 200.0).used() < 1.0);
+        assert_eq!(large.describe(), "4.90% (4.90 ps, 0.98 of the allowance)");
+        assert!(closest_to_bound([].into_iter()).is_none());
+    }
 
     #[test]
     fn error_against_the_slowest_state() {

@@ -9,6 +9,7 @@ On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared l
     make            # extract the sample's cells, age them, characterise them at three corners, sign the Liberty off
     make test       # the test suite, which .ci/run calls
     make full       # outside CI: both profiles, all six corners, signoff/full.toml
+    make process    # outside CI: the sample at the kit's slow and fast corners, signoff/process.toml
 
 `make` runs `pufade age`, `pufade characterize`, `signoff run signoff/pufade.toml` (whose benches time the paths and run the burn-in) and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`). `make paths-report` then writes the paths' report with its histograms, and `make burnin-sweep` the burn-in study.
 
@@ -44,8 +45,9 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade idvg` | The Id-Vg bench on inv_1 at tt_125C_1v80. It prints `shift_error_mv`, `nmos_shift_mv`, `current_error_pct` and the four PMOS thresholds, and reads the same sign-off variables as `pufade ring`. |
 | `pufade calibrate` | Finds A by bisection on ring runs, so that R_D at 1,000 s of DC stress is 0.711% (Table II at Vbs = 0), and writes it into the model card with the commit named. `--check` only compares. |
 | `pufade age` | Aged netlists of the sample's cells for a mission profile, `build/CORNER/CELL.sp`, and with `--report` the table of every PMOS's alpha and dVth (see Ageing the cells) |
-| `pufade characterize` | Liberty of the sample's cells at its corners (tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y), `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids (the start grid for a cell with none). An aged corner takes the netlists that `pufade age` wrote. `--corners` and `--cells` take comma-separated lists, `--out` another folder. It prints on stderr, as jobs finish, how many of how many are done and the time taken, and the paths of the libraries on stdout. |
-| `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss. It prints its progress as `pufade characterize` does. |
+| `pufade characterize` | Liberty of the sample's cells at its corners (tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y), `build/lib/CORNER/pufade_CORNER.lib`, on the committed grids (the start grid for a cell with none). An aged corner takes the netlists that `pufade age` wrote. `--corners` and `--cells` take comma-separated lists, `--out` another folder, and `--rescap low` or `high` sets the kit's resistor and capacitor models as sign-off's corner keys `res` and `cap` do. It prints on stderr, as jobs finish, how many of how many are done and the time taken, and the paths of the libraries on stdout. |
+| `pufade grid` | Refines each cell's index outside CI and writes `grids/CELL.toml`, or fails naming the centres that still miss. It prints its progress as `pufade characterize` does. `--extend` starts from the committed grid with its last load moved out to the greatest max_capacitance of the corners, and `--reach` names corners whose max_capacitance the load axis must reach without refining on their tables. |
+| `pufade process-report` | `reports/process_corners.md` from the sign-off runs of `make process` (see Slow and fast corners) |
 | `pufade library-report` | `reports/library.md` from the written libraries and sign-off's `build/signoff/pufade/report.json`, so it runs after `signoff run signoff/pufade.toml`. It refuses a report.json whose inputs are not these libraries, by SHA-256. `--out` writes elsewhere. |
 | `pufade worst LIB LIB...` | Names the worst-aged corner among two or more libraries, with its margin over the next, whatever order they come in (see Every corner). `--report` also writes the answer as Markdown. |
 | `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
@@ -160,6 +162,35 @@ The run at commit 6939314 ended in `SIGNOFF PASS full`, with the paths bench of 
 | tt_150C_1v80_aged10y | extrapolated | 2.33%, fa_1 A to SUM with B low and CIN high, rising, between grid points |
 
 `pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. Each conditional group counts under its own condition. On the four hot libraries of that run (`reports/worst_corner.md`, 48 timing groups) it names tt_150C_1v80_aged10y, at a mean of 591.48 ps, 18.51 ps (3.23%) above tt_125C_1v80_aged10y. The fresh libraries follow at 464.30 ps (125 C) and 459.06 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
+
+### Slow and fast corners
+
+A part is signed off at the slow corner for setup and at the fast one for hold, so the sample was characterised at two of the kit's process corners, ss_100C_1v60 and ff_n40C_1v95, and held to the kit's own tables there before any family runs at them. The models are the kit's present `ss` and `ff` sections of `libs.tech/combined`, included file by file as at tt. Every supply attribute of a library follows its corner: `nom_voltage`, the operating conditions and each `voltage_map` entry that the kit's header puts at its supply (VPWR, VPB, KAPWR, LOWLVPWR, VPWRIN) move to the corner's VDD, and the grounds stay at 0 V. The units, thresholds, slew derate and driver model are the tt header's. Each library is read back before it is written, and `check_supplies` (`src/liberty/supplies.rs`) refuses it unless its operating conditions, `nom_voltage`, `nom_temperature` and every map entry agree with the corner to a microvolt.
+
+`make process` characterises the sample at both corners and at tt_025C_1v80, characterises the two process corners again with the kit's resistor and capacitor models at their slow end at ss and their fast end at ff (`pufade characterize --rescap high` or `low`, sign-off's corner keys `res` and `cap`), and runs three sign-offs:
+
+| Configuration | Corners | What it is for |
+|---|---|---|
+| `signoff/process_study.toml` | ss_100C_1v60, ff_n40C_1v95, every library present | each corner's median against the kit's tables |
+| `signoff/process_rescap.toml` | the same at `res` and `cap` high at ss and low at ff | the medians with the resistor and capacitor corners |
+| `signoff/process.toml` | tt_025C_1v80 and the two process corners, only the corners that met the median with a `lib` | what we write |
+
+A study run fails where a median misses, which is its finding. `pufade process-report` then writes `reports/process_corners.md` from the three runs: each corner's median, signed median and worst entry against sign-off's ngspice, each cell's and each table kind's median, and each corner's distance from tt in the kit's tables and in ours.
+
+`make process` at commit RUNCOMMIT took RUNTIME on eight cores. Sign-off's arcs check passed at both corners, so our tables agree with sign-off's own ngspice there as at tt, and its liberty check passed with the supplies at 1.6 V and 1.95 V. Both medians miss:
+
+| Corner | Kit median | Signed median | At the res and cap keys | Kit's ratio to tt_025C_1v80 | Our ratio |
+|---|---:|---:|---:|---:|---:|
+| ss_100C_1v60 | 11.01% | -10.62%, ours faster | 11.01% (high) | 1.706 | 1.468 |
+| ff_n40C_1v95 | 17.74% | +17.74%, ours slower | 17.74% (low) | 0.696 | 0.779 |
+
+So `signoff/process.toml` writes neither corner, and `signoff/pending` lists both with their medians, with ss_n40C_1v60, ss_150C_1v60 and ff_100C_1v95 as not written, because the process failed and not the corner. tt_025C_1v80 stands in the configuration, since sign-off judges nothing where no corner has a library, and it ends in SIGNOFF OPEN. No corner is marked `unlike_kit`.
+
+Two things were tried to narrow the cause. The res and cap keys move no table at all (0.0000% at any entry), because the extracted cells hold no resistor or capacitor device of the kit, and their parasitics are plain capacitors. Set against tt_025C_1v80, where our tables lie 4.3% slow of the kit's on the median, the process corners part from the kit by far more than that: the kit's shipped ss tables are 1.71 times its tt tables, while the kit's present ss models give 1.47 times our tt tables, and the falling edges, which the NMOS carry, fall short by 19% against 11% for the rising ones. At ff the kit's tables are 0.70 times its tt ones and ours 0.78. So the kit's shipped slow and fast tables span a wider spread than its present models do, whatever our method adds at tt, and a library made from these models cannot meet the kit's tables there. The kit does not state how its shipped tables were made.
+
+The ff corner drives harder, and its max_capacitance passed the last load of three grids (0.0840, 0.0841 and 0.0842 pF against 0.0785, 0.0750 and 0.0788 pF for xnor2_1, nor4_2 and a2bb2oi_1). `pufade grid --extend --corners tt_025C_1v80,tt_150C_1v80 --reach ss_100C_1v60,ff_n40C_1v95` moved each last load out (to 0.0849, 0.0850 and 0.0851 pF) and refined on the tt corners, which added no point to any of the three, and the six samples in `liberty/` were rebuilt on them. A refinement that also took the process corners' tables added 8, 2 and 5 points and was not kept, because neither corner is written and it would have added about a quarter to the runs of CI's sample.
+
+The first run at -40 C also found a fault in the leakage operating point. At reltol 1e-4 the devices' picoampere currents carry more rounding noise than the tolerance, so Newton, gmin stepping and source stepping all failed, and ngspice's fallback left a point whose source currents did not balance: clkbuf_8 with A high read -202 nW against sign-off's 18.9 pW. The leakage operating points now run at ngspice's own reltol of 1e-3, which moves the tt leakage by about 1e-5 of itself, and the currents of every source to ground must balance within 1% of the draw or 0.1 pA, or the run fails (`an_operating_point_must_balance_its_sources` in `src/characterize/measure.rs`).
 
 ### Runs
 
