@@ -148,9 +148,9 @@ The device models of sky130 are qualified up to 125 C, so a corner above that (t
 
 ### Every corner
 
-`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took 15.5 minutes on six cores at commit 6939314. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
+`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took 8 minutes 7 seconds on eight cores at commit 0618eae. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
 
-The run at commit 6939314 ended in `SIGNOFF PASS full`, with the paths bench of release 3 (see Path correlation) among its rows. All 2651 arcs items passed, and the median error against the kit's tables is 5.84% at tt_025C_1v80 and 5.20% at tt_100C_1v80, the two corners where the kit ships Liberty (5.18% and 4.51% at commit 64d7b0d, before the conditional groups).
+The run at commit 0618eae ended in `SIGNOFF PASS full`, with the paths bench of release 3 (see Path correlation) among its rows. All 2651 arcs items passed, and the median error against the kit's tables is 5.84% at tt_025C_1v80 and 5.20% at tt_100C_1v80, the two corners where the kit ships Liberty (5.18% and 4.51% at commit 64d7b0d, before the conditional groups). The grids of that run are the ones that reach the fast corner's max_capacitance (see Slow and fast corners), which moved no figure of this section but the worst-corner means.
 
 | Corner | Device models | Worst entry against sign-off's ngspice |
 |---|---|---|
@@ -161,7 +161,7 @@ The run at commit 6939314 ended in `SIGNOFF PASS full`, with the paths bench of 
 | tt_150C_1v80 | extrapolated | 2.60%, fa_1 CIN to SUM with A high and B low, rising, between grid points |
 | tt_150C_1v80_aged10y | extrapolated | 2.33%, fa_1 A to SUM with B low and CIN high, rising, between grid points |
 
-`pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. Each conditional group counts under its own condition. On the four hot libraries of that run (`reports/worst_corner.md`, 48 timing groups) it names tt_150C_1v80_aged10y, at a mean of 591.48 ps, 18.51 ps (3.23%) above tt_125C_1v80_aged10y. The fresh libraries follow at 464.30 ps (125 C) and 459.06 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
+`pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. Each conditional group counts under its own condition. On the four hot libraries of that run (`reports/worst_corner.md`, 48 timing groups) it names tt_150C_1v80_aged10y, at a mean of 599.94 ps, 18.85 ps (3.24%) above tt_125C_1v80_aged10y. The fresh libraries follow at 470.68 ps (125 C) and 465.37 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
 
 ### Slow and fast corners
 
@@ -177,7 +177,7 @@ A part is signed off at the slow corner for setup and at the fast one for hold, 
 
 A study run fails where a median misses, which is its finding. `pufade process-report` then writes `reports/process_corners.md` from the three runs: each corner's median, signed median and worst entry against sign-off's ngspice, each cell's and each table kind's median, and each corner's distance from tt in the kit's tables and in ours.
 
-`make process` at commit RUNCOMMIT took RUNTIME on eight cores. Sign-off's arcs check passed at both corners, so our tables agree with sign-off's own ngspice there as at tt, and its liberty check passed with the supplies at 1.6 V and 1.95 V. Both medians miss:
+`make process` at commit c8d8e09 took 5 minutes 33 seconds on eight cores. Sign-off's arcs check passed at both corners, so our tables agree with sign-off's own ngspice there as at tt, and its liberty check passed with the supplies at 1.6 V and 1.95 V. Both medians miss:
 
 | Corner | Kit median | Signed median | At the res and cap keys | Kit's ratio to tt_025C_1v80 | Our ratio |
 |---|---:|---:|---:|---:|---:|
@@ -252,7 +252,7 @@ ngspice then runs each path whole from `decks/path.sp` on the corner's cell netl
 | `shift_margin` | At an aged corner, chain11's ngspice shift, aged over fresh, over twice the summed stage tolerance max(5% of the fresh stage delay, 2 ps), the worse edge | `path_shift_margin`, at least 1 at tt_150C_1v80_aged10y |
 | `shift_pct_PATH_EDGE` | Each path's shift as a share of its fresh delay | printed |
 
-`make full` at commit 6939314 ended in `SIGNOFF PASS full`. `reports/paths.md` holds every path, edge and stage at the six corners, from `pufade paths --report` at commit 05e150f, which gave the same figures as that run:
+`make full` at commit 0618eae ended in `SIGNOFF PASS full`. `reports/paths.md` holds every path, edge and stage at the six corners, from `pufade paths --report` in that run, with the same figures as at commit 6939314:
 
 | Corner | error_pct | stage_error_pct | shift_margin | chain11 shift (rise, fall) |
 |---|---:|---:|---:|---|
@@ -282,7 +282,7 @@ Tests hold each figure that sign-off does not simulate again: the path delay aga
 
 A value on a bin edge counts in the bin above it, values outside the edges are counted apart rather than dropped, and a missing or NaN value fails the report. Under each error histogram the report lists the classes whose mean lies further than 5% (sign-off's cell bound) from zero.
 
-In the run of commit 0ba1e11 on the libraries of `make full` at 6939314, every one of sign-off's 2304 delay and slew entries at the six corners lies within 3% of its ngspice run (2.93% at worst). The path stages spread wider. Their delays sit 2.2% to 3.0% fast on the mean at each corner (46 stages a corner), with clkbuf_8's rising output and nor4_2 from C falling the only classes past 5%. Their output slews are where OpenSTA's view of a path departs from ngspice. a2bb2oi_1 with B1 and B2 low passes on a rising slew 56% to 59% above ngspice's, fa_1 CIN to SUM with A and B high a falling one 19% to 32% above, and xnor2_1 A to Y with B high a rising one more than twice ngspice's, each the slowest group's slew of the pin pair that case analysis disables. inv_1's falling slew in chain11, on the other hand, is 10% to 13% short of ngspice's at every corner. At 150 C, ten years of ageing slow the path stages by 1.33 on the mean where the output rises (the pull-up PMOS carries the edge) and by 1.13 where it falls, and the library entries by 1.35 and 1.14.
+In `make full` at commit 0618eae, every one of sign-off's 2304 delay and slew entries at the six corners lies within 3% of its ngspice run (2.93% at worst). The path stages spread wider. Their delays sit 2.2% to 3.0% fast on the mean at each corner (46 stages a corner), with clkbuf_8's rising output and nor4_2 from C falling the only classes past 5%. Their output slews are where OpenSTA's view of a path departs from ngspice. a2bb2oi_1 with B1 and B2 low passes on a rising slew 56% to 59% above ngspice's, fa_1 CIN to SUM with A and B high a falling one 19% to 32% above, and xnor2_1 A to Y with B high a rising one more than twice ngspice's, each the slowest group's slew of the pin pair that case analysis disables. inv_1's falling slew in chain11, on the other hand, is 10% to 13% short of ngspice's at every corner. At 150 C, ten years of ageing slow the path stages by 1.33 on the mean where the output rises (the pull-up PMOS carries the edge) and by 1.13 where it falls, and the library entries by 1.35 and 1.14.
 
 `pufade worst --paths reports/paths.csv` also ranks the corners by the mean ngspice delay of the three paths over both edges, and `reports/worst_corner.md` sets the two rankings side by side. On the four hot libraries both name tt_150C_1v80_aged10y (1261.23 ps against 1217.43 ps at tt_125C_1v80_aged10y by path), and both put tt_125C_1v80 ahead of tt_150C_1v80.
 
