@@ -23,22 +23,36 @@ PARALLEL = parallel --halt now,fail=1 --jobs $(SHARD_JOBS) $(SHARD_HOSTS)
 SAMPLE_CORNERS = tt_025C_1v80=none tt_150C_1v80=none tt_150C_1v80_aged10y=none
 SAMPLE_SHARDS = sky130_fd_sc_hd__fa_1,sky130_fd_sc_hd__clkbuf_8,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1 \
 	sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__nor4_2,sky130_fd_sc_hd__xnor2_1,sky130_fd_sc_hd__mux2_2
+SAMPLE_CELLS = $(subst $(comma),$(space),$(SAMPLE_SHARDS))
 
-.PHONY: family-inputs grids library sample-shards
+.PHONY: family-inputs grids sample-grids library sample-shards
 
 family-inputs:
 	@[ -n "$(FAMILY)" ] && [ -f cells/$(FAMILY).txt ] && [ -f signoff/$(FAMILY).toml ] || \
 		{ echo "FAMILY=NAME needs cells/NAME.txt and signoff/NAME.toml"; exit 1; }
 	signoff extract signoff/$(FAMILY).toml
 
-# one cell a job, at the family's corners
+# One cell a job, at the family's corners, from the start grid. The grids are
+# written beside the run and copied into grids/ at the end, so that every job
+# names the same clean commit. A cell of the CI sample keeps its committed
+# grid, which make sample-grids extends over the sample's corners and the
+# families' together.
 grids: build family-inputs
-	rm -rf $(FAMILY_DIR)/grids && mkdir -p $(FAMILY_DIR)/grids
-	tail -n +2 cells/$(FAMILY).txt | $(PARALLEL) \
+	rm -rf $(FAMILY_DIR)/grids && mkdir -p $(FAMILY_DIR)/grids/out
+	tail -n +2 cells/$(FAMILY).txt | grep -v -x -F $(foreach cell,$(SAMPLE_CELLS),-e $(cell)) | \
+	parallel --halt never --jobs $(SHARD_JOBS) $(SHARD_HOSTS) \
 		'$(PUFADE) --run-dir $(FAMILY_DIR)/grids/{#} -j 1 age --corner $(FAMILY_AGED) --cells {} > $(FAMILY_DIR)/grids/{#}.log 2>&1 && \
-		 $(PUFADE) --run-dir $(FAMILY_DIR)/grids/{#} -j 1 grid --corners $(GRID_CORNERS) --cells {} >> $(FAMILY_DIR)/grids/{#}.log 2>&1 \
-		 || { echo "grid of {} failed ($(FAMILY_DIR)/grids/{#}.log)"; exit 1; }'
+		 $(PUFADE) --run-dir $(FAMILY_DIR)/grids/{#} -j 1 grid --corners $(GRID_CORNERS) --out $(FAMILY_DIR)/grids/out --cells {} >> $(FAMILY_DIR)/grids/{#}.log 2>&1 \
+		 || { echo "grid of {} failed ($(FAMILY_DIR)/grids/{#}.log)"; exit 1; }'; status=$$?; \
+	cp $(FAMILY_DIR)/grids/out/*.toml grids/ 2>/dev/null; exit $$status
 
+# the sample's committed grids, extended over every corner that a sample cell is written at
+sample-grids: build
+	signoff extract signoff/pufade.toml
+	$(PUFADE) age --corner $(FAMILY_AGED)
+	$(PUFADE) grid --extend --corners tt_025C_1v80,tt_150C_1v80,tt_150C_1v80_aged10y --reach ss_100C_1v60,ff_n40C_1v95 \
+		--out build/sample-grids --cells $(subst $(space),$(comma),$(SAMPLE_CELLS))
+	cp build/sample-grids/*.toml grids/
 
 # A failed shard stops the run before any merge, and the folder holds no
 # library from an earlier run.

@@ -124,6 +124,9 @@ enum Command {
         /// More corners whose max_capacitance the load axis must reach, without refining on their tables
         #[arg(long, value_delimiter = ',')]
         reach: Vec<String>,
+        /// Folder the grids are written to; --extend reads the committed ones in grids/
+        #[arg(long, default_value = "grids")]
+        out: PathBuf,
     },
     /// reports/library.md from the written libraries and sign-off's report on them (after signoff run signoff/pufade.toml)
     LibraryReport {
@@ -295,7 +298,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Age { corners, cells, card, report } => age(&corners, &cells, &card, report.as_deref(), run_dir, jobs),
         Command::Characterize { corners, cells, stats, out, rescap } => characterize(&corners, &cells, stats.as_deref(), out, &rescap, run_dir, jobs),
         Command::BenchCharacterize { corner } => bench_characterize(&corner),
-        Command::Grid { corners, cells, extend, reach } => grid(&corners, &cells, extend, &reach, run_dir, jobs),
+        Command::Grid { corners, cells, extend, reach, out } => grid(&corners, &cells, extend, &reach, &out, run_dir, jobs),
         Command::LibraryReport { corners, signoff, out, verdict, title } => {
             library_report(&corners, &signoff, &out, verdict.as_deref(), &title)
         }
@@ -532,7 +535,7 @@ fn bench_characterize(corner: &str) -> Result<()> {
     Ok(())
 }
 
-fn grid(corners: &[String], cells: &[String], extend: bool, reach: &[String], run_dir: &Path, jobs: usize) -> Result<()> {
+fn grid(corners: &[String], cells: &[String], extend: bool, reach: &[String], out: &Path, run_dir: &Path, jobs: usize) -> Result<()> {
     use pufade::characterize::grid::GridFile;
     use pufade::characterize::refine::Index;
     let corners = corners.iter().map(|c| Corner::parse(c)).collect::<Result<Vec<_>>>()?;
@@ -565,7 +568,7 @@ fn grid(corners: &[String], cells: &[String], extend: bool, reach: &[String], ru
             slews_ns: refinement.index.slews_ns,
             loads_pf: refinement.index.loads_pf,
         };
-        grid.save(&GridFile::path(&options.grids, cell))?;
+        grid.save(&GridFile::path(out, cell))?;
         eprintln!("{cell}: {} slews by {} loads after {} rounds", grid.slews_ns.len(), grid.loads_pf.len(), refinement.rounds);
         if let Some(committed) = &committed {
             eprintln!(

@@ -13,7 +13,7 @@ pub const START_POINTS: usize = 8;
 pub const FIRST_SLEW_NS: f64 = 0.005;
 pub const LAST_SLEW_NS: f64 = 1.5;
 pub const FIRST_LOAD_PF: f64 = 0.0005;
-pub const MAX_POINTS: usize = 14;
+pub const MAX_POINTS: usize = 20;
 
 // a centre misses when it is off by more than the larger of the two
 pub const RELATIVE_TOLERANCE: f64 = 0.025;
@@ -357,12 +357,13 @@ mod tests {
     }
 
     #[test]
-    fn splits_stop_at_fourteen_points() {
+    fn splits_stop_at_the_largest_axis() {
         // more slew intervals miss than there is room for, so the slew axis
-        // fills to exactly 14 and the misses left over go to the load axis
-        let curved = |s: f64, l: f64| 0.02 + 0.5 * s * s + 3.0 * l;
+        // fills to exactly MAX_POINTS and the misses left over go to the load axis
+        let curved = |s: f64, l: f64| 0.02 + 2.0 * s.powi(4) + 3.0 * l;
         let loads = start_loads_pf(0.2);
-        for (points, room) in [(12, 2), (13, 1), (14, 0)] {
+        for room in [2, 1, 0] {
+            let points = MAX_POINTS - room;
             let (table, middles) = sampled(&geometric(0.005, 1.5, points), &loads, curved);
             let (slew_cells, load_cells) = refine_axes(&table, &middles).unwrap();
             assert_eq!(slew_cells.len(), room, "{points} slews");
@@ -370,10 +371,10 @@ mod tests {
         }
 
         // nothing more once both axes are full
-        let (table, middles) = sampled(&geometric(0.005, 1.5, 14), &geometric(0.0005, 0.2, 14), curved);
+        let (table, middles) = sampled(&geometric(0.005, 1.5, MAX_POINTS), &geometric(0.0005, 0.2, MAX_POINTS), curved);
         assert_eq!(refine_axes(&table, &middles).unwrap(), (vec![], vec![]));
         assert!(split_axis(&table.slews_ns, &[3]).is_err());
-        assert_eq!(split_axis(&geometric(0.005, 1.5, 13), &[3]).unwrap().len(), 14);
+        assert_eq!(split_axis(&geometric(0.005, 1.5, MAX_POINTS - 1), &[3]).unwrap().len(), MAX_POINTS);
     }
 
     #[test]

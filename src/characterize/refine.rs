@@ -364,7 +364,7 @@ mod tests {
 
     #[test]
     fn noisy_surface_fails_naming_its_misses() {
-        // up to 10% off a plane, so no axis of 14 points can follow it
+        // up to 10% off a plane, so no axis of MAX_POINTS points can follow it
         let noise = |x: f64| ((x * 12.9898).sin() * 43758.5453).rem_euclid(1.0) * 0.2 - 0.1;
         let surface = move |slew: f64, load: f64| (0.05 + 0.2 * slew + 2.0 * load) * (1.0 + noise(slew * 1e3 + load * 1e5));
         let mut last = None;
@@ -380,7 +380,7 @@ mod tests {
         assert!(!misses.is_empty());
 
         let text = format!("{error:#}");
-        assert!(text.starts_with(&format!("{} centres still miss on 14 slews by 14 loads:", misses.len())), "{text}");
+        assert!(text.starts_with(&format!("{} centres still miss on {MAX_POINTS} slews by {MAX_POINTS} loads:", misses.len())), "{text}");
         assert_eq!(text.lines().count(), misses.len() + 1);
         let first = &misses[0];
         assert!(text.contains(&format!(
