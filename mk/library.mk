@@ -46,11 +46,13 @@ grids: build family-inputs
 		 || { echo "grid of {} failed ($(FAMILY_DIR)/grids/{#}.log)"; exit 1; }'; status=$$?; \
 	cp $(FAMILY_DIR)/grids/out/*.toml grids/ 2>/dev/null; exit $$status
 
-# the sample's committed grids, extended over every corner that a sample cell is written at
+# the sample's committed grids, extended over the coldest, the hottest and the
+# aged corner that a sample cell is written at, in CI or in its family
 sample-grids: build
 	signoff extract signoff/pufade.toml
 	$(PUFADE) age --corner $(FAMILY_AGED)
-	$(PUFADE) grid --extend --corners tt_025C_1v80,tt_150C_1v80,tt_150C_1v80_aged10y --reach ss_100C_1v60,ff_n40C_1v95 \
+	rm -rf build/sample-grids
+	$(PUFADE) grid --extend --corners tt_025C_1v80,tt_150C_1v80,tt_150C_1v80_aged10y \
 		--out build/sample-grids --cells $(subst $(space),$(comma),$(SAMPLE_CELLS))
 	cp build/sample-grids/*.toml grids/
 
