@@ -13,7 +13,8 @@ FAMILY_DIR = build/family/$(FAMILY)
 # twin of the aged one, which only gives the report its ageing ratios
 FAMILY_CORNERS = tt_025C_1v80=none tt_150C_1v80_aged10y=profiles/hot150.toml tt_150C_1v80=none
 FAMILY_AGED = tt_150C_1v80_aged10y=profiles/hot150.toml
-GRID_CORNERS = tt_025C_1v80,tt_150C_1v80_aged10y
+# every corner a family is characterised at, the fresh twin too, whose tables the ageing ratios interpolate
+GRID_CORNERS = tt_025C_1v80,tt_150C_1v80,tt_150C_1v80_aged10y
 SHARD_CELLS ?= 4
 SHARD_JOBS ?= $(shell nproc)
 SHARD_HOSTS ?=
@@ -32,7 +33,7 @@ family-inputs:
 		{ echo "FAMILY=NAME needs cells/NAME.txt and signoff/NAME.toml"; exit 1; }
 	signoff extract signoff/$(FAMILY).toml
 
-# One cell a job, at the family's corners, from the start grid. The grids are
+# One cell a job, at the family's three corners, from the start grid. The grids are
 # written beside the run and copied into grids/ at the end, so that every job
 # names the same clean commit. A cell of the CI sample keeps its committed
 # grid, which make sample-grids extends over the sample's corners and the
@@ -46,13 +47,13 @@ grids: build family-inputs
 		 || { echo "grid of {} failed ($(FAMILY_DIR)/grids/{#}.log)"; exit 1; }'; status=$$?; \
 	cp $(FAMILY_DIR)/grids/out/*.toml grids/ 2>/dev/null; exit $$status
 
-# the sample's committed grids, extended over the coldest, the hottest and the
-# aged corner that a sample cell is written at, in CI or in its family
+# the sample's committed grids, extended over the same corners, which are also
+# the coldest, the hottest and the aged corner of CI's sample
 sample-grids: build
 	signoff extract signoff/pufade.toml
 	$(PUFADE) age --corner $(FAMILY_AGED)
 	rm -rf build/sample-grids
-	$(PUFADE) grid --extend --corners tt_025C_1v80,tt_150C_1v80,tt_150C_1v80_aged10y \
+	$(PUFADE) grid --extend --corners $(GRID_CORNERS) \
 		--out build/sample-grids --cells $(subst $(space),$(comma),$(SAMPLE_CELLS))
 	cp build/sample-grids/*.toml grids/
 
