@@ -105,7 +105,7 @@ fn cell_fall_against_a_deck_at_a_tenth_of_the_step() {
             if line.starts_with("Vin_A") {
                 format!("Vin_A a 0 pwl(0 0 50p 0 {:e} 1.8)", 50e-12 + ramp)
             } else if line.starts_with("Cload_y") {
-                format!("Cload_y y_load 0 {}", load_pf * 1e-12)
+                format!("Cload_y y y_load {}", load_pf * 1e-12)
             } else {
                 line.clone()
             }

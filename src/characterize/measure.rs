@@ -186,15 +186,18 @@ impl<'a> CellBench<'a> {
         let vdd = self.corner.vdd;
         let inputs: Vec<String> = self.inputs.iter().map(|p| format!("Vin_{p} {} 0 pwl(0 0 1n 0)", net(p))).collect();
         // a zero-volt source in series with each load, so that the draw of the
-        // cell itself (supply less charging current) can stop a run
+        // cell itself (supply less charging current) can stop a run. The source
+        // sits on the ground side: on the output side it left a node that only
+        // the source held at DC, and with the draw reading its current no
+        // leakage operating point converged (dlymetal6s6s_1 aged at 150 C).
         let loads: Vec<String> = self
             .outputs
             .iter()
             .flat_map(|p| {
                 let out = net(p);
                 [
-                    format!("Vload_{out} {out} {out}_load 0"),
-                    format!("Cload_{out} {out}_load 0 1f"),
+                    format!("Vload_{out} {out}_load 0 0"),
+                    format!("Cload_{out} {out} {out}_load 1f"),
                     format!("Bdraw_{out} draw_{out} 0 V = -i(vpwr) - max(i(vload_{out}), 0)"),
                 ]
             })
