@@ -181,7 +181,7 @@ Findings of the fourth review of the plan
    * - 26
      - The budgets of release 5 did not fit: every grid refined again at every corner, and the CI budget without the family representatives.
      - Families run at two corners and are refined once. Each family is one issue, measured under five hours on eight cores, the complex family is cut in two by input count, and the characteriser's cost comes first. A representative joins CI only where a family brings a new kind of arc or pin.
-     - Not built yet: the families and their timing come with ``make library FAMILY=...`` (release 5, part 1 on), the characteriser's cost with its own issue.
+     - The inverters family: ``make grids FAMILY=inverters`` at 7de72ce took 12 minutes 10 seconds and ``make library FAMILY=inverters`` at fab26f8 5 minutes 33 seconds on eight cores, refined once over its corners and the fresh twin of the aged one. The other families and the characteriser's cost are not built yet.
    * - 27
      - Sign-off does not simulate ``three_state_disable`` arcs or an output's capacitance, so a disable delay at 50% instead of 10% or swapped 0-to-Z and 1-to-Z tables would pass.
      - A second simulation of one disable entry on each edge and of Z's capacitance with the driver off, tight enough to catch a factor of 2 or a swapped edge, with planted patches for both faults.

@@ -10,6 +10,8 @@ On a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice with its shared l
     make test       # the test suite, which .ci/run calls
     make full       # outside CI: both profiles, all six corners, signoff/full.toml
     make process    # outside CI: the sample at the kit's slow and fast corners, signoff/process.toml
+    make grids FAMILY=inverters     # outside CI: refine and write the grids of a cell family
+    make library FAMILY=inverters   # outside CI: the family as shards under GNU parallel, merged and signed off
 
 `make` runs `pufade age`, `pufade characterize`, `signoff run signoff/pufade.toml` (whose benches time the paths and run the burn-in) and `pufade library-report`, and ends by listing the libraries it wrote (`build/lib/CORNER/pufade_CORNER.lib`). `make paths-report` then writes the paths' report with its histograms, and `make burnin-sweep` the burn-in study.
 
@@ -28,6 +30,7 @@ The second opinion on the fits needs lmfit and numpy, and the histogram plots ma
 | ngspice 45 with `libngspice.so` | Every simulation, through the FFI in `src/ngspice/`. `NGSPICE_LIBRARY` can name the library when the linker cache does not find it. |
 | sky130A in `$PDK_ROOT` | Device models of `libs.tech/combined`, included file by file for the corner's process, and its mismatch sections (`tt_mm`) for the burn-in bench |
 | Yosys (0.69 here; .ci/run installs Debian's package where there is none) | Maps a small design onto each written library and proves the netlist equal to its RTL (`pufade map`) |
+| GNU parallel (Debian's `parallel`) | Runs the shards of a library (`make library`, `make sample-shards`) and the grids of a family (`make grids`) |
 | OpenSTA (`sta`, 3.1.0 here) | Times the paths on each written library with their SPEF and SDC, and writes and reads back their SDF (`pufade paths`, `tests/opensta.rs`) |
 
 The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as the error crate. The worker pool is plain scoped threads over one job queue.
@@ -50,7 +53,9 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade process-report` | `reports/process_corners.md` from the sign-off runs of `make process` (see Slow and fast corners) |
 | `pufade library-report` | `reports/library.md` from the written libraries and sign-off's `build/signoff/pufade/report.json`, so it runs after `signoff run signoff/pufade.toml`. It refuses a report.json whose inputs are not these libraries, by SHA-256. `--out` writes elsewhere. |
 | `pufade worst LIB LIB...` | Names the worst-aged corner among two or more libraries, with its margin over the next, whatever order they come in (see Every corner). `--report` also writes the answer as Markdown. |
-| `pufade merge --out LIB SHARD.lib...` | Joins libraries of one corner, each holding some of the cells, into the library that one run over all of them writes, byte for byte. The shards' headers must be the same text, and a cell in two shards is refused. Every cell of each `--family` list and of `--cells` must be in a shard, unless `signoff/pending` (`--pending`) has a row `NAME:liberty:CELL/CORNER/present` for it, whose reason is printed on stderr. The cells follow the order of `cells/FAMILY.txt` (`--families`). It prints the path and the number of cells, and a refused merge writes nothing. |
+| `pufade cells` | The kit's combinational cells in five families, into `cells/FAMILY.txt` (see Cell families) |
+| `pufade merge --out LIB SHARD.lib...` | Joins libraries of one corner, each holding some of the cells, into the library that one run over all of them writes, byte for byte. The shards' headers must be the same text, and a cell in two shards is refused. Every cell of each `--family` list and of `--cells` must be in a shard, unless `signoff/pending` (`--pending`) has a row `NAME:liberty:CELL/CORNER/present` for it, whose reason is printed on stderr, and a cell so listed is left out even where a shard holds it. The cells follow the order of `cells/FAMILY.txt` (`--families`). It prints the path and the number of cells, and a refused merge writes nothing. |
+| `pufade family-report NAME` | `reports/NAME.md` from the run of `make library FAMILY=NAME` and its sign-off |
 | `pufade map --lib LIB` | Maps `tests/cases/mapping/adder_compare.v` onto the library with Yosys (`scripts/map_and_prove.ys`) and proves the mapped netlist equal to the RTL. It fails unless every cell used is a cell of the library and at least four kinds are used, and prints `cell_kinds`, `cell_instances` and the count of each cell. |
 | `pufade bench-characterize` | The characteriser on the eight cells at tt_025C_1v80, with one worker and with every core, into `reports/characterize_perf.md` |
 | `pufade paths` | chain11, mixed1 and mixed2 timed by OpenSTA and simulated whole in ngspice (see Path correlation). Under sign-off it runs the corner that sign-off names and prints `error_pct`, `stage_error_pct`, and at an aged corner `shift_margin` and every path's shift. Outside it runs `--corners` (the sample's by default), and `--report` writes the tables of every path, edge and stage. |
@@ -59,7 +64,7 @@ The crates are clap, nom, nalgebra, libloading, serde and toml, with anyhow as t
 | `pufade eq6` | Refits Eq. 6 to the points of Table II at Vbs >= 0 and prints `k`, `l`, `m` and `points`. The comparison with Table III goes to stderr as Markdown. `--write-card` writes k, l and m into the model card with the commit named. |
 | `pufade fit-eq4 FILE` | Fits Eq. 4 to a ring bench's `ring_points.csv` and prints `a`, `b`, `f0` with f0 held at the fresh frequency, then `a_free`, `b_free`, `f0_free` with all three free. `--max-stress-s 1e4` keeps to the ring's gated range. |
 
-`-j N` sets the number of ngspice workers (default one per core). Each worker runs its own copy of `libngspice.so` in `build/run/worker-N/` (under sign-off, in `run/worker-N/` of the bench's own folder, because sign-off may run benches side by side), with one thread, and keeps the deck and output of a failed run there.
+`-j N` sets the number of ngspice workers (default one per core), and `--run-dir` the folder of their copies of the library (default `build/run`), so that commands running side by side, such as shards, keep apart. Each worker runs its own copy of `libngspice.so` in `build/run/worker-N/` (under sign-off, in `run/worker-N/` of the bench's own folder, because sign-off may run benches side by side), with one thread, and keeps the deck and output of a failed run there.
 
 ## The NBTI model
 
@@ -128,7 +133,7 @@ Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in a deck ma
 
 ### The sample
 
-CI ages the eight cells for the mission profile hot150, characterises them at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y on their committed grids, and signs them off with `signoff/pufade.toml`. The aged corner runs on the same grids and the same code as the fresh ones. The table gives each cell's timing groups, its grid, its max_capacitance at the two fresh corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice, from `signoff run signoff/pufade.toml` in `.ci/run` on a clean clone of commit e4b6d76 (`reports/library.md`, made by `pufade library-report` from that run). The run at commit 2b52ee9, where the conditional groups came in, gave the same figures. Sign-off judges each conditional group at the state its `when` allows, and its bound is 5% or 2 ps.
+CI ages the eight cells for the mission profile hot150, characterises them at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y on their committed grids, as two shards at each corner under GNU parallel merged by `pufade merge` (see Cell families), and signs them off with `signoff/pufade.toml`. The aged corner runs on the same grids and the same code as the fresh ones. The table gives each cell's timing groups, its grid, its max_capacitance at the two fresh corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice, from `signoff run signoff/pufade.toml` in `.ci/run` on a clean clone of commit e4b6d76 (`reports/library.md`, made by `pufade library-report` from that run). The run at commit 2b52ee9, where the conditional groups came in, gave the same figures. Sign-off judges each conditional group at the state its `when` allows, and its bound is 5% or 2 ps.
 
 | Cell | Timing groups | Grid (slews by loads) | max_capacitance at 25 C, 150 C (pF) | Worst entry at 25 C | at 150 C | at 150 C aged |
 |---|---|---|---|---|---|---|
@@ -228,7 +233,55 @@ One job is one arc: a related pin, an output and the input's edge, with every si
 
 `tests/second_simulation.rs` characterises inv_1 on a 3 by 3 grid and reads the written Liberty back. At slew 0.1 ns and load 0.01 pF it compares cell_rise, cell_fall and both transitions with ngspice `meas` TRIG/TARG at the header's thresholds (within 1%), and rise_power and fall_power with the charge from VPWR by `meas integ` over a 4 ns window (within 2%). It compares rise_capacitance and fall_capacitance with the charge over each ramp of one run, each leakage group with its supply's `.op` current, and the slower transition at max_capacitance with 1.5 ns (within 0.5%). Its decks are written in the test, apart from `decks/cell.sp`.
 
-Every table of a cell shares one index, which `pufade grid` refines over the sample's corners outside CI. The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads, both geometric. The loads run from 0.5 fF to the greatest max_capacitance of the sample's corners plus 1%, rounded up to the next 0.1 fF, so that no legal load at any corner is extrapolated and a rebuilt max_capacitance up to 1% higher still lies on the table. `pufade characterize` refuses an index whose last load lies below the max_capacitance it finds. Each round of `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 14 points an axis. Points are only inserted, so the last load stays. When centres still miss with both axes full, or the index still changes after 8 rounds, `pufade grid` names each miss (corner, table, arc, slew, load, simulated and interpolated value), writes no grid file for that cell and exits non-zero. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
+Every table of a cell shares one index, which `pufade grid` refines outside CI over the corners that the cell is written at: tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y for the sample's cells (`make sample-grids`), and tt_025C_1v80 and tt_150C_1v80_aged10y for the other cells of a family (`make grids`). The index starts from 8 slews (5 ps to 1.5 ns) and 8 loads, both geometric. The loads run from 0.5 fF to the greatest max_capacitance of the sample's corners plus 1%, rounded up to the next 0.1 fF, so that no legal load at any corner is extrapolated and a rebuilt max_capacitance up to 1% higher still lies on the table. `pufade characterize` refuses an index whose last load lies below the max_capacitance it finds. Each round of `pufade grid` simulates the centre of every interval pair and adds a point where bilinear interpolation misses it by more than the larger of 2.5% and 1 ps, on the axis whose curvature explains more of the miss, up to 20 points an axis. Points are only inserted, so the last load stays. When centres still miss with both axes full, or the index still changes after 8 rounds, `pufade grid` names each miss (corner, table, arc, slew, load, simulated and interpolated value), writes no grid file for that cell and exits non-zero. The grids are committed in `grids/`, and CI characterises on them. `liberty/` holds the committed libraries that sign-off's rebuilt check compares with the ones CI writes.
+
+## Cell families
+
+Release 5 brings every combinational cell of the kit. `pufade cells` reads the kit's tt_025C_1v80 Liberty and writes the five families to `cells/FAMILY.txt`, one cell a line in the kit's order, each file opening with a line that names its generator:
+
+| Family | Cells | Kinds | Rule on pins and function |
+|---|---:|---|---|
+| inverters | 44 | inv, buf, clkbuf, clkinv, clkinvlp, bufbuf, bufinv, clkdlybuf4s, dlygate4sd, dlymetal6s | one input, one output |
+| gates | 88 | and, nand, or, nor with 2 to 4 inputs, and their b and bb variants | one output, true or false for exactly one input vector |
+| complex | 137 | a21o to a2111oi, o21a to o2111ai, a2bb2o(i), o2bb2a(i) | one output, three inputs or more, not a gate's function |
+| arithmetic | 34 | xor2, xor3, xnor2, xnor3, mux2, mux2i, mux4, maj3, ha, fa, fah, fahcin, fahcon | an output that is not a gate's function |
+| three_state | 13 | ebufn, einvn, einvp | one output with `three_state` |
+
+A cell joins a family by its kind, its name without the prefix and drive strength, and it must then have its family's pins and function: no sequential group, only VPWR, VGND, VPB and VNB as supplies, no isolation, level-shifter or always-on attribute, an output function over its own inputs, and the rule of the table. A cell of a family's kind that breaks the rule fails the command with the Liberty's file and line, and so does a garbled Liberty. Every other cell stays out: decaps, diodes, taps and fills, the other low-power flow cells, the probes, conb_1, macro_sparecell, the clock gates, and the flip-flops and latches. `tests/families.rs` checks that the committed lists are what the command derives now, and the unit tests in `src/liberty/families.rs` check the five counts and one cell of each kind that stays out.
+
+### Shards
+
+A family is too large for one run, so it is cut into shards. A shard is a list of cells at one corner, run by `scripts/shard.sh` as `pufade age` at an aged corner and `pufade characterize --cells --corners --out`, each with one worker and a run folder of its own (`--run-dir`), and it writes a complete Liberty of its cells. `pufade merge --out LIB SHARD.lib...` then joins the shards of a corner:
+
+- every shard must parse, and a garbled or missing one fails, named;
+- every header (opening comments, library name, units, thresholds, operating conditions, and the profile and card notes of an aged corner) must be the same text, and the first line that differs is named;
+- a cell that two shards hold is refused;
+- each cell of the `--family` lists and of `--cells` must be in a shard, unless `signoff/pending` lists it as `NAME:liberty:CELL/CORNER/present`, and a cell so listed is left out even where a shard holds it;
+- the cells are written in the order of the family lists, then any other by name, which is the order that `pufade characterize` writes too, so a merged library is byte for byte the library of one run. The text goes to a temporary file that is renamed.
+
+`make library FAMILY=NAME` extracts the family's cells once (`signoff extract signoff/NAME.toml`), runs its shards under GNU parallel (Debian's `parallel`), four cells a shard at each corner, merges each corner into `build/family/NAME/CORNER/pufade_CORNER.lib`, signs it off with `signoff run signoff/NAME.toml` and writes `reports/NAME.md` with `pufade family-report NAME`. A failed shard stops the run before any merge, names the shard, its corner and cells and the end of its log, and the family's folder then holds no merged library, because each run empties it first. `make grids FAMILY=NAME` refines every cell's grid, a cell a job, at tt_025C_1v80 and tt_150C_1v80_aged10y.
+
+The shards can run on other hosts that see the project folder at the same path, through GNU parallel's own options, for example
+
+    make library FAMILY=gates SHARD_HOSTS="--sshlogin 8/hostA,8/hostB --workdir ."
+
+Every run in this README was made on the local cores only.
+
+CI characterises its sample the same way (`make sample-shards`): two shards of four cells, of about equal cost, at each of its three corners, merged into the libraries that sign-off judges.
+
+### The inverters family
+
+The 44 cells of `cells/inverters.txt` are signed off with `signoff/inverters.toml`, which includes the project's `signoff/cells.limits.toml` (kind, kit and the family corners tt_025C_1v80 and tt_150C_1v80_aged10y, profile hot150). `make library FAMILY=inverters` also writes the fresh twin of the aged corner, tt_150C_1v80, which is not signed off there and only gives the report its ageing ratios. `reports/inverters.md`, made by `pufade family-report inverters` from the run at commit fab26f8, gives every cell's grid, its worst entry at each corner, its kit median and its ageing at the table centre.
+
+| Step | Run | Wall time on 8 cores |
+|---|---|---:|
+| Grid refinement | `make grids FAMILY=inverters` at commit 7de72ce, the 42 cells outside the sample, one a job | 12 minutes 10 seconds |
+| Extraction, shards, merge, sign-off and report | `make library FAMILY=inverters` at commit fab26f8, 33 shards of four cells | 5 minutes 33 seconds |
+
+The run ended in `SIGNOFF PASS inverters`: liberty 272 of 272 items, logic 88 of 88, arcs 1144 of 1144 and the reference check. The family's kit median at tt_025C_1v80 is 6.41%. The entry closest to sign-off's bound uses 0.40 of its allowance at tt_025C_1v80 (dlymetal6s2s_1's falling slew between grid points, 2.11%) and 0.35 at tt_150C_1v80_aged10y (buf_12's rising delay between grid points, 1.77%), so no cell is left out. The cells' own kit medians run from 2.36% (clkdlybuf4s15_2) to 24.67% (bufbuf_16), Above 15% stand the large drivers, bufbuf_16, bufinv_16 (22.71%), buf_16 (21.04%) and clkinv_16 (15.35%), whose tables are faster than the kit's almost everywhere and most in their transitions at the kit's largest loads, by 24% to 45% on the median of those entries. Grids came out from 8 by 8 for the delay buffers, whose tables are near planes, to 16 by 18 for inv_12 and inv_16, whose falling delay at slow slews and light loads bends sharply. inv_2 needed more than the 14 points an axis that the sample's refinement allowed, so an axis may now hold 20.
+
+Ten years at 150 C slow the one-stage inverters' rising output by 1.33 to 1.43 at the table centre (the aged pull-up carries it) and leave their falling output at 0.99 to 1.00. The buffers and delay cells slow on both edges, by 1.14 to 1.39, because one of their two stages pulls up on each output edge.
+
 
 ## Path correlation
 
@@ -373,7 +426,8 @@ The refit is the one written into the card by `pufade eq6 --write-card`, whose c
 | `decks/` | SPICE deck templates (`cell.sp`, `path.sp`) |
 | `profiles/` | Mission profiles, and the burn-in profile |
 | `grids/`, `liberty/` | Committed index grids and Liberty samples |
-| `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map`, the plots of the ring sweep and of the path histograms |
+| `cells/` | The family lists that `pufade cells` writes |
+| `scripts/` | Extraction of Tables II and III, the lmfit second opinion, the Yosys script of `pufade map`, the plots of the ring sweep and of the path histograms, and `shard.sh`, one shard of a library |
 | `signoff/` | Sign-off configuration, the locked limits and `pending` |
 | `tests/` | Integration tests, `cases/` for inputs we write (`cases/paths/` the path cases, `cases/sta/` OpenSTA scripts of the tests), `fixtures/` for files from elsewhere (`fixtures/spice/` holds the mission cells as `signoff extract` writes them), `faults/` for planted bugs |
 | `doc/` | Design notes, with the project's review table in `design_review.rst` |
