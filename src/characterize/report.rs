@@ -530,7 +530,8 @@ mod tests {
         assert!(text.contains("sky130_fd_sc_hd__inv_1 |"), "{text}");
         assert!(text.starts_with("# Liberty of the sample") && text.contains("`SIGNOFF OPEN pufade (not signed off)`"), "{text}");
 
-        let other = format!("{}0", &hash[..63]);
+        // the same hash with its last digit changed
+        let other = format!("{}{}", &hash[..63], if hash.ends_with('0') { '1' } else { '0' });
         let error = render(&written, &judged(&other, median), json, &heading()).unwrap_err().to_string();
         assert!(error.contains("is not the library"), "{error}");
         let error = render(&written, &judged(&hash, ""), json, &heading()).unwrap_err().to_string();
