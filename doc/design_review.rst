@@ -173,7 +173,7 @@ Findings of the fourth review of the plan
    * - 24
      - The kit's slow and fast corners cannot meet the 10% median with the kit's present models, so a family run there would be lost.
      - ``make process`` characterises the sample at ss_100C_1v60 and ff_n40C_1v95 before any family runs there and holds it to the kit's tables with sign-off's reference check, once at nominal res and cap and once at the keys ``res`` and ``cap`` (high at ss, low at ff). Both corners miss, so ``signoff/process.toml`` writes neither, and ``signoff/pending`` lists both with their medians and the other corners of each process as not written. No corner is marked ``unlike_kit``.
-     - ``make process`` at c8d8e09: medians 11.01% at ss_100C_1v60 and 17.74% at ff_n40C_1v95 at either res and cap setting, and ``reports/process_corners.md`` from that run. Families run at tt_025C_1v80 and tt_150C_1v80_aged10y only.
+     - ``make process`` at e75c714: medians 10.93% at ss_100C_1v60 and 17.34% at ff_n40C_1v95 at either res and cap setting, and ``reports/process_corners.md`` from that run. Families run at tt_025C_1v80 and tt_150C_1v80_aged10y only.
    * - 25
      - The writer copied the tt header's ``voltage_map``, so a library at 1.6 V said 1.8 V for VPWR and VPB and failed sign-off's liberty check on every cell.
      - ``KitHeader::at_supply`` moves every map entry at the header's supply to the corner's VDD and keeps the grounds at 0 V, and ``nom_voltage`` and the operating conditions follow the corner. Each library is read back before it is written and ``check_supplies`` refuses it unless every supply attribute agrees with its corner.

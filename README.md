@@ -154,20 +154,20 @@ The device models of sky130 are qualified up to 125 C, so a corner above that (t
 
 ### Every corner
 
-`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took 8 minutes 7 seconds on eight cores at commit 0618eae. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
+`make full` ages the cells for both profiles, characterises them at all six corners on the same grids, and signs them off with `signoff/full.toml`, which includes the locked `signoff/full.limits.toml`. It then writes `reports/full_signoff.md` (the verdict line, the kit medians and the worst entry of every corner), `reports/aged_cells.md` for both aged corners and `reports/worst_corner.md`. It runs outside CI and took 13 minutes 38 seconds on six cores at commit 0beeaf8. The libraries of the three corners outside CI are committed in `liberty/` as samples, and the sign-off rebuilds all six.
 
-The run at commit 0618eae ended in `SIGNOFF PASS full`, with the paths bench of release 3 (see Path correlation) among its rows. All 2651 arcs items passed, and the median error against the kit's tables is 5.84% at tt_025C_1v80 and 5.20% at tt_100C_1v80, the two corners where the kit ships Liberty (5.18% and 4.51% at commit 64d7b0d, before the conditional groups). The grids of that run are the ones that reach the fast corner's max_capacitance (see Slow and fast corners), which moved no figure of this section but the worst-corner means.
+The run at commit 0beeaf8 ended in `SIGNOFF PASS full`, with the paths bench of release 3 (see Path correlation) among its rows. All 2651 arcs items passed, and the median error against the kit's tables is 5.51% at tt_025C_1v80 and 4.94% at tt_100C_1v80, the two corners where the kit ships Liberty (5.18% and 4.51% at commit 64d7b0d, before the conditional groups). The grids of that run reach the fast corner's max_capacitance (see Slow and fast corners) and were refined over the aged corner too (see Cell families), and sign-off compares more of their points with the kit's, which moved the medians from 5.84% and 5.20% at commit 6939314.
 
 | Corner | Device models | Worst entry against sign-off's ngspice |
 |---|---|---|
 | tt_025C_1v80 | qualified | 2.73%, fa_1 CIN to SUM with A high and B low, rising |
-| tt_100C_1v80 | qualified | 2.60%, inv_1 A to Y, falling, between grid points |
+| tt_100C_1v80 | qualified | 2.54%, fa_1 B to SUM with A low and CIN high, rising, between grid points |
 | tt_125C_1v80 | qualified | 2.55%, fa_1 B to SUM with A high and CIN low, rising, between grid points |
 | tt_125C_1v80_aged10y | qualified | 2.93%, fa_1 CIN to SUM with A low and B high, rising, between grid points |
 | tt_150C_1v80 | extrapolated | 2.60%, fa_1 CIN to SUM with A high and B low, rising, between grid points |
 | tt_150C_1v80_aged10y | extrapolated | 2.33%, fa_1 A to SUM with B low and CIN high, rising, between grid points |
 
-`pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. Each conditional group counts under its own condition. On the four hot libraries of that run (`reports/worst_corner.md`, 48 timing groups) it names tt_150C_1v80_aged10y, at a mean of 599.94 ps, 18.85 ps (3.24%) above tt_125C_1v80_aged10y. The fresh libraries follow at 470.68 ps (125 C) and 465.37 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
+`pufade worst` names the worst-aged corner among two or more libraries. The libraries that `make full` writes share one committed grid a cell at every corner, but the command does not count on it, because libraries from another commit or a refined grid have other indices. So every library is read at the same absolute slews and loads, 5 by 5 geometric points over the range that every library's table covers, for cell_rise and cell_fall of each timing group that all of them hold. The corner with the greatest mean delay over those entries is named, with its margin over the next. A cell or timing group that some library lacks is printed as left out, since a cell that misses at one corner is left out of that library, and the command fails only when nothing is shared. Each conditional group counts under its own condition. On the four hot libraries of that run (`reports/worst_corner.md`, 48 timing groups) it names tt_150C_1v80_aged10y, at a mean of 599.95 ps, 18.85 ps (3.24%) above tt_125C_1v80_aged10y. The fresh libraries follow at 470.70 ps (125 C) and 465.39 ps (150 C), so ten years of ageing costs far more than the 25 C between the two corners.
 
 ### Slow and fast corners
 
@@ -183,16 +183,16 @@ A part is signed off at the slow corner for setup and at the fast one for hold, 
 
 A study run fails where a median misses, which is its finding. `pufade process-report` then writes `reports/process_corners.md` from the three runs: each corner's median, signed median and worst entry against sign-off's ngspice, each cell's and each table kind's median, and each corner's distance from tt in the kit's tables and in ours.
 
-`make process` at commit c8d8e09 took 5 minutes 33 seconds on eight cores. Sign-off's arcs check passed at both corners, so our tables agree with sign-off's own ngspice there as at tt, and its liberty check passed with the supplies at 1.6 V and 1.95 V. Both medians miss:
+`make process` at commit e75c714 took 8 minutes 38 seconds on six cores. Sign-off's arcs check passed at both corners, so our tables agree with sign-off's own ngspice there as at tt, and its liberty check passed with the supplies at 1.6 V and 1.95 V. Both medians miss:
 
 | Corner | Kit median | Signed median | At the res and cap keys | Kit's ratio to tt_025C_1v80 | Our ratio |
 |---|---:|---:|---:|---:|---:|
-| ss_100C_1v60 | 11.01% | -10.62%, ours faster | 11.01% (high) | 1.706 | 1.468 |
-| ff_n40C_1v95 | 17.74% | +17.74%, ours slower | 17.74% (low) | 0.696 | 0.779 |
+| ss_100C_1v60 | 10.93% | -10.47%, ours faster | 10.93% (high) | 1.693 | 1.465 |
+| ff_n40C_1v95 | 17.34% | +17.34%, ours slower | 17.34% (low) | 0.699 | 0.783 |
 
 So `signoff/process.toml` writes neither corner, and `signoff/pending` lists both with their medians, with ss_n40C_1v60, ss_150C_1v60 and ff_100C_1v95 as not written, because the process failed and not the corner. tt_025C_1v80 stands in the configuration, since sign-off judges nothing where no corner has a library, and it ends in SIGNOFF OPEN. No corner is marked `unlike_kit`.
 
-Two things were tried to narrow the cause. The res and cap keys move no table at all (0.0000% at any entry), because the extracted cells hold no resistor or capacitor device of the kit, and their parasitics are plain capacitors. Set against tt_025C_1v80, where our tables lie 4.3% slow of the kit's on the median, the process corners part from the kit by far more than that: the kit's shipped ss tables are 1.71 times its tt tables, while the kit's present ss models give 1.47 times our tt tables, and the falling edges, which the NMOS carry, fall short by 19% against 11% for the rising ones. At ff the kit's tables are 0.70 times its tt ones and ours 0.78. So the kit's shipped slow and fast tables span a wider spread than its present models do, whatever our method adds at tt, and a library made from these models cannot meet the kit's tables there. The kit does not state how its shipped tables were made.
+Two things were tried to narrow the cause. The res and cap keys move no table at all (0.0000% at any entry), because the extracted cells hold no resistor or capacitor device of the kit, and their parasitics are plain capacitors. Set against tt_025C_1v80, where our tables lie 4.0% slow of the kit's on the median, the process corners part from the kit by far more than that: the kit's shipped ss tables are 1.69 times its tt tables, while the kit's present ss models give 1.47 times our tt tables, and the falling edges, which the NMOS carry, fall short by 19% against 11% for the rising ones. At ff the kit's tables are 0.70 times its tt ones and ours 0.78. So the kit's shipped slow and fast tables span a wider spread than its present models do, whatever our method adds at tt, and a library made from these models cannot meet the kit's tables there. The kit does not state how its shipped tables were made.
 
 The ff corner drives harder, and its max_capacitance passed the last load of three grids (0.0840, 0.0841 and 0.0842 pF against 0.0785, 0.0750 and 0.0788 pF for xnor2_1, nor4_2 and a2bb2oi_1). `pufade grid --extend --corners tt_025C_1v80,tt_150C_1v80 --reach ss_100C_1v60,ff_n40C_1v95` moved each last load out (to 0.0849, 0.0850 and 0.0851 pF) and refined on the tt corners, which added no point to any of the three, and the six samples in `liberty/` were rebuilt on them. A refinement that also took the process corners' tables added 8, 2 and 5 points and was not kept, because neither corner is written and it would have added about a quarter to the runs of CI's sample.
 
@@ -306,7 +306,7 @@ ngspice then runs each path whole from `decks/path.sp` on the corner's cell netl
 | `shift_margin` | At an aged corner, chain11's ngspice shift, aged over fresh, over twice the summed stage tolerance max(5% of the fresh stage delay, 2 ps), the worse edge | `path_shift_margin`, at least 1 at tt_150C_1v80_aged10y |
 | `shift_pct_PATH_EDGE` | Each path's shift as a share of its fresh delay | printed |
 
-`make full` at commit 0618eae ended in `SIGNOFF PASS full`. `reports/paths.md` holds every path, edge and stage at the six corners, from `pufade paths --report` in that run, with the same figures as at commit 6939314:
+`make full` at commit 0beeaf8 ended in `SIGNOFF PASS full`. `reports/paths.md` holds every path, edge and stage at the six corners, from `pufade paths --report` in that run, with the same figures as at commit 6939314:
 
 | Corner | error_pct | stage_error_pct | shift_margin | chain11 shift (rise, fall) |
 |---|---:|---:|---:|---|
@@ -336,7 +336,7 @@ Tests hold each figure that sign-off does not simulate again: the path delay aga
 
 A value on a bin edge counts in the bin above it, values outside the edges are counted apart rather than dropped, and a missing or NaN value fails the report. Under each error histogram the report lists the classes whose mean lies further than 5% (sign-off's cell bound) from zero.
 
-In `make full` at commit 0618eae, every one of sign-off's 2304 delay and slew entries at the six corners lies within 3% of its ngspice run (2.93% at worst). The path stages spread wider. Their delays sit 2.2% to 3.0% fast on the mean at each corner (46 stages a corner), with clkbuf_8's rising output and nor4_2 from C falling the only classes past 5%. Their output slews are where OpenSTA's view of a path departs from ngspice. a2bb2oi_1 with B1 and B2 low passes on a rising slew 56% to 59% above ngspice's, fa_1 CIN to SUM with A and B high a falling one 19% to 32% above, and xnor2_1 A to Y with B high a rising one more than twice ngspice's, each the slowest group's slew of the pin pair that case analysis disables. inv_1's falling slew in chain11, on the other hand, is 10% to 13% short of ngspice's at every corner. At 150 C, ten years of ageing slow the path stages by 1.33 on the mean where the output rises (the pull-up PMOS carries the edge) and by 1.13 where it falls, and the library entries by 1.35 and 1.14.
+In `make full` at commit 0beeaf8, every one of sign-off's 2304 delay and slew entries at the six corners lies within 3% of its ngspice run (2.93% at worst). The path stages spread wider. Their delays sit 2.2% to 3.0% fast on the mean at each corner (46 stages a corner), with clkbuf_8's rising output and nor4_2 from C falling the only classes past 5%. Their output slews are where OpenSTA's view of a path departs from ngspice. a2bb2oi_1 with B1 and B2 low passes on a rising slew 56% to 59% above ngspice's, fa_1 CIN to SUM with A and B high a falling one 19% to 32% above, and xnor2_1 A to Y with B high a rising one more than twice ngspice's, each the slowest group's slew of the pin pair that case analysis disables. inv_1's falling slew in chain11, on the other hand, is 10% to 13% short of ngspice's at every corner. At 150 C, ten years of ageing slow the path stages by 1.33 on the mean where the output rises (the pull-up PMOS carries the edge) and by 1.13 where it falls, and the library entries by 1.35 and 1.13.
 
 `pufade worst --paths reports/paths.csv` also ranks the corners by the mean ngspice delay of the three paths over both edges, and `reports/worst_corner.md` sets the two rankings side by side. On the four hot libraries both name tt_150C_1v80_aged10y (1261.23 ps against 1217.43 ps at tt_125C_1v80_aged10y by path), and both put tt_125C_1v80 ahead of tt_150C_1v80.
 
