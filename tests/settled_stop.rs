@@ -51,7 +51,7 @@ fn step_close(what: &str, value: f64, reference: f64) {
 
 // Entries whose figure misses its bound. They are printed with their values
 // and stand in signoff/pending; the test fails when the misses change.
-const STEP_RULE_MISSES: &[&str] = &["sky130_fd_sc_hd__xnor2_1 A rising {\"B\": false} at 0.005 ns and 0.0005 pF: energy"];
+const STEP_RULE_MISSES: &[&str] = &[];
 const SETTLED_MISSES: &[&str] = &["sky130_fd_sc_hd__a2bb2oi_1 B1 to Y: energy"];
 
 fn check_misses(found: &[String], listed: &[&str], cell: &str) {
@@ -102,7 +102,7 @@ fn step_rule_on_xnor2_1_against_a_1_ps_step() {
 
 // The run that stopped is run again to a fixed 20 ns past the ramp, and the
 // figures are worked out here from the whole window, with the window's own
-// last current as the leakage after the edge.
+// mean draw over its last 10 ns as the leakage after the edge.
 fn settled_against_a_long_window(cell: &str, input: &str, output: &str, state: &[(&str, bool)], rising: bool, slew_ns: f64, load_pf: f64) {
     let job = job(cell);
     let setup = Setup::new(&job).unwrap();
@@ -134,7 +134,11 @@ fn settled_against_a_long_window(cell: &str, input: &str, output: &str, state: &
     let t_out = crossing(&time, &vout, 0.5 * vdd, output_rises).unwrap();
     let (t20, t80) = (crossing(&time, &vout, 0.2 * vdd, output_rises).unwrap(), crossing(&time, &vout, 0.8 * vdd, output_rises).unwrap());
     let end = time[time.len() - 1];
-    let leakage = drawn[0] * (t_out - time[0]) + drawn[drawn.len() - 1] * (end - t_out);
+    // the leakage after the edge is the window's mean draw over its last 10 ns,
+    // because one sample of it carries the solver's current noise of some nA
+    let quiet = end - 10e-9;
+    let after = integral(&time, &drawn, quiet, end).unwrap() / (end - quiet);
+    let leakage = drawn[0] * (t_out - time[0]) + after * (end - t_out);
     let mut energy = (integral(&time, &drawn, time[0], end).unwrap() - leakage) * vdd;
     if output_rises {
         energy -= load_pf * 1e-12 * vdd * vdd;

@@ -17,6 +17,15 @@ use crate::spice::template::render;
 // would not act there, and the deck sets chgtol and trtol tighter.
 pub const MAX_STEP_S: f64 = 10e-12;
 pub const FIRST_STEP_S: f64 = 1e-12;
+// Edges faster than 10 ps take a 5 ps ceiling. Under 10 ps the small net
+// energies of xnor2_1 at the smallest slew moved by up to 0.23% from a 1 ps
+// run, and under 5 ps by 0.19% at most.
+pub const FAST_SLEW_NS: f64 = 0.01;
+pub const FAST_STEP_S: f64 = 5e-12;
+
+pub fn step_ceiling(max_step_s: f64, slew_ns: f64) -> f64 {
+    if slew_ns < FAST_SLEW_NS { max_step_s.min(FAST_STEP_S) } else { max_step_s }
+}
 pub const CHGTOL_C: f64 = 1e-16;
 pub const TRTOL: f64 = 1.0;
 pub const RELTOL: f64 = 1e-4;
@@ -29,8 +38,9 @@ pub const RAMP_START_S: f64 = 50e-12;
 pub const SETTLED_RAIL_SHARE: f64 = 0.01;
 pub const SETTLED_DRAW_A: f64 = 1e-7;
 
-// limits by count, and a stop time that only a run that never settles reaches
-pub const POINT_BUDGET: usize = 30_000;
+// limits by count, and a stop time that only a run that never settles reaches,
+// even at the fast edges' ceiling
+pub const POINT_BUDGET: usize = 50_000;
 pub const STOP_CEILING_S: f64 = 200e-9;
 
 // shares of the swing, from the header that the writer copies
@@ -182,6 +192,11 @@ impl<'a> CellBench<'a> {
         })
     }
 
+    /// The step ceiling of an edge of this slew (20% to 80%)
+    pub fn ceiling(&self, slew_ns: f64) -> f64 {
+        step_ceiling(self.max_step_s, slew_ns)
+    }
+
     pub fn deck(&self, template: &str, header: &[String]) -> Result<Vec<String>> {
         let vdd = self.corner.vdd;
         let inputs: Vec<String> = self.inputs.iter().map(|p| format!("Vin_{p} {} 0 pwl(0 0 1n 0)", net(p))).collect();
@@ -274,7 +289,7 @@ impl<'a> CellBench<'a> {
         let out_net = net(output);
         let rail = settled_rail(&out_net, edge.output_rises, 1.0, vdd);
         let conditions = settled_conditions(ramp_end, &[rail], &format!("draw_{out_net}"), final_draw_a);
-        run_settled(sim, ramp_end, self.max_step_s, self.point_budget, &conditions, &point)?;
+        run_settled(sim, ramp_end, self.ceiling(slew_ns), self.point_budget, &conditions, &point)?;
 
         let time = sim.vector("time")?;
         let input = sim.vector(&format!("v({})", net(pin)))?;
@@ -490,6 +505,18 @@ pub fn read_template(path: &Path) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn fast_edges_take_the_finer_ceiling() {
+        let ceiling = step_ceiling;
+        assert_eq!(ceiling(MAX_STEP_S, 0.005), 5e-12);
+        assert_eq!(ceiling(MAX_STEP_S, 0.0099), 5e-12);
+        assert_eq!(ceiling(MAX_STEP_S, 0.01), 10e-12);
+        assert_eq!(ceiling(MAX_STEP_S, 1.5), 10e-12);
+        assert_eq!(ceiling(1e-12, 0.005), 1e-12);
+        // the stop ceiling stays within the point budget at the finer step
+        assert!(STOP_CEILING_S / FAST_STEP_S < POINT_BUDGET as f64);
+    }
 
     fn currents(values: &[f64]) -> Vec<(String, f64)> {
         ["vpwr", "vpb", "vgnd", "vnb", "vin_a"].iter().zip(values).map(|(name, amps)| (name.to_string(), *amps)).collect()
