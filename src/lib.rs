@@ -7,6 +7,7 @@ pub mod histogram;
 pub mod kit;
 pub mod liberty;
 pub mod map;
+pub mod models;
 pub mod nbti;
 pub mod paths;
 pub mod ngspice;

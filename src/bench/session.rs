@@ -8,7 +8,7 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 
 use crate::bench::measure::rising_crossings;
-use crate::kit::{Corner, model_header};
+use crate::kit::Corner;
 use crate::ngspice::Simulator;
 use crate::ngspice::instance::{analysis_time, INIT_COMMANDS, is_error_line};
 use crate::spice::Subckt;
@@ -49,7 +49,7 @@ pub fn bench_ngspice(run_dir: &Path, report: &Path) -> Result<()> {
     let netlist = crate::spice::parse_file(NETLIST)
         .with_context(|| format!("run signoff extract signoff/bench.toml first to write {NETLIST}"))?;
     let cell = netlist.subckt(CELL)?;
-    let header = model_header(&corner)?;
+    let header = crate::models::cell_model_header(&corner, cell)?;
     let commit = git_commit()?;
 
     let session_dir = run_dir.join("session");

@@ -89,7 +89,9 @@ impl Setup {
         let netlist = crate::spice::parse_file(&job.netlist)?;
         let subckt = netlist.subckt(&job.cell)?;
         let bench = CellBench::new(subckt, &job.corner, &inputs, &outputs, job.thresholds.clone())?;
-        let deck = bench.deck(&read_template(&job.template)?, &job.header)?;
+        // the transistor models cut to this cell's bins, which load in a fraction of the time
+        let header = crate::models::trim_header(&job.header, &crate::models::Transistor::of_cell(subckt)?)?;
+        let deck = bench.deck(&read_template(&job.template)?, &header)?;
         let key = format!("{} at {} from {}", job.cell, job.corner.name, job.netlist.display());
         Ok(Setup { kit, groups, inputs, outputs, netlist, deck, key })
     }
