@@ -133,20 +133,20 @@ Every measurement runs the extracted netlist `build/CORNER/CELL.sp` in a deck ma
 
 ### The sample
 
-CI ages the eight cells for the mission profile hot150, characterises them at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y on their committed grids, as two shards at each corner under GNU parallel merged by `pufade merge` (see Cell families), and signs them off with `signoff/pufade.toml`. The aged corner runs on the same grids and the same code as the fresh ones. The table gives each cell's timing groups, its grid, its max_capacitance at the two fresh corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice, from `signoff run signoff/pufade.toml` in `.ci/run` on a clean clone of commit e4b6d76 (`reports/library.md`, made by `pufade library-report` from that run). The run at commit 2b52ee9, where the conditional groups came in, gave the same figures. Sign-off judges each conditional group at the state its `when` allows, and its bound is 5% or 2 ps.
+CI ages the eight cells for the mission profile hot150, characterises them at tt_025C_1v80, tt_150C_1v80 and tt_150C_1v80_aged10y on their committed grids, as two shards at each corner under GNU parallel merged by `pufade merge` (see Cell families), and signs them off with `signoff/pufade.toml`. The aged corner runs on the same grids and the same code as the fresh ones. The table gives each cell's timing groups, its grid, its max_capacitance at the two fresh corners, and the largest relative error of a delay or slew entry against sign-off's own ngspice, from `signoff run signoff/pufade.toml` in `.ci/run` on a clean clone of commit 26d866d (`reports/library.md`, made by `pufade library-report` from that run). The grids of inv_1, nand2_1, xnor2_1 and nor4_2 gained points there when they were refined over the aged corner too (see Cell families). Sign-off judges each conditional group at the state its `when` allows, and its bound is 5% or 2 ps.
 
 | Cell | Timing groups | Grid (slews by loads) | max_capacitance at 25 C, 150 C (pF) | Worst entry at 25 C | at 150 C | at 150 C aged |
 |---|---|---|---|---|---|---|
-| inv_1 | 1: A to Y | 13 by 14 | 0.1416, 0.1578 | 0.53% | 0.29% | 0.71% |
-| nand2_1 | 2: A, B to Y | 14 by 13 | 0.1404, 0.1566 | 0.93% | 1.08% | 1.03% |
-| xnor2_1 | 4: A, B to Y, one state a sense | 11 by 9 | 0.0690, 0.0777 | 0.98% | 1.03% | 1.73% |
-| nor4_2 | 4: A, B, C, D to Y, three side inputs low | 13 by 11 | 0.0656, 0.0742 | 0.97% | 1.39% | 0.99% |
+| inv_1 | 1: A to Y | 14 by 14 | 0.1416, 0.1578 | 0.53% | 0.29% | 0.47% |
+| nand2_1 | 2: A, B to Y | 15 by 14 | 0.1404, 0.1566 | 0.85% | 0.82% | 1.04% |
+| xnor2_1 | 4: A, B to Y, one state a sense | 12 by 12 | 0.0690, 0.0777 | 1.00% | 0.75% | 1.78% |
+| nor4_2 | 4: A, B, C, D to Y, three side inputs low | 14 by 12 | 0.0656, 0.0742 | 0.90% | 0.86% | 0.99% |
 | a2bb2oi_1 | 12: A1_N, A2_N (positive_unate), B1, B2 to Y, three states each | 12 by 10 | 0.0692, 0.0779 | 1.10% | 1.22% | 1.11% |
 | clkbuf_8 | 1: A to X | 11 by 8 | 1.1340, 1.2635 | 0.35% | 0.89% | 0.44% |
 | mux2_2 | 6: A0, A1 to X (S holding the other off, two states each), S to X one state a sense | 10 by 8 | 0.2831, 0.3153 | 2.11% | 1.44% | 1.03% |
 | fa_1 | 18: A, B, CIN to COUT (positive_unate) and to SUM (both senses), two states a sense | 10 by 8 | COUT 0.1412 and SUM 0.1410, COUT 0.1572 and SUM 0.1570 | 2.73% | 2.60% | 2.33% |
 
-In that run all 1327 arcs items passed and sign-off ended in `SIGNOFF PASS pufade`. The median error of delays and slews against the kit's tables at tt_025C_1v80 is 5.84%, against 5.18% at commit 11a7147 before the conditional groups. The kit's groups have no condition and hold the slowest state, so a faster state's own table lies further from them. fa_1's worst entry is CIN to SUM with A high and B low, rising, at 589.74 ps against 574.05 ps at 25 C. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
+In that run all 1327 arcs items passed and sign-off ended in `SIGNOFF PASS pufade`. The median error of delays and slews against the kit's tables at tt_025C_1v80 is 5.51%, against 5.84% on the grids before and 5.18% at commit 11a7147 before the conditional groups. The kit's groups have no condition and hold the slowest state, so a faster state's own table lies further from them. fa_1's worst entry is CIN to SUM with A high and B low, rising, at 589.74 ps against 574.05 ps at 25 C. The kit writes a2bb2oi_1's function as `(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)`, so A1_N and A2_N are plain inputs of positive sense. The inversion their names refer to is inside the cell.
 
 The aged library shows its ageing where the PMOS carry an edge. At the centre of each table (the Ageing section of `reports/library.md`, from the same run), the rising output of the one-stage inverting arcs (inv_1, nand2_1, nor4_2, a2bb2oi_1 from B1 and B2, xnor2_1's negative_unate groups) is 1.36 to 1.46 times the fresh cell_rise, because the pull-up PMOS carries that edge and has lost 186 to 268 mV of threshold (`reports/aged_cells.md`). Their falling output barely moves (0.97 to 1.00), since the NMOS carry it. It even gets a little faster, because the aged PMOS turns off earlier in the input ramp and fights the pull-down less. Arcs through two stages (clkbuf_8, mux2_2, fa_1, a2bb2oi_1 from A1_N and A2_N, xnor2_1's positive_unate groups) slow on both edges, by 1.15 to 1.37, because each output edge has a PMOS carrying one of its two stages. The side state moves the ratio too: a2bb2oi_1's A1_N rising slows by 1.285 with B1 and B2 low and by 1.355 with B2 high.
 
