@@ -6,7 +6,9 @@ use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 
-/// Short commit, "-dirty" on a changed work tree
+/// Short commit, "-dirty" on a changed work tree. The reports are left out of
+/// that test, because a run such as make full writes several of them in turn
+/// and each would otherwise name the commit of the ones before as dirty.
 pub fn commit() -> String {
     let run = |args: &[&str]| {
         Command::new("git")
@@ -19,7 +21,7 @@ pub fn commit() -> String {
     let Some(hash) = run(&["rev-parse", "--short", "HEAD"]) else {
         return "unknown (not a git checkout)".into();
     };
-    match run(&["status", "--porcelain", "--untracked-files=no"]) {
+    match run(&["status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"]) {
         Some(status) if status.is_empty() => hash,
         _ => format!("{hash}-dirty"),
     }

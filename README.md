@@ -208,15 +208,15 @@ Each transient ends when the cell has settled, which ngspice decides in its own 
 
 The cell's own draw is the VPWR current less the current that charges the output's load. A zero-volt source in series with each load and a B source (`draw_y` for output Y) give it as a node voltage, so the stop condition can read it. Without the load's share, a large load would hold the run open long after the cell itself is quiet. The operating point of each final state is run once per job. The point budget is a `stop after` breakpoint of 30,000 accepted points, so it also acts inside ngspice. A run that reaches its budget, or the stop time of 200 ns past the ramp, has failed and names its point. For example, fa_1 with A rising at 5 ps and 0.5 fF stops at 1.10 ns (`fa_1_settles_at_the_smallest_point` in `tests/settled_stop.rs`), long after COUT has crossed 50%, because its internal nodes go on drawing charge.
 
-The step is ngspice's own truncation-error control under a ceiling of 10 ps, with chgtol 1e-16 C and trtol 1 in the deck. The default chgtol of 1e-14 C is several times the charge on a cell's internal node, so with it the error control would not act there and fast edges would be measured from too few points. `pufade characterize` and `pufade grid` share this rule. Against a 1 ps ceiling, delays and transitions move by less than 0.2% or 0.2 ps at the smallest (5 ps, 0.5 fF) and the largest (1.5 ns, last load) point of clkbuf_8 and xnor2_1, on both edges and every side state (`tests/settled_stop.rs`).
+The step is ngspice's own truncation-error control under a ceiling of 10 ps, or of 5 ps where the input's slew is under 10 ps, with chgtol 1e-16 C and trtol 1 in the deck. The default chgtol of 1e-14 C is several times the charge on a cell's internal node, so with it the error control would not act there and fast edges would be measured from too few points. `pufade characterize` and `pufade grid` share this rule. Against a 1 ps ceiling, delays and transitions move by less than 0.2% or 0.2 ps and energies by less than 0.2% at the smallest (5 ps, 0.5 fF) and the largest (1.5 ns, last load) point of clkbuf_8 and xnor2_1, on both edges and every side state (`tests/settled_stop.rs`). The finer ceiling at the fastest edges is for the energies: under one of 10 ps the small net energies of xnor2_1 at 5 ps moved by up to 0.23% from the 1 ps run, and under one of 8 ps still by 0.23% at another side state.
 
-The same file runs one point of each of the six mission cells (fa_1 at 5 ps and 0.5 fF) to the settled stop and again over a fixed window of 20 ns past the ramp, and works the figures out from the long window by itself. Delays and transitions agree within 0.1% and energies within 2%, except a2bb2oi_1 with B1 rising at 0.1 ns and 0.01 pF. There an internal node is still drawing charge after the cell's draw has fallen under 0.1 uA, and over the rest of the 20 ns window it adds 0.068 fJ, 5.1% of that entry's small net energy (-1.4014 fJ at the stop against -1.3331 fJ, `a2bb2oi_1_settles`). That entry, and the energy of xnor2_1 with A rising at the smallest point, which moves by 0.21% against a 1 ps ceiling, are printed by the tests as listed misses and stand in `signoff/pending`.
+The same file runs one point of each of the six mission cells (fa_1 at 5 ps and 0.5 fF) to the settled stop and again over a fixed window of 20 ns past the ramp, and works the figures out from the long window by itself, with the window's mean draw over its last 10 ns as the leakage after the edge, because a single sample of the draw carries the solver's current noise of some nA. Delays and transitions agree within 0.1% and energies within 2%, except a2bb2oi_1 with B1 rising at 0.1 ns and 0.01 pF, where the stop gives -1.4014 fJ against -1.3391 fJ, 4.65% of that entry's small net energy (`a2bb2oi_1_settles`). There an internal node keeps drawing charge long after the cell's draw has fallen under 0.1 uA: the draw is still 0.54 nA above the cell's leakage on the mean over the window's last 10 ns, and what flows after 2 ns alone is 0.037 fJ and after 5 ns 0.021 fJ, so no stop short of about 5 ns meets 2%. The test prints the entry as a listed miss, and it stands in `signoff/pending` with the three stops that were tried.
 
 One job is one arc: a related pin, an output and the input's edge, with every side state of every timing group between the two. max_capacitance is searched by one job per arc, and pin capacitance and leakage are one more job per cell. Workers take jobs from one queue ordered by cell and corner, keep their libngspice session, and load a deck again only when the cell or corner changes or a job has failed. Results are sorted by job before anything is written, so one worker and three write the same library (`one_worker_and_three_write_the_same_library` in `tests/characterize.rs`).
 
 ### Run time
 
-`reports/characterize_perf.md`, made by `pufade bench-characterize` at commit d13e74b, times the eight cells at tt_025C_1v80 on their committed grids. With one worker the 10,353 runs took 699 s, a mean of 67.5 ms a run against the budget of 48 ms. With eight workers they took 114 s, a speed-up of 6.12, and the wall time was 1.09 times the busiest worker's analysis time. fa_1 alone costs 131 ms a run, because each of its 36 transients a point runs for about 1 ns until its internal nodes settle. The missed budget stands in `signoff/pending`. Peak memory with one worker rose from 90 MB at the first job to 261 MB at the last, and with eight from 59 MB to 80 MB a worker. With the old circuits removed, what is left is ngspice's own growth within one deck: over the twelve fa_1 table jobs of that run the peak rose by 64 MB in 2,720 transients, about 24 kB each.
+`reports/characterize_perf.md`, made by `pufade bench-characterize` at commit a823f3b, times the eight cells at tt_025C_1v80 on their committed grids. With one worker the 11,053 runs took 424 s, a mean of 38.4 ms a run against the budget of 48 ms. With eight workers they took 53.2 s, a speed-up of 7.97, and the wall time was 1.02 times the busiest worker's analysis time. fa_1 costs the most, 79.7 ms a run, because each of its 36 transients a point runs for about 1 ns until its internal nodes settle. The budget is met by this host more than by the code. The same bench at commit 97230f7, before the cut models and the finer ceiling of fast edges, measured 38.9 ms and 35.6 ms in two runs, against 67.5 ms at commit d13e74b on the host of that time, which also took 945 s to 1141 s for CI's characterisation step where this one took 583 s at commit 63782c4. What the cut models change is the loading: every deck now includes only the transistor subcircuits of its cell, with only the bins that its sizes fall in (613 lines for fa_1, `src/models.rs`), so eight workers finish in 53.2 s instead of 57.7 s and 67.8 s, and the session benchmark (`reports/ngspice_session.md`, `pufade bench-ngspice` at commit a823f3b) opens libngspice and loads its deck in 0.014 s instead of 0.253 s at commit 97230f7, so that its wall time is 1.13 times its analysis time against the goal of 1.2 (2.55 before). Both of its modes run the same deck, so the cut models speed up one ngspice process per point even more: 50 of them take 0.720 s instead of 11.99 s, and the session is now 4.05 times faster than they are, short of the benchmark's other goal of 10 (27.2 at commit 97230f7), which stands in `signoff/pending`. `tests/models.rs` runs fa_1's delay, transition, energy, leakage and pin capacitance with both headers at tt 25 C, 100 C, 125 C and 150 C, ss_100C_1v60 and ff_n40C_1v95, and they are equal to the last bit. Peak memory with one worker rose from 69 MB at the first job to 266 MB at the last, and with eight from 32 MB to 76 MB a worker. With the old circuits removed, what is left is ngspice's own growth within one deck.
 
 ### Figures
 
